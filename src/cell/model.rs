@@ -1,0 +1,78 @@
+//! The characterised cell as the char stage writes it (build/char/tt/CELL.json) and the
+//! Liberty writer reads it. Times are in the library's time unit (ns for sky130_fd_sc_hd),
+//! capacitances in its capacitive_load_unit (pF), areas in um^2: the unit conversion from
+//! SPICE's seconds and farads happens once, in cell/, where the values are measured.
+
+use super::arc::{TableKind, TimingSense, TimingType};
+use serde::{Deserialize, Serialize};
+
+/// A two-axis lookup table: index_1 is the input transition (library time unit), index_2 the
+/// total output net capacitance (library capacitance unit), values[i][j] at (index_1[i], index_2[j]).
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Table2 {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+/// One Liberty timing() group of an output pin.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct TimingGroup {
+    pub related_pin: String,
+    pub timing_type: TimingType,
+    pub timing_sense: TimingSense,
+    /// The tables in Liberty's order; a clear arc has only cell_fall and fall_transition.
+    pub tables: Vec<(TableKind, Table2)>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PinModel {
+    pub name: String,
+    pub direction: Direction,
+    /// Liberty's `clock : true` for a clock input.
+    pub clock: bool,
+    /// Input pin capacitance, charge over swing, for a rising and a falling input (capacitance unit).
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    /// Output function in Liberty syntax, e.g. "(A)" or "IQ".
+    pub function: Option<String>,
+    /// Output max_capacitance: the largest load the tables were characterised at (capacitance unit).
+    pub max_capacitance: Option<f64>,
+    pub timing: Vec<TimingGroup>,
+}
+
+/// Liberty's ff group.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct FlipFlop {
+    pub variable_1: String,
+    pub variable_2: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
+/// A pg_pin group: name, pg_type (primary_power, primary_ground, nwell, pwell) and voltage_name.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct PgPin {
+    pub name: String,
+    pub pg_type: String,
+    pub voltage_name: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct CellModel {
+    pub name: String,
+    /// Area in um^2, from the kit's LEF SIZE.
+    pub area: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub ff: Option<FlipFlop>,
+    pub pins: Vec<PinModel>,
+}

@@ -1,0 +1,1 @@
+//! Kit reading (architecture section 4.1).

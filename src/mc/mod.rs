@@ -1,0 +1,1 @@
+//! Monte Carlo samples (architecture sections 3 and 4.5).

@@ -1,0 +1,1 @@
+//! The simulator layer (architecture section 3).

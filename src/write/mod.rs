@@ -1,0 +1,1 @@
+//! Writers (architecture section 4.6).
