@@ -1,1 +1,5 @@
-//! The simulator layer (architecture section 3).
+//! The simulator layer (architecture section 3): the binding to ngspice's shared API, the
+//! worker processes that each hold one libngspice, and the measurements on its vectors.
+
+pub mod ffi;
+pub mod session;

@@ -1,0 +1,70 @@
+//! A job for a worker: one analysis on one deck, and what to measure from it. Jobs and their
+//! outcomes travel as JSON lines between the parent and `utsig worker` processes.
+
+use super::measure::{CrossingSpec, IntegralSpec};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Job {
+    pub id: u64,
+    /// Words that name the job in messages: cell, arc, edge and point.
+    pub label: String,
+    /// The expanded deck, title line first and `.end` last; loaded once per worker and kept.
+    pub deck: Vec<String>,
+    /// A Monte Carlo sample's seed: the worker runs `setseed N` and `mc_source` before the setup,
+    /// so the seed is set before the circuit is parsed again (architecture section 3).
+    pub seed: Option<u64>,
+    /// Commands run before the analysis: the `alter` lines that set this point's sources and loads. Every job sets all that it
+    /// needs, since alters stay in force for the next job on the same deck.
+    pub setup: Vec<String>,
+    /// The analysis, e.g. `tran 1e-12 6e-9`, run in ngspice's background thread.
+    pub analysis: String,
+    /// The run fails past this many points: a limit by count, not by seconds.
+    pub point_limit: u64,
+    pub crossings: Vec<CrossingSpec>,
+    pub integrals: Vec<IntegralSpec>,
+    /// Values read before the analysis, after the setup (device parameters such as
+    /// `@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]`): a Monte Carlo sample's draws.
+    pub reads: Vec<String>,
+}
+
+impl Job {
+    /// The SHA-256 of the deck text: jobs with one deck go to the worker that has it loaded.
+    pub fn deck_hash(&self) -> String {
+        deck_hash(&self.deck)
+    }
+}
+
+pub fn deck_hash(deck: &[String]) -> String {
+    let mut hasher = Sha256::new();
+    for line in deck {
+        hasher.update((line.len() as u64).to_le_bytes());
+        hasher.update(line.as_bytes());
+    }
+    hex(&hasher.finalize())
+}
+
+pub fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// What a job measured: each crossing's time (s), each integral, each read value, and the number of
+/// points the analysis computed.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Outcome {
+    pub crossings_s: Vec<f64>,
+    pub integrals: Vec<f64>,
+    pub reads: Vec<f64>,
+    pub points: u64,
+}
+
+/// The worker's answer to a job.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Reply {
+    pub id: u64,
+    pub outcome: Option<Outcome>,
+    pub error: Option<String>,
+    /// Whether the worker loaded the deck (and so the models) for this job.
+    pub loaded_deck: bool,
+}

@@ -1,0 +1,125 @@
+//! `utsig worker`: one process, one libngspice, one run folder, one ngspice thread.
+//!
+//! It reads jobs as JSON lines on standard input and answers each with one JSON line on standard
+//! output. The deck of the last job stays loaded, so jobs of the same deck cost no model load.
+//! A failed job is answered with its error, and the library is loaded afresh before the next
+//! one; the process goes on.
+
+use super::job::{deck_hash, Job, Outcome, Reply};
+use super::measure;
+use super::session::Session;
+use anyhow::{bail, Context, Result};
+use std::io::{BufRead, Write};
+use std::path::Path;
+
+/// The .spiceinit of every run folder: the same settings as signoff's decks.
+pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+/// Make a run folder with its .spiceinit.
+pub fn prepare_folder(folder: &Path) -> Result<()> {
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make the run folder {}", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), SPICEINIT).with_context(|| format!("cannot write {}/.spiceinit", folder.display()))?;
+    Ok(())
+}
+
+struct Loaded {
+    session: Session,
+    deck: Option<String>,
+    /// Whether `mc_source` has drawn a sample on the loaded deck: a job without a seed then
+    /// loads the deck again, so that it sees the deck as written.
+    sampled: bool,
+}
+
+/// Serve jobs from `input` until it closes. ngspice reads .spiceinit from the folder it starts in,
+/// so the worker moves into its run folder first.
+pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Result<()> {
+    prepare_folder(folder)?;
+    std::env::set_current_dir(folder).with_context(|| format!("cannot enter {}", folder.display()))?;
+    std::env::set_var("OMP_NUM_THREADS", "1");
+    let log = folder.join("ngspice.log");
+    let mut loaded: Option<Loaded> = None;
+    for line in input.lines() {
+        let line = line.context("reading a job")?;
+        if line.trim().is_empty() {
+            continue;
+        }
+        let job: Job = match serde_json::from_str(&line) {
+            Ok(job) => job,
+            Err(error) => bail!("a job line that is not a job: {error}"),
+        };
+        let mut loaded_deck = false;
+        let result = run_job(&job, &mut loaded, &log, &mut loaded_deck);
+        let reply = match result {
+            Ok(outcome) => Reply { id: job.id, outcome: Some(outcome), error: None, loaded_deck },
+            Err(error) => {
+                // After an error ngspice is loaded afresh (see session.rs).
+                loaded = None;
+                Reply { id: job.id, outcome: None, error: Some(format!("{error:#}")), loaded_deck }
+            }
+        };
+        serde_json::to_writer(&mut output, &reply)?;
+        output.write_all(b"\n")?;
+        output.flush()?;
+    }
+    Ok(())
+}
+
+fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut bool) -> Result<Outcome> {
+    if loaded.as_ref().is_some_and(|state| state.session.is_dead()) {
+        *loaded = None;
+    }
+    if loaded.is_none() {
+        *loaded = Some(Loaded { session: Session::open(None, Some(log))?, deck: None, sampled: false });
+    }
+    let state = loaded.as_mut().unwrap();
+    let hash = deck_hash(&job.deck);
+    if state.deck.as_deref() != Some(hash.as_str()) || (state.sampled && job.seed.is_none()) {
+        if state.deck.is_some() {
+            state.session.command("remcirc")?;
+        }
+        state.deck = None;
+        state.session.load_circuit(&job.deck).with_context(|| format!("loading the deck of {}", job.label))?;
+        state.deck = Some(hash);
+        state.sampled = false;
+        *loaded_deck = true;
+    }
+    if let Some(seed) = job.seed {
+        state.session.command(&format!("setseed {seed}")).with_context(|| format!("seeding {}", job.label))?;
+        state.sampled = true;
+        state.session.command("mc_source").with_context(|| format!("drawing sample {seed} of {}", job.label))?;
+    }
+    let session = &mut state.session;
+    for command in &job.setup {
+        session.command(command).with_context(|| format!("setting up {}", job.label))?;
+    }
+    let mut reads = Vec::with_capacity(job.reads.len());
+    for name in &job.reads {
+        let values = session.vector(name).with_context(|| format!("reading {name} for {}", job.label))?;
+        match values.as_slice() {
+            [value] if value.is_finite() => reads.push(*value),
+            _ => bail!("{name} read {} values for {}, not one finite value", values.len(), job.label),
+        }
+    }
+    let points = session.run_background(&job.analysis, job.point_limit).with_context(|| format!("running {}", job.label))?;
+    let time = session.vector("time").with_context(|| format!("after {}", job.label))?;
+    let mut vectors = std::collections::HashMap::new();
+    let mut crossings_s = Vec::with_capacity(job.crossings.len());
+    for spec in &job.crossings {
+        if !vectors.contains_key(&spec.vector) {
+            vectors.insert(spec.vector.clone(), session.vector(&spec.vector)?);
+        }
+        let values = &vectors[&spec.vector];
+        let when = measure::crossing(&time, values, spec.level_v, spec.edge, spec.after_s, spec.occurrence)
+            .with_context(|| format!("{} of {} in {}", spec.edge, spec.vector, job.label))?;
+        crossings_s.push(when);
+    }
+    let mut integrals = Vec::with_capacity(job.integrals.len());
+    for spec in &job.integrals {
+        if !vectors.contains_key(&spec.vector) {
+            vectors.insert(spec.vector.clone(), session.vector(&spec.vector)?);
+        }
+        integrals.push(measure::integral(&time, &vectors[&spec.vector], spec.from_s, spec.to_s).with_context(|| format!("{} in {}", spec.vector, job.label))?);
+    }
+    session.command("destroy all")?;
+    Ok(Outcome { crossings_s, integrals, reads, points })
+}
