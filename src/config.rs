@@ -1,1 +1,576 @@
-//! (to be written)
+//! The project configuration, utsig.toml at the project root (architecture section 7):
+//!
+//! ```toml
+//! kit = "$PDK_ROOT/sky130A"        # the kit; $PDK_ROOT is expanded from the environment
+//! corner = "tt"                    # the only corner now
+//! cells = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
+//! seed_base = 20261219             # Monte Carlo seeds are seed_base + sample index
+//! jobs = 0                         # worker processes; 0 means the machine's cores
+//! build = "build"                  # the output folder, relative to the root
+//! ```
+//!
+//! Every key is required except `jobs` (default 0, the cores) and `build` (default "build").
+//! An unknown key, a missing key, an empty cell list, a cell name outside sky130_fd_sc_hd, a
+//! duplicate cell, an unsupported kit or corner, a seed_base that ngspice's `setseed` cannot take,
+//! and an unset environment variable in `kit` each fail with a message naming the file and key.
+
+use crate::mc::stats::SETSEED_MAX;
+use anyhow::{anyhow, bail, Context};
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+/// The prefix every configured cell name carries: the kit's sky130_fd_sc_hd library.
+pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
+
+/// Kit folder names Utsig supports (the folder `kit` names, under the PDK root).
+pub const SUPPORTED_KITS: &[&str] = &["sky130A"];
+
+/// Each supported corner: (name, Liberty file stem, supply in volts, temperature in Celsius).
+/// The stem is the kit's: sky130_fd_sc_hd__<stem>.lib.
+const CORNERS: &[(&str, &str, f64, f64)] = &[("tt", "tt_025C_1v80", 1.8, 25.0)];
+
+/// The resolved configuration.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Config {
+    /// The kit folder, `kit` with environment variables expanded (relative: from `root`),
+    /// for example /opt/pdk/sky130A.
+    pub kit_root: PathBuf,
+    /// The folder that holds the kit (the parent of `kit_root`), for example /opt/pdk.
+    pub pdk_root: PathBuf,
+    /// The kit's folder name, for example sky130A.
+    pub pdk: String,
+    /// The corner name, for example tt.
+    pub corner: String,
+    /// The cells, in the order given.
+    pub cells: Vec<String>,
+    /// Monte Carlo seeds are seed_base + sample index (`mc::stats::sample_seed`).
+    pub seed_base: u64,
+    /// Worker processes, at least 1 (`jobs = 0` or no `jobs`: the machine's cores).
+    pub jobs: usize,
+    /// The output folder, absolute.
+    pub build: PathBuf,
+    /// The project root, absolute.
+    pub root: PathBuf,
+}
+
+/// utsig.toml as written.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ConfigFile {
+    kit: String,
+    corner: String,
+    cells: Vec<String>,
+    seed_base: u64,
+    jobs: Option<usize>,
+    build: Option<String>,
+}
+
+/// The Liberty file stem of a corner: "tt" -> "tt_025C_1v80". Another corner fails, naming the
+/// supported ones.
+pub fn liberty_stem(corner: &str) -> anyhow::Result<&'static str> {
+    Ok(corner_row(corner)?.1)
+}
+
+/// The supply (volts) and temperature (Celsius) of a corner: "tt" -> (1.8, 25.0). Another corner
+/// fails, naming the supported ones.
+pub fn corner_voltage_temp(corner: &str) -> anyhow::Result<(f64, f64)> {
+    let row = corner_row(corner)?;
+    Ok((row.2, row.3))
+}
+
+fn corner_row(corner: &str) -> anyhow::Result<&'static (&'static str, &'static str, f64, f64)> {
+    CORNERS.iter().find(|row| row.0 == corner).ok_or_else(|| {
+        let names: Vec<&str> = CORNERS.iter().map(|row| row.0).collect();
+        anyhow!(
+            "corner {corner:?} is not supported; supported corners: {}",
+            names.join(", ")
+        )
+    })
+}
+
+/// Reads and resolves the configuration file at `path`; the project root is the file's folder.
+/// Environment variables in `kit` come from the process environment.
+pub fn load(path: &Path) -> anyhow::Result<Config> {
+    load_with_env(path, &process_env)
+}
+
+/// Resolves configuration text as if read from `root`/utsig.toml (errors name that file).
+/// Environment variables in `kit` come from the process environment.
+pub fn parse(text: &str, root: &Path) -> anyhow::Result<Config> {
+    parse_with_env(text, root, &root.join("utsig.toml"), &process_env)
+}
+
+fn process_env(name: &str) -> Option<String> {
+    std::env::var(name).ok()
+}
+
+fn load_with_env(path: &Path, env: &dyn Fn(&str) -> Option<String>) -> anyhow::Result<Config> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("configuration file {}: cannot read it", path.display()))?;
+    let root = match path.parent() {
+        Some(p) if !p.as_os_str().is_empty() => p,
+        _ => Path::new("."),
+    };
+    parse_with_env(&text, root, path, env)
+}
+
+/// Resolves configuration text; `file` names the source in errors, `env` looks up environment
+/// variables.
+fn parse_with_env(
+    text: &str,
+    root: &Path,
+    file: &Path,
+    env: &dyn Fn(&str) -> Option<String>,
+) -> anyhow::Result<Config> {
+    let f = file.display();
+    let raw: ConfigFile =
+        toml::from_str(text).map_err(|e| anyhow!("{f}: {}", e.to_string().trim_end()))?;
+    let root = std::path::absolute(root).with_context(|| {
+        format!(
+            "{f}: project root {}: cannot make it absolute",
+            root.display()
+        )
+    })?;
+
+    // kit
+    let expanded = expand_env(&raw.kit, env).map_err(|e| anyhow!("{f}: key `kit`: {e}"))?;
+    if expanded.is_empty() {
+        bail!("{f}: key `kit`: empty path");
+    }
+    let kit_root: PathBuf = root.join(&expanded).components().collect();
+    let pdk = kit_root
+        .file_name()
+        .and_then(|n| n.to_str())
+        .ok_or_else(|| anyhow!("{f}: key `kit`: {} names no kit folder", kit_root.display()))?
+        .to_string();
+    if !SUPPORTED_KITS.contains(&pdk.as_str()) {
+        bail!(
+            "{f}: key `kit`: kit folder {pdk:?} ({}) is not supported; supported kits: {}",
+            kit_root.display(),
+            SUPPORTED_KITS.join(", ")
+        );
+    }
+    let pdk_root = kit_root
+        .parent()
+        .ok_or_else(|| {
+            anyhow!(
+                "{f}: key `kit`: {} has no parent folder",
+                kit_root.display()
+            )
+        })?
+        .to_path_buf();
+
+    // corner
+    corner_row(&raw.corner).map_err(|e| anyhow!("{f}: key `corner`: {e}"))?;
+
+    // cells
+    if raw.cells.is_empty() {
+        bail!("{f}: key `cells`: the list is empty; name at least one {CELL_PREFIX} cell");
+    }
+    for (i, cell) in raw.cells.iter().enumerate() {
+        let rest = cell.strip_prefix(CELL_PREFIX).ok_or_else(|| {
+            anyhow!("{f}: key `cells`: cell {i} ({cell:?}) does not start with {CELL_PREFIX}")
+        })?;
+        if rest.is_empty()
+            || !rest
+                .bytes()
+                .all(|b| b.is_ascii_lowercase() || b.is_ascii_digit() || b == b'_')
+        {
+            bail!(
+                "{f}: key `cells`: cell {i} ({cell:?}) is not a cell name \
+                 ({CELL_PREFIX} then lowercase letters, digits and underscores)"
+            );
+        }
+        if let Some(j) = raw.cells[..i].iter().position(|c| c == cell) {
+            bail!("{f}: key `cells`: cell {cell:?} is listed twice (entries {j} and {i})");
+        }
+    }
+
+    // seed_base
+    if !(1..=SETSEED_MAX).contains(&raw.seed_base) {
+        bail!(
+            "{f}: key `seed_base`: {} is outside 1..={SETSEED_MAX}, the seeds ngspice's setseed takes",
+            raw.seed_base
+        );
+    }
+
+    // jobs
+    let jobs = match raw.jobs.unwrap_or(0) {
+        0 => std::thread::available_parallelism()
+            .map_err(|e| {
+                anyhow!("{f}: key `jobs`: 0 asks for the machine's cores, but their number is unknown ({e}); set jobs to a count")
+            })?
+            .get(),
+        n => n,
+    };
+
+    // build
+    let build = raw.build.unwrap_or_else(|| "build".to_string());
+    if build.is_empty() {
+        bail!("{f}: key `build`: empty path");
+    }
+    let build = root.join(build);
+
+    Ok(Config {
+        kit_root,
+        pdk_root,
+        pdk,
+        corner: raw.corner,
+        cells: raw.cells,
+        seed_base: raw.seed_base,
+        jobs,
+        build,
+        root,
+    })
+}
+
+/// Expands `$NAME` and `${NAME}` (NAME: a letter or underscore, then letters, digits and
+/// underscores) from `env`. An unset or empty variable, a `$` with no name after it and an
+/// unclosed `${` fail.
+fn expand_env(value: &str, env: &dyn Fn(&str) -> Option<String>) -> anyhow::Result<String> {
+    let mut out = String::with_capacity(value.len());
+    let mut rest = value;
+    while let Some(at) = rest.find('$') {
+        out.push_str(&rest[..at]);
+        let after = &rest[at + 1..];
+        let (name, next) = if let Some(braced) = after.strip_prefix('{') {
+            let end = braced
+                .find('}')
+                .ok_or_else(|| anyhow!("unclosed ${{ in {value:?}"))?;
+            (&braced[..end], &braced[end + 1..])
+        } else {
+            let end = after
+                .find(|c: char| !(c.is_ascii_alphanumeric() || c == '_'))
+                .unwrap_or(after.len());
+            (&after[..end], &after[end..])
+        };
+        let valid = name
+            .chars()
+            .next()
+            .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+            && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !valid {
+            bail!("a '$' in {value:?} is not followed by a variable name");
+        }
+        match env(name) {
+            Some(v) if !v.is_empty() => out.push_str(&v),
+            Some(_) => bail!("${name} in {value:?} is set but empty"),
+            None => bail!("${name} in {value:?} is not set in the environment"),
+        }
+        rest = next;
+    }
+    out.push_str(rest);
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cases() -> PathBuf {
+        PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/config")
+    }
+
+    fn pdk_env(name: &str) -> Option<String> {
+        (name == "PDK_ROOT").then(|| "/opt/pdk".to_string())
+    }
+
+    fn no_env(_: &str) -> Option<String> {
+        None
+    }
+
+    const GOOD: &str = r#"
+kit = "$PDK_ROOT/sky130A"
+corner = "tt"
+cells = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
+seed_base = 20261219
+jobs = 3
+build = "out/b"
+"#;
+
+    fn parse_good(text: &str) -> anyhow::Result<Config> {
+        parse_with_env(
+            text,
+            Path::new("/proj"),
+            Path::new("/proj/utsig.toml"),
+            &pdk_env,
+        )
+    }
+
+    /// The error of `text`, checked to name the file and `words`.
+    fn error_of(text: &str, words: &[&str]) -> String {
+        let e = format!("{:#}", parse_good(text).unwrap_err());
+        assert!(e.contains("/proj/utsig.toml"), "{e}");
+        for w in words {
+            assert!(e.contains(w), "{w:?} not in: {e}");
+        }
+        e
+    }
+
+    #[test]
+    fn file_with_every_key() {
+        let path = cases().join("good.toml");
+        let c = load_with_env(&path, &pdk_env).unwrap();
+        assert_eq!(c.kit_root, PathBuf::from("/opt/pdk/sky130A"));
+        assert_eq!(c.pdk_root, PathBuf::from("/opt/pdk"));
+        assert_eq!(c.pdk, "sky130A");
+        assert_eq!(c.corner, "tt");
+        assert_eq!(
+            c.cells,
+            vec!["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
+        );
+        assert_eq!(c.seed_base, 20261219);
+        assert_eq!(c.jobs, 2);
+        assert_eq!(c.root, cases());
+        assert_eq!(c.build, cases().join("build"));
+    }
+
+    #[test]
+    fn file_without_jobs_and_build() {
+        let c = load_with_env(&cases().join("minimal.toml"), &pdk_env).unwrap();
+        let cores = std::thread::available_parallelism().unwrap().get();
+        assert_eq!(c.jobs, cores);
+        assert!(c.jobs >= 1);
+        assert_eq!(c.build, cases().join("build"));
+        assert_eq!(c.cells, vec!["sky130_fd_sc_hd__dlclkp_1"]);
+    }
+
+    #[test]
+    fn jobs_zero_is_the_cores_and_one_is_one() {
+        let cores = std::thread::available_parallelism().unwrap().get();
+        assert_eq!(
+            parse_good(&GOOD.replace("jobs = 3", "jobs = 0"))
+                .unwrap()
+                .jobs,
+            cores
+        );
+        assert_eq!(
+            parse_good(&GOOD.replace("jobs = 3", "jobs = 1"))
+                .unwrap()
+                .jobs,
+            1
+        );
+        error_of(&GOOD.replace("jobs = 3", "jobs = -1"), &["jobs"]);
+    }
+
+    #[test]
+    fn inline_text_resolves_paths_from_the_root() {
+        let c = parse_good(GOOD).unwrap();
+        assert_eq!(c.root, PathBuf::from("/proj"));
+        assert_eq!(c.build, PathBuf::from("/proj/out/b"));
+        assert_eq!(c.jobs, 3);
+        // A relative kit is under the root; braces and a trailing slash are accepted.
+        let c = parse_good(&GOOD.replace("$PDK_ROOT/sky130A", "pdk/sky130A/")).unwrap();
+        assert_eq!(
+            (c.kit_root.as_path(), c.pdk_root.as_path()),
+            (Path::new("/proj/pdk/sky130A"), Path::new("/proj/pdk"))
+        );
+        let c = parse_good(&GOOD.replace("$PDK_ROOT", "${PDK_ROOT}")).unwrap();
+        assert_eq!(c.kit_root, PathBuf::from("/opt/pdk/sky130A"));
+    }
+
+    #[test]
+    fn public_load_and_parse_read_a_literal_kit() {
+        // No environment variable, so the process environment does not matter.
+        let c = load(&cases().join("literal_kit.toml")).unwrap();
+        assert_eq!(c.kit_root, PathBuf::from("/opt/pdk/sky130A"));
+        let c = parse(&GOOD.replace("$PDK_ROOT", "/opt/pdk"), Path::new("/proj")).unwrap();
+        assert_eq!(c.pdk, "sky130A");
+        let e = format!("{:#}", parse("kit = ", Path::new("/proj")).unwrap_err());
+        assert!(e.contains("/proj/utsig.toml"), "{e}");
+    }
+
+    #[test]
+    fn missing_and_garbled_files_fail() {
+        let e = format!(
+            "{:#}",
+            load_with_env(&cases().join("absent.toml"), &pdk_env).unwrap_err()
+        );
+        assert!(
+            e.contains("absent.toml") && e.contains("cannot read"),
+            "{e}"
+        );
+        let e = format!(
+            "{:#}",
+            load_with_env(&cases().join("garbled.toml"), &pdk_env).unwrap_err()
+        );
+        assert!(e.contains("garbled.toml"), "{e}");
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        let e = format!(
+            "{:#}",
+            load_with_env(&cases().join("unknown_key.toml"), &pdk_env).unwrap_err()
+        );
+        assert!(
+            e.contains("unknown_key.toml") && e.contains("unknown field `corners`"),
+            "{e}"
+        );
+    }
+
+    #[test]
+    fn each_required_key_missing_fails() {
+        for key in ["kit", "corner", "cells", "seed_base"] {
+            let text: String = GOOD
+                .lines()
+                .filter(|l| !l.starts_with(&format!("{key} =")))
+                .map(|l| format!("{l}\n"))
+                .collect();
+            error_of(&text, &[&format!("missing field `{key}`")]);
+        }
+    }
+
+    #[test]
+    fn unset_or_malformed_environment_variable_fails() {
+        let e = format!(
+            "{:#}",
+            parse_with_env(
+                GOOD,
+                Path::new("/proj"),
+                Path::new("/proj/utsig.toml"),
+                &no_env
+            )
+            .unwrap_err()
+        );
+        assert!(
+            e.contains("/proj/utsig.toml")
+                && e.contains("`kit`")
+                && e.contains("$PDK_ROOT")
+                && e.contains("not set"),
+            "{e}"
+        );
+        let empty = |_: &str| Some(String::new());
+        let e = format!(
+            "{:#}",
+            parse_with_env(
+                GOOD,
+                Path::new("/proj"),
+                Path::new("/proj/utsig.toml"),
+                &empty
+            )
+            .unwrap_err()
+        );
+        assert!(e.contains("set but empty"), "{e}");
+        error_of(
+            &GOOD.replace("$PDK_ROOT", "$/x"),
+            &["`kit`", "not followed by a variable name"],
+        );
+        error_of(
+            &GOOD.replace("$PDK_ROOT", "${PDK_ROOT"),
+            &["`kit`", "unclosed"],
+        );
+        error_of(
+            &GOOD.replace("$PDK_ROOT/sky130A", ""),
+            &["`kit`", "empty path"],
+        );
+    }
+
+    #[test]
+    fn wrong_kit_fails() {
+        error_of(
+            &GOOD.replace("sky130A", "nokit"),
+            &["`kit`", "\"nokit\"", "supported kits: sky130A"],
+        );
+    }
+
+    #[test]
+    fn unsupported_corner_fails_naming_the_supported() {
+        error_of(
+            &GOOD.replace("\"tt\"", "\"ss\""),
+            &["`corner`", "\"ss\"", "supported corners: tt"],
+        );
+        error_of(
+            &GOOD.replace("\"tt\"", "\"TT\""),
+            &["`corner`", "supported corners: tt"],
+        );
+    }
+
+    #[test]
+    fn bad_cell_lists_fail() {
+        let cells = "cells = [\"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hd__dfrtp_2\"]";
+        error_of(&GOOD.replace(cells, "cells = []"), &["`cells`", "empty"]);
+        error_of(
+            &GOOD.replace(
+                cells,
+                "cells = [\"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hdll__clkbuf_4\"]",
+            ),
+            &["`cells`", "cell 1", "does not start with sky130_fd_sc_hd__"],
+        );
+        error_of(
+            &GOOD.replace(cells, "cells = [\"sky130_fd_sc_hd__\"]"),
+            &["`cells`", "not a cell name"],
+        );
+        error_of(
+            &GOOD.replace(cells, "cells = [\"sky130_fd_sc_hd__clkbuf_4 \"]"),
+            &["`cells`", "not a cell name"],
+        );
+        error_of(
+            &GOOD.replace(cells, "cells = [\"sky130_fd_sc_hd__../x\"]"),
+            &["`cells`", "not a cell name"],
+        );
+        error_of(
+            &GOOD.replace(cells, "cells = \"sky130_fd_sc_hd__clkbuf_4\""),
+            &["cells"],
+        );
+        // Duplicates are found wherever they stand.
+        for list in [
+            "[\"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hd__clkbuf_4\"]",
+            "[\"sky130_fd_sc_hd__dfrtp_2\", \"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hd__dfrtp_2\"]",
+        ] {
+            error_of(&GOOD.replace(cells, &format!("cells = {list}")), &["`cells`", "listed twice"]);
+        }
+    }
+
+    #[test]
+    fn seed_base_limits() {
+        assert_eq!(
+            parse_good(&GOOD.replace("20261219", "1"))
+                .unwrap()
+                .seed_base,
+            1
+        );
+        assert_eq!(
+            parse_good(&GOOD.replace("20261219", "2147483647"))
+                .unwrap()
+                .seed_base,
+            2147483647
+        );
+        for bad in ["0", "2147483648"] {
+            error_of(
+                &GOOD.replace("20261219", bad),
+                &["`seed_base`", "outside 1..=2147483647"],
+            );
+        }
+        error_of(&GOOD.replace("20261219", "-5"), &["seed_base"]);
+        error_of(&GOOD.replace("20261219", "\"20261219\""), &["seed_base"]);
+    }
+
+    #[test]
+    fn empty_build_fails() {
+        error_of(&GOOD.replace("out/b", ""), &["`build`", "empty path"]);
+    }
+
+    #[test]
+    fn corners() {
+        assert_eq!(liberty_stem("tt").unwrap(), "tt_025C_1v80");
+        assert_eq!(corner_voltage_temp("tt").unwrap(), (1.8, 25.0));
+        for bad in ["ss", "ff", ""] {
+            let e = liberty_stem(bad).unwrap_err().to_string();
+            assert!(e.contains("supported corners: tt"), "{e}");
+            assert!(corner_voltage_temp(bad).is_err());
+        }
+        // Each stem spells its own temperature and supply: <corner>_<ttt>C_<v>v<vv>.
+        for (name, stem, volts, celsius) in CORNERS {
+            assert_eq!(
+                *stem,
+                format!(
+                    "{name}_{:03}C_{}v{:02}",
+                    *celsius as i64,
+                    *volts as i64,
+                    ((volts.fract() * 100.0).round()) as i64
+                )
+            );
+        }
+    }
+}

@@ -1,1 +1,3 @@
 //! Monte Carlo samples (architecture sections 3 and 4.5).
+
+pub mod stats;

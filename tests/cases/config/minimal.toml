@@ -1,0 +1,5 @@
+# utsig.toml without the optional keys jobs and build (test input for src/config.rs)
+kit = "$PDK_ROOT/sky130A"
+corner = "tt"
+cells = ["sky130_fd_sc_hd__dlclkp_1"]
+seed_base = 20261219

@@ -1,0 +1,5 @@
+# utsig.toml with a misspelt key, corners for corner (test input for src/config.rs)
+kit = "$PDK_ROOT/sky130A"
+corners = "tt"
+cells = ["sky130_fd_sc_hd__clkbuf_4"]
+seed_base = 20261219
