@@ -1,1 +1,3 @@
 //! Writers (architecture section 4.6).
+
+pub mod liberty;

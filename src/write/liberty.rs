@@ -1,0 +1,1203 @@
+//! One Liberty library from characterised cells (architecture section 4.6), laid out as the
+//! kit's own sky130_fd_sc_hd Liberty lays out its header, pg_pin, ff, pin and timing() groups.
+//!
+//! The numbers are written as the model holds them: the model's times are already in the
+//! library's time unit and its capacitances in the library's capacitive_load_unit (cell/model.rs),
+//! so no factor is applied here. Every number is written with `SIGNIFICANT_DIGITS` significant
+//! digits in fixed notation, so reading it back gives the model's value to 5e-10 relative.
+//!
+//! Everything is checked before a line is written; a bad model fails with an error that names
+//! the cell, the pin, the timing() group and the table.
+
+use crate::cell::arc::TableKind;
+use crate::cell::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
+use anyhow::{bail, ensure, Result};
+use std::collections::{BTreeSet, HashSet};
+use std::fmt::Write;
+
+/// Significant digits of every written number: the relative rounding error is at most
+/// 0.5e-(SIGNIFICANT_DIGITS-1) = 5e-10.
+pub const SIGNIFICANT_DIGITS: i32 = 10;
+
+/// The library-level attributes. Units are written as given and must be among Liberty's
+/// allowed values; the corner must be named as the kit names its corners (tt_025C_1v80) and
+/// agree with `voltage` and `temperature`.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryHeader {
+    /// Library name, e.g. "utsig_sky130_fd_sc_hd__tt_025C_1v80".
+    pub name: String,
+    /// "1ns", as the kit writes it.
+    pub time_unit: String,
+    /// "1V".
+    pub voltage_unit: String,
+    /// "1mA".
+    pub current_unit: String,
+    /// "1nW".
+    pub leakage_power_unit: String,
+    /// "1kohm".
+    pub pulling_resistance_unit: String,
+    /// (1.0, "pf").
+    pub capacitive_load_unit: (f64, String),
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    /// operating_conditions name, e.g. "tt_025C_1v80".
+    pub corner: String,
+    pub process: f64,
+    /// Supply voltage at the corner (voltage unit); VPWR and VPB are mapped to it.
+    pub voltage: f64,
+    /// Temperature at the corner, degrees Celsius.
+    pub temperature: f64,
+    /// One line naming the run (commit and command) that made the library.
+    pub comment: String,
+}
+
+/// The file name of one corner's library (architecture section 4.6):
+/// `utsig_sky130_fd_sc_hd__<corner>.lib`, e.g. corner "tt_025C_1v80".
+pub fn library_file_name(corner: &str) -> String {
+    format!("utsig_sky130_fd_sc_hd__{corner}.lib")
+}
+
+/// The lu_table_template name of a delay table with `n_1` input transitions (index_1) and
+/// `n_2` output loads (index_2), e.g. "utsig_delay_7x8".
+pub fn template_name(n_1: usize, n_2: usize) -> String {
+    format!("utsig_delay_{n_1}x{n_2}")
+}
+
+/// The Liberty text of one library holding `cells` in the given order. Fails, naming the cell,
+/// pin, timing() group and table, on the first thing that cannot be written as it stands.
+pub fn write_library(header: &LibraryHeader, cells: &[CellModel]) -> Result<String> {
+    check_header(header)?;
+    ensure!(!cells.is_empty(), "Liberty library {}: the cell list is empty", header.name);
+    let mut cell_names = HashSet::new();
+    for cell in cells {
+        check_cell(cell)?;
+        ensure!(
+            cell_names.insert(cell.name.as_str()),
+            "Liberty library {}: two cells named {}",
+            header.name,
+            cell.name
+        );
+    }
+    let sizes: BTreeSet<(usize, usize)> = cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+        .flat_map(|group| &group.tables)
+        .map(|(_, table)| (table.index_1.len(), table.index_2.len()))
+        .collect();
+
+    let mut out = String::new();
+    write_header(&mut out, header, &sizes)?;
+    for cell in cells {
+        write_cell(&mut out, cell)?;
+    }
+    out.push_str("}\n");
+    Ok(out)
+}
+
+/// Time, capacitance and voltage units are fixed: the model holds no unit of its own, cell/model.rs
+/// states its numbers in ns and pF, and the corner's name gives its voltage in V. Writing them
+/// under another unit would scale every table (a factor 1000 for "1ps"), so any other value fails.
+const TIME_UNIT: &str = "1ns";
+const VOLTAGE_UNIT: &str = "1V";
+const CAPACITIVE_LOAD_UNIT: (f64, &str) = (1.0, "pf");
+/// Liberty's allowed values of the units no written number is in (Liberty Reference Manual,
+/// library group, unit attributes).
+const CURRENT_UNITS: [&str; 5] = ["1uA", "10uA", "100uA", "1mA", "1A"];
+const LEAKAGE_POWER_UNITS: [&str; 10] =
+    ["1mW", "100uW", "10uW", "1uW", "100nW", "10nW", "1nW", "100pW", "10pW", "1pW"];
+const RESISTANCE_UNITS: [&str; 4] = ["1ohm", "10ohm", "100ohm", "1kohm"];
+
+/// The supply names of the library's voltage_map, with whether each is at the corner voltage
+/// (true) or at 0 (false), in the order written.
+const VOLTAGE_MAP: [(&str, bool); 4] = [("VPWR", true), ("VGND", false), ("VPB", true), ("VNB", false)];
+
+/// A name or string written between double quotes: not empty, one line, no quote or backslash.
+fn check_text(what: &str, text: &str) -> Result<()> {
+    ensure!(!text.trim().is_empty(), "{what} is empty");
+    ensure!(
+        !text.contains(['"', '\\', '\n', '\r']),
+        "{what} {text:?} holds a double quote, a backslash or a line break, which a Liberty string cannot hold"
+    );
+    Ok(())
+}
+
+fn check_unit(what: &str, unit: &str, allowed: &[&str]) -> Result<()> {
+    ensure!(allowed.contains(&unit), "{what} {unit:?} is not one of Liberty's values {allowed:?}");
+    Ok(())
+}
+
+/// Temperature (degrees C) and voltage (V) in a kit corner name such as "tt_025C_1v80" or
+/// "ss_n40C_1v60"; None when the name is not of that form.
+fn corner_conditions(corner: &str) -> Option<(f64, f64)> {
+    let parts: Vec<&str> = corner.split('_').collect();
+    let [process, temperature, voltage] = parts[..] else {
+        return None;
+    };
+    let digits = |s: &str| !s.is_empty() && s.bytes().all(|b| b.is_ascii_digit());
+    if !process.bytes().all(|b| b.is_ascii_lowercase()) || process.is_empty() {
+        return None;
+    }
+    let temperature = temperature.strip_suffix('C')?;
+    let (sign, magnitude) = match temperature.strip_prefix('n') {
+        Some(rest) => (-1.0, rest),
+        None => (1.0, temperature),
+    };
+    let (volts, hundredths) = voltage.split_once('v')?;
+    if !digits(magnitude) || !digits(volts) || !digits(hundredths) {
+        return None;
+    }
+    let temperature_c = sign * magnitude.parse::<f64>().ok()?;
+    let voltage_v = format!("{volts}.{hundredths}").parse::<f64>().ok()?;
+    Some((temperature_c, voltage_v))
+}
+
+fn check_header(h: &LibraryHeader) -> Result<()> {
+    check_text("Liberty library name", &h.name)?;
+    let lib = &h.name;
+    ensure!(
+        h.time_unit == TIME_UNIT,
+        "Liberty library {lib}: time_unit {:?} is not {TIME_UNIT:?}, the unit the cell model's times are in",
+        h.time_unit
+    );
+    ensure!(
+        h.voltage_unit == VOLTAGE_UNIT,
+        "Liberty library {lib}: voltage_unit {:?} is not {VOLTAGE_UNIT:?}, the unit of the corner's voltage",
+        h.voltage_unit
+    );
+    check_unit(&format!("Liberty library {lib}: current_unit"), &h.current_unit, &CURRENT_UNITS)?;
+    check_unit(
+        &format!("Liberty library {lib}: leakage_power_unit"),
+        &h.leakage_power_unit,
+        &LEAKAGE_POWER_UNITS,
+    )?;
+    check_unit(
+        &format!("Liberty library {lib}: pulling_resistance_unit"),
+        &h.pulling_resistance_unit,
+        &RESISTANCE_UNITS,
+    )?;
+    ensure!(
+        h.capacitive_load_unit.0 == CAPACITIVE_LOAD_UNIT.0 && h.capacitive_load_unit.1 == CAPACITIVE_LOAD_UNIT.1,
+        "Liberty library {lib}: capacitive_load_unit {:?} is not {CAPACITIVE_LOAD_UNIT:?}, the unit the cell model's capacitances are in",
+        h.capacitive_load_unit
+    );
+    for (name, pct) in [
+        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
+        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+    ] {
+        ensure!(
+            (0.0..=100.0).contains(&pct),
+            "Liberty library {lib}: {name} {pct} is not a percentage between 0 and 100"
+        );
+    }
+    for (edge, lower, upper) in [
+        ("rise", h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise),
+        ("fall", h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall),
+    ] {
+        ensure!(
+            lower < upper,
+            "Liberty library {lib}: slew_lower_threshold_pct_{edge} {lower} is not below slew_upper_threshold_pct_{edge} {upper}"
+        );
+    }
+    ensure!(
+        h.slew_derate_from_library > 0.0 && h.slew_derate_from_library <= 1.0,
+        "Liberty library {lib}: slew_derate_from_library {} is not in (0, 1]",
+        h.slew_derate_from_library
+    );
+    ensure!(h.process.is_finite(), "Liberty library {lib}: process {} is not a number", h.process);
+    ensure!(
+        h.voltage.is_finite() && h.voltage > 0.0,
+        "Liberty library {lib}: voltage {} is not a positive number",
+        h.voltage
+    );
+    ensure!(
+        h.temperature.is_finite(),
+        "Liberty library {lib}: temperature {} is not a number",
+        h.temperature
+    );
+    check_text(&format!("Liberty library {lib}: corner"), &h.corner)?;
+    let Some((temperature_c, voltage_v)) = corner_conditions(&h.corner) else {
+        bail!(
+            "Liberty library {lib}: corner {:?} is not named as the kit names its corners (process_temperatureC_voltage, e.g. tt_025C_1v80 or ss_n40C_1v60)",
+            h.corner
+        )
+    };
+    ensure!(
+        temperature_c == h.temperature && (voltage_v - h.voltage).abs() <= 1e-9 * voltage_v,
+        "Liberty library {lib}: corner {} names {temperature_c} C and {voltage_v} V but the header gives temperature {} and voltage {}",
+        h.corner,
+        h.temperature,
+        h.voltage
+    );
+    check_text(&format!("Liberty library {lib}: comment"), &h.comment)?;
+    Ok(())
+}
+
+const PG_TYPES: [&str; 4] = ["primary_power", "primary_ground", "nwell", "pwell"];
+
+/// The one pg_pin of `pg_type` in `cell`; an error if there is none or more than one.
+fn pg_pin_of<'a>(cell: &'a CellModel, pg_type: &str) -> Result<&'a PgPin> {
+    let found: Vec<&PgPin> = cell.pg_pins.iter().filter(|pg| pg.pg_type == pg_type).collect();
+    match found[..] {
+        [one] => Ok(one),
+        [] => bail!("cell {}: no pg_pin of pg_type {pg_type}", cell.name),
+        _ => bail!("cell {}: {} pg_pins of pg_type {pg_type}, one expected", cell.name, found.len()),
+    }
+}
+
+fn check_cell(cell: &CellModel) -> Result<()> {
+    check_text("cell name", &cell.name)?;
+    let c = &cell.name;
+    ensure!(
+        cell.area.is_finite() && cell.area > 0.0,
+        "cell {c}: area {} um^2 is not a positive number",
+        cell.area
+    );
+    let mut pg_names = HashSet::new();
+    for pg in &cell.pg_pins {
+        check_text(&format!("cell {c}: pg_pin name"), &pg.name)?;
+        ensure!(pg_names.insert(pg.name.as_str()), "cell {c}: two pg_pins named {}", pg.name);
+        ensure!(
+            PG_TYPES.contains(&pg.pg_type.as_str()),
+            "cell {c}, pg_pin {}: pg_type {:?} is not one of {PG_TYPES:?}",
+            pg.name,
+            pg.pg_type
+        );
+        ensure!(
+            VOLTAGE_MAP.iter().any(|(name, _)| *name == pg.voltage_name),
+            "cell {c}, pg_pin {}: voltage_name {:?} is not in the library's voltage_map {:?}",
+            pg.name,
+            pg.voltage_name,
+            VOLTAGE_MAP.map(|(name, _)| name)
+        );
+    }
+    for pg_type in PG_TYPES {
+        let pg = pg_pin_of(cell, pg_type)?;
+        let at_supply = matches!(pg_type, "primary_power" | "nwell");
+        ensure!(
+            VOLTAGE_MAP.contains(&(pg.voltage_name.as_str(), at_supply)),
+            "cell {c}, pg_pin {}: pg_type {pg_type} on voltage_name {}, which the voltage_map puts at {}",
+            pg.name,
+            pg.voltage_name,
+            if at_supply { "0" } else { "the supply voltage" }
+        );
+    }
+    if let Some(ff) = &cell.ff {
+        let what = |attr: &str| format!("cell {c}, ff: {attr}");
+        check_text(&what("variable_1"), &ff.variable_1)?;
+        check_text(&what("variable_2"), &ff.variable_2)?;
+        ensure!(
+            ff.variable_1 != ff.variable_2,
+            "cell {c}, ff: variable_1 and variable_2 are both {}",
+            ff.variable_1
+        );
+        check_text(&what("clocked_on"), &ff.clocked_on)?;
+        check_text(&what("next_state"), &ff.next_state)?;
+        if let Some(clear) = &ff.clear {
+            check_text(&what("clear"), clear)?;
+        }
+        if let Some(preset) = &ff.preset {
+            check_text(&what("preset"), preset)?;
+        }
+    }
+    ensure!(!cell.pins.is_empty(), "cell {c}: no pins");
+    let mut pin_names = HashSet::new();
+    for pin in &cell.pins {
+        check_text(&format!("cell {c}: pin name"), &pin.name)?;
+        ensure!(pin_names.insert(pin.name.as_str()), "cell {c}: two pins named {}", pin.name);
+        ensure!(!pg_names.contains(pin.name.as_str()), "cell {c}: pin {} is also a pg_pin", pin.name);
+    }
+    for pin in &cell.pins {
+        check_pin(cell, pin)?;
+    }
+    Ok(())
+}
+
+fn check_pin(cell: &CellModel, pin: &PinModel) -> Result<()> {
+    let at = format!("cell {}, pin {}", cell.name, pin.name);
+    match pin.direction {
+        Direction::Input => {
+            for (name, cap) in
+                [("rise_capacitance", pin.rise_capacitance), ("fall_capacitance", pin.fall_capacitance)]
+            {
+                let Some(cap) = cap else { bail!("{at}: input pin without {name}") };
+                ensure!(cap.is_finite() && cap > 0.0, "{at}: {name} {cap} is not a positive number");
+            }
+            ensure!(pin.function.is_none(), "{at}: input pin with a function");
+            ensure!(pin.max_capacitance.is_none(), "{at}: input pin with max_capacitance");
+            ensure!(
+                pin.timing.is_empty(),
+                "{at}: input pin with {} timing() groups; this writer writes delay tables on output pins only",
+                pin.timing.len()
+            );
+        }
+        Direction::Output => {
+            let Some(function) = &pin.function else { bail!("{at}: output pin without function") };
+            check_text(&format!("{at}: function"), function)?;
+            let Some(max_cap) = pin.max_capacitance else {
+                bail!("{at}: output pin without max_capacitance")
+            };
+            ensure!(
+                max_cap.is_finite() && max_cap > 0.0,
+                "{at}: max_capacitance {max_cap} is not a positive number"
+            );
+            ensure!(!pin.clock, "{at}: output pin marked clock");
+            ensure!(
+                pin.rise_capacitance.is_none() && pin.fall_capacitance.is_none(),
+                "{at}: output pin with rise_capacitance or fall_capacitance, which this writer does not write"
+            );
+            let mut arcs = HashSet::new();
+            for group in &pin.timing {
+                check_timing(cell, &at, group)?;
+                ensure!(
+                    arcs.insert((group.related_pin.as_str(), group.timing_type)),
+                    "{at}: two timing() groups with related_pin {} and timing_type {}",
+                    group.related_pin,
+                    group.timing_type
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check_timing(cell: &CellModel, at: &str, group: &TimingGroup) -> Result<()> {
+    let at = format!("{at}, timing(related_pin {}, timing_type {})", group.related_pin, group.timing_type);
+    ensure!(
+        cell.pins.iter().any(|p| p.name == group.related_pin && p.direction == Direction::Input),
+        "{at}: related_pin {} is not an input pin of the cell",
+        group.related_pin
+    );
+    ensure!(!group.tables.is_empty(), "{at}: timing group with no table");
+    let mut kinds = HashSet::new();
+    for (kind, table) in &group.tables {
+        ensure!(kinds.insert(*kind), "{at}: two {kind} tables");
+        check_table(&format!("{at}, table {kind}"), *kind, table)?;
+    }
+    Ok(())
+}
+
+/// Index points must be finite, not negative and strictly increasing.
+fn check_index(at: &str, name: &str, index: &[f64]) -> Result<()> {
+    ensure!(!index.is_empty(), "{at}: {name} is empty");
+    for (i, x) in index.iter().enumerate() {
+        ensure!(x.is_finite() && *x >= 0.0, "{at}: {name}[{i}] = {x} is not a finite, non-negative number");
+    }
+    for (i, pair) in index.windows(2).enumerate() {
+        ensure!(
+            pair[1] > pair[0],
+            "{at}: {name} is not increasing: {name}[{}] = {} after {name}[{i}] = {}",
+            i + 1,
+            pair[1],
+            pair[0]
+        );
+    }
+    Ok(())
+}
+
+fn check_table(at: &str, kind: TableKind, table: &Table2) -> Result<()> {
+    check_index(at, "index_1", &table.index_1)?;
+    check_index(at, "index_2", &table.index_2)?;
+    ensure!(
+        table.values.len() == table.index_1.len(),
+        "{at}: {} rows of values for {} index_1 points",
+        table.values.len(),
+        table.index_1.len()
+    );
+    let what = if kind.is_delay() { "delay" } else { "transition" };
+    for (i, row) in table.values.iter().enumerate() {
+        ensure!(
+            row.len() == table.index_2.len(),
+            "{at}: values row {i} has {} values for {} index_2 points",
+            row.len(),
+            table.index_2.len()
+        );
+        for (j, v) in row.iter().enumerate() {
+            ensure!(
+                v.is_finite() && *v >= 0.0,
+                "{at}: {what} values[{i}][{j}] = {v} is NaN, infinite or negative"
+            );
+        }
+    }
+    Ok(())
+}
+
+/// `x` in fixed notation with SIGNIFICANT_DIGITS significant digits, trailing zeros trimmed
+/// down to one decimal: 0.1234 -> "0.1234", 25 -> "25.0", 0.00178812345678 -> "0.001788123457".
+pub fn liberty_number(x: f64) -> String {
+    if x == 0.0 {
+        return "0.0".to_string();
+    }
+    let exponent = x.abs().log10().floor() as i32;
+    let decimals = (SIGNIFICANT_DIGITS - 1 - exponent).max(1) as usize;
+    let mut text = format!("{x:.decimals$}");
+    while text.ends_with('0') && !text.ends_with(".0") {
+        text.pop();
+    }
+    text
+}
+
+fn number_list(xs: &[f64]) -> String {
+    xs.iter().map(|x| liberty_number(*x)).collect::<Vec<_>>().join(", ")
+}
+
+fn write_header(out: &mut String, h: &LibraryHeader, sizes: &BTreeSet<(usize, usize)>) -> Result<()> {
+    let n = liberty_number;
+    writeln!(out, "library (\"{}\") {{", h.name)?;
+    writeln!(out, "    technology(\"cmos\");")?;
+    writeln!(out, "    delay_model : \"table_lookup\";")?;
+    writeln!(out, "    comment : \"{}\";", h.comment)?;
+    writeln!(out, "    time_unit : \"{}\";", h.time_unit)?;
+    writeln!(out, "    voltage_unit : \"{}\";", h.voltage_unit)?;
+    writeln!(out, "    current_unit : \"{}\";", h.current_unit)?;
+    writeln!(out, "    leakage_power_unit : \"{}\";", h.leakage_power_unit)?;
+    writeln!(out, "    pulling_resistance_unit : \"{}\";", h.pulling_resistance_unit)?;
+    writeln!(
+        out,
+        "    capacitive_load_unit({}, \"{}\");",
+        n(h.capacitive_load_unit.0),
+        h.capacitive_load_unit.1
+    )?;
+    writeln!(out, "    nom_process : {};", n(h.process))?;
+    writeln!(out, "    nom_voltage : {};", n(h.voltage))?;
+    writeln!(out, "    nom_temperature : {};", n(h.temperature))?;
+    writeln!(out, "    operating_conditions (\"{}\") {{", h.corner)?;
+    writeln!(out, "        process : {};", n(h.process))?;
+    writeln!(out, "        voltage : {};", n(h.voltage))?;
+    writeln!(out, "        temperature : {};", n(h.temperature))?;
+    writeln!(out, "    }}")?;
+    writeln!(out, "    default_operating_conditions : \"{}\";", h.corner)?;
+    for (name, value) in [
+        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
+        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
+        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
+        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
+        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
+        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
+        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
+        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
+        ("slew_derate_from_library", h.slew_derate_from_library),
+    ] {
+        writeln!(out, "    {name} : {};", n(value))?;
+    }
+    for (name, at_supply) in VOLTAGE_MAP {
+        writeln!(out, "    voltage_map(\"{name}\", {});", n(if at_supply { h.voltage } else { 0.0 }))?;
+    }
+    for &(n_1, n_2) in sizes {
+        let ordinals = |len: usize| (1..=len).map(|i| i.to_string()).collect::<Vec<_>>().join(", ");
+        writeln!(out, "    lu_table_template (\"{}\") {{", template_name(n_1, n_2))?;
+        writeln!(out, "        variable_1 : \"input_net_transition\";")?;
+        writeln!(out, "        variable_2 : \"total_output_net_capacitance\";")?;
+        writeln!(out, "        index_1(\"{}\");", ordinals(n_1))?;
+        writeln!(out, "        index_2(\"{}\");", ordinals(n_2))?;
+        writeln!(out, "    }}")?;
+    }
+    Ok(())
+}
+
+fn write_cell(out: &mut String, cell: &CellModel) -> Result<()> {
+    writeln!(out)?;
+    writeln!(out, "    cell (\"{}\") {{", cell.name)?;
+    writeln!(out, "        area : {};", liberty_number(cell.area))?;
+    if let Some(ff) = &cell.ff {
+        writeln!(out, "        ff (\"{}\", \"{}\") {{", ff.variable_1, ff.variable_2)?;
+        writeln!(out, "            clocked_on : \"{}\";", ff.clocked_on)?;
+        writeln!(out, "            next_state : \"{}\";", ff.next_state)?;
+        if let Some(clear) = &ff.clear {
+            writeln!(out, "            clear : \"{clear}\";")?;
+        }
+        if let Some(preset) = &ff.preset {
+            writeln!(out, "            preset : \"{preset}\";")?;
+        }
+        writeln!(out, "        }}")?;
+    }
+    let nwell = &pg_pin_of(cell, "nwell")?.name;
+    let pwell = &pg_pin_of(cell, "pwell")?.name;
+    for pg in &cell.pg_pins {
+        writeln!(out, "        pg_pin (\"{}\") {{", pg.name)?;
+        writeln!(out, "            pg_type : \"{}\";", pg.pg_type)?;
+        match pg.pg_type.as_str() {
+            "primary_power" => writeln!(out, "            related_bias_pin : \"{nwell}\";")?,
+            "primary_ground" => writeln!(out, "            related_bias_pin : \"{pwell}\";")?,
+            _ => writeln!(out, "            physical_connection : \"device_layer\";")?,
+        }
+        writeln!(out, "            voltage_name : \"{}\";", pg.voltage_name)?;
+        writeln!(out, "        }}")?;
+    }
+    let power = &pg_pin_of(cell, "primary_power")?.name;
+    let ground = &pg_pin_of(cell, "primary_ground")?.name;
+    for pin in &cell.pins {
+        write_pin(out, pin, power, ground)?;
+    }
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_pin(out: &mut String, pin: &PinModel, power: &str, ground: &str) -> Result<()> {
+    writeln!(out, "        pin (\"{}\") {{", pin.name)?;
+    match pin.direction {
+        Direction::Input => {
+            let (Some(rise), Some(fall)) = (pin.rise_capacitance, pin.fall_capacitance) else {
+                bail!("pin {}: input pin without capacitance", pin.name)
+            };
+            writeln!(out, "            direction : \"input\";")?;
+            writeln!(out, "            capacitance : {};", liberty_number(0.5 * (rise + fall)))?;
+            writeln!(out, "            rise_capacitance : {};", liberty_number(rise))?;
+            writeln!(out, "            fall_capacitance : {};", liberty_number(fall))?;
+            writeln!(out, "            clock : \"{}\";", pin.clock)?;
+        }
+        Direction::Output => {
+            let (Some(function), Some(max_cap)) = (&pin.function, pin.max_capacitance) else {
+                bail!("pin {}: output pin without function or max_capacitance", pin.name)
+            };
+            writeln!(out, "            direction : \"output\";")?;
+            writeln!(out, "            function : \"{function}\";")?;
+            writeln!(out, "            max_capacitance : {};", liberty_number(max_cap))?;
+        }
+    }
+    writeln!(out, "            related_power_pin : \"{power}\";")?;
+    writeln!(out, "            related_ground_pin : \"{ground}\";")?;
+    for group in &pin.timing {
+        writeln!(out, "            timing () {{")?;
+        writeln!(out, "                related_pin : \"{}\";", group.related_pin)?;
+        writeln!(out, "                timing_type : \"{}\";", group.timing_type)?;
+        writeln!(out, "                timing_sense : \"{}\";", group.timing_sense)?;
+        let mut tables: Vec<&(TableKind, Table2)> = group.tables.iter().collect();
+        tables.sort_by_key(|(kind, _)| *kind);
+        for (kind, table) in tables {
+            write_table(out, *kind, table)?;
+        }
+        writeln!(out, "            }}")?;
+    }
+    writeln!(out, "        }}")?;
+    Ok(())
+}
+
+/// One table group as the kit writes it: its template, its own index_1 and index_2, and one
+/// quoted values row per index_1 point, rows joined by `, \` and a line break.
+fn write_table(out: &mut String, kind: TableKind, table: &Table2) -> Result<()> {
+    let pad = " ".repeat(20);
+    writeln!(
+        out,
+        "{}{kind} (\"{}\") {{",
+        &pad[4..],
+        template_name(table.index_1.len(), table.index_2.len())
+    )?;
+    writeln!(out, "{pad}index_1(\"{}\");", number_list(&table.index_1))?;
+    writeln!(out, "{pad}index_2(\"{}\");", number_list(&table.index_2))?;
+    let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", number_list(row))).collect();
+    writeln!(out, "{pad}values({});", rows.join(&format!(", \\\n{pad}    ")))?;
+    writeln!(out, "{}}}", &pad[4..])?;
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::arc::{TimingSense, TimingType};
+
+    const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/write");
+
+    fn header() -> LibraryHeader {
+        LibraryHeader {
+            name: "utsig_sky130_fd_sc_hd__tt_025C_1v80".into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            corner: "tt_025C_1v80".into(),
+            process: 1.0,
+            voltage: 1.8,
+            temperature: 25.0,
+            comment: "utsig test sample, commit 0000000, cargo test --lib write".into(),
+        }
+    }
+
+    /// The two test cells, as the char stage writes build/char/tt/CELL.json.
+    fn cells() -> Vec<CellModel> {
+        ["buf_1", "dfrtp_1"]
+            .iter()
+            .map(|name| {
+                let path = format!("{CASES}/{name}.json");
+                let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+                serde_json::from_str(&text).unwrap_or_else(|e| panic!("{path}: {e}"))
+            })
+            .collect()
+    }
+
+    /// A Liberty group read back: group name, its arguments, attributes in order, subgroups.
+    #[derive(Debug, Default)]
+    struct Group {
+        kind: String,
+        args: Vec<String>,
+        attrs: Vec<(String, Vec<String>)>,
+        groups: Vec<Group>,
+    }
+
+    impl Group {
+        fn all(&self, kind: &str) -> impl Iterator<Item = &Group> {
+            let kind = kind.to_string();
+            self.groups.iter().filter(move |g| g.kind == kind)
+        }
+        fn group(&self, kind: &str, arg: &str) -> &Group {
+            self.all(kind)
+                .find(|g| g.args.first().map_or("", String::as_str) == arg)
+                .unwrap_or_else(|| panic!("no {kind} ({arg}) in {} {:?}", self.kind, self.args))
+        }
+        fn attr(&self, name: &str) -> Vec<&str> {
+            let found: Vec<_> = self.attrs.iter().filter(|(n, _)| n == name).collect();
+            assert_eq!(found.len(), 1, "attribute {name} in {} {:?}", self.kind, self.args);
+            found[0].1.iter().map(String::as_str).collect()
+        }
+        fn one(&self, name: &str) -> &str {
+            self.attr(name)[0]
+        }
+    }
+
+    /// A small reader of the Liberty subset the writer emits: groups, simple attributes
+    /// (`name : value ;`) and complex attributes (`name ( a, b ) ;`), strings in double quotes,
+    /// `\` line continuations.
+    fn parse(text: &str) -> Group {
+        let mut tokens = Vec::new();
+        let mut chars = text.chars().peekable();
+        while let Some(c) = chars.next() {
+            match c {
+                c if c.is_whitespace() || c == '\\' => {}
+                '"' => {
+                    tokens.push(format!("\"{}", chars.by_ref().take_while(|&c| c != '"').collect::<String>()))
+                }
+                '(' | ')' | '{' | '}' | ':' | ';' | ',' => tokens.push(c.to_string()),
+                _ => {
+                    let mut word = c.to_string();
+                    while let Some(&next) = chars.peek() {
+                        if next.is_whitespace() || "\"(){}:;,".contains(next) {
+                            break;
+                        }
+                        word.push(next);
+                        chars.next();
+                    }
+                    tokens.push(word);
+                }
+            }
+        }
+        let value = |t: &str| t.strip_prefix('"').unwrap_or(t).to_string();
+        let mut pos = 0;
+        fn body(tokens: &[String], pos: &mut usize, value: &dyn Fn(&str) -> String) -> Group {
+            let mut group = Group::default();
+            while *pos < tokens.len() && tokens[*pos] != "}" {
+                let name = tokens[*pos].clone();
+                *pos += 1;
+                if tokens[*pos] == ":" {
+                    group.attrs.push((name, vec![value(&tokens[*pos + 1])]));
+                    assert_eq!(tokens[*pos + 2], ";", "after {}", tokens[*pos + 1]);
+                    *pos += 3;
+                    continue;
+                }
+                assert_eq!(tokens[*pos], "(", "after {name}");
+                *pos += 1;
+                let mut args = Vec::new();
+                while tokens[*pos] != ")" {
+                    if tokens[*pos] != "," {
+                        args.push(value(&tokens[*pos]));
+                    }
+                    *pos += 1;
+                }
+                *pos += 1;
+                if tokens[*pos] == "{" {
+                    *pos += 1;
+                    let mut sub = body(tokens, pos, value);
+                    assert_eq!(tokens[*pos], "}");
+                    *pos += 1;
+                    sub.kind = name;
+                    sub.args = args;
+                    group.groups.push(sub);
+                } else {
+                    assert_eq!(tokens[*pos], ";", "after {name}(...)");
+                    *pos += 1;
+                    group.attrs.push((name, args));
+                }
+            }
+            group
+        }
+        let mut top = body(&tokens, &mut pos, &value);
+        assert_eq!(pos, tokens.len(), "text after the library group");
+        assert_eq!(top.groups.len(), 1, "one library group");
+        top.groups.remove(0)
+    }
+
+    fn numbers(list: &str) -> Vec<f64> {
+        list.split(',').map(|x| x.trim().parse::<f64>().unwrap_or_else(|e| panic!("{x:?}: {e}"))).collect()
+    }
+
+    fn assert_close(read: f64, model: f64, what: &str) {
+        let rel = if model == 0.0 { read.abs() } else { ((read - model) / model).abs() };
+        assert!(rel <= 1e-9, "{what}: read {read}, model {model}");
+    }
+
+    #[test]
+    fn two_cells_read_back() {
+        let cells = cells();
+        let text = write_library(&header(), &cells).unwrap();
+        let lib = parse(&text);
+        assert_eq!(lib.kind, "library");
+        assert_eq!(lib.args, ["utsig_sky130_fd_sc_hd__tt_025C_1v80"]);
+        assert_eq!(lib.attr("technology"), ["cmos"]);
+        assert_eq!(lib.one("delay_model"), "table_lookup");
+        assert_eq!(lib.one("time_unit"), "1ns");
+        assert_eq!(lib.one("voltage_unit"), "1V");
+        assert_eq!(lib.one("current_unit"), "1mA");
+        assert_eq!(lib.one("leakage_power_unit"), "1nW");
+        assert_eq!(lib.one("pulling_resistance_unit"), "1kohm");
+        assert_eq!(lib.attr("capacitive_load_unit"), ["1.0", "pf"]);
+        assert_eq!(lib.one("comment"), header().comment);
+        assert_eq!(lib.one("default_operating_conditions"), "tt_025C_1v80");
+        let oc = lib.group("operating_conditions", "tt_025C_1v80");
+        assert_eq!((oc.one("process"), oc.one("voltage"), oc.one("temperature")), ("1.0", "1.8", "25.0"));
+        assert_eq!((lib.one("nom_voltage"), lib.one("nom_temperature")), ("1.8", "25.0"));
+        assert_eq!(lib.one("slew_upper_threshold_pct_fall"), "80.0");
+        let maps: Vec<_> =
+            lib.attrs.iter().filter(|(n, _)| n == "voltage_map").map(|(_, a)| a.join(" ")).collect();
+        assert_eq!(maps, ["VPWR 1.8", "VGND 0.0", "VPB 1.8", "VNB 0.0"]);
+
+        // One template per table size, each with the index lengths in its name and axes.
+        let templates: Vec<_> = lib.all("lu_table_template").map(|t| t.args[0].as_str()).collect();
+        assert_eq!(templates, ["utsig_delay_3x4", "utsig_delay_5x6", "utsig_delay_7x8"]);
+        let t = lib.group("lu_table_template", "utsig_delay_3x4");
+        assert_eq!(t.one("variable_1"), "input_net_transition");
+        assert_eq!(t.one("variable_2"), "total_output_net_capacitance");
+        assert_eq!((numbers(t.one("index_1")).len(), numbers(t.one("index_2")).len()), (3, 4));
+
+        let names: Vec<_> = lib.all("cell").map(|c| c.args[0].as_str()).collect();
+        assert_eq!(names, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfrtp_1"]);
+        for model in &cells {
+            let cell = lib.group("cell", &model.name);
+            assert_eq!(cell.one("area").parse::<f64>().unwrap(), model.area);
+            let vpwr = cell.group("pg_pin", "VPWR");
+            assert_eq!(
+                (vpwr.one("pg_type"), vpwr.one("related_bias_pin"), vpwr.one("voltage_name")),
+                ("primary_power", "VPB", "VPWR")
+            );
+            let vgnd = cell.group("pg_pin", "VGND");
+            assert_eq!((vgnd.one("pg_type"), vgnd.one("related_bias_pin")), ("primary_ground", "VNB"));
+            for well in ["VPB", "VNB"] {
+                assert_eq!(cell.group("pg_pin", well).one("physical_connection"), "device_layer");
+            }
+            let pins: Vec<_> = cell.all("pin").map(|p| p.args[0].as_str()).collect();
+            let model_pins: Vec<_> = model.pins.iter().map(|p| p.name.as_str()).collect();
+            assert_eq!(pins, model_pins, "pins in model order");
+            for mp in &model.pins {
+                let pin = cell.group("pin", &mp.name);
+                assert_eq!((pin.one("related_power_pin"), pin.one("related_ground_pin")), ("VPWR", "VGND"));
+                if mp.direction == Direction::Input {
+                    let (rise, fall) = (mp.rise_capacitance.unwrap(), mp.fall_capacitance.unwrap());
+                    assert_eq!(pin.one("direction"), "input");
+                    assert_close(pin.one("capacitance").parse().unwrap(), 0.5 * (rise + fall), "capacitance");
+                    assert_close(pin.one("rise_capacitance").parse().unwrap(), rise, "rise_capacitance");
+                    assert_close(pin.one("fall_capacitance").parse().unwrap(), fall, "fall_capacitance");
+                    assert_eq!(pin.one("clock"), if mp.clock { "true" } else { "false" });
+                    continue;
+                }
+                assert_eq!(pin.one("direction"), "output");
+                assert_eq!(pin.one("function"), mp.function.as_deref().unwrap());
+                assert_close(
+                    pin.one("max_capacitance").parse().unwrap(),
+                    mp.max_capacitance.unwrap(),
+                    "max_capacitance",
+                );
+                let groups: Vec<_> = pin.all("timing").collect();
+                assert_eq!(groups.len(), mp.timing.len());
+                for (g, mg) in groups.iter().zip(&mp.timing) {
+                    assert_eq!(g.one("related_pin"), mg.related_pin);
+                    assert_eq!(g.one("timing_type"), mg.timing_type.liberty());
+                    assert_eq!(g.one("timing_sense"), mg.timing_sense.liberty());
+                    assert_eq!(g.groups.len(), mg.tables.len());
+                    for (tg, (kind, mt)) in g.groups.iter().zip(&mg.tables) {
+                        let at = format!("{} {} {kind}", model.name, mg.related_pin);
+                        assert_eq!(tg.kind, kind.liberty(), "{at}: table order");
+                        assert_eq!(tg.args, [template_name(mt.index_1.len(), mt.index_2.len())], "{at}");
+                        let index_1 = numbers(tg.one("index_1"));
+                        let index_2 = numbers(tg.one("index_2"));
+                        assert_eq!(
+                            (index_1.len(), index_2.len()),
+                            (mt.index_1.len(), mt.index_2.len()),
+                            "{at}: axes"
+                        );
+                        index_1.iter().zip(&mt.index_1).for_each(|(r, m)| assert_close(*r, *m, &at));
+                        index_2.iter().zip(&mt.index_2).for_each(|(r, m)| assert_close(*r, *m, &at));
+                        let rows = tg.attr("values");
+                        assert_eq!(rows.len(), mt.values.len(), "{at}: one row per index_1 point");
+                        for (row, mrow) in rows.iter().zip(&mt.values) {
+                            let row = numbers(row);
+                            assert_eq!(row.len(), mrow.len(), "{at}: one value per index_2 point");
+                            row.iter().zip(mrow).for_each(|(r, m)| assert_close(*r, *m, &at));
+                        }
+                    }
+                }
+            }
+        }
+
+        // The arcs named by the brief, by their Liberty strings.
+        let q = lib.group("cell", "sky130_fd_sc_hd__dfrtp_1").group("pin", "Q");
+        let arcs: Vec<_> = q
+            .all("timing")
+            .map(|g| {
+                let tables: Vec<_> = g.groups.iter().map(|t| t.kind.as_str()).collect();
+                (g.one("related_pin"), g.one("timing_type"), g.one("timing_sense"), tables.join(" "))
+            })
+            .collect();
+        assert_eq!(
+            arcs,
+            [
+                (
+                    "CLK",
+                    "rising_edge",
+                    "non_unate",
+                    "cell_rise cell_fall rise_transition fall_transition".into()
+                ),
+                ("RESET_B", "clear", "positive_unate", "cell_fall fall_transition".to_string()),
+            ]
+        );
+        let ff = lib.group("cell", "sky130_fd_sc_hd__dfrtp_1").group("ff", "IQ");
+        assert_eq!(ff.args, ["IQ", "IQ_N"]);
+        assert_eq!((ff.one("clocked_on"), ff.one("next_state"), ff.one("clear")), ("CLK", "D", "!RESET_B"));
+        let buf_x = lib.group("cell", "sky130_fd_sc_hd__buf_1").group("pin", "X");
+        let arc = buf_x.group("timing", "");
+        assert_eq!((arc.one("timing_type"), arc.one("timing_sense")), ("combinational", "positive_unate"));
+
+        // 0.1234 ns in the model is 0.1234 in the ns library, in row 1 (the second input
+        // transition, 0.2 ns) and column 2 (the third load, 0.08 pF) of the 3 x 4 table.
+        let cell_rise = &arc.groups[0];
+        assert_eq!(cell_rise.kind, "cell_rise");
+        assert_eq!(cells[0].pins[1].timing[0].tables[0].1.values[1][2], 0.1234);
+        assert_eq!(numbers(cell_rise.one("index_1")), [0.01, 0.2, 1.5]);
+        assert_eq!(numbers(cell_rise.one("index_2")), [0.0005, 0.01, 0.08, 0.35]);
+        let row_1: Vec<&str> = cell_rise.attr("values")[1].split(", ").collect();
+        assert_eq!(row_1[2], "0.1234");
+        // The values rows as the kit writes them: `values("...", \` then one row per line.
+        assert!(text.contains("values(\"0.053051, 0.09012, 0.36326, 1.4168\", \\\n"), "{text}");
+        assert!(text.contains("\", \\\n                        \"0.0"), "{text}");
+    }
+
+    #[test]
+    fn tables_are_written_in_liberty_order_whatever_the_model_order() {
+        let mut cells = cells();
+        cells[0].pins[1].timing[0].tables.reverse();
+        let lib = parse(&write_library(&header(), &cells).unwrap());
+        let arc = lib.group("cell", "sky130_fd_sc_hd__buf_1").group("pin", "X").group("timing", "");
+        let kinds: Vec<_> = arc.groups.iter().map(|t| t.kind.as_str()).collect();
+        assert_eq!(kinds, ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]);
+    }
+
+    #[test]
+    fn numbers_keep_ten_significant_digits() {
+        for (x, text) in [
+            (0.1234, "0.1234"),
+            (25.0, "25.0"),
+            (1.8, "1.8"),
+            (0.0, "0.0"),
+            (-40.0, "-40.0"),
+            (0.0005, "0.0005"),
+        ] {
+            assert_eq!(liberty_number(x), text);
+        }
+        assert_eq!(liberty_number(0.00178812345678), "0.001788123457");
+        for x in [
+            0.00178812345678,
+            1.2345678901234e-7,
+            12345.678901234,
+            0.0099999999999,
+            0.99999999996,
+            1e-3,
+            7.0 / 3.0,
+        ] {
+            let read: f64 = liberty_number(x).parse().unwrap();
+            assert!(((read - x) / x).abs() <= 5e-10, "{x} written as {}", liberty_number(x));
+        }
+    }
+
+    #[test]
+    fn file_name_follows_the_architecture() {
+        assert_eq!(library_file_name("tt_025C_1v80"), "utsig_sky130_fd_sc_hd__tt_025C_1v80.lib");
+    }
+
+    #[test]
+    fn corner_names_are_read_as_the_kit_writes_them() {
+        assert_eq!(corner_conditions("tt_025C_1v80"), Some((25.0, 1.8)));
+        assert_eq!(corner_conditions("ss_n40C_1v60"), Some((-40.0, 1.6)));
+        for bad in ["tt", "tt_025_1v80", "tt_025C_180", "tt_x25C_1v80", "tt_025C_1v80_x", "_025C_1v80"] {
+            assert_eq!(corner_conditions(bad), None, "{bad}");
+        }
+    }
+
+    fn fails(cells: &[CellModel], expected: &[&str]) {
+        fails_with(&header(), cells, expected)
+    }
+
+    fn fails_with(header: &LibraryHeader, cells: &[CellModel], expected: &[&str]) {
+        let err = format!("{:#}", write_library(header, cells).expect_err("a bad model must fail"));
+        for part in expected {
+            assert!(err.contains(part), "error {err:?} does not name {part:?}");
+        }
+    }
+
+    const BUF_ARC: &str =
+        "cell sky130_fd_sc_hd__buf_1, pin X, timing(related_pin A, timing_type combinational)";
+    const CLEAR_ARC: &str =
+        "cell sky130_fd_sc_hd__dfrtp_1, pin Q, timing(related_pin RESET_B, timing_type clear)";
+
+    fn buf_table(cells: &mut [CellModel], n: usize) -> &mut Table2 {
+        &mut cells[0].pins[1].timing[0].tables[n].1
+    }
+
+    #[test]
+    fn empty_cell_list_fails() {
+        fails(&[], &["utsig_sky130_fd_sc_hd__tt_025C_1v80", "the cell list is empty"]);
+    }
+
+    #[test]
+    fn values_not_matching_the_index_lengths_fail() {
+        let mut c = cells();
+        buf_table(&mut c, 0).values.pop();
+        fails(&c, &[BUF_ARC, "table cell_rise", "2 rows of values for 3 index_1 points"]);
+        let mut c = cells();
+        buf_table(&mut c, 1).values.push(vec![0.2; 4]);
+        fails(&c, &[BUF_ARC, "table cell_fall", "4 rows of values for 3 index_1 points"]);
+        let mut c = cells();
+        buf_table(&mut c, 2).values[2].pop();
+        fails(&c, &[BUF_ARC, "table rise_transition", "values row 2 has 3 values for 4 index_2 points"]);
+        let mut c = cells();
+        buf_table(&mut c, 3).values[0].push(0.3);
+        fails(&c, &[BUF_ARC, "table fall_transition", "values row 0 has 5 values for 4 index_2 points"]);
+    }
+
+    #[test]
+    fn non_increasing_index_fails() {
+        let mut c = cells();
+        let t = buf_table(&mut c, 0);
+        t.index_1[2] = t.index_1[1];
+        fails(
+            &c,
+            &[
+                BUF_ARC,
+                "table cell_rise",
+                "index_1 is not increasing",
+                "index_1[2] = 0.2 after index_1[1] = 0.2",
+            ],
+        );
+        let mut c = cells();
+        buf_table(&mut c, 1).index_2.swap(0, 1);
+        fails(&c, &[BUF_ARC, "table cell_fall", "index_2 is not increasing"]);
+        let mut c = cells();
+        buf_table(&mut c, 1).index_2[0] = f64::NAN;
+        fails(&c, &[BUF_ARC, "index_2[0] = NaN is not a finite, non-negative number"]);
+        let mut c = cells();
+        buf_table(&mut c, 1).index_2 = vec![];
+        fails(&c, &[BUF_ARC, "index_2 is empty"]);
+    }
+
+    #[test]
+    fn nan_or_negative_values_fail_and_zero_passes() {
+        let mut c = cells();
+        buf_table(&mut c, 0).values[0][0] = f64::NAN;
+        fails(&c, &[BUF_ARC, "table cell_rise", "delay values[0][0] = NaN"]);
+        let mut c = cells();
+        buf_table(&mut c, 1).values[2][3] = -1e-12;
+        fails(&c, &[BUF_ARC, "table cell_fall", "delay values[2][3] = -0.000000000001"]);
+        let mut c = cells();
+        c[1].pins[3].timing[1].tables[1].1.values[4][5] = -1e-12;
+        fails(&c, &[CLEAR_ARC, "table fall_transition", "transition values[4][5]"]);
+        let mut c = cells();
+        buf_table(&mut c, 3).values[1][1] = f64::INFINITY;
+        fails(&c, &[BUF_ARC, "table fall_transition", "transition values[1][1] = inf"]);
+        let mut c = cells();
+        buf_table(&mut c, 0).values[0][0] = 0.0;
+        buf_table(&mut c, 3).values[0][0] = 0.0;
+        write_library(&header(), &c).unwrap();
+    }
+
+    #[test]
+    fn timing_group_without_tables_fails() {
+        let mut c = cells();
+        c[1].pins[3].timing[1].tables.clear();
+        fails(&c, &[CLEAR_ARC, "timing group with no table"]);
+    }
+
+    #[test]
+    fn output_pin_without_function_fails() {
+        let mut c = cells();
+        c[1].pins[3].function = None;
+        fails(&c, &["cell sky130_fd_sc_hd__dfrtp_1, pin Q: output pin without function"]);
+    }
+
+    #[test]
+    fn input_pin_without_capacitance_fails() {
+        let mut c = cells();
+        c[1].pins[1].rise_capacitance = None;
+        fails(&c, &["cell sky130_fd_sc_hd__dfrtp_1, pin D: input pin without rise_capacitance"]);
+        let mut c = cells();
+        c[0].pins[0].fall_capacitance = None;
+        fails(&c, &["cell sky130_fd_sc_hd__buf_1, pin A: input pin without fall_capacitance"]);
+    }
+
+    #[test]
+    fn two_pins_of_one_name_fail() {
+        let mut c = cells();
+        c[1].pins[2].name = "D".into();
+        fails(&c, &["cell sky130_fd_sc_hd__dfrtp_1: two pins named D"]);
+    }
+
+    /// A change that makes a good model or header bad.
+    type CellGarble = fn(&mut Vec<CellModel>);
+    type HeaderGarble = fn(&mut LibraryHeader);
+
+    #[test]
+    fn other_garbled_models_fail() {
+        let cases: Vec<(CellGarble, &str)> = vec![
+            (|c| c[1].name = c[0].name.clone(), "two cells named sky130_fd_sc_hd__buf_1"),
+            (
+                |c| c[0].pins[1].timing[0].related_pin = "B".into(),
+                "related_pin B is not an input pin of the cell",
+            ),
+            (
+                |c| c[0].pins[1].timing[0].related_pin = "X".into(),
+                "related_pin X is not an input pin of the cell",
+            ),
+            (
+                |c| c[0].pins[1].timing[0].tables[1].0 = TableKind::CellRise,
+                "timing(related_pin A, timing_type combinational): two cell_rise tables",
+            ),
+            (
+                |c| {
+                    let twin = c[1].pins[3].timing[0].clone();
+                    c[1].pins[3].timing.push(twin)
+                },
+                "two timing() groups with related_pin CLK and timing_type rising_edge",
+            ),
+            (
+                |c| c[0].pg_pins.retain(|p| p.name != "VPB"),
+                "cell sky130_fd_sc_hd__buf_1: no pg_pin of pg_type nwell",
+            ),
+            (|c| c[0].pg_pins[0].pg_type = "ground".into(), "pg_pin VGND: pg_type \"ground\""),
+            (
+                |c| c[0].pg_pins[0].voltage_name = "VSS".into(),
+                "voltage_name \"VSS\" is not in the library's voltage_map",
+            ),
+            (
+                |c| c[0].pg_pins[0].voltage_name = "VPWR".into(),
+                "pg_pin VGND: pg_type primary_ground on voltage_name VPWR, which the voltage_map puts at the supply voltage",
+            ),
+            (
+                |c| c[0].pg_pins[2].voltage_name = "VNB".into(),
+                "pg_pin VPB: pg_type nwell on voltage_name VNB, which the voltage_map puts at 0",
+            ),
+            (|c| c[0].area = 0.0, "cell sky130_fd_sc_hd__buf_1: area 0 um^2"),
+            (|c| c[0].pins[1].max_capacitance = None, "pin X: output pin without max_capacitance"),
+            (
+                |c| c[0].pins[0].fall_capacitance = Some(-1e-6),
+                "pin A: fall_capacitance -0.000001 is not a positive number",
+            ),
+            (|c| c[0].pins[1].function = Some("A\"".into()), "holds a double quote"),
+            (
+                |c| {
+                    let arc = c[0].pins[1].timing[0].clone();
+                    c[0].pins[0].timing.push(arc)
+                },
+                "pin A: input pin with 1 timing() groups",
+            ),
+            (
+                |c| c[1].ff.as_mut().unwrap().next_state = String::new(),
+                "cell sky130_fd_sc_hd__dfrtp_1, ff: next_state is empty",
+            ),
+        ];
+        for (garble, expected) in cases {
+            let mut c = cells();
+            garble(&mut c);
+            fails(&c, &[expected]);
+        }
+    }
+
+    #[test]
+    fn garbled_headers_fail() {
+        let cases: Vec<(HeaderGarble, &str)> = vec![
+            (|h| h.time_unit = "1ps".into(), "time_unit \"1ps\" is not \"1ns\", the unit the cell model's times are in"),
+            (|h| h.voltage_unit = "1mV".into(), "voltage_unit \"1mV\" is not \"1V\""),
+            (|h| h.capacitive_load_unit.1 = "ff".into(), "capacitive_load_unit (1.0, \"ff\") is not (1.0, \"pf\")"),
+            (|h| h.capacitive_load_unit.0 = 1000.0, "capacitive_load_unit (1000.0, \"pf\") is not"),
+            (|h| h.current_unit = "1nA".into(), "current_unit \"1nA\" is not one of Liberty's values"),
+            (|h| h.slew_upper_threshold_pct_rise = 100.000001, "slew_upper_threshold_pct_rise 100.000001 is not a percentage"),
+            (|h| h.slew_lower_threshold_pct_fall = 80.0, "slew_lower_threshold_pct_fall 80 is not below slew_upper_threshold_pct_fall 80"),
+            (|h| h.slew_derate_from_library = 0.0, "slew_derate_from_library 0 is not in (0, 1]"),
+            (|h| h.voltage = 1.6, "corner tt_025C_1v80 names 25 C and 1.8 V but the header gives temperature 25 and voltage 1.6"),
+            (|h| h.temperature = -40.0, "but the header gives temperature -40"),
+            (|h| h.corner = "typical".into(), "corner \"typical\" is not named as the kit names its corners"),
+            (|h| h.comment = "two\nlines".into(), "comment \"two\\nlines\" holds"),
+            (|h| h.comment = String::new(), "comment is empty"),
+        ];
+        for (garble, expected) in cases {
+            let mut h = header();
+            garble(&mut h);
+            fails_with(&h, &cells(), &[expected]);
+        }
+        let mut h = header();
+        h.slew_upper_threshold_pct_rise = 100.0;
+        write_library(&h, &cells()).unwrap();
+    }
+
+    #[test]
+    fn timing_names_are_the_enums_liberty_strings() {
+        let c = cells();
+        assert_eq!(c[0].pins[1].timing[0].timing_type, TimingType::Combinational);
+        assert_eq!(c[1].pins[3].timing[0].timing_sense, TimingSense::NonUnate);
+        assert_eq!(c[1].pins[3].timing[1].timing_type, TimingType::Clear);
+    }
+
+    /// OpenSTA (`sta` on PATH) reads the written sample with no Warning or Error line. A
+    /// missing `sta` fails this test.
+    #[test]
+    fn opensta_reads_the_sample() {
+        let text = write_library(&header(), &cells()).unwrap();
+        let dir = std::env::temp_dir().join(format!("utsig-write-liberty-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let lib = dir.join(library_file_name("tt_025C_1v80"));
+        std::fs::write(&lib, &text).unwrap();
+        let script = format!("{CASES}/read_liberty.tcl");
+        let output = std::process::Command::new("sta")
+            .args(["-no_init", "-exit", &script])
+            .env("UTSIG_LIBERTY", &lib)
+            .output()
+            .unwrap_or_else(|e| panic!("cannot run sta (OpenSTA) from PATH: {e}; this test needs it"));
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        let report = format!("sta on {}:\nstdout:\n{stdout}\nstderr:\n{stderr}", lib.display());
+        assert!(output.status.success(), "{report}");
+        for line in stdout.lines().chain(stderr.lines()) {
+            assert!(!line.contains("Warning") && !line.contains("Error"), "{report}");
+        }
+        assert!(stdout.lines().any(|l| l.trim() == "utsig lib_cells 2"), "{report}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}
