@@ -1,1 +1,63 @@
-fn main() {}
+//! The utsig command line.
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+#[derive(Parser)]
+#[command(name = "utsig", version, about = "Local-variation characterisation of sky130_fd_sc_hd cells through libngspice")]
+struct Cli {
+    /// The configuration; the project's root is its folder.
+    #[arg(long, default_value = "utsig.toml", global = true)]
+    config: PathBuf,
+    /// Worker processes (default: the configuration's jobs, else the cores).
+    #[arg(long, global = true)]
+    jobs: Option<usize>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// The main job: characterise every configured cell and write the Liberty library.
+    Run,
+    /// Characterise one cell (build/char/CORNER/CELL.json); the library is not rewritten.
+    Char { cell: String },
+    /// Monte Carlo of one cell's first arc at an off-grid point: mean and sigma with the 95% interval.
+    Mc {
+        cell: String,
+        #[arg(long, default_value_t = 200)]
+        samples: u64,
+        /// Input slew in the library's time unit (default: an off-grid point of the kit's grid).
+        #[arg(long)]
+        slew: Option<f64>,
+        /// Output load in the library's capacitance unit (default: an off-grid point of the kit's grid).
+        #[arg(long)]
+        load: Option<f64>,
+    },
+    /// Internal: serve ngspice jobs on standard input and output from one run folder.
+    Worker {
+        #[arg(long)]
+        folder: PathBuf,
+    },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    let outcome: Result<()> = match cli.command {
+        Command::Worker { folder } => {
+            let stdin = std::io::stdin();
+            let stdout = std::io::stdout();
+            utsig::spice::worker::serve(&folder, stdin.lock(), stdout.lock())
+        }
+        Command::Run => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run()),
+        Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
+        Command::Mc { cell, samples, slew, load } => {
+            utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
+        }
+    };
+    if let Err(error) = outcome {
+        eprintln!("utsig: {error:#}");
+        std::process::exit(1);
+    }
+}

@@ -1,1 +1,254 @@
-//! (to be written)
+//! The stages of `utsig run` and their files under build/:
+//! extracted/CELL.spice (by `signoff extract`), char/CORNER/CELL.json (the characterised cell),
+//! lib/CORNER/utsig_sky130_fd_sc_hd__CORNER.lib (Liberty), mc/CORNER/CELL.json (Monte Carlo), and
+//! run-summary.json (stage times and counts). Each stage reads the previous one's files.
+
+use crate::cache::{model_stamps, Cache};
+use crate::cell::characterise::{self, Characterised, Setting};
+use crate::config::{self, Config};
+use crate::kit::header::{self, Header};
+use crate::kit::paths::Kit;
+use crate::spice::pool::{Counts, KeyContext, Pool};
+use crate::spice::session::NGSPICE_VERSION;
+use crate::write::liberty::{self, LibraryHeader};
+use anyhow::{bail, Context as _, Result};
+use serde::Serialize;
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
+use std::time::Instant;
+
+pub struct Context {
+    pub config: Config,
+    pub kit: Kit,
+    pub header: Header,
+    pub pool: Pool,
+    pub cache: Arc<Cache>,
+    pub stem: &'static str,
+    pub vdd: f64,
+    pub temp_c: f64,
+}
+
+#[derive(Serialize, Default)]
+pub struct StageFigures {
+    pub stage: String,
+    pub seconds: f64,
+    pub jobs_run: u64,
+    pub cache_hits: u64,
+    pub model_loads: u64,
+}
+
+/// Write a file by a temporary name and a rename, so no half file is ever read.
+pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
+    let folder = path.parent().context("a file with no folder")?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let temporary = folder.join(format!(".{}.{}.tmp", path.file_name().unwrap().to_string_lossy(), std::process::id()));
+    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
+    Ok(())
+}
+
+impl Context {
+    pub fn open(config_path: &Path, jobs: Option<usize>) -> Result<Context> {
+        let config = config::load(config_path)?;
+        let kit = Kit::open(&config.pdk_root, &config.pdk)?;
+        let stem = config::liberty_stem(&config.corner)?;
+        let (vdd, temp_c) = config::corner_voltage_temp(&config.corner)?;
+        let header = header::read_header(&kit.liberty(stem))?;
+        let cache = Arc::new(Cache::open(&config.build.join("cache"))?);
+        let mut files: Vec<PathBuf> = kit.model_files(&config.corner)?;
+        files.extend(kit.model_files(&format!("{}_mm", config.corner))?);
+        files.sort();
+        files.dedup();
+        let library = crate::spice::session::library_path(None);
+        let mut stamps = model_stamps(&files)?;
+        // The ngspice library itself: a rebuilt libngspice is another key.
+        if let Some(found) = resolve_library(&library) {
+            stamps.extend(model_stamps(&[found])?);
+        }
+        let executable = std::env::current_exe().context("cannot find the utsig executable for the workers")?;
+        let pool = Pool {
+            workers: jobs.unwrap_or(config.jobs).max(1),
+            runs_dir: config.build.join("runs"),
+            executable,
+            cache: Some(cache.clone()),
+            key_context: KeyContext { ngspice_version: NGSPICE_VERSION.to_string(), model_files: stamps },
+            counts: Arc::new(Counts::default()),
+            show_progress: true,
+        };
+        Ok(Context { config, kit, header, pool, cache, stem, vdd, temp_c })
+    }
+
+    fn extracted(&self, cell: &str) -> PathBuf {
+        self.config.build.join("extracted").join(format!("{cell}.spice"))
+    }
+
+    /// The C-extracted netlists by `signoff extract`, for the cells that lack one.
+    pub fn ensure_extracted(&self, cells: &[String]) -> Result<()> {
+        let missing: Vec<&String> = cells.iter().filter(|cell| !self.extracted(cell).exists()).collect();
+        if missing.is_empty() {
+            return Ok(());
+        }
+        let status = std::process::Command::new("signoff")
+            .current_dir(&self.config.root)
+            .args(["extract", "signoff/utsig.toml"])
+            .args(missing.iter().map(|cell| cell.as_str()))
+            .status()
+            .context("cannot run `signoff extract`, which writes the netlists Utsig characterises (is signoff on PATH?)")?;
+        if !status.success() {
+            bail!("`signoff extract signoff/utsig.toml` failed ({status})");
+        }
+        for cell in missing {
+            if !self.extracted(cell).exists() {
+                bail!("`signoff extract` wrote no {}", self.extracted(cell).display());
+            }
+        }
+        Ok(())
+    }
+
+    fn char_path(&self, cell: &str) -> PathBuf {
+        self.config.build.join("char").join(&self.config.corner).join(format!("{cell}.json"))
+    }
+
+    /// Characterise one cell and write build/char/CORNER/CELL.json.
+    pub fn char_cell(&self, cell: &str) -> Result<Characterised> {
+        self.ensure_extracted(&[cell.to_string()])?;
+        let setting = Setting {
+            root: &self.config.root,
+            header: &self.header,
+            kit_liberty: &self.kit.liberty(self.stem),
+            kit_lef: &self.kit.lef(),
+            models: &self.kit.combined_lib(),
+            section: &self.config.corner,
+            extracted: self.extracted(cell),
+            vdd: self.vdd,
+            temp_c: self.temp_c,
+            pool: &self.pool,
+        };
+        self.check_driver_waveform()?;
+        let found = characterise::characterise(&setting, cell)?;
+        write_atomically(&self.char_path(cell), &serde_json::to_string_pretty(&found)?)?;
+        Ok(found)
+    }
+
+    /// The written library states no driver waveform, so readers (signoff, OpenSTA) take a
+    /// straight ramp; Utsig's edges are that ramp. The kit's must be one too.
+    fn check_driver_waveform(&self) -> Result<()> {
+        for waveform in &self.header.driver_waveforms {
+            for (row, times) in waveform.times.iter().enumerate() {
+                let (first, last) = (times[0], times[times.len() - 1]);
+                let (low, high) = (waveform.index_2_share[0], waveform.index_2_share[times.len() - 1]);
+                for (time, share) in times.iter().zip(&waveform.index_2_share) {
+                    let straight = first + (last - first) * (share - low) / (high - low);
+                    if (time - straight).abs() > 1e-6 * (last - first).abs().max(1e-12) {
+                        bail!("the kit's driver waveform {} is not a straight ramp (row {row}); Utsig's stimulus and the written library assume one", waveform.name);
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    pub fn library_path(&self) -> PathBuf {
+        self.config.build.join("lib").join(&self.config.corner).join(liberty::library_file_name(self.stem))
+    }
+
+    /// Read each configured cell's build/char file and write the corner's Liberty library.
+    pub fn write_library(&self, made_by: &str) -> Result<PathBuf> {
+        let mut cells = Vec::new();
+        for cell in &self.config.cells {
+            let path = self.char_path(cell);
+            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig char {cell}`)", path.display()))?;
+            let found: Characterised = serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))?;
+            cells.push(found.model);
+        }
+        let units = &self.header.units;
+        let t = &self.header.thresholds;
+        let header = LibraryHeader {
+            name: format!("utsig_sky130_fd_sc_hd__{}", self.stem),
+            time_unit: units.time_unit.clone(),
+            voltage_unit: units.voltage_unit.clone(),
+            current_unit: units.current_unit.clone(),
+            leakage_power_unit: units.leakage_power_unit.clone(),
+            pulling_resistance_unit: units.pulling_resistance_unit.clone(),
+            capacitive_load_unit: units.capacitive_load_unit.clone(),
+            input_threshold_pct_rise: t.input_threshold_pct_rise,
+            input_threshold_pct_fall: t.input_threshold_pct_fall,
+            output_threshold_pct_rise: t.output_threshold_pct_rise,
+            output_threshold_pct_fall: t.output_threshold_pct_fall,
+            slew_lower_threshold_pct_rise: t.slew_lower_threshold_pct_rise,
+            slew_upper_threshold_pct_rise: t.slew_upper_threshold_pct_rise,
+            slew_lower_threshold_pct_fall: t.slew_lower_threshold_pct_fall,
+            slew_upper_threshold_pct_fall: t.slew_upper_threshold_pct_fall,
+            slew_derate_from_library: t.slew_derate_from_library,
+            corner: self.stem.to_string(),
+            process: 1.0,
+            voltage: self.vdd,
+            temperature: self.temp_c,
+            comment: made_by.to_string(),
+        };
+        let text = liberty::write_library(&header, &cells)?;
+        let path = self.library_path();
+        write_atomically(&path, &text)?;
+        Ok(path)
+    }
+
+    fn figures(&self, stage: &str, started: Instant, before: (u64, u64, u64)) -> StageFigures {
+        let counts = &self.pool.counts;
+        StageFigures {
+            stage: stage.to_string(),
+            seconds: started.elapsed().as_secs_f64(),
+            jobs_run: counts.runs() - before.0,
+            cache_hits: counts.cache_hits() - before.1,
+            model_loads: counts.model_loads() - before.2,
+        }
+    }
+
+    fn counts(&self) -> (u64, u64, u64) {
+        let counts = &self.pool.counts;
+        (counts.runs(), counts.cache_hits(), counts.model_loads())
+    }
+
+    /// The main job: every configured cell, then the library; stage times and counts are printed
+    /// and written to build/run-summary.json.
+    pub fn run(&self) -> Result<()> {
+        let mut stages = Vec::new();
+        let started = Instant::now();
+        self.ensure_extracted(&self.config.cells)?;
+        stages.push(self.figures("extract", started, self.counts()));
+        for cell in &self.config.cells {
+            let (before, started) = (self.counts(), Instant::now());
+            self.char_cell(cell).with_context(|| format!("characterising {cell}"))?;
+            stages.push(self.figures(&format!("char {cell}"), started, before));
+        }
+        let (before, started) = (self.counts(), Instant::now());
+        let made_by = format!("Utsig {} nominal tables, {} corner; `utsig run`", env!("CARGO_PKG_VERSION"), self.config.corner);
+        let path = self.write_library(&made_by)?;
+        stages.push(self.figures("write liberty", started, before));
+        println!("wrote {}", path.display());
+        let counts = &self.pool.counts;
+        println!("{:<40} {:>9} {:>9} {:>11} {:>11}", "stage", "seconds", "runs", "cache hits", "model loads");
+        for stage in &stages {
+            println!("{:<40} {:>9.1} {:>9} {:>11} {:>11}", stage.stage, stage.seconds, stage.jobs_run, stage.cache_hits, stage.model_loads);
+        }
+        if counts.runs() == 0 {
+            println!("every result came from the cache: no ngspice run ({} cache hits)", counts.cache_hits());
+        } else {
+            println!("{} ngspice runs, {} cache hits, {} model loads", counts.runs(), counts.cache_hits(), counts.model_loads());
+        }
+        write_atomically(&self.config.build.join("run-summary.json"), &serde_json::to_string_pretty(&stages)?)?;
+        Ok(())
+    }
+
+    /// `utsig mc CELL`: see mc/sample.rs.
+    pub fn monte_carlo(&self, cell: &str, samples: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+        crate::mc::sample::command(self, cell, samples, slew, load)
+    }
+}
+
+/// The file the dynamic loader would open for a bare library name, searched in the usual folders.
+fn resolve_library(name: &Path) -> Option<PathBuf> {
+    if name.components().count() > 1 {
+        return name.exists().then(|| name.to_path_buf());
+    }
+    ["/usr/local/lib", "/usr/lib/x86_64-linux-gnu", "/usr/lib", "/lib/x86_64-linux-gnu"].iter().map(|folder| Path::new(folder).join(name)).find(|path| path.exists())
+}

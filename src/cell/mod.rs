@@ -2,4 +2,9 @@
 //! arc, and the measured delay, slew and pin-capacitance tables.
 
 pub mod arc;
+pub mod characterise;
+pub mod grid;
+pub mod kinds;
 pub mod model;
+pub mod netlist;
+pub mod stimulus;

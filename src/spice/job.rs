@@ -24,7 +24,7 @@ pub struct Job {
     pub point_limit: u64,
     pub crossings: Vec<CrossingSpec>,
     pub integrals: Vec<IntegralSpec>,
-    /// Values read before the analysis, after the setup (device parameters such as
+    /// Values read after the seed and before the setup's alters (device parameters such as
     /// `@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]`): a Monte Carlo sample's draws.
     pub reads: Vec<String>,
 }

@@ -89,9 +89,7 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut
         state.session.command("mc_source").with_context(|| format!("drawing sample {seed} of {}", job.label))?;
     }
     let session = &mut state.session;
-    for command in &job.setup {
-        session.command(command).with_context(|| format!("setting up {}", job.label))?;
-    }
+    // The draws are read before any alter (DR5).
     let mut reads = Vec::with_capacity(job.reads.len());
     for name in &job.reads {
         let values = session.vector(name).with_context(|| format!("reading {name} for {}", job.label))?;
@@ -99,6 +97,9 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut
             [value] if value.is_finite() => reads.push(*value),
             _ => bail!("{name} read {} values for {}, not one finite value", values.len(), job.label),
         }
+    }
+    for command in &job.setup {
+        session.command(command).with_context(|| format!("setting up {}", job.label))?;
     }
     let points = session.run_background(&job.analysis, job.point_limit).with_context(|| format!("running {}", job.label))?;
     let time = session.vector("time").with_context(|| format!("after {}", job.label))?;

@@ -1,0 +1,201 @@
+//! Monte Carlo samples of an arc at one point (architecture section 3, Monte Carlo).
+//!
+//! A sample is one job on the tt_mm deck with its own seed, seed_base + i: the worker runs
+//! `setseed`, then `mc_source`, which parses the circuit again with fresh draws, then reads each
+//! transistor's [delvto], then sets the point's sources and load by `alter` and runs the transient.
+//! Each draw is the read value minus the same transistor's nominal delvto, read on the tt deck
+//! before any alter (DR5): pfet_01v8_hvt's nominal is not zero.
+
+use super::stats;
+use crate::cell::arc::Edge;
+use crate::cell::characterise::{self, Setting};
+use crate::cell::kinds::{describe, ArcSpec, CellKind};
+use crate::cell::netlist::{self, Netlist};
+use crate::cell::stimulus::{self, Conditions};
+use crate::run::{write_atomically, Context};
+use crate::spice::job::Job;
+use crate::spice::pool::Pool;
+use anyhow::{anyhow, bail, Context as _, Result};
+use serde::{Deserialize, Serialize};
+
+/// Models whose draw sits in [delvto]; special_nfet_01v8's sits in its model card and comes with
+/// the device layer.
+pub const DELVTO_MODELS: &[&str] = &["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"];
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Sample {
+    pub seed: u64,
+    /// Delay of each measured output edge, in the library's time unit, in the arc's edge order.
+    pub delays: Vec<f64>,
+    /// Each transistor's draw in volts, in netlist order.
+    pub draws_v: Vec<f64>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Samples {
+    pub cell: String,
+    pub arc: String,
+    pub slew: f64,
+    pub load: f64,
+    pub edges: Vec<Edge>,
+    pub nominal_delays: Vec<f64>,
+    pub transistors: Vec<String>,
+    pub nominal_delvto_v: Vec<f64>,
+    pub samples: Vec<Sample>,
+}
+
+/// The transistors whose draw is read, and the names ngspice gives their [delvto].
+pub fn delvto_reads(netlist: &Netlist) -> Result<(Vec<String>, Vec<String>)> {
+    let mut names = Vec::new();
+    let mut reads = Vec::new();
+    for transistor in &netlist.transistors {
+        if !DELVTO_MODELS.contains(&transistor.model.as_str()) {
+            bail!("{}: transistor {} is a {}, whose draw is not read yet (it comes with the device layer)", netlist.cell, transistor.name, transistor.model);
+        }
+        names.push(transistor.name.clone());
+        reads.push(format!("@{}[delvto]", netlist.instance_path(transistor)));
+    }
+    Ok((names, reads))
+}
+
+/// Run the nominal point and `count` samples of `arc` at (slew, load).
+#[allow(clippy::too_many_arguments)]
+pub fn samples(
+    pool: &Pool,
+    kind: &CellKind,
+    arc: &ArcSpec,
+    netlist: &Netlist,
+    nominal_deck: &[String],
+    sampled_deck: &[String],
+    conditions: &Conditions,
+    seed_base: u64,
+    count: u64,
+    slew: f64,
+    load: f64,
+) -> Result<Samples> {
+    let sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
+    if sequences.len() != 1 {
+        bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
+    }
+    let sequence = &sequences[0];
+    let (transistors, reads) = delvto_reads(netlist)?;
+    let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
+    let mut jobs = Vec::new();
+    let mut nominal = stimulus::job(0, label("nominal"), nominal_deck, kind, sequence, load, conditions);
+    nominal.reads = reads.clone();
+    jobs.push(nominal);
+    for index in 0..count {
+        let seed = stats::sample_seed(seed_base, index)?;
+        let mut job: Job = stimulus::job(index + 1, label(&format!("sample {index} (seed {seed})")), sampled_deck, kind, sequence, load, conditions);
+        job.seed = Some(seed);
+        job.reads = reads.clone();
+        jobs.push(job);
+    }
+    let answers = pool.run(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
+    let mut answers = answers.into_iter();
+    let nominal = answers.next().unwrap().map_err(|error| anyhow!(error))?;
+    let nominal_delays: Vec<f64> = stimulus::measured(sequence, &nominal.crossings_s, conditions)?.iter().map(|found| found.delay).collect();
+    let mut found = Vec::new();
+    let mut errors = Vec::new();
+    for (index, answer) in answers.enumerate() {
+        match answer.map_err(|error| anyhow!(error)).and_then(|outcome| Ok((stimulus::measured(sequence, &outcome.crossings_s, conditions)?, outcome.reads))) {
+            Ok((measured, values)) => found.push(Sample {
+                seed: jobs[index + 1].seed.unwrap(),
+                delays: measured.iter().map(|one| one.delay).collect(),
+                draws_v: values.iter().zip(&nominal.reads).map(|(value, nominal)| value - nominal).collect(),
+            }),
+            Err(error) => errors.push(format!("{error:#}")),
+        }
+    }
+    if !errors.is_empty() {
+        bail!("{} of {count} samples failed; none is replaced:\n{}", errors.len(), errors.join("\n"));
+    }
+    Ok(Samples {
+        cell: kind.name.to_string(),
+        arc: format!("{}->{} {}", arc.related, arc.pin, arc.timing_type),
+        slew,
+        load,
+        edges: sequence.measured.iter().map(|output| output.edge).collect(),
+        nominal_delays,
+        transistors,
+        nominal_delvto_v: nominal.reads,
+        samples: found,
+    })
+}
+
+/// An off-grid point inside a grid: the middle of the cell between the third and fourth index
+/// values of each axis (or the last cell where an axis is shorter).
+pub fn off_grid(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64)> {
+    let middle = |index: &[f64]| -> Result<f64> {
+        if index.len() < 2 {
+            bail!("an index of {} values has no cell", index.len());
+        }
+        let at = 2.min(index.len() - 2);
+        Ok(0.5 * (index[at] + index[at + 1]))
+    };
+    Ok((middle(index_1)?, middle(index_2)?))
+}
+
+/// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
+/// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
+pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+    let kind = describe(cell)?;
+    let arc = kind.arcs.first().context("a cell with no arc")?;
+    context.ensure_extracted(&[cell.to_string()])?;
+    let extracted = context.config.build.join("extracted").join(format!("{cell}.spice"));
+    let netlist = netlist::read(&extracted, cell)?;
+    let liberty = context.kit.liberty(context.stem);
+    let grids = crate::kit::header::read_grids(&liberty, cell)?;
+    let grid = grids
+        .iter()
+        .find(|grid| grid.pin == arc.pin && grid.related_pin == arc.related && grid.table == arc.tables[0].liberty())
+        .ok_or_else(|| anyhow!("{cell}: the kit has no grid for {}->{}", arc.related, arc.pin))?;
+    let (default_slew, default_load) = off_grid(&grid.index_1, &grid.index_2)?;
+    let (slew, load) = (slew.unwrap_or(default_slew), load.unwrap_or(default_load));
+    let mc_section = format!("{}_mm", context.config.corner);
+    let setting = |section: &'static str| Setting {
+        root: &context.config.root,
+        header: &context.header,
+        kit_liberty: &liberty,
+        kit_lef: &liberty,
+        models: &context.kit.combined_lib(),
+        section,
+        extracted: extracted.clone(),
+        vdd: context.vdd,
+        temp_c: context.temp_c,
+        pool: &context.pool,
+    };
+    let nominal_section: &'static str = Box::leak(context.config.corner.clone().into_boxed_str());
+    let sampled_section: &'static str = Box::leak(mc_section.into_boxed_str());
+    let nominal_deck = characterise::arc_deck(&setting(nominal_section), &kind, &netlist)?;
+    let sampled_deck = characterise::arc_deck(&setting(sampled_section), &kind, &netlist)?;
+    let conditions = characterise::conditions(&context.header, context.vdd);
+    let found = samples(&context.pool, &kind, arc, &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
+    let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
+    write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
+    println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, seeds {}..{}", cell, found.arc, context.config.seed_base, context.config.seed_base + count - 1);
+    println!("{:<6} {:>12} {:>12} {:>12} {:>24}", "edge", "nominal ns", "mean ns", "sigma ps", "sigma 95% interval ps");
+    for (at, edge) in found.edges.iter().enumerate() {
+        let delays: Vec<f64> = found.samples.iter().map(|sample| sample.delays[at]).collect();
+        let (mean, sigma) = stats::mean_sigma(&delays)?;
+        let (low, high) = stats::sigma_interval_95(sigma, delays.len())?;
+        let ps = 1e3 * context.header.units.time_s / 1e-9;
+        println!("{:<6} {:>12.5} {:>12.5} {:>12.3} {:>11.3} to {:<10.3}", edge.liberty(), found.nominal_delays[at], mean, sigma * ps, low * ps, high * ps);
+    }
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_off_grid_point() {
+        let (x, y) = off_grid(&[0.01, 0.02, 0.05, 0.12, 0.28], &[0.0005, 0.0016, 0.005, 0.016]).unwrap();
+        assert!((x - 0.085).abs() < 1e-12 && (y - 0.0105).abs() < 1e-12);
+        // A two-point axis uses its only cell; a one-point axis fails.
+        assert!((off_grid(&[0.1, 0.3], &[1.0, 2.0]).unwrap().0 - 0.2).abs() < 1e-12);
+        assert!(off_grid(&[0.1], &[1.0, 2.0]).is_err());
+    }
+}
