@@ -1,0 +1,2 @@
+* Includes loop2.spice, which includes this file again.
+.inc loop2.spice

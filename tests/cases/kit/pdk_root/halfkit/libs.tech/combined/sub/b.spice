@@ -1,0 +1,2 @@
+* Leaf file.
+.param b_param=2
