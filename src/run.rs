@@ -66,8 +66,10 @@ impl Context {
             stamps.extend(model_stamps(&[found])?);
         }
         let executable = std::env::current_exe().context("cannot find the utsig executable for the workers")?;
+        let workers = jobs.unwrap_or(config.jobs).max(1);
         let pool = Pool {
-            workers: jobs.unwrap_or(config.jobs).max(1),
+
+            slots: Pool::slots(workers),
             runs_dir: config.build.join("runs"),
             executable,
             cache: Some(cache.clone()),

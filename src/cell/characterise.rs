@@ -115,7 +115,7 @@ fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result<&'g
 }
 
 /// Values at one (slew, load) point: for each table kind of the arc, the slowest side state's
-/// delay and that state's transition; plus the state's name.
+/// value and that state's name.
 type PointValues = BTreeMap<TableKind, (f64, String)>;
 
 struct ArcRunner<'a> {
@@ -173,14 +173,16 @@ impl ArcRunner<'_> {
             let mut values = PointValues::new();
             for table in self.arc.tables {
                 let edge = table.edge();
-                // The slowest side state by delay; its transition goes with it.
+                // The slowest side state: the largest delay, and the largest transition, each a
+                // continuous function of slew and load (the transition of the state with the
+                // largest delay jumps where another state becomes the slowest).
+                let value = |measured: &Measured| if table.is_delay() { measured.delay } else { measured.transition };
                 let slowest = states
                     .iter()
-                    .filter_map(|(state, edges)| edges.iter().find(|(found, _)| *found == edge).map(|(_, measured)| (state, *measured)))
-                    .max_by(|a, b| a.1.delay.total_cmp(&b.1.delay))
+                    .filter_map(|(state, edges)| edges.iter().find(|(found, _)| *found == edge).map(|(_, measured)| (state, value(measured))))
+                    .max_by(|a, b| a.1.total_cmp(&b.1))
                     .ok_or_else(|| anyhow!("{}: no {} edge was measured for {}", self.kind.name, edge, table))?;
-                let value = if table.is_delay() { slowest.1.delay } else { slowest.1.transition };
-                values.insert(*table, (value, slowest.0.clone()));
+                values.insert(*table, (slowest.1, slowest.0.clone()));
             }
             self.known.insert(key(wanted[at].0, wanted[at].1), values);
         }

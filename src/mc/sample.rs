@@ -152,23 +152,23 @@ pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, loa
         .ok_or_else(|| anyhow!("{cell}: the kit has no grid for {}->{}", arc.related, arc.pin))?;
     let (default_slew, default_load) = off_grid(&grid.index_1, &grid.index_2)?;
     let (slew, load) = (slew.unwrap_or(default_slew), load.unwrap_or(default_load));
-    let mc_section = format!("{}_mm", context.config.corner);
-    let setting = |section: &'static str| Setting {
+    let models = context.kit.combined_lib();
+    let lef = context.kit.lef();
+    let sampled_section = format!("{}_mm", context.config.corner);
+    let setting = |section| Setting {
         root: &context.config.root,
         header: &context.header,
         kit_liberty: &liberty,
-        kit_lef: &liberty,
-        models: &context.kit.combined_lib(),
+        kit_lef: &lef,
+        models: &models,
         section,
         extracted: extracted.clone(),
         vdd: context.vdd,
         temp_c: context.temp_c,
         pool: &context.pool,
     };
-    let nominal_section: &'static str = Box::leak(context.config.corner.clone().into_boxed_str());
-    let sampled_section: &'static str = Box::leak(mc_section.into_boxed_str());
-    let nominal_deck = characterise::arc_deck(&setting(nominal_section), &kind, &netlist)?;
-    let sampled_deck = characterise::arc_deck(&setting(sampled_section), &kind, &netlist)?;
+    let nominal_deck = characterise::arc_deck(&setting(&context.config.corner), &kind, &netlist)?;
+    let sampled_deck = characterise::arc_deck(&setting(&sampled_section), &kind, &netlist)?;
     let conditions = characterise::conditions(&context.header, context.vdd);
     let found = samples(&context.pool, &kind, arc, &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
     let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));

@@ -18,6 +18,11 @@ use std::sync::{Arc, Mutex};
 /// How many times a slot starts a new worker after one died.
 pub const RESTARTS: usize = 3;
 
+/// A worker takes up another deck (a model load, some seconds) only while that deck has at least
+/// this many jobs left for each worker that has it loaded already; else it waits for its own
+/// deck's jobs or ends its turn. A run is a fraction of a second, a load several seconds.
+pub const JOBS_PER_LOAD: usize = 16;
+
 /// What the cache key holds beside the job: the ngspice version and the model files' stamps.
 #[derive(Clone, Debug)]
 pub struct KeyContext {
@@ -48,7 +53,8 @@ impl Counts {
 }
 
 pub struct Pool {
-    pub workers: usize,
+    /// The worker processes, kept between calls of `run` with their decks loaded.
+    pub slots: Vec<Mutex<Slot>>,
     pub runs_dir: PathBuf,
     pub executable: PathBuf,
     pub cache: Option<Arc<Cache>>,
@@ -58,23 +64,50 @@ pub struct Pool {
     pub show_progress: bool,
 }
 
+/// One job slot: its worker process, if started, and how often it died.
+#[derive(Default)]
+pub struct Slot {
+    worker: Option<Worker>,
+    restarts: usize,
+}
+
+impl Pool {
+    /// `workers` empty slots.
+    pub fn slots(workers: usize) -> Vec<Mutex<Slot>> {
+        (0..workers.max(1)).map(|_| Mutex::new(Slot::default())).collect()
+    }
+}
+
 struct Queue {
     by_deck: HashMap<String, VecDeque<usize>>,
-    left: usize,
+    /// How many slots have each deck loaded.
+    holders: HashMap<String, usize>,
 }
 
 impl Queue {
-    /// The next job for a worker whose loaded deck is `loaded`: one of that deck if any is left,
-    /// else one of the deck with the most jobs left.
+    /// The next job for a worker whose loaded deck is `loaded`: one of that deck if any is left;
+    /// else one of the deck with the most jobs left per holder, if it has enough to pay for a load
+    /// or no worker holds it.
     fn take(&mut self, loaded: Option<&str>) -> Option<usize> {
         if let Some(deck) = loaded {
             if let Some(index) = self.by_deck.get_mut(deck).and_then(|queue| queue.pop_front()) {
-                self.left -= 1;
                 return Some(index);
             }
         }
-        let deck = self.by_deck.iter().filter(|(_, queue)| !queue.is_empty()).max_by(|a, b| a.1.len().cmp(&b.1.len()).then(b.0.cmp(a.0)))?.0.clone();
-        self.left -= 1;
+        let (deck, _) = self
+            .by_deck
+            .iter()
+            .filter(|(_, queue)| !queue.is_empty())
+            .map(|(deck, queue)| (deck, queue.len(), self.holders.get(deck).copied().unwrap_or(0)))
+            .filter(|(_, left, holders)| *holders == 0 || *left >= JOBS_PER_LOAD * holders)
+            .map(|(deck, left, holders)| (deck.clone(), left / (holders + 1)))
+            .max_by(|a, b| a.1.cmp(&b.1).then(b.0.cmp(&a.0)))?;
+        if let Some(old) = loaded {
+            if let Some(count) = self.holders.get_mut(old) {
+                *count = count.saturating_sub(1);
+            }
+        }
+        *self.holders.entry(deck.clone()).or_default() += 1;
         self.by_deck.get_mut(&deck).unwrap().pop_front()
     }
 }
@@ -169,24 +202,31 @@ impl Pool {
             }
             by_deck.entry(deck_hash(&job.deck)).or_default().push_back(index);
         }
-        let left = by_deck.values().map(|queue| queue.len()).sum();
-        let queue = Mutex::new(Queue { by_deck, left });
+        let mut holders: HashMap<String, usize> = HashMap::new();
+        for slot in &self.slots {
+            if let Some(deck) = slot.lock().unwrap().worker.as_ref().and_then(|worker| worker.loaded.clone()) {
+                *holders.entry(deck).or_default() += 1;
+            }
+        }
+        let queue = Mutex::new(Queue { by_deck, holders });
         let results = Mutex::new(results);
-        let slots = self.workers.max(1).min(left.max(1));
         let step = (total / 20).max(1) as u64;
         self.progress(stage, done.load(Ordering::SeqCst), total);
         std::thread::scope(|scope| {
-            for slot in 0..slots {
+            for (number, slot) in self.slots.iter().enumerate() {
                 let (queue, results, keys, done) = (&queue, &results, &keys, &done);
                 scope.spawn(move || {
-                    let folder = self.runs_dir.join(format!("w{slot:02}"));
-                    let mut worker: Option<Worker> = None;
-                    let mut restarts = 0;
+                    let folder = self.runs_dir.join(format!("w{number:02}"));
+                    let mut slot = slot.lock().unwrap();
                     loop {
-                        let loaded = worker.as_ref().and_then(|worker| worker.loaded.clone());
+                        if slot.worker.is_none() && slot.restarts > RESTARTS {
+                            // This slot gives up; the jobs left go to the others, or fail below.
+                            break;
+                        }
+                        let loaded = slot.worker.as_ref().and_then(|worker| worker.loaded.clone());
                         let Some(index) = queue.lock().unwrap().take(loaded.as_deref()) else { break };
                         let job = &jobs[index];
-                        let answer = self.one(job, &mut worker, &folder, &mut restarts);
+                        let answer = self.one(job, &mut slot, &folder);
                         if let (Ok(outcome), Some(cache)) = (&answer, &self.cache) {
                             if let Err(error) = cache.put(&keys[index], outcome) {
                                 eprintln!("warning: cannot store {} in the cache: {error:#}", job.label);
@@ -200,14 +240,28 @@ impl Pool {
                         if now % step == 0 || now as usize == total {
                             self.progress(stage, now, total);
                         }
-                        if worker.is_none() && restarts > RESTARTS {
-                            // This slot gives up; the jobs left go to the others, or fail below.
-                            break;
-                        }
                     }
                 });
             }
         });
+        // Jobs that no slot would take (every holder busy elsewhere, a deck too short to load
+        // twice) are run by the first slot able to.
+        let left: Vec<usize> = queue.into_inner().unwrap().by_deck.into_values().flatten().collect();
+        let mut results = results;
+        for index in left {
+            let mut taken = None;
+            for (number, slot) in self.slots.iter().enumerate() {
+                let mut slot = slot.lock().unwrap();
+                if slot.worker.is_some() || slot.restarts <= RESTARTS {
+                    taken = Some(self.one(&jobs[index], &mut slot, &self.runs_dir.join(format!("w{number:02}"))));
+                    break;
+                }
+            }
+            if let (Some(Ok(outcome)), Some(cache)) = (&taken, &self.cache) {
+                let _ = cache.put(&keys[index], outcome);
+            }
+            results.get_mut().unwrap()[index] = taken;
+        }
         results
             .into_inner()
             .unwrap()
@@ -217,20 +271,20 @@ impl Pool {
             .collect()
     }
 
-    fn one(&self, job: &Job, worker: &mut Option<Worker>, folder: &Path, restarts: &mut usize) -> Result<Outcome, String> {
-        if worker.is_none() {
-            if *restarts > RESTARTS {
-                return Err(format!("{}: the worker in {} died {} times", job.label, folder.display(), *restarts));
+    fn one(&self, job: &Job, slot: &mut Slot, folder: &Path) -> Result<Outcome, String> {
+        if slot.worker.is_none() {
+            if slot.restarts > RESTARTS {
+                return Err(format!("{}: the worker in {} died {} times", job.label, folder.display(), slot.restarts));
             }
             match Worker::start(&self.executable, folder) {
-                Ok(started) => *worker = Some(started),
+                Ok(started) => slot.worker = Some(started),
                 Err(error) => {
-                    *restarts += 1;
+                    slot.restarts += 1;
                     return Err(format!("{}: {error:#}", job.label));
                 }
             }
         }
-        let running = worker.as_mut().unwrap();
+        let running = slot.worker.as_mut().unwrap();
         match running.ask(job) {
             Ok(reply) => {
                 self.counts.runs.fetch_add(1, Ordering::SeqCst);
@@ -245,8 +299,8 @@ impl Pool {
                 }
             }
             Err(error) => {
-                *worker = None;
-                *restarts += 1;
+                slot.worker = None;
+                slot.restarts += 1;
                 self.counts.worker_deaths.fetch_add(1, Ordering::SeqCst);
                 Err(format!("{}: the worker in {} died while running it: {error:#}", job.label, folder.display()))
             }
@@ -262,5 +316,75 @@ impl Pool {
                 self.counts.model_loads()
             );
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::job::Job;
+
+    fn job(id: u64, label: &str, deck: &str) -> Job {
+        Job {
+            id,
+            label: label.to_string(),
+            deck: vec![format!("* {deck}"), ".end".to_string()],
+            seed: None,
+            setup: Vec::new(),
+            analysis: "tran 1p 1n".to_string(),
+            point_limit: 10,
+            crossings: Vec::new(),
+            integrals: Vec::new(),
+            reads: Vec::new(),
+        }
+    }
+
+    fn pool(workers: usize, folder: &Path) -> Pool {
+        Pool {
+            slots: Pool::slots(workers),
+            runs_dir: folder.to_path_buf(),
+            executable: Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pool/fake_worker.py"),
+            cache: None,
+            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
+            counts: Arc::new(Counts::default()),
+            show_progress: false,
+        }
+    }
+
+    #[test]
+    fn a_dead_worker_fails_its_job_and_the_rest_go_on() {
+        let folder = std::env::temp_dir().join(format!("utsig-pool-test-{}", std::process::id()));
+        let pool = pool(2, &folder);
+        let jobs: Vec<Job> = (0..12).map(|id| job(id, if id == 5 { "job 5 (die)" } else { "a job" }, "one deck")).collect();
+        let answers = pool.run("test", &jobs);
+        for (id, answer) in answers.iter().enumerate() {
+            if id == 5 {
+                let error = answer.as_ref().unwrap_err();
+                assert!(error.contains("job 5 (die)") && error.contains("died"), "{error}");
+            } else {
+                assert_eq!(answer.as_ref().unwrap().crossings_s, vec![id as f64]);
+            }
+        }
+        assert_eq!(pool.counts.worker_deaths.load(Ordering::SeqCst), 1);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn jobs_of_a_loaded_deck_stay_with_its_worker() {
+        let mut queue = Queue { by_deck: HashMap::new(), holders: HashMap::new() };
+        queue.by_deck.insert("a".into(), (0..3).collect());
+        queue.by_deck.insert("b".into(), (3..33).collect());
+        queue.holders.insert("a".into(), 1);
+        queue.holders.insert("b".into(), 1);
+        // A worker holding deck a takes a's jobs first, though b has more left.
+        assert_eq!(queue.take(Some("a")), Some(0));
+        // A fresh worker joins b, which has enough jobs for a second load (30 >= 16 x 1).
+        assert_eq!(queue.take(None), Some(3));
+        assert_eq!(queue.holders["b"], 2);
+        // With 29 left and two holders, a third load is not worth it (29 < 16 x 2): nothing.
+        assert_eq!(queue.take(Some("c")), None);
+        // A deck no worker holds is taken up whatever its length.
+        queue.by_deck.insert("d".into(), VecDeque::from(vec![99]));
+        assert_eq!(queue.take(Some("c")), Some(99));
     }
 }

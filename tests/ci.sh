@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# The test command (README): unit and integration tests, the main job on utsig.toml from an
+# empty build folder, its second run (which must run no ngspice), a Monte Carlo of clkbuf_4, and
+# `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
+# Each stage prints its time; signoff/pending is printed at the end.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+declare -a times=()
+stage() {
+    local name=$1; shift
+    local begin=$(date +%s)
+    echo "== $name"
+    "$@"
+    times+=("$(printf '%-34s %5d s' "$name" $(( $(date +%s) - begin )))")
+}
+
+second_run() {
+    local output
+    output=$(target/release/utsig run 2>&1)
+    echo "$output" | tail -n 8
+    echo "$output" | grep -q "every result came from the cache: no ngspice run" || { echo "the second run ran ngspice" >&2; return 1; }
+}
+
+signoff_run() {
+    signoff run signoff/utsig.toml | tee build/signoff.out
+    local verdict
+    verdict=$(tail -n 1 build/signoff.out)
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+        *) echo "signoff did not end OPEN or PASS: $verdict" >&2; return 1 ;;
+    esac
+}
+
+rm -rf build/cache build/char build/lib build/mc build/runs build/run-summary.json
+stage "build" cargo build --release --locked
+stage "unit and integration tests" cargo test --release --locked
+stage "utsig run (empty cache)" target/release/utsig run
+cp build/run-summary.json build/run-summary.first.json
+stage "utsig run (second, cached)" second_run
+stage "utsig mc clkbuf_4, 200 samples" target/release/utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200
+stage "signoff run" signoff_run
+
+echo "== signoff/pending (open rows)"
+grep -v '^\s*#' signoff/pending | grep -v '^\s*$'
+echo "== stage times"
+printf '%s\n' "${times[@]}"

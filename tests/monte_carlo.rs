@@ -1,0 +1,131 @@
+//! Monte Carlo samples through the workers: the same seed twice gives the same delays and draws,
+//! two seeds differ, and one sample agrees with a second simulation of it by the ngspice program
+//! in batch mode (its own `meas` on its own vectors), tightly enough to catch a factor of 2 or a
+//! swapped edge. Needs the kit ($PDK_ROOT), libngspice and the ngspice program: without them the
+//! test fails, never passes.
+
+use std::path::{Path, PathBuf};
+use std::sync::Arc;
+use utsig::cell::characterise::{self, Setting};
+use utsig::cell::kinds::describe;
+use utsig::cell::netlist;
+use utsig::cell::stimulus;
+use utsig::kit::header::read_header;
+use utsig::kit::paths::Kit;
+use utsig::mc::sample::{self, Samples};
+use utsig::spice::pool::{Counts, KeyContext, Pool};
+
+const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
+const SLEW_NS: f64 = 0.0878;
+const LOAD_PF: f64 = 0.0106;
+
+struct Bench {
+    pool: Pool,
+    nominal: Vec<String>,
+    sampled: Vec<String>,
+    netlist: netlist::Netlist,
+    conditions: stimulus::Conditions,
+    folder: PathBuf,
+}
+
+fn bench() -> Bench {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let kit = Kit::from_env().expect("the kit: set PDK_ROOT");
+    let header = read_header(&kit.liberty("tt_025C_1v80")).unwrap();
+    let extracted = root.join("tests/fixtures/extracted").join(format!("{CELL}.spice"));
+    let folder = std::env::temp_dir().join(format!("utsig-mc-test-{}", std::process::id()));
+    let pool = Pool {
+        slots: Pool::slots(2),
+        runs_dir: folder.clone(),
+        executable: PathBuf::from(env!("CARGO_BIN_EXE_utsig")),
+        cache: None,
+        key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
+        counts: Arc::new(Counts::default()),
+        show_progress: false,
+    };
+    let kind = describe(CELL).unwrap();
+    let netlist = netlist::read(&extracted, CELL).unwrap();
+    let (models, liberty, lef) = (kit.combined_lib(), kit.liberty("tt_025C_1v80"), kit.lef());
+    let deck = |section: &str| {
+        let setting = Setting {
+            root,
+            header: &header,
+            kit_liberty: &liberty,
+            kit_lef: &lef,
+            models: &models,
+            section,
+            extracted: extracted.clone(),
+            vdd: 1.8,
+            temp_c: 25.0,
+            pool: &pool,
+        };
+        characterise::arc_deck(&setting, &kind, &netlist).unwrap()
+    };
+    let (nominal, sampled) = (deck("tt"), deck("tt_mm"));
+    let conditions = characterise::conditions(&header, 1.8);
+    Bench { nominal, sampled, netlist, conditions, folder, pool }
+}
+
+fn run(bench: &Bench, seed_base: u64, count: u64) -> Samples {
+    let kind = describe(CELL).unwrap();
+    sample::samples(&bench.pool, &kind, &kind.arcs[0], &bench.netlist, &bench.nominal, &bench.sampled, &bench.conditions, seed_base, count, SLEW_NS, LOAD_PF).unwrap()
+}
+
+/// The same sample run by the ngspice program: the arc deck of tt_mm with a .control section that
+/// draws the sample, alters the same sources and load, and measures the delays with `meas`.
+fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64) {
+    let kind = describe(CELL).unwrap();
+    let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
+    let job = stimulus::job(0, "second".into(), &bench.sampled, &kind, sequence, LOAD_PF, &bench.conditions);
+    let (rise_at, fall_at) = (sequence.edges[0].time_s, sequence.edges[1].time_s);
+    let mut lines: Vec<String> = bench.sampled[..bench.sampled.len() - 1].to_vec();
+    lines.push(".control".into());
+    lines.push(format!("setseed {seed}"));
+    lines.push("mc_source".into());
+    lines.push(format!("let draw = @{}[delvto]", bench.netlist.instance_path(&bench.netlist.transistors[5])));
+    lines.push("print draw".into());
+    lines.extend(job.setup.iter().cloned());
+    lines.push(job.analysis.clone());
+    lines.push(format!("meas tran xrise when v(x)=0.9 rise=1 td={:e}", rise_at - 1e-10));
+    lines.push(format!("meas tran xfall when v(x)=0.9 fall=1 td={:e}", fall_at - 1e-10));
+    lines.push(".endc".into());
+    lines.push(".end".into());
+    std::fs::create_dir_all(&bench.folder).unwrap();
+    std::fs::write(bench.folder.join(".spiceinit"), utsig::spice::worker::SPICEINIT).unwrap();
+    let deck = bench.folder.join("second.sp");
+    std::fs::write(&deck, lines.join("\n") + "\n").unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&bench.folder).output().expect("the ngspice program");
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    let value = |name: &str| -> f64 {
+        let line = text.lines().find(|line| line.trim_start().starts_with(name) && line.contains('=')).unwrap_or_else(|| panic!("no {name} in:\n{text}"));
+        line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap()
+    };
+    ((value("xrise") - rise_at) / 1e-9, (value("xfall") - fall_at) / 1e-9, value("draw"))
+}
+
+#[test]
+fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
+    let bench = bench();
+    let first = run(&bench, 1000, 2);
+    let again = run(&bench, 1000, 2);
+    assert_eq!(first.samples, again.samples, "the same seeds gave other delays or draws");
+    let other = run(&bench, 1002, 1);
+    for sample in &first.samples {
+        assert_ne!(sample.delays, other.samples[0].delays);
+        assert_ne!(sample.draws_v, other.samples[0].draws_v);
+    }
+    // Each transistor's draw is its delvto less the nominal read on the tt deck.
+    assert_eq!(first.transistors.len(), 10);
+    assert!(first.samples[0].draws_v.iter().all(|draw| draw.abs() > 0.0 && draw.abs() < 0.3));
+
+    // A second simulation of sample 0 (seed 1000): rise and fall delays within 0.5%, and the
+    // draw of X5 (an nfet_01v8) equal to what the worker read, less the nominal.
+    let (rise, fall, delvto) = second_simulation(&bench, 1000);
+    let sample = &first.samples[0];
+    assert!((rise / sample.delays[0] - 1.0).abs() < 0.005, "rise {rise} ns by meas, {} ns by Utsig", sample.delays[0]);
+    assert!((fall / sample.delays[1] - 1.0).abs() < 0.005, "fall {fall} ns by meas, {} ns by Utsig", sample.delays[1]);
+    let draw = delvto - first.nominal_delvto_v[5];
+    // `print` gives 7 significant digits.
+    assert!((draw - sample.draws_v[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws_v[5]);
+    std::fs::remove_dir_all(&bench.folder).ok();
+}
