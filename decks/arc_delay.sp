@@ -10,7 +10,9 @@
 *   t_event + window the output has settled; the next edge of the same run, or the end
 *
 .lib {{models}} {{section}}
-.include {{netlist}}
+* The cell: the C-extracted netlist, either as the characteriser's reader writes it back or, in a
+* reference deck, by `.include` of the extracted file verbatim (DR7).
+{{netlist}}
 * The extracted netlist gives W and L in microns.
 .option scale=1e-6
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16

@@ -9,6 +9,7 @@ pub mod cell;
 pub mod config;
 pub mod kit;
 pub mod mc;
+pub mod report;
 pub mod run;
 pub mod spice;
 pub mod table;

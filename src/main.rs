@@ -35,6 +35,14 @@ enum Command {
         #[arg(long)]
         load: Option<f64>,
     },
+    /// Write the short report of the last run (tables only) from build/.
+    Report {
+        /// The run's name for the report: its commit and command.
+        #[arg(long)]
+        run: String,
+        #[arg(long, default_value = "reports/tt-first-cells.md")]
+        out: PathBuf,
+    },
     /// Internal: serve ngspice jobs on standard input and output from one run folder.
     Worker {
         #[arg(long)]
@@ -52,6 +60,7 @@ fn main() {
         }
         Command::Run => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run()),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
+        Command::Report { run, out } => utsig::config::load(&cli.config).and_then(|config| utsig::report::write(&config.build, &config.corner, &run, &out)),
         Command::Mc { cell, samples, slew, load } => {
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
         }

@@ -11,7 +11,7 @@ stage() {
     local begin=$(date +%s)
     echo "== $name"
     "$@"
-    times+=("$(printf '%-34s %5d s' "$name" $(( $(date +%s) - begin )))")
+    times+=("$(printf '%-34s %6d' "$name" $(( $(date +%s) - begin )))")
 }
 
 second_run() {
@@ -42,5 +42,5 @@ stage "signoff run" signoff_run
 
 echo "== signoff/pending (open rows)"
 grep -v '^\s*#' signoff/pending | grep -v '^\s*$'
-echo "== stage times"
-printf '%s\n' "${times[@]}"
+echo "== stage times (seconds)"
+printf '%s\n' "${times[@]}" | tee build/ci-stage-times.txt

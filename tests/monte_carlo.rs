@@ -6,7 +6,7 @@
 
 use std::path::{Path, PathBuf};
 use std::sync::Arc;
-use utsig::cell::characterise::{self, Setting};
+use utsig::cell::characterise::{self, Road, Setting};
 use utsig::cell::kinds::describe;
 use utsig::cell::netlist;
 use utsig::cell::stimulus;
@@ -22,6 +22,8 @@ const LOAD_PF: f64 = 0.0106;
 struct Bench {
     pool: Pool,
     nominal: Vec<String>,
+    /// The nominal deck with the subcircuit as the characteriser's reader writes it back.
+    reader: Vec<String>,
     sampled: Vec<String>,
     netlist: netlist::Netlist,
     conditions: stimulus::Conditions,
@@ -59,11 +61,11 @@ fn bench() -> Bench {
             temp_c: 25.0,
             pool: &pool,
         };
-        characterise::arc_deck(&setting, &kind, &netlist).unwrap()
+        (characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim).unwrap(), characterise::arc_deck(&setting, &kind, &netlist, Road::Reader).unwrap())
     };
-    let (nominal, sampled) = (deck("tt"), deck("tt_mm"));
+    let ((nominal, reader), (sampled, _)) = (deck("tt"), deck("tt_mm"));
     let conditions = characterise::conditions(&header, 1.8);
-    Bench { nominal, sampled, netlist, conditions, folder, pool }
+    Bench { nominal, reader, sampled, netlist, conditions, folder, pool }
 }
 
 fn run(bench: &Bench, seed_base: u64, count: u64) -> Samples {
@@ -127,5 +129,17 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     let draw = delvto - first.nominal_delvto_v[5];
     // `print` gives 7 significant digits.
     assert!((draw - sample.draws_v[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws_v[5]);
+
+    // The two roads to the netlist (DR7) agree on the nominal delays: the reader loses nothing.
+    let kind = describe(CELL).unwrap();
+    let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
+    let jobs = [
+        stimulus::job(0, "verbatim".into(), &bench.nominal, &kind, sequence, LOAD_PF, &bench.conditions),
+        stimulus::job(1, "reader".into(), &bench.reader, &kind, sequence, LOAD_PF, &bench.conditions),
+    ];
+    let answers: Vec<Vec<f64>> = bench.pool.run("roads", &jobs).into_iter().map(|answer| answer.unwrap().crossings_s).collect();
+    for (verbatim, reader) in answers[0].iter().zip(&answers[1]) {
+        assert!((verbatim - reader).abs() < 1e-15, "verbatim {verbatim} s, reader {reader} s");
+    }
     std::fs::remove_dir_all(&bench.folder).ok();
 }

@@ -13,6 +13,7 @@ use crate::kit::header::{Grid, Header};
 use crate::spice::deck;
 use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context, Result};
+use sha2::Digest;
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, HashMap};
 use std::path::{Path, PathBuf};
@@ -66,13 +67,33 @@ pub fn conditions(header: &Header, vdd: f64) -> Conditions {
     }
 }
 
+/// Which road the cell's netlist takes into a deck (DR7).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Road {
+    /// The characteriser's decks: the subcircuit as the netlist reader writes it back.
+    Reader,
+    /// Reference decks (Monte Carlo and later checks): `.include` of the extracted file verbatim.
+    Verbatim,
+}
+
 /// The arc bench deck of a cell: decks/arc_delay.sp filled for its ports, inputs and outputs.
-pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist) -> Result<Vec<String>> {
+pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Road) -> Result<Vec<String>> {
     let mut values = BTreeMap::new();
     values.insert("title", format!("{} arc bench, {} section of the kit's models", kind.name, setting.section));
     values.insert("models", setting.models.display().to_string());
     values.insert("section", setting.section.to_string());
-    values.insert("netlist", setting.extracted.display().to_string());
+    values.insert(
+        "netlist",
+        match road {
+            Road::Reader => netlist.subckt_lines().join("\n"),
+            // The file's SHA-256 stands in the deck, so that the result cache (keyed by the deck's
+            // text) sees a netlist extracted again.
+            Road::Verbatim => {
+                let text = std::fs::read(&setting.extracted).with_context(|| format!("cannot read {}", setting.extracted.display()))?;
+                format!("* {} sha256 {}\n.include {}", setting.extracted.display(), crate::spice::job::hex(&sha2::Sha256::digest(&text)), setting.extracted.display())
+            }
+        },
+    );
     values.insert("temp_c", format!("{}", setting.temp_c));
     values.insert("vdd_v", format!("{}", setting.vdd));
     values.insert(
@@ -113,6 +134,9 @@ fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result<&'g
     }
     found.ok_or_else(|| anyhow!("{}: arc {} -> {} has no table", kind.name, arc.related, arc.pin))
 }
+
+/// One side state's measured edges at a point: (its name, [(output edge, delay and transition)]).
+type StateMeasures = (String, Vec<(Edge, Measured)>);
 
 /// Values at one (slew, load) point: for each table kind of the arc, the slowest side state's
 /// value and that state's name.
@@ -159,7 +183,7 @@ impl ArcRunner<'_> {
         let stage = format!("char {} {}->{}", self.kind.name.trim_start_matches("sky130_fd_sc_hd__"), self.arc.related, self.arc.pin);
         let answers = self.setting.pool.run(&stage, &jobs);
         let mut errors = Vec::new();
-        let mut by_point: Vec<Vec<(String, Vec<(Edge, Measured)>)>> = vec![Vec::new(); wanted.len()];
+        let mut by_point: Vec<Vec<StateMeasures>> = vec![Vec::new(); wanted.len()];
         for ((at, sequence), answer) in plan.iter().zip(answers) {
             match answer.map_err(|error| anyhow!(error)).and_then(|outcome| stimulus::measured(sequence, &outcome.crossings_s, &self.conditions)) {
                 Ok(measured) => by_point[*at].push((sequence.side_state.clone(), sequence.measured.iter().map(|output| output.edge).zip(measured).collect())),
@@ -302,7 +326,7 @@ fn pg_pins() -> Vec<PgPin> {
 pub fn characterise(setting: &Setting, cell: &str) -> Result<Characterised> {
     let kind = describe(cell)?;
     let netlist = netlist::read(&setting.extracted, cell)?;
-    let deck = arc_deck(setting, &kind, &netlist)?;
+    let deck = arc_deck(setting, &kind, &netlist, Road::Reader)?;
     let grids = crate::kit::header::read_grids(setting.kit_liberty, cell)?;
     let (width, height) = crate::kit::lef::cell_size_um(setting.kit_lef, cell)?;
     let mut pins: Vec<PinModel> = Vec::new();
@@ -346,4 +370,57 @@ pub fn characterise(setting: &Setting, cell: &str) -> Result<Characterised> {
         });
     }
     Ok(Characterised { model: CellModel { name: cell.to_string(), area: width * height, pg_pins: pg_pins(), ff: kind.ff.clone(), pins }, notes })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::pool::{Counts, KeyContext};
+    use std::sync::Arc;
+
+    /// A netlist extracted again with one capacitor changed gives another deck text by both roads,
+    /// so the result cache, keyed by the deck's text, cannot serve the old results.
+    #[test]
+    fn a_changed_netlist_changes_both_decks() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let header = crate::kit::header::read_header(&root.join("tests/cases/kit/good_header.lib")).unwrap();
+        let folder = std::env::temp_dir().join(format!("utsig-deck-test-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let original = std::fs::read_to_string(root.join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice")).unwrap();
+        let pool = Pool {
+            slots: Pool::slots(1),
+            runs_dir: folder.clone(),
+            executable: PathBuf::from("utsig"),
+            cache: None,
+            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
+            counts: Arc::new(Counts::default()),
+            show_progress: false,
+        };
+        let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let decks = |text: &str| {
+            let extracted = folder.join("sky130_fd_sc_hd__clkbuf_4.spice");
+            std::fs::write(&extracted, text).unwrap();
+            let netlist = netlist::read(&extracted, kind.name).unwrap();
+            let setting = Setting {
+                root,
+                header: &header,
+                kit_liberty: Path::new("unused"),
+                kit_lef: Path::new("unused"),
+                models: Path::new("/models/sky130.lib.spice"),
+                section: "tt",
+                extracted,
+                vdd: 1.8,
+                temp_c: 25.0,
+                pool: &pool,
+            };
+            (arc_deck(&setting, &kind, &netlist, Road::Reader).unwrap(), arc_deck(&setting, &kind, &netlist, Road::Verbatim).unwrap())
+        };
+        let (reader, verbatim) = decks(&original);
+        let (reader_again, verbatim_again) = decks(&original.replace("Cw0 A VGND 4.309e-17", "Cw0 A VGND 4.409e-17"));
+        assert_ne!(reader, reader_again);
+        assert_ne!(verbatim, verbatim_again);
+        assert!(verbatim.iter().any(|line| line.starts_with(".include ")));
+        assert!(reader.iter().any(|line| line.starts_with(".subckt sky130_fd_sc_hd__clkbuf_4 ")));
+        std::fs::remove_dir_all(&folder).ok();
+    }
 }

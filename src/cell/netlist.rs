@@ -1,6 +1,11 @@
 //! The characteriser's reading of an extracted cell netlist (build/extracted/CELL.spice, written by
-//! `signoff extract`): the subcircuit's ports in order and its transistors with model, W and L.
-//! Reference decks never go through this reader: they `.include` the file verbatim (DR7).
+//! `signoff extract`): the subcircuit's ports in order, its transistors with model, W and L, and
+//! its other elements (the extracted capacitors) as they stand.
+//!
+//! Two roads to a netlist (DR7): the characteriser's decks hold the subcircuit as this reader
+//! writes it back ([`Netlist::subckt_lines`]), so a fault in the reader reaches the characterised
+//! tables; every reference deck (Monte Carlo, later chain, path, playback) `.include`s the
+//! extracted file verbatim and never goes through this reader.
 
 use anyhow::{bail, Context, Result};
 use std::path::Path;
@@ -15,6 +20,8 @@ pub struct Transistor {
     pub l_um: f64,
     /// Drain, gate, source and bulk nets.
     pub nets: [String; 4],
+    /// The instance's other parameters (ad, pd, as, ps ...), in order, as written.
+    pub others: Vec<(String, String)>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -22,6 +29,8 @@ pub struct Netlist {
     pub cell: String,
     pub ports: Vec<String>,
     pub transistors: Vec<Transistor>,
+    /// The subcircuit's other element lines (capacitors), as written.
+    pub elements: Vec<String>,
 }
 
 impl Netlist {
@@ -29,6 +38,22 @@ impl Netlist {
     /// the kit's models are subcircuits whose MOSFET is named m<model>.
     pub fn instance_path(&self, transistor: &Transistor) -> String {
         format!("m.xdut.{}.m{}", transistor.name.to_ascii_lowercase(), transistor.model)
+    }
+
+    /// The subcircuit as the reader understood it: ports, each transistor with its W and L as
+    /// read, and the other elements as they stood.
+    pub fn subckt_lines(&self) -> Vec<String> {
+        let mut lines = vec![format!("* {} as read by Utsig's netlist reader (cell/netlist.rs)", self.cell), format!(".subckt {} {}", self.cell, self.ports.join(" "))];
+        for transistor in &self.transistors {
+            let mut words = vec![transistor.name.clone(), transistor.nets.join(" "), transistor.model.clone()];
+            words.extend(transistor.others.iter().map(|(key, value)| format!("{key}={value}")));
+            words.push(format!("w={}", transistor.w_um));
+            words.push(format!("l={}", transistor.l_um));
+            lines.push(words.join(" "));
+        }
+        lines.extend(self.elements.iter().cloned());
+        lines.push(format!(".ends {}", self.cell));
+        lines
     }
 }
 
@@ -59,6 +84,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
     }
     let mut ports = None;
     let mut transistors = Vec::new();
+    let mut elements = Vec::new();
     let mut inside = false;
     for line in &lines {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -74,7 +100,11 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
             inside = false;
             continue;
         }
-        if !inside || !(first.starts_with('x') || first.starts_with('m')) {
+        if !inside {
+            continue;
+        }
+        if !(first.starts_with('x') || first.starts_with('m')) {
+            elements.push(line.clone());
             continue;
         }
         let positional: Vec<&str> = words.iter().copied().filter(|word| !word.contains('=')).collect();
@@ -83,7 +113,7 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
         }
         let model = positional[5].to_string();
         if !model.starts_with("sky130_fd_pr__") {
-            continue;
+            bail!("a subcircuit instance that is no sky130_fd_pr device: {line}");
         }
         let parameter = |key: &str| -> Result<f64> {
             let value = words
@@ -102,13 +132,19 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
             w_um,
             l_um,
             nets: [positional[1].to_string(), positional[2].to_string(), positional[3].to_string(), positional[4].to_string()],
+            others: words
+                .iter()
+                .filter_map(|word| word.split_once('='))
+                .filter(|(key, _)| !matches!(key.to_ascii_lowercase().as_str(), "w" | "l"))
+                .map(|(key, value)| (key.to_string(), value.to_string()))
+                .collect(),
         });
     }
     let Some(ports) = ports else { bail!("no .subckt {cell}") };
     if transistors.is_empty() {
         bail!("subcircuit {cell} has no sky130_fd_pr transistor");
     }
-    Ok(Netlist { cell: cell.to_string(), ports, transistors })
+    Ok(Netlist { cell: cell.to_string(), ports, transistors, elements })
 }
 
 #[cfg(test)]
@@ -125,6 +161,13 @@ mod tests {
         assert_eq!(netlist.transistors[1].model, "sky130_fd_pr__nfet_01v8");
         assert_eq!((netlist.transistors[1].w_um, netlist.transistors[1].l_um), (0.42, 0.15));
         assert_eq!(netlist.instance_path(&netlist.transistors[0]), "m.xdut.x0.msky130_fd_pr__pfet_01v8_hvt");
+        assert_eq!(netlist.elements, ["Cw0 A VGND 1e-17"]);
+        let written = netlist.subckt_lines();
+        assert_eq!(written[1], ".subckt buf A VGND VNB VPB VPWR X");
+        assert_eq!(written[2], "X0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15");
+        assert_eq!(written[4], "Cw0 A VGND 1e-17");
+        // Read back, the written subcircuit is the same netlist.
+        assert_eq!(parse(&written.join("\n"), "buf").unwrap(), netlist);
     }
 
     #[test]

@@ -290,6 +290,7 @@ pub fn kinds_of(edge: Edge) -> [TableKind; 2] {
 
 /// A charge job: the current of the pin's source integrated over each of its two edges (rise, then
 /// fall), from the start of its ramp to 2 ns after its end.
+#[allow(clippy::too_many_arguments)]
 pub fn capacitance_job(id: u64, label: String, deck: &[String], kind: &CellKind, pin: &'static str, sequence: &Sequence, load: f64, conditions: &Conditions) -> Job {
     let mut job = job(id, label, deck, kind, sequence, load, conditions);
     for edge in sequence.edges.iter().filter(|edge| edge.pin == pin) {

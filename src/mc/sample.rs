@@ -8,7 +8,7 @@
 
 use super::stats;
 use crate::cell::arc::Edge;
-use crate::cell::characterise::{self, Setting};
+use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
 use crate::cell::stimulus::{self, Conditions};
@@ -167,8 +167,9 @@ pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, loa
         temp_c: context.temp_c,
         pool: &context.pool,
     };
-    let nominal_deck = characterise::arc_deck(&setting(&context.config.corner), &kind, &netlist)?;
-    let sampled_deck = characterise::arc_deck(&setting(&sampled_section), &kind, &netlist)?;
+    // Monte Carlo is a reference: its decks include the extracted netlist verbatim (DR7).
+    let nominal_deck = characterise::arc_deck(&setting(&context.config.corner), &kind, &netlist, Road::Verbatim)?;
+    let sampled_deck = characterise::arc_deck(&setting(&sampled_section), &kind, &netlist, Road::Verbatim)?;
     let conditions = characterise::conditions(&context.header, context.vdd);
     let found = samples(&context.pool, &kind, arc, &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
     let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));

@@ -74,7 +74,7 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64>
     if time.len() != values.len() || time.len() < 2 {
         bail!("an integral needs two vectors of one length, at least 2 points");
     }
-    if !(from < to) || from < time[0] || to > time[time.len() - 1] {
+    if from >= to || from < time[0] || to > time[time.len() - 1] {
         bail!("the window {from:e} to {to:e} s is not inside the run's {:e} to {:e} s", time[0], time[time.len() - 1]);
     }
     let value_at = |t: f64| -> f64 {

@@ -6,14 +6,17 @@
 * GATE falls with the same ramp, its 50% crossing t_h after CLK's 50% rise. Load 5 fF on GCLK.
 * For each t_h (ps) the loop prints, all at 50% of VDD (0.9 V):
 *   d_ps     CLK rise -> GCLK rise delay, or "none" if GCLK never crosses 0.9 V
+*   push_pct (d_ps - reference d_ps) / reference d_ps x 100, the clock-to-output push-out
 *   w_ps     GCLK high pulse width, 50% rise to 50% fall, or "none"
 *   early    "early" if GCLK's 50% fall comes before CLK's 50% fall, else "-"
 *   pk_v     peak of GCLK between 1 ns and 3 ns (while CLK is high)
 *   m0_v     latch node M0 (a_642_307, the stored GATE) at 2.9 ns, just before CLK falls
-* The last row, t_h = 1500 ps, is the reference: GATE falls long after the latch has closed.
+* The reference (row REF) is run first with t_h = 1500 ps: GATE falls long after the latch has
+* closed, so GCLK is the full pulse. The sweep covers -300 ps to +300 ps, finer where the latch
+* stops keeping its 1 (this cell's hold against CLK rise is negative: GATE may fall before CLK).
 *
 * Run from a folder whose .spiceinit sets ngbehavior=hsa, ng_nomodcheck, num_threads=1, and where
-* build/extracted/ is /work/main/build/extracted/ (written by `signoff extract signoff/utsig.toml
+* build/extracted/ is the project's build/extracted/ (written by `signoff extract signoff/utsig.toml
 * sky130_fd_sc_hd__dlclkp_1`): ngspice -b dlclkp_1_gate_hold.sp
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -34,8 +37,20 @@ cload gclk 0 5f
 let clk50_s = 1.0833333e-9
 let clkfall50_s = 3.0833333e-9
 let half_ramp_s = 0.0833333e-9
-echo "ROW th_ps d_ps w_ps early pk_v m0_v"
-foreach th -50 -40 -30 -25 -20 -15 -10 -5 0 10 20 50 100 200 300 1500
+* reference run, t_h = 1500 ps
+let ta = clk50_s + 1500e-12 - half_ramp_s
+let tb = clk50_s + 1500e-12 + half_ramp_s
+alter @vgate[pwl] = [ 0 1.8 $&ta 1.8 $&tb 0 ]
+tran 1p 4.5n
+meas tran d trig v(clk) val=0.9 rise=1 targ v(gclk) val=0.9 rise=1
+meas tran w trig v(gclk) val=0.9 rise=1 targ v(gclk) val=0.9 fall=1
+let d_ref_ps = d * 1e12
+let w_ref_ps = w * 1e12
+set d_ref = "$&d_ref_ps"
+echo "REF th_ps=1500 d_ps=$&d_ref_ps w_ps=$&w_ref_ps"
+destroy all
+echo "ROW th_ps d_ps push_pct w_ps early pk_v m0_v"
+foreach th -300 -200 -170 -160 -157 -156 -155 -154 -153 -152 -151 -150 -148 -146 -144 -142 -141 -140.5 -140 -130 -100 -50 0 50 100 200 300
   let gate50_s = clk50_s + $th * 1e-12
   let ta = gate50_s - half_ramp_s
   let tb = gate50_s + half_ramp_s
@@ -51,9 +66,12 @@ foreach th -50 -40 -30 -25 -20 -15 -10 -5 0 10 20 50 100 200 300 1500
   meas tran m0 find v(xdut.a_642_307) at=2.9n
   if d > 0
     let d_ps = d * 1e12
+    let push_pct = (d_ps - $d_ref) / $d_ref * 100
     set d_txt = "$&d_ps"
+    set p_txt = "$&push_pct"
   else
     set d_txt = none
+    set p_txt = none
   end
   if w > 0
     let w_ps = w * 1e12
@@ -67,7 +85,7 @@ foreach th -50 -40 -30 -25 -20 -15 -10 -5 0 10 20 50 100 200 300 1500
       set early_txt = early
     end
   end
-  echo "ROW $th $d_txt $w_txt $early_txt $&pk $&m0"
+  echo "ROW $th $d_txt $p_txt $w_txt $early_txt $&pk $&m0"
   destroy all
 end
 .endc
