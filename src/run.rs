@@ -164,7 +164,6 @@ impl Context {
             cells.push(found.model);
         }
         let units = &self.header.units;
-        let t = &self.header.thresholds;
         let header = LibraryHeader {
             name: format!("utsig_sky130_fd_sc_hd__{}", self.stem),
             time_unit: units.time_unit.clone(),
@@ -173,15 +172,7 @@ impl Context {
             leakage_power_unit: units.leakage_power_unit.clone(),
             pulling_resistance_unit: units.pulling_resistance_unit.clone(),
             capacitive_load_unit: units.capacitive_load_unit.clone(),
-            input_threshold_pct_rise: t.input_threshold_pct_rise,
-            input_threshold_pct_fall: t.input_threshold_pct_fall,
-            output_threshold_pct_rise: t.output_threshold_pct_rise,
-            output_threshold_pct_fall: t.output_threshold_pct_fall,
-            slew_lower_threshold_pct_rise: t.slew_lower_threshold_pct_rise,
-            slew_upper_threshold_pct_rise: t.slew_upper_threshold_pct_rise,
-            slew_lower_threshold_pct_fall: t.slew_lower_threshold_pct_fall,
-            slew_upper_threshold_pct_fall: t.slew_upper_threshold_pct_fall,
-            slew_derate_from_library: t.slew_derate_from_library,
+            thresholds: self.header.thresholds.clone(),
             corner: self.stem.to_string(),
             process: 1.0,
             voltage: self.vdd,

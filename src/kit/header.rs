@@ -44,6 +44,23 @@ pub struct Thresholds {
     pub slew_derate_from_library: f64,
 }
 
+impl Thresholds {
+    /// The eight thresholds by their Liberty names, in the order the kit's header gives them
+    /// (slew_derate_from_library apart).
+    pub fn named(&self) -> [(&'static str, f64); 8] {
+        [
+            ("input_threshold_pct_rise", self.input_threshold_pct_rise),
+            ("input_threshold_pct_fall", self.input_threshold_pct_fall),
+            ("output_threshold_pct_rise", self.output_threshold_pct_rise),
+            ("output_threshold_pct_fall", self.output_threshold_pct_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_threshold_pct_rise),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_threshold_pct_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_threshold_pct_fall),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_threshold_pct_fall),
+        ]
+    }
+}
+
 /// A library-level `normalized_driver_waveform` group: for each input slew of index_1, the time
 /// at which the edge reaches each share (normalized voltage, 0 at the start level, 1 at the end
 /// level) of index_2.

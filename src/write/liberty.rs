@@ -11,6 +11,7 @@
 
 use crate::cell::arc::TableKind;
 use crate::cell::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
+use crate::kit::header::Thresholds;
 use anyhow::{bail, ensure, Result};
 use std::collections::{BTreeSet, HashSet};
 use std::fmt::Write;
@@ -38,15 +39,8 @@ pub struct LibraryHeader {
     pub pulling_resistance_unit: String,
     /// (1.0, "pf").
     pub capacitive_load_unit: (f64, String),
-    pub input_threshold_pct_rise: f64,
-    pub input_threshold_pct_fall: f64,
-    pub output_threshold_pct_rise: f64,
-    pub output_threshold_pct_fall: f64,
-    pub slew_lower_threshold_pct_rise: f64,
-    pub slew_upper_threshold_pct_rise: f64,
-    pub slew_lower_threshold_pct_fall: f64,
-    pub slew_upper_threshold_pct_fall: f64,
-    pub slew_derate_from_library: f64,
+    /// The measurement thresholds and slew_derate_from_library, as the kit's header gives them.
+    pub thresholds: Thresholds,
     /// operating_conditions name, e.g. "tt_025C_1v80".
     pub corner: String,
     pub process: f64,
@@ -188,24 +182,16 @@ fn check_header(h: &LibraryHeader) -> Result<()> {
         "Liberty library {lib}: capacitive_load_unit {:?} is not {CAPACITIVE_LOAD_UNIT:?}, the unit the cell model's capacitances are in",
         h.capacitive_load_unit
     );
-    for (name, pct) in [
-        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
-        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
-        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
-        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
-        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
-        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
-        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
-        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
-    ] {
+    let t = &h.thresholds;
+    for (name, pct) in t.named() {
         ensure!(
             (0.0..=100.0).contains(&pct),
             "Liberty library {lib}: {name} {pct} is not a percentage between 0 and 100"
         );
     }
     for (edge, lower, upper) in [
-        ("rise", h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise),
-        ("fall", h.slew_lower_threshold_pct_fall, h.slew_upper_threshold_pct_fall),
+        ("rise", t.slew_lower_threshold_pct_rise, t.slew_upper_threshold_pct_rise),
+        ("fall", t.slew_lower_threshold_pct_fall, t.slew_upper_threshold_pct_fall),
     ] {
         ensure!(
             lower < upper,
@@ -213,9 +199,9 @@ fn check_header(h: &LibraryHeader) -> Result<()> {
         );
     }
     ensure!(
-        h.slew_derate_from_library > 0.0 && h.slew_derate_from_library <= 1.0,
+        t.slew_derate_from_library > 0.0 && t.slew_derate_from_library <= 1.0,
         "Liberty library {lib}: slew_derate_from_library {} is not in (0, 1]",
-        h.slew_derate_from_library
+        t.slew_derate_from_library
     );
     ensure!(h.process.is_finite(), "Liberty library {lib}: process {} is not a number", h.process);
     ensure!(
@@ -480,17 +466,7 @@ fn write_header(out: &mut String, h: &LibraryHeader, sizes: &BTreeSet<(usize, us
     writeln!(out, "        temperature : {};", n(h.temperature))?;
     writeln!(out, "    }}")?;
     writeln!(out, "    default_operating_conditions : \"{}\";", h.corner)?;
-    for (name, value) in [
-        ("input_threshold_pct_rise", h.input_threshold_pct_rise),
-        ("input_threshold_pct_fall", h.input_threshold_pct_fall),
-        ("output_threshold_pct_rise", h.output_threshold_pct_rise),
-        ("output_threshold_pct_fall", h.output_threshold_pct_fall),
-        ("slew_lower_threshold_pct_rise", h.slew_lower_threshold_pct_rise),
-        ("slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise),
-        ("slew_lower_threshold_pct_fall", h.slew_lower_threshold_pct_fall),
-        ("slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall),
-        ("slew_derate_from_library", h.slew_derate_from_library),
-    ] {
+    for (name, value) in h.thresholds.named().into_iter().chain([("slew_derate_from_library", h.thresholds.slew_derate_from_library)]) {
         writeln!(out, "    {name} : {};", n(value))?;
     }
     for (name, at_supply) in VOLTAGE_MAP {
@@ -620,15 +596,17 @@ mod tests {
             leakage_power_unit: "1nW".into(),
             pulling_resistance_unit: "1kohm".into(),
             capacitive_load_unit: (1.0, "pf".into()),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
+            thresholds: Thresholds {
+                input_threshold_pct_rise: 50.0,
+                input_threshold_pct_fall: 50.0,
+                output_threshold_pct_rise: 50.0,
+                output_threshold_pct_fall: 50.0,
+                slew_lower_threshold_pct_rise: 20.0,
+                slew_upper_threshold_pct_rise: 80.0,
+                slew_lower_threshold_pct_fall: 20.0,
+                slew_upper_threshold_pct_fall: 80.0,
+                slew_derate_from_library: 1.0,
+            },
             corner: "tt_025C_1v80".into(),
             process: 1.0,
             voltage: 1.8,
@@ -860,7 +838,7 @@ mod tests {
             }
         }
 
-        // The arcs named by the brief, by their Liberty strings.
+        // The arcs of the two test cells, by their Liberty strings.
         let q = lib.group("cell", "sky130_fd_sc_hd__dfrtp_1").group("pin", "Q");
         let arcs: Vec<_> = q
             .all("timing")
@@ -1148,9 +1126,9 @@ mod tests {
             (|h| h.capacitive_load_unit.1 = "ff".into(), "capacitive_load_unit (1.0, \"ff\") is not (1.0, \"pf\")"),
             (|h| h.capacitive_load_unit.0 = 1000.0, "capacitive_load_unit (1000.0, \"pf\") is not"),
             (|h| h.current_unit = "1nA".into(), "current_unit \"1nA\" is not one of Liberty's values"),
-            (|h| h.slew_upper_threshold_pct_rise = 100.000001, "slew_upper_threshold_pct_rise 100.000001 is not a percentage"),
-            (|h| h.slew_lower_threshold_pct_fall = 80.0, "slew_lower_threshold_pct_fall 80 is not below slew_upper_threshold_pct_fall 80"),
-            (|h| h.slew_derate_from_library = 0.0, "slew_derate_from_library 0 is not in (0, 1]"),
+            (|h| h.thresholds.slew_upper_threshold_pct_rise = 100.000001, "slew_upper_threshold_pct_rise 100.000001 is not a percentage"),
+            (|h| h.thresholds.slew_lower_threshold_pct_fall = 80.0, "slew_lower_threshold_pct_fall 80 is not below slew_upper_threshold_pct_fall 80"),
+            (|h| h.thresholds.slew_derate_from_library = 0.0, "slew_derate_from_library 0 is not in (0, 1]"),
             (|h| h.voltage = 1.6, "corner tt_025C_1v80 names 25 C and 1.8 V but the header gives temperature 25 and voltage 1.6"),
             (|h| h.temperature = -40.0, "but the header gives temperature -40"),
             (|h| h.corner = "typical".into(), "corner \"typical\" is not named as the kit names its corners"),
@@ -1163,7 +1141,7 @@ mod tests {
             fails_with(&h, &cells(), &[expected]);
         }
         let mut h = header();
-        h.slew_upper_threshold_pct_rise = 100.0;
+        h.thresholds.slew_upper_threshold_pct_rise = 100.0;
         write_library(&h, &cells()).unwrap();
     }
 
