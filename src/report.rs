@@ -87,7 +87,7 @@ pub fn write(build: &Path, corner: &str, run: &str, out: &Path) -> Result<()> {
     let report = read_json(&signoff)?;
     let verdict = report.get("verdict").and_then(|v| v.as_str()).with_context(|| format!("{} has no verdict", signoff.display()))?;
     let median_all = report
-        .pointer(&format!("/figures/kit_median_error_{corner}_extracted_pct/value"))
+        .pointer(&format!("/figures/kit_median_error_{corner}_extracted_pct"))
         .and_then(|v| v.as_f64())
         .with_context(|| format!("{} has no kit_median_error_{corner}_extracted_pct", signoff.display()))?;
     writeln!(text, "## Kit-table error (signoff's reference check)\n")?;
@@ -155,5 +155,30 @@ mod tests {
         assert!(reference_errors(&text.replace(",110,100", ",110,0"), "t").is_err());
         assert!(reference_errors("cell,arc,timing_type,table,index,own_ps,kit_ps\n", "t").is_err());
         assert!(reference_errors("", "t").is_err());
+    }
+
+    /// A whole report from a made-up build folder; a report.json without the median fails.
+    #[test]
+    fn a_report_from_a_build_folder() {
+        let build = std::env::temp_dir().join(format!("utsig-report-test-{}", std::process::id()));
+        let signoff = build.join("signoff/utsig/models");
+        std::fs::create_dir_all(&signoff).unwrap();
+        std::fs::write(build.join("signoff/utsig/report.json"), r#"{"verdict": "OPEN", "figures": {"kit_median_error_tt_extracted_pct": 7.5}}"#).unwrap();
+        std::fs::write(signoff.join("reference.tt.csv"), "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,A-X,combinational,cell_fall,0 0,110,100\nc,A-X,combinational,cell_fall,0 1,95,100\n").unwrap();
+        let stages = r#"[{"stage": "char c", "seconds": 2.0, "jobs_run": 10, "cache_hits": 0, "model_loads": 2}]"#;
+        std::fs::write(build.join("run-summary.first.json"), stages).unwrap();
+        std::fs::write(build.join("run-summary.json"), r#"[{"stage": "char c", "seconds": 0.1, "jobs_run": 0, "cache_hits": 10, "model_loads": 0}]"#).unwrap();
+        let out = build.join("report.md");
+        write(&build, "tt", "a test run", &out).unwrap();
+        let text = std::fs::read_to_string(&out).unwrap();
+        assert!(text.contains("| c | A-X | combinational | cell_fall | 2 | 7.50 | 10.00 |"), "{text}");
+        assert!(text.contains("| model loads per 1000 runs | 200.0 |"), "{text}");
+        assert!(text.contains("| cache hits on the second run | 10 of 10 |"), "{text}");
+        // The median that report.json gives must be the one the entries give.
+        std::fs::write(build.join("signoff/utsig/report.json"), r#"{"verdict": "OPEN", "figures": {"kit_median_error_tt_extracted_pct": 9.0}}"#).unwrap();
+        assert!(write(&build, "tt", "a test run", &out).is_err());
+        std::fs::write(build.join("signoff/utsig/report.json"), r#"{"verdict": "OPEN", "figures": {}}"#).unwrap();
+        assert!(write(&build, "tt", "a test run", &out).is_err());
+        std::fs::remove_dir_all(&build).ok();
     }
 }
