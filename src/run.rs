@@ -80,7 +80,8 @@ impl Context {
         Ok(Context { config, kit, header, pool, cache, stem, vdd, temp_c })
     }
 
-    fn extracted(&self, cell: &str) -> PathBuf {
+    /// build/extracted/CELL.spice, written by `signoff extract`.
+    pub fn extracted(&self, cell: &str) -> PathBuf {
         self.config.build.join("extracted").join(format!("{cell}.spice"))
     }
 

@@ -118,7 +118,7 @@ pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Roa
 }
 
 /// The kit's grid of an arc: all its tables must share one.
-fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result<&'g Grid> {
+pub fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result<&'g Grid> {
     let mut found: Option<&Grid> = None;
     for table in arc.tables {
         let grid = grids

@@ -142,14 +142,11 @@ pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, loa
     let kind = describe(cell)?;
     let arc = kind.arcs.first().context("a cell with no arc")?;
     context.ensure_extracted(&[cell.to_string()])?;
-    let extracted = context.config.build.join("extracted").join(format!("{cell}.spice"));
+    let extracted = context.extracted(cell);
     let netlist = netlist::read(&extracted, cell)?;
     let liberty = context.kit.liberty(context.stem);
     let grids = crate::kit::header::read_grids(&liberty, cell)?;
-    let grid = grids
-        .iter()
-        .find(|grid| grid.pin == arc.pin && grid.related_pin == arc.related && grid.table == arc.tables[0].liberty())
-        .ok_or_else(|| anyhow!("{cell}: the kit has no grid for {}->{}", arc.related, arc.pin))?;
+    let grid = characterise::arc_grid(&grids, &kind, arc)?;
     let (default_slew, default_load) = off_grid(&grid.index_1, &grid.index_2)?;
     let (slew, load) = (slew.unwrap_or(default_slew), load.unwrap_or(default_load));
     let models = context.kit.combined_lib();
