@@ -5,14 +5,15 @@
 //! corner = "tt"                    # the only corner now
 //! cells = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
 //! seed_base = 20261219             # Monte Carlo seeds are seed_base + sample index
-//! jobs = 0                         # worker processes; 0 means the machine's cores
+//! jobs = 0                         # worker processes; 0 means the machine's cores, at most 4 x cores
 //! build = "build"                  # the output folder, relative to the root
 //! ```
 //!
 //! Every key is required except `jobs` (default 0, the cores) and `build` (default "build").
 //! An unknown key, a missing key, an empty cell list, a cell name outside sky130_fd_sc_hd, a
 //! duplicate cell, an unsupported kit or corner, a seed_base that ngspice's `setseed` cannot take,
-//! and an unset environment variable in `kit` each fail with a message naming the file and key.
+//! a `jobs` above [`JOBS_PER_CORE`] x the cores and an unset environment variable in `kit` each
+//! fail with a message naming the file and key.
 
 use crate::mc::stats::SETSEED_MAX;
 use anyhow::{anyhow, bail, Context};
@@ -28,6 +29,10 @@ pub const SUPPORTED_KITS: &[&str] = &["sky130A"];
 /// Each supported corner: (name, Liberty file stem, supply in volts, temperature in Celsius).
 /// The stem is the kit's: sky130_fd_sc_hd__<stem>.lib.
 const CORNERS: &[(&str, &str, f64, f64)] = &[("tt", "tt_025C_1v80", 1.8, 25.0)];
+
+/// Worker processes allowed for each core, by the configuration and by `--jobs` alike. Every
+/// worker holds its own ngspice and models, so counts far past the cores only cost memory.
+pub const JOBS_PER_CORE: usize = 4;
 
 /// The resolved configuration.
 #[derive(Clone, Debug, PartialEq)]
@@ -45,7 +50,7 @@ pub struct Config {
     pub cells: Vec<String>,
     /// Monte Carlo seeds are seed_base + sample index (`mc::stats::sample_seed`).
     pub seed_base: u64,
-    /// Worker processes, at least 1 (`jobs = 0` or no `jobs`: the machine's cores).
+    /// Worker processes, 1 to JOBS_PER_CORE x cores (`jobs = 0` or no `jobs`: the machine's cores).
     pub jobs: usize,
     /// The output folder, absolute.
     pub build: PathBuf,
@@ -195,14 +200,9 @@ fn parse_with_env(
     }
 
     // jobs
-    let jobs = match raw.jobs.unwrap_or(0) {
-        0 => std::thread::available_parallelism()
-            .map_err(|e| {
-                anyhow!("{f}: key `jobs`: 0 asks for the machine's cores, but their number is unknown ({e}); set jobs to a count")
-            })?
-            .get(),
-        n => n,
-    };
+    let jobs = machine_cores()
+        .and_then(|cores| worker_count(raw.jobs.unwrap_or(0), cores))
+        .map_err(|e| anyhow!("{f}: key `jobs`: {e}"))?;
 
     // build
     let build = raw.build.unwrap_or_else(|| "build".to_string());
@@ -222,6 +222,35 @@ fn parse_with_env(
         build,
         root,
     })
+}
+
+/// The worker count that `--jobs` asks for, or the configuration's when the flag is not given.
+pub fn flag_jobs(flag: Option<usize>, config: &Config) -> anyhow::Result<usize> {
+    match flag {
+        None => Ok(config.jobs),
+        Some(requested) => machine_cores()
+            .and_then(|cores| worker_count(requested, cores))
+            .map_err(|e| anyhow!("--jobs {requested}: {e}")),
+    }
+}
+
+fn machine_cores() -> anyhow::Result<usize> {
+    std::thread::available_parallelism()
+        .map(|cores| cores.get())
+        .map_err(|e| anyhow!("the number of cores is unknown ({e}), so the worker count cannot be checked"))
+}
+
+/// Workers for a requested count on `cores` cores: 0 is the cores, and more than
+/// JOBS_PER_CORE x cores fails.
+pub fn worker_count(requested: usize, cores: usize) -> anyhow::Result<usize> {
+    let limit = JOBS_PER_CORE * cores;
+    match requested {
+        0 => Ok(cores),
+        count if count > limit => bail!(
+            "{count} worker processes is more than {JOBS_PER_CORE} x the machine's {cores} cores; ask for at most {limit} (0 means one a core)"
+        ),
+        count => Ok(count),
+    }
 }
 
 /// Expands `$NAME` and `${NAME}` (NAME: a letter or underscore, then letters, digits and
@@ -351,6 +380,45 @@ build = "out/b"
             1
         );
         error_of(&GOOD.replace("jobs = 3", "jobs = -1"), &["jobs"]);
+    }
+
+    #[test]
+    fn jobs_bound_is_four_a_core() {
+        assert_eq!(worker_count(0, 8).unwrap(), 8);
+        assert_eq!(worker_count(1, 8).unwrap(), 1);
+        assert_eq!(worker_count(32, 8).unwrap(), 32);
+        let e = worker_count(33, 8).unwrap_err().to_string();
+        assert!(e.contains("33") && e.contains("8 cores") && e.contains("at most 32"), "{e}");
+        assert_eq!(worker_count(4, 1).unwrap(), 4);
+        assert!(worker_count(5, 1).is_err());
+        assert!(worker_count(usize::MAX, 8).is_err());
+
+        // This machine, in the file and on the command line
+        let cores = std::thread::available_parallelism().unwrap().get();
+        let limit = 4 * cores;
+        let at = parse_good(&GOOD.replace("jobs = 3", &format!("jobs = {limit}"))).unwrap();
+        assert_eq!(at.jobs, limit);
+        error_of(
+            &GOOD.replace("jobs = 3", &format!("jobs = {}", limit + 1)),
+            &["`jobs`", &format!("{}", limit + 1), &format!("at most {limit}")],
+        );
+        assert_eq!(flag_jobs(None, &at).unwrap(), limit);
+        assert_eq!(flag_jobs(Some(limit), &at).unwrap(), limit);
+        assert_eq!(flag_jobs(Some(0), &at).unwrap(), cores);
+        let e = flag_jobs(Some(limit + 1), &at).unwrap_err().to_string();
+        assert!(e.contains(&format!("--jobs {}", limit + 1)) && e.contains(&format!("at most {limit}")), "{e}");
+    }
+
+    #[test]
+    fn a_hundred_billion_jobs_fails() {
+        let e = format!(
+            "{:#}",
+            load_with_env(&cases().join("huge_jobs.toml"), &pdk_env).unwrap_err()
+        );
+        assert!(
+            e.contains("huge_jobs.toml") && e.contains("`jobs`") && e.contains("100000000000"),
+            "{e}"
+        );
     }
 
     #[test]

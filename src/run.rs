@@ -5,6 +5,8 @@
 
 use crate::cache::{model_stamps, Cache};
 use crate::cell::characterise::{self, Characterised, Setting};
+use crate::cell::kinds::{describe, KNOWN};
+use crate::cell::netlist;
 use crate::config::{self, Config};
 use crate::kit::header::{self, Header};
 use crate::kit::paths::Kit;
@@ -50,6 +52,7 @@ pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
 impl Context {
     pub fn open(config_path: &Path, jobs: Option<usize>) -> Result<Context> {
         let config = config::load(config_path)?;
+        check_described(&config.cells).with_context(|| format!("{}: key `cells`", config_path.display()))?;
         let kit = Kit::open(&config.pdk_root, &config.pdk)?;
         let stem = config::liberty_stem(&config.corner)?;
         let (vdd, temp_c) = config::corner_voltage_temp(&config.corner)?;
@@ -66,7 +69,7 @@ impl Context {
             stamps.extend(model_stamps(&[found])?);
         }
         let executable = std::env::current_exe().context("cannot find the utsig executable for the workers")?;
-        let workers = jobs.unwrap_or(config.jobs).max(1);
+        let workers = config::flag_jobs(jobs, &config)?;
         let pool = Pool {
 
             slots: Pool::slots(workers),
@@ -85,25 +88,39 @@ impl Context {
         self.config.build.join("extracted").join(format!("{cell}.spice"))
     }
 
-    /// The C-extracted netlists by `signoff extract`, for the cells that lack one.
+    /// The C-extracted netlists by `signoff extract`. A cell with no netlist or no stamp is
+    /// extracted again and stamped, and every other netlist must match its stamp.
     pub fn ensure_extracted(&self, cells: &[String]) -> Result<()> {
-        let missing: Vec<&String> = cells.iter().filter(|cell| !self.extracted(cell).exists()).collect();
+        check_described(cells)?;
+        let mut missing = Vec::new();
+        for cell in cells {
+            let path = self.extracted(cell);
+            if path.exists() && netlist::stamp_path(&path).exists() {
+                netlist::check_stamp(&path)?;
+            } else {
+                missing.push(cell.as_str());
+            }
+        }
         if missing.is_empty() {
             return Ok(());
         }
+
         let status = std::process::Command::new("signoff")
             .current_dir(&self.config.root)
             .args(["extract", "signoff/utsig.toml"])
-            .args(missing.iter().map(|cell| cell.as_str()))
+            .args(&missing)
             .status()
             .context("cannot run `signoff extract`, which writes the netlists Utsig characterises (is signoff on PATH?)")?;
         if !status.success() {
-            bail!("`signoff extract signoff/utsig.toml` failed ({status})");
+            bail!("`signoff extract signoff/utsig.toml {}` failed ({status})", missing.join(" "));
         }
+
         for cell in missing {
-            if !self.extracted(cell).exists() {
-                bail!("`signoff extract` wrote no {}", self.extracted(cell).display());
+            let path = self.extracted(cell);
+            if !path.exists() {
+                bail!("`signoff extract` wrote no {}", path.display());
             }
+            netlist::write_stamp(&path)?;
         }
         Ok(())
     }
@@ -239,10 +256,113 @@ impl Context {
     }
 }
 
+/// Fails naming every cell that has no description, before any of them is extracted or run.
+fn check_described(cells: &[String]) -> Result<()> {
+    let unknown: Vec<&str> = cells.iter().filter(|cell| describe(cell).is_err()).map(String::as_str).collect();
+    match unknown.as_slice() {
+        [] => Ok(()),
+        [cell] => bail!("cell {cell} has no description (pins, function and arcs), so Utsig cannot characterise it; the described cells are {}", KNOWN.join(", ")),
+        _ => bail!("cells {} have no description (pins, function and arcs), so Utsig cannot characterise them; the described cells are {}", unknown.join(", "), KNOWN.join(", ")),
+    }
+}
+
 /// The file the dynamic loader would open for a bare library name, searched in the usual folders.
 fn resolve_library(name: &Path) -> Option<PathBuf> {
     if name.components().count() > 1 {
         return name.exists().then(|| name.to_path_buf());
     }
     ["/usr/local/lib", "/usr/lib/x86_64-linux-gnu", "/usr/lib", "/lib/x86_64-linux-gnu"].iter().map(|folder| Path::new(folder).join(name)).find(|path| path.exists())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CLKBUF: &str = "sky130_fd_sc_hd__clkbuf_4";
+
+    fn fixture() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice")
+    }
+
+    /// A project folder with its own utsig.toml for `cells`, and the kit from $PDK_ROOT.
+    fn project(name: &str, cells: &[&str]) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("utsig-run-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        let list: Vec<String> = cells.iter().map(|cell| format!("{cell:?}")).collect();
+        let text = format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [{}]\nseed_base = 20261219\njobs = 2\n", list.join(", "));
+        std::fs::write(folder.join("utsig.toml"), text).unwrap();
+        folder
+    }
+
+    #[test]
+    fn every_known_cell_is_described() {
+        for cell in KNOWN {
+            assert_eq!(describe(cell).unwrap().name, *cell);
+        }
+        check_described(&KNOWN.iter().map(|cell| cell.to_string()).collect::<Vec<_>>()).unwrap();
+    }
+
+    #[test]
+    fn a_configuration_with_undescribed_cells_fails_before_anything_runs() {
+        let folder = project("undescribed", &[CLKBUF, "sky130_fd_sc_hd__nosuchcell_1", "sky130_fd_sc_hd__dlclkp_1"]);
+        let error = format!("{:#}", Context::open(&folder.join("utsig.toml"), None).err().unwrap());
+        for words in ["utsig.toml: key `cells`", "cells sky130_fd_sc_hd__nosuchcell_1, sky130_fd_sc_hd__dlclkp_1", "described cells are sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dfrtp_2"] {
+            assert!(error.contains(words), "{words:?} not in: {error}");
+        }
+        assert!(!error.split("have no").next().unwrap().contains(CLKBUF), "{error}");
+        assert!(!folder.join("build").exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn an_undescribed_cell_fails_before_anything_runs() {
+        let folder = project("nosuchcell", &[CLKBUF]);
+        let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
+        let error = format!("{:#}", context.char_cell("nosuchcell").err().unwrap());
+        assert!(error.contains("cell nosuchcell has no description") && error.contains("described cells are sky130_fd_sc_hd__clkbuf_4"), "{error}");
+        let error = format!("{:#}", context.ensure_extracted(&["nosuchcell".to_string()]).err().unwrap());
+        assert!(error.contains("nosuchcell") && !error.contains("signoff"), "{error}");
+        assert!(!folder.join("build/extracted").exists() && !folder.join("build/runs").exists());
+        assert_eq!(context.pool.counts.runs(), 0);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn jobs_flag_at_and_past_the_bound() {
+        let folder = project("jobs", &[CLKBUF]);
+        let limit = config::JOBS_PER_CORE * std::thread::available_parallelism().unwrap().get();
+        let context = Context::open(&folder.join("utsig.toml"), Some(limit)).unwrap();
+        assert_eq!(context.pool.slots.len(), limit);
+        let error = format!("{:#}", Context::open(&folder.join("utsig.toml"), Some(limit + 1)).err().unwrap());
+        assert!(error.contains(&format!("--jobs {}", limit + 1)) && error.contains(&format!("at most {limit}")), "{error}");
+        assert_eq!(Context::open(&folder.join("utsig.toml"), None).unwrap().pool.slots.len(), 2);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// Both cuts of the clkbuf_4 netlist stop `utsig char` before any ngspice run: by the stamp
+    /// when the file was cut after it was stamped, by the reader when it was stamped cut.
+    #[test]
+    fn cut_netlists_stop_the_characteriser() {
+        let folder = project("cut", &[CLKBUF]);
+        let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
+        let extracted = context.extracted(CLKBUF);
+        let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/netlist");
+        std::fs::create_dir_all(extracted.parent().unwrap()).unwrap();
+        for cut in ["clkbuf_4_first_8_lines.spice", "clkbuf_4_first_20_lines.spice"] {
+            std::fs::copy(fixture(), &extracted).unwrap();
+            netlist::write_stamp(&extracted).unwrap();
+            context.ensure_extracted(&[CLKBUF.to_string()]).unwrap();
+            std::fs::copy(cases.join(cut), &extracted).unwrap();
+            let error = format!("{:#}", context.char_cell(CLKBUF).err().unwrap());
+            assert!(error.contains(&extracted.display().to_string()) && error.contains("no longer matches"), "{error}");
+
+            netlist::write_stamp(&extracted).unwrap();
+            let error = format!("{:#}", context.char_cell(CLKBUF).err().unwrap());
+            assert!(error.contains(&extracted.display().to_string()) && error.contains("is not closed"), "{error}");
+        }
+        assert_eq!(context.pool.counts.runs(), 0);
+        assert!(!folder.join("build/char").exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 }

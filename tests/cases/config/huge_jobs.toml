@@ -1,0 +1,6 @@
+# utsig.toml asking for far more workers than any machine has cores (test input for src/config.rs)
+kit = "$PDK_ROOT/sky130A"
+corner = "tt"
+cells = ["sky130_fd_sc_hd__clkbuf_4"]
+seed_base = 20261219
+jobs = 100000000000
