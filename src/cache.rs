@@ -1,11 +1,13 @@
-//! The result cache (architecture section 3, "Cache").
+//! The result cache.
 //!
 //! A result is stored under the SHA-256 of everything that decides it: the expanded deck text,
-//! the sweep, the measurement spec, the seed, the ngspice version, and the size and modification
-//! time of each model file the deck reads. The store is one JSON file per hash,
-//! `build/cache/<first 2 hex digits>/<hash>.json`, written to a temporary name in the same folder
-//! and renamed into place, so an interrupted run leaves no half result. A file that fails to parse
-//! is a miss, counted as garbled, and removed so that the next `put` rewrites it.
+//! the sweep, the measurement spec, the seed, the ngspice version, the size and modification
+//! time of each model file the deck reads, and the stamp of the worker code that ran it. The
+//! store is one JSON file per hash, `build/cache/<first 2 hex digits>/<hash>.json`, written to a
+//! temporary name in the same folder and renamed into place, so an interrupted run leaves no half
+//! result. A file that fails to parse is a miss, counted as garbled, and removed so that the next
+//! `put` rewrites it. Numbers come back bit for bit, because serde_json is built with its
+//! float_roundtrip feature (its default parser can be 2 ULP off).
 
 use anyhow::{bail, Context};
 use serde::de::DeserializeOwned;
@@ -18,7 +20,11 @@ use std::path::{Path, PathBuf};
 use std::sync::atomic::{AtomicU64, Ordering};
 
 /// Version tag hashed first, so a change of this encoding changes every key.
-const KEY_ENCODING: &[u8] = b"utsig cache key v1";
+const KEY_ENCODING: &[u8] = b"utsig cache key v2";
+
+/// SHA-256 of the worker side's sources, taken by build.rs. A build whose worker or crossing search
+/// changed gets new keys, so it never is served what an older build measured.
+pub const WORKER_STAMP: &str = env!("UTSIG_WORKER_STAMP");
 
 /// Everything that decides a result.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -36,6 +42,8 @@ pub struct CacheKey {
     /// Each model file the deck reads: (path, size in bytes, mtime seconds, mtime nanoseconds),
     /// as `model_stamps` gives them.
     pub model_files: Vec<(String, u64, i64, u32)>,
+    /// The worker code's stamp ([`WORKER_STAMP`] for this build).
+    pub worker_stamp: String,
 }
 
 impl CacheKey {
@@ -67,6 +75,7 @@ impl CacheKey {
             h.update(mtime_s.to_le_bytes());
             h.update(mtime_ns.to_le_bytes());
         }
+        put_bytes(&mut h, self.worker_stamp.as_bytes());
         hex(&h.finalize())
     }
 }
@@ -296,6 +305,7 @@ mod tests {
             seed: Some(20261219),
             ngspice_version: "45".to_string(),
             model_files: vec![("/kit/models/a.spice".to_string(), 1234, 1_700_000_000, 5)],
+            worker_stamp: WORKER_STAMP.to_string(),
         }
     }
 
@@ -474,6 +484,101 @@ mod tests {
     }
 
     #[test]
+    fn another_worker_stamp_misses() {
+        assert!(is_key_hash(WORKER_STAMP), "{WORKER_STAMP}");
+        let cache = Cache::open(&scratch("stamp")).unwrap();
+        let ours = key();
+        cache.put(&ours.hash(), &value()).unwrap();
+
+        let mut older = ours.clone();
+        older.worker_stamp.replace_range(..1, if ours.worker_stamp.starts_with('0') { "1" } else { "0" });
+        assert_ne!(older.hash(), ours.hash());
+        assert_eq!(cache.get::<Result1>(&older.hash()), None);
+        older.worker_stamp.clear();
+        assert_eq!(cache.get::<Result1>(&older.hash()), None);
+        assert_eq!(cache.get::<Result1>(&ours.hash()), Some(value()));
+        assert_eq!((cache.hits(), cache.misses(), cache.garbled()), (1, 2, 0));
+    }
+
+    /// Doubles that a parser can miss: a sum that is not 0.3, 17 significant digits, values at the
+    /// 1e-13 scale, the subnormals, the extremes and both zeros; then crossing times like the
+    /// worker's and arbitrary finite bit patterns.
+    fn awkward_doubles() -> Vec<f64> {
+        let mut values = vec![
+            0.1 + 0.2,
+            1.0000000000000002,
+            0.9999999999999999,
+            1.2345678901234567e-13,
+            9.876543210987654e-14,
+            -3.3333333333333335e-13,
+            4.999999999999999e-9,
+            1.0e-10 + 1.0e-25,
+            f64::from_bits(1),
+            f64::from_bits(0x000f_ffff_ffff_ffff),
+            f64::MIN_POSITIVE,
+            f64::EPSILON,
+            f64::MAX,
+            f64::MIN,
+            0.0,
+            -0.0,
+        ];
+        let mut state = 0x9e37_79b9_7f4a_7c15u64;
+        let mut next = move || {
+            state ^= state << 13;
+            state ^= state >> 7;
+            state ^= state << 17;
+            state
+        };
+        for _ in 0..20_000 {
+            let share = (next() >> 11) as f64 / (1u64 << 53) as f64;
+            values.push(1e-9 + share * 19e-9);
+        }
+        while values.len() < 40_000 {
+            let bits = f64::from_bits(next());
+            if bits.is_finite() {
+                values.push(bits);
+            }
+        }
+        values
+    }
+
+    fn same_bits(found: &[f64], expected: &[f64]) {
+        assert_eq!(found.len(), expected.len());
+        for (found, expected) in found.iter().zip(expected) {
+            assert_eq!(found.to_bits(), expected.to_bits(), "{expected:e} came back as {found:e}");
+        }
+    }
+
+    #[test]
+    fn outcome_comes_back_from_the_cache_bit_for_bit() {
+        use crate::spice::job::Outcome;
+        let values = awkward_doubles();
+        let written = Outcome {
+            crossings_s: values.clone(),
+            integrals: values.iter().rev().copied().collect(),
+            reads: values[..100].to_vec(),
+            points: u64::MAX,
+        };
+        let cache = Cache::open(&scratch("bits")).unwrap();
+        let h = key().hash();
+        cache.put(&h, &written).unwrap();
+        let read: Outcome = cache.get(&h).unwrap();
+        same_bits(&read.crossings_s, &written.crossings_s);
+        same_bits(&read.integrals, &written.integrals);
+        same_bits(&read.reads, &written.reads);
+        assert_eq!(read.points, written.points);
+    }
+
+    #[test]
+    fn pretty_json_round_trips_bit_for_bit() {
+        // The char JSON and the worker's replies take this road.
+        let values = awkward_doubles();
+        let text = serde_json::to_string_pretty(&values).unwrap();
+        let read: Vec<f64> = serde_json::from_str(&text).unwrap();
+        same_bits(&read, &values);
+    }
+
+    #[test]
     fn moving_text_between_fields_changes_the_hash() {
         let k = key();
         // One character from the end of the deck to the front of the first sweep entry.
@@ -495,10 +600,14 @@ mod tests {
         ];
         assert_ne!(split.hash(), split2.hash());
         assert_ne!(split2.hash(), k.hash());
-        // Measurement to version.
+        // Measurement to version, and model path to worker stamp.
         let mut moved = k.clone();
         let c = moved.measurement.pop().unwrap();
         moved.ngspice_version.insert(0, c);
+        assert_ne!(moved.hash(), k.hash());
+        let mut moved = k.clone();
+        let c = moved.model_files[0].0.pop().unwrap();
+        moved.worker_stamp.insert(0, c);
         assert_ne!(moved.hash(), k.hash());
     }
 

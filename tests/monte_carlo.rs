@@ -1,11 +1,9 @@
-//! Monte Carlo samples through the workers: the same seed twice gives the same delays and draws,
-//! two seeds differ, and one sample agrees with a second simulation of it by the ngspice program
-//! in batch mode (its own `meas` on its own vectors), tightly enough to catch a factor of 2 or a
-//! swapped edge. Needs the kit ($PDK_ROOT), libngspice and the ngspice program: without them the
-//! test fails, never passes.
+//! Monte Carlo samples through the workers, with and without the result cache. These need the kit
+//! ($PDK_ROOT), libngspice and the ngspice program, and fail without them.
 
 use std::path::{Path, PathBuf};
-use std::sync::Arc;
+use std::sync::{Arc, Mutex};
+use utsig::cache::Cache;
 use utsig::cell::characterise::{self, Road, Setting};
 use utsig::cell::kinds::describe;
 use utsig::cell::netlist;
@@ -19,6 +17,9 @@ const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const SLEW_NS: f64 = 0.0878;
 const LOAD_PF: f64 = 0.0106;
 
+// Each test runs two workers; taking turns keeps the machine at two ngspice processes.
+static ONE_AT_A_TIME: Mutex<()> = Mutex::new(());
+
 struct Bench {
     pool: Pool,
     nominal: Vec<String>,
@@ -30,17 +31,17 @@ struct Bench {
     folder: PathBuf,
 }
 
-fn bench() -> Bench {
+fn bench(name: &str, cache: Option<Arc<Cache>>) -> Bench {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let kit = Kit::from_env().expect("the kit: set PDK_ROOT");
     let header = read_header(&kit.liberty("tt_025C_1v80")).unwrap();
     let extracted = root.join("tests/fixtures/extracted").join(format!("{CELL}.spice"));
-    let folder = std::env::temp_dir().join(format!("utsig-mc-test-{}", std::process::id()));
+    let folder = std::env::temp_dir().join(format!("utsig-mc-{name}-{}", std::process::id()));
     let pool = Pool {
         slots: Pool::slots(2),
         runs_dir: folder.clone(),
         executable: PathBuf::from(env!("CARGO_BIN_EXE_utsig")),
-        cache: None,
+        cache,
         key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
         counts: Arc::new(Counts::default()),
         show_progress: false,
@@ -107,7 +108,8 @@ fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64) {
 
 #[test]
 fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
-    let bench = bench();
+    let _turn = ONE_AT_A_TIME.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let bench = bench("plain", None);
     let first = run(&bench, 1000, 2);
     let again = run(&bench, 1000, 2);
     assert_eq!(first.samples, again.samples, "the same seeds gave other delays or draws");
@@ -130,7 +132,7 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     // `print` gives 7 significant digits.
     assert!((draw - sample.draws_v[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws_v[5]);
 
-    // The two roads to the netlist (DR7) agree on the nominal delays: the reader loses nothing.
+    // The two roads to the netlist agree on the nominal delays: the reader loses nothing.
     let kind = describe(CELL).unwrap();
     let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
     let jobs = [
@@ -142,4 +144,50 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
         assert!((verbatim - reader).abs() < 1e-15, "verbatim {verbatim} s, reader {reader} s");
     }
     std::fs::remove_dir_all(&bench.folder).ok();
+}
+
+fn same_bits(found: &[f64], expected: &[f64], what: &str) {
+    let bits = |values: &[f64]| values.iter().map(|value| value.to_bits()).collect::<Vec<_>>();
+    assert_eq!(bits(found), bits(expected), "{what} came back from the cache as other values: {found:?}, not {expected:?}");
+}
+
+#[test]
+fn samples_come_back_from_the_cache_whole_and_distinct() {
+    let _turn = ONE_AT_A_TIME.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let store = std::env::temp_dir().join(format!("utsig-mc-cache-store-{}", std::process::id()));
+    std::fs::remove_dir_all(&store).ok();
+    let cache = Arc::new(Cache::open(&store).unwrap());
+    let bench = bench("cached", Some(cache.clone()));
+    let counts = bench.pool.counts.clone();
+
+    // A nominal job and six samples, run once and then served again
+    let first = run(&bench, 3000, 6);
+    assert_eq!((counts.runs(), counts.cache_hits()), (7, 0), "the first run met a filled cache");
+    let again = run(&bench, 3000, 6);
+    assert_eq!((counts.runs(), counts.cache_hits()), (7, 7), "the second run was not served whole from the cache");
+    assert_eq!(cache.garbled(), 0);
+
+    // Bit for bit
+    same_bits(&again.nominal_delays, &first.nominal_delays, "the nominal delays");
+    same_bits(&again.nominal_delvto_v, &first.nominal_delvto_v, "the nominal delvto");
+    assert_eq!(again.samples.len(), 6);
+    for (found, expected) in again.samples.iter().zip(&first.samples) {
+        assert_eq!(found.seed, expected.seed);
+        same_bits(&found.delays, &expected.delays, &format!("the delays of seed {}", expected.seed));
+        same_bits(&found.draws_v, &expected.draws_v, &format!("the draws of seed {}", expected.seed));
+    }
+
+    // Distinct samples
+    for (at, one) in again.samples.iter().enumerate() {
+        for other in &again.samples[at + 1..] {
+            for (edge, (a, b)) in one.delays.iter().zip(&other.delays).enumerate() {
+                assert_ne!(a.to_bits(), b.to_bits(), "seeds {} and {} gave one delay of edge {edge}: {a}", one.seed, other.seed);
+            }
+            for (transistor, (a, b)) in one.draws_v.iter().zip(&other.draws_v).enumerate() {
+                assert_ne!(a.to_bits(), b.to_bits(), "seeds {} and {} gave one draw of {}: {a}", one.seed, other.seed, first.transistors[transistor]);
+            }
+        }
+    }
+    std::fs::remove_dir_all(&bench.folder).ok();
+    std::fs::remove_dir_all(&store).ok();
 }

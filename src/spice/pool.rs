@@ -6,7 +6,7 @@
 //! new worker (at most [`RESTARTS`] times) and the other jobs go on.
 
 use super::job::{deck_hash, Job, Outcome, Reply};
-use crate::cache::{Cache, CacheKey};
+use crate::cache::{Cache, CacheKey, WORKER_STAMP};
 use anyhow::{anyhow, Context, Result};
 use std::collections::{HashMap, VecDeque};
 use std::io::{BufRead, BufReader, Write};
@@ -165,8 +165,9 @@ impl Drop for Worker {
 }
 
 impl Pool {
-    /// The cache key of a job: deck, sweep (seed, setup and analysis), measurements, seed,
-    /// ngspice version and model files.
+    /// The cache key of a job: deck, sweep (setup, analysis and point limit), measurements, seed,
+    /// ngspice version, model files and the worker code's stamp. The id and label only name the
+    /// job, so they are left out.
     pub fn key(&self, job: &Job) -> CacheKey {
         let mut sweep = job.setup.clone();
         sweep.push(job.analysis.clone());
@@ -179,6 +180,7 @@ impl Pool {
             seed: job.seed,
             ngspice_version: self.key_context.ngspice_version.clone(),
             model_files: self.key_context.model_files.clone(),
+            worker_stamp: WORKER_STAMP.to_string(),
         }
     }
 
@@ -349,6 +351,82 @@ mod tests {
             counts: Arc::new(Counts::default()),
             show_progress: false,
         }
+    }
+
+    fn sample_job(id: u64) -> Job {
+        use crate::cell::arc::Edge;
+        use crate::spice::measure::{CrossingSpec, IntegralSpec, Occurrence};
+        Job {
+            id,
+            label: format!("clkbuf_4 A->X sample {id}"),
+            deck: vec!["* arc deck".into(), "xdut a x vpwr vgnd sky130_fd_sc_hd__clkbuf_4".into(), ".end".into()],
+            seed: Some(20261219),
+            setup: vec!["alter va pwl = [ 0 0 1e-9 0 1.0878e-9 1.8 ]".into(), "alter cload 10.6f".into()],
+            analysis: "tran 1e-12 6e-9".into(),
+            point_limit: 200_000,
+            crossings: vec![
+                CrossingSpec { vector: "v(x)".into(), level_v: 0.9, edge: Edge::Rise, after_s: 1e-9, occurrence: Occurrence::First },
+                CrossingSpec { vector: "v(x)".into(), level_v: 0.9, edge: Edge::Fall, after_s: 3e-9, occurrence: Occurrence::First },
+            ],
+            integrals: vec![IntegralSpec { vector: "i(vdd)".into(), from_s: 1e-9, to_s: 3e-9 }],
+            reads: vec!["@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]".into()],
+        }
+    }
+
+    #[test]
+    fn equal_jobs_give_equal_keys() {
+        let pool = pool(1, Path::new("unused"));
+        let key = pool.key(&sample_job(1));
+        // Id and label only name a job.
+        assert_eq!(pool.key(&sample_job(7)), key);
+        assert_eq!(pool.key(&sample_job(7)).hash(), key.hash());
+        assert_eq!(key.seed, Some(20261219));
+        assert_eq!(key.worker_stamp, WORKER_STAMP);
+        assert_eq!(key.ngspice_version, "45");
+    }
+
+    #[test]
+    fn jobs_that_differ_in_one_thing_give_different_keys() {
+        let ours = pool(1, Path::new("unused"));
+        let base = sample_job(1);
+        let one_ulp_up = |value: f64| f64::from_bits(value.to_bits() + 1);
+        let mut changes: Vec<(&str, Job)> = Vec::new();
+        let mut change = |what, edit: &dyn Fn(&mut Job)| {
+            let mut job = base.clone();
+            edit(&mut job);
+            changes.push((what, job));
+        };
+        change("seed", &|job| job.seed = Some(20261220));
+        change("seed (none)", &|job| job.seed = None);
+        change("one setup value", &|job| job.setup[1] = "alter cload 10.7f".into());
+        change("setup order", &|job| job.setup.reverse());
+        change("analysis", &|job| job.analysis = "tran 1e-12 7e-9".into());
+        change("point limit", &|job| job.point_limit += 1);
+        change("crossing level", &|job| job.crossings[0].level_v = one_ulp_up(0.9));
+        change("crossing edge", &|job| job.crossings[1].edge = crate::cell::arc::Edge::Rise);
+        change("crossing start", &|job| job.crossings[1].after_s = 3.1e-9);
+        change("crossing occurrence", &|job| job.crossings[0].occurrence = crate::spice::measure::Occurrence::Last);
+        change("crossing vector", &|job| job.crossings[0].vector = "v(a)".into());
+        change("crossing order", &|job| job.crossings.reverse());
+        change("integral window", &|job| job.integrals[0].to_s = 3.5e-9);
+        change("reads", &|job| job.reads.clear());
+        change("deck", &|job| job.deck[1] = "xdut a x vpwr vgnd sky130_fd_sc_hd__clkbuf_2".into());
+        let base_hash = ours.key(&base).hash();
+        let mut seen = vec![base_hash.clone()];
+        for (what, job) in &changes {
+            let hash = ours.key(job).hash();
+            assert_ne!(hash, base_hash, "jobs that differ only in {what} share a cache key");
+            assert!(!seen.contains(&hash), "{what}: a key met before");
+            seen.push(hash);
+        }
+
+        // Another ngspice or model file, same job.
+        let mut other = pool(1, Path::new("unused"));
+        other.key_context.ngspice_version = "44".into();
+        assert_ne!(other.key(&base).hash(), base_hash);
+        other.key_context = ours.key_context.clone();
+        other.key_context.model_files.push(("/kit/sky130.lib.spice".into(), 1, 2, 3));
+        assert_ne!(other.key(&base).hash(), base_hash);
     }
 
     #[test]

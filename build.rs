@@ -1,0 +1,35 @@
+// Stamp of the code that turns a job into numbers, for the result cache key.
+
+use sha2::{Digest, Sha256};
+use std::fs;
+
+// The parent side (characterise.rs, stimulus.rs, mc/) builds each job, and every job field that
+// decides a result is already in the cache key, so only the worker's side is hashed here: the
+// worker loop, the ngspice binding, the crossing and integral search, the job and outcome types,
+// the Edge they use and the worker's entry in main.rs. Cargo.toml and Cargo.lock are hashed too
+// because serde_json's version and features decide how the numbers cross the pipe.
+const WORKER_SOURCES: &[&str] = &[
+    "src/spice/worker.rs",
+    "src/spice/session.rs",
+    "src/spice/ffi.rs",
+    "src/spice/measure.rs",
+    "src/spice/job.rs",
+    "src/cell/arc.rs",
+    "src/main.rs",
+    "Cargo.toml",
+    "Cargo.lock",
+];
+
+fn main() {
+    let mut hasher = Sha256::new();
+    for path in WORKER_SOURCES {
+        println!("cargo:rerun-if-changed={path}");
+        let bytes = fs::read(path).unwrap_or_else(|error| panic!("cannot read {path} for the worker stamp: {error}"));
+        hasher.update((path.len() as u64).to_le_bytes());
+        hasher.update(path.as_bytes());
+        hasher.update((bytes.len() as u64).to_le_bytes());
+        hasher.update(&bytes);
+    }
+    let digest: String = hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect();
+    println!("cargo:rustc-env=UTSIG_WORKER_STAMP={digest}");
+}
