@@ -23,7 +23,8 @@ use std::sync::atomic::{AtomicU64, Ordering};
 const KEY_ENCODING: &[u8] = b"utsig cache key v2";
 
 /// SHA-256 of the worker side's sources, taken by build.rs. A build whose worker or crossing search
-/// changed gets new keys, so it never is served what an older build measured.
+/// changed gets new keys and is not served what an older build measured. The stamp is the
+/// parent's, which holds because the pool starts its workers from the same executable.
 pub const WORKER_STAMP: &str = env!("UTSIG_WORKER_STAMP");
 
 /// Everything that decides a result.
