@@ -43,11 +43,22 @@ enum Command {
         #[arg(long, default_value = "reports/tt-first-cells.md")]
         out: PathBuf,
     },
+    /// Checks of the output under build/.
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
     /// Internal: serve ngspice jobs on standard input and output from one run folder.
     Worker {
         #[arg(long)]
         folder: PathBuf,
     },
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// Every written table of an arc with several side states is the slowest of their own tables.
+    SideStates,
 }
 
 fn main() {
@@ -61,6 +72,7 @@ fn main() {
         Command::Run => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run()),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
         Command::Report { run, out } => utsig::config::load(&cli.config).and_then(|config| utsig::report::write(&config.build, &config.corner, &run, &out)),
+        Command::Check { check: Check::SideStates } => utsig::check::side_states::command(&cli.config),
         Command::Mc { cell, samples, slew, load } => {
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
         }

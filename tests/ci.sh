@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # The test command (README): unit and integration tests, the main job on utsig.toml from an
-# empty build folder, its second run (which must run no ngspice), a Monte Carlo of clkbuf_4, and
+# empty build folder, its second run (which must run no ngspice), the side-state check of the
+# written library, a Monte Carlo of clkbuf_4, and
 # `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
 # Each stage prints its time; signoff/pending is printed at the end.
 set -euo pipefail
@@ -37,6 +38,7 @@ stage "unit and integration tests" cargo test --release --locked
 stage "utsig run (empty cache)" target/release/utsig run
 cp build/run-summary.json build/run-summary.first.json
 stage "utsig run (second, cached)" second_run
+stage "utsig check side-states" target/release/utsig check side-states
 stage "utsig mc clkbuf_4, 200 samples" target/release/utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200
 stage "signoff run" signoff_run
 

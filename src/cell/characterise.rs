@@ -41,9 +41,12 @@ pub struct TableNotes {
     pub kit_index_2: Vec<f64>,
     pub added_index_1: Vec<f64>,
     pub added_index_2: Vec<f64>,
-    /// The worst between-points miss at the end, as a share of the project's target.
+    /// The table's worst between-points miss at the end, as a share of the project's target.
     pub worst_middle_share: f64,
+    /// The side states that are the slowest somewhere in the table.
     pub side_states: Vec<String>,
+    /// Every side state's own table, where the arc has more than one.
+    pub state_tables: Vec<StateTable>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -117,7 +120,7 @@ pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Roa
     deck::expand(&setting.root.join("decks/arc_delay.sp"), &values)
 }
 
-/// The kit's grid of an arc: all its tables must share one.
+/// The kit's grid of an arc: all its tables must share one, with both axes.
 pub fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result<&'g Grid> {
     let mut found: Option<&Grid> = None;
     for table in arc.tables {
@@ -125,6 +128,19 @@ pub fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result
             .iter()
             .find(|grid| grid.pin == arc.pin && grid.related_pin == arc.related && grid.timing_type == arc.timing_type.liberty() && grid.table == table.liberty())
             .ok_or_else(|| anyhow!("{}: the kit's Liberty has no {} grid for {} -> {} {}", kind.name, table, arc.related, arc.pin, arc.timing_type))?;
+        if grid.index_1.is_empty() || grid.index_2.is_empty() {
+            bail!(
+                "{}: the kit's {} table of {} -> {} {} has {} (index_1 {:?}, index_2 {:?}); a delay arc needs a slew axis and a load axis",
+                kind.name,
+                table,
+                arc.related,
+                arc.pin,
+                arc.timing_type,
+                if grid.index_1.is_empty() { "no index (a scalar table)" } else { "one axis only" },
+                grid.index_1,
+                grid.index_2
+            );
+        }
         if let Some(first) = found {
             if first.index_1 != grid.index_1 || first.index_2 != grid.index_2 {
                 bail!("{}: the kit's {} -> {} tables have different grids", kind.name, arc.related, arc.pin);
@@ -135,38 +151,208 @@ pub fn arc_grid<'g>(grids: &'g [Grid], kind: &CellKind, arc: &ArcSpec) -> Result
     found.ok_or_else(|| anyhow!("{}: arc {} -> {} has no table", kind.name, arc.related, arc.pin))
 }
 
-/// One side state's measured edges at a point: (its name, [(output edge, delay and transition)]).
-type StateMeasures = (String, Vec<(Edge, Measured)>);
+/// At one (slew, load) point, for each table kind of the arc, every side state's value in the
+/// order the stimulus gives the states. An arc without side states has one, named "".
+pub type StateValues = BTreeMap<TableKind, Vec<(String, f64)>>;
 
-/// Values at one (slew, load) point: for each table kind of the arc, the slowest side state's
-/// value and that state's name.
-type PointValues = BTreeMap<TableKind, (f64, String)>;
-
-struct ArcRunner<'a> {
-    setting: &'a Setting<'a>,
-    kind: &'a CellKind,
-    arc: &'a ArcSpec,
-    deck: &'a [String],
-    conditions: Conditions,
-    known: HashMap<(u64, u64), PointValues>,
+/// The side state whose value goes into the written table.
+fn slowest(states: &[(String, f64)]) -> Option<&(String, f64)> {
+    // The largest delay, and separately the largest transition: each is then a continuous
+    // function of slew and load, where the transition of the state with the largest delay
+    // would jump wherever another state becomes the slowest.
+    states.iter().max_by(|a, b| a.1.total_cmp(&b.1))
 }
 
 fn key(slew: f64, load: f64) -> (u64, u64) {
     (slew.to_bits(), load.to_bits())
 }
 
-impl ArcRunner<'_> {
-    /// Simulate every point not known yet; a failed point is an error naming it.
-    fn simulate(&mut self, points: &[(f64, f64)]) -> Result<()> {
+/// One side state's table of an arc on its final grid.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct StateTable {
+    pub state: String,
+    pub table: Table2,
+}
+
+/// An arc's values after points were added: the final indexes, every simulated point's values,
+/// and per table kind its worst between-points share with the middle where it occurs.
+struct Refined {
+    index_1: Vec<f64>,
+    index_2: Vec<f64>,
+    known: HashMap<(u64, u64), StateValues>,
+    worst: BTreeMap<TableKind, (f64, (f64, f64))>,
+}
+
+impl Refined {
+    fn states(&self, kind: TableKind, slew: f64, load: f64) -> Result<&[(String, f64)]> {
+        self.known
+            .get(&key(slew, load))
+            .and_then(|values| values.get(&kind))
+            .map(Vec::as_slice)
+            .ok_or_else(|| anyhow!("no {kind} value at slew {slew}, load {load}"))
+    }
+
+    fn value(&self, kind: TableKind, slew: f64, load: f64) -> Result<f64> {
+        let states = self.states(kind, slew, load)?;
+        slowest(states).map(|(_, value)| *value).ok_or_else(|| anyhow!("no side state of {kind} at slew {slew}, load {load}"))
+    }
+
+    fn table_by(&self, kind: TableKind, index_1: &[f64], index_2: &[f64], pick: impl Fn(&[(String, f64)]) -> Result<f64>) -> Result<Table2> {
+        let values = index_1
+            .iter()
+            .map(|slew| index_2.iter().map(|load| pick(self.states(kind, *slew, *load)?)).collect::<Result<Vec<f64>>>())
+            .collect::<Result<Vec<_>>>()?;
+        Ok(Table2 { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values })
+    }
+
+    /// The written table: the slowest side state at each point.
+    fn table(&self, kind: TableKind, index_1: &[f64], index_2: &[f64]) -> Result<Table2> {
+        self.table_by(kind, index_1, index_2, |states| slowest(states).map(|(_, value)| *value).ok_or_else(|| anyhow!("no side state of {kind}")))
+    }
+
+    /// Each side state's own table on the final grid, for a table with more than one state.
+    fn state_tables(&self, kind: TableKind) -> Result<Vec<StateTable>> {
+        let mut names: Vec<String> = Vec::new();
+        for values in self.known.values() {
+            for (state, _) in values.get(&kind).into_iter().flatten() {
+                if !names.contains(state) {
+                    names.push(state.clone());
+                }
+            }
+        }
+        if names.len() < 2 {
+            return Ok(Vec::new());
+        }
+        names.sort();
+        names
+            .into_iter()
+            .map(|state| {
+                let table = self.table_by(kind, &self.index_1, &self.index_2, |states| {
+                    states.iter().find(|(name, _)| *name == state).map(|(_, value)| *value).ok_or_else(|| anyhow!("no {kind} value of side state {state}"))
+                })?;
+                Ok(StateTable { state, table })
+            })
+            .collect()
+    }
+}
+
+/// What simulates a list of points: their values, in their order.
+type Measure<'m> = dyn FnMut(&[(f64, f64)]) -> Result<Vec<StateValues>> + 'm;
+
+/// Add points to the kit's grid until interpolation between points meets the project's target
+/// in every table, or fail after grid::MAX_ROUNDS rounds naming the tables still over it.
+fn refine(arc_name: &str, tables: &[TableKind], grid: &Grid, measure: &mut Measure) -> Result<Refined> {
+    let mut refined = Refined { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), known: HashMap::new(), worst: BTreeMap::new() };
+    let mut simulate = |refined: &mut Refined, points: &[(f64, f64)]| -> Result<()> {
         let mut wanted: Vec<(f64, f64)> = Vec::new();
         for point in points {
-            if !self.known.contains_key(&key(point.0, point.1)) && !wanted.contains(point) {
+            if !refined.known.contains_key(&key(point.0, point.1)) && !wanted.contains(point) {
                 wanted.push(*point);
             }
         }
+        if wanted.is_empty() {
+            return Ok(());
+        }
+        let found = measure(&wanted)?;
+        if found.len() != wanted.len() {
+            bail!("{arc_name}: {} points measured of {}", found.len(), wanted.len());
+        }
+        for (point, values) in wanted.iter().zip(found) {
+            refined.known.insert(key(point.0, point.1), values);
+        }
+        Ok(())
+    };
+
+    for round in 0..=grid::MAX_ROUNDS {
+        let all: Vec<(f64, f64)> = refined.index_1.iter().flat_map(|x| refined.index_2.iter().map(move |y| (*x, *y))).collect();
+        simulate(&mut refined, &all)?;
+        let middles = grid::middles(&refined.index_1, &refined.index_2);
+        simulate(&mut refined, &middles.iter().map(|(_, point)| *point).collect::<Vec<_>>())?;
+        let current: Vec<(TableKind, Table2)> =
+            tables.iter().map(|kind| Ok((*kind, refined.table(*kind, &refined.index_1, &refined.index_2)?))).collect::<Result<_>>()?;
+
+        // Misses at the cell middles
+        let mut missed = Vec::new();
+        refined.worst.clear();
+        for ((i, j), (x, y)) in &middles {
+            let mut over = false;
+            for (kind, table) in &current {
+                let share = grid::miss(table, *x, *y, refined.value(*kind, *x, *y)?)?;
+                let worst = refined.worst.entry(*kind).or_insert((0.0, (*x, *y)));
+                if share > worst.0 {
+                    *worst = (share, (*x, *y));
+                }
+                over |= share > 1.0;
+            }
+            if over {
+                missed.push((*i, *j, *x, *y));
+            }
+        }
+        if missed.is_empty() {
+            return Ok(refined);
+        }
+        if round == grid::MAX_ROUNDS {
+            let lines: Vec<String> = refined
+                .worst
+                .iter()
+                .filter(|(_, (share, _))| *share > 1.0)
+                .map(|(kind, (share, (x, y)))| format!("{arc_name} {kind}: between points at slew {x} ns, load {y} pF, interpolation misses by {share:.3} of the target"))
+                .collect();
+            bail!(
+                "{} after {} rounds of added points (the target is {}% or {} ps):\n{}",
+                if lines.len() == 1 { "a table is still over the between-points target" } else { "tables are still over the between-points target" },
+                grid::MAX_ROUNDS,
+                grid::TARGET_PCT,
+                grid::TARGET_NS * 1e3,
+                lines.join("\n")
+            );
+        }
+
+        // Which axis bends: the edge middles of each missed cell
+        let (index_1, index_2) = (refined.index_1.clone(), refined.index_2.clone());
+        let edges: Vec<(f64, f64)> = missed.iter().flat_map(|(i, j, x, y)| [(*x, index_2[*j]), (index_1[*i], *y)]).collect();
+        simulate(&mut refined, &edges)?;
+        let (mut add_1, mut add_2) = (Vec::new(), Vec::new());
+        for (i, j, x, y) in &missed {
+            let (mut along_1, mut along_2): (f64, f64) = (0.0, 0.0);
+            for (kind, table) in &current {
+                along_1 = along_1.max(grid::miss(table, *x, index_2[*j], refined.value(*kind, *x, index_2[*j])?)?);
+                along_2 = along_2.max(grid::miss(table, index_1[*i], *y, refined.value(*kind, index_1[*i], *y)?)?);
+            }
+            if along_1 >= along_2 {
+                add_1.push(*x);
+            } else {
+                add_2.push(*y);
+            }
+        }
+        for x in add_1 {
+            grid::insert(&mut refined.index_1, x);
+        }
+        for y in add_2 {
+            grid::insert(&mut refined.index_2, y);
+        }
+    }
+    unreachable!("the last round returns or fails")
+}
+
+/// One side state's measured edges at a point: (its name, [(output edge, delay and transition)]).
+type StateMeasures = (String, Vec<(Edge, Measured)>);
+
+/// The simulation of one arc's points on the arc bench.
+struct ArcRunner<'a> {
+    setting: &'a Setting<'a>,
+    kind: &'a CellKind,
+    arc: &'a ArcSpec,
+    deck: &'a [String],
+    conditions: Conditions,
+}
+
+impl ArcRunner<'_> {
+    /// Every side state of every point; a failed point is an error naming it.
+    fn measure(&self, points: &[(f64, f64)]) -> Result<Vec<StateValues>> {
         let mut jobs = Vec::new();
         let mut plan: Vec<(usize, Sequence)> = Vec::new();
-        for (at, (slew, load)) in wanted.iter().enumerate() {
+        for (at, (slew, load)) in points.iter().enumerate() {
             for sequence in stimulus::arc_sequences(self.kind, self.arc, *slew, *load, &self.conditions)? {
                 let label = format!(
                     "{} {}->{} {} at slew {slew} ns, load {load} pF{}",
@@ -183,7 +369,7 @@ impl ArcRunner<'_> {
         let stage = format!("char {} {}->{}", self.kind.name.trim_start_matches("sky130_fd_sc_hd__"), self.arc.related, self.arc.pin);
         let answers = self.setting.pool.run(&stage, &jobs);
         let mut errors = Vec::new();
-        let mut by_point: Vec<Vec<StateMeasures>> = vec![Vec::new(); wanted.len()];
+        let mut by_point: Vec<Vec<StateMeasures>> = vec![Vec::new(); points.len()];
         for ((at, sequence), answer) in plan.iter().zip(answers) {
             match answer.map_err(|error| anyhow!(error)).and_then(|outcome| stimulus::measured(sequence, &outcome.crossings_s, &self.conditions)) {
                 Ok(measured) => by_point[*at].push((sequence.side_state.clone(), sequence.measured.iter().map(|output| output.edge).zip(measured).collect())),
@@ -193,98 +379,44 @@ impl ArcRunner<'_> {
         if !errors.is_empty() {
             bail!("{} point(s) failed:\n{}", errors.len(), errors.join("\n"));
         }
-        for (at, states) in by_point.into_iter().enumerate() {
-            let mut values = PointValues::new();
+        let mut found = Vec::new();
+        for states in by_point {
+            let mut values = StateValues::new();
             for table in self.arc.tables {
                 let edge = table.edge();
-                // The slowest side state: the largest delay, and the largest transition, each a
-                // continuous function of slew and load (the transition of the state with the
-                // largest delay jumps where another state becomes the slowest).
-                let value = |measured: &Measured| if table.is_delay() { measured.delay } else { measured.transition };
-                let slowest = states
-                    .iter()
-                    .filter_map(|(state, edges)| edges.iter().find(|(found, _)| *found == edge).map(|(_, measured)| (state, value(measured))))
-                    .max_by(|a, b| a.1.total_cmp(&b.1))
-                    .ok_or_else(|| anyhow!("{}: no {} edge was measured for {}", self.kind.name, edge, table))?;
-                values.insert(*table, (slowest.1, slowest.0.clone()));
+                let mut of_table = Vec::new();
+                for (state, edges) in &states {
+                    let (_, measured) = edges
+                        .iter()
+                        .find(|(found, _)| *found == edge)
+                        .ok_or_else(|| anyhow!("{}: no {} edge was measured for {} in side state {state:?}", self.kind.name, edge, table))?;
+                    of_table.push((state.clone(), if table.is_delay() { measured.delay } else { measured.transition }));
+                }
+                values.insert(*table, of_table);
             }
-            self.known.insert(key(wanted[at].0, wanted[at].1), values);
+            found.push(values);
         }
-        Ok(())
-    }
-
-    fn table(&self, kind: TableKind, index_1: &[f64], index_2: &[f64]) -> Result<Table2> {
-        let values = index_1
-            .iter()
-            .map(|slew| {
-                index_2
-                    .iter()
-                    .map(|load| self.known.get(&key(*slew, *load)).and_then(|values| values.get(&kind)).map(|(value, _)| *value).ok_or_else(|| anyhow!("no value at {slew}, {load}")))
-                    .collect::<Result<Vec<f64>>>()
-            })
-            .collect::<Result<Vec<_>>>()?;
-        Ok(Table2 { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values })
-    }
-
-    fn value(&self, kind: TableKind, slew: f64, load: f64) -> f64 {
-        self.known[&key(slew, load)][&kind].0
+        Ok(found)
     }
 }
 
 /// All tables of one arc on its grid with added points.
 fn arc_tables(setting: &Setting, kind: &CellKind, arc: &ArcSpec, deck: &[String], grid: &Grid) -> Result<(TimingGroup, Vec<TableNotes>)> {
-    let mut runner = ArcRunner { setting, kind, arc, deck, conditions: conditions(setting.header, setting.vdd), known: HashMap::new() };
-    let (mut index_1, mut index_2) = (grid.index_1.clone(), grid.index_2.clone());
-    let mut worst = f64::INFINITY;
-    for round in 0..=grid::MAX_ROUNDS {
-        let all: Vec<(f64, f64)> = index_1.iter().flat_map(|x| index_2.iter().map(move |y| (*x, *y))).collect();
-        runner.simulate(&all)?;
-        let middles = grid::middles(&index_1, &index_2);
-        runner.simulate(&middles.iter().map(|(_, point)| *point).collect::<Vec<_>>())?;
-        let tables: Vec<(TableKind, Table2)> = arc.tables.iter().map(|kind| Ok((*kind, runner.table(*kind, &index_1, &index_2)?))).collect::<Result<_>>()?;
-        let mut missed = Vec::new();
-        worst = 0.0;
-        for ((i, j), (x, y)) in &middles {
-            let mut share: f64 = 0.0;
-            for (table_kind, table) in &tables {
-                share = share.max(grid::miss(table, *x, *y, runner.value(*table_kind, *x, *y))?);
-            }
-            worst = worst.max(share);
-            if share > 1.0 {
-                missed.push((*i, *j, *x, *y));
-            }
-        }
-        if missed.is_empty() || round == grid::MAX_ROUNDS {
-            break;
-        }
-        // Which axis bends: the edge middles of each missed cell.
-        let edges: Vec<(f64, f64)> = missed.iter().flat_map(|(i, j, x, y)| [(*x, index_2[*j]), (index_1[*i], *y)]).collect();
-        runner.simulate(&edges)?;
-        let (mut add_1, mut add_2) = (Vec::new(), Vec::new());
-        for (i, j, x, y) in &missed {
-            let (mut along_1, mut along_2): (f64, f64) = (0.0, 0.0);
-            for (table_kind, table) in &tables {
-                along_1 = along_1.max(grid::miss(table, *x, index_2[*j], runner.value(*table_kind, *x, index_2[*j]))?);
-                along_2 = along_2.max(grid::miss(table, index_1[*i], *y, runner.value(*table_kind, index_1[*i], *y))?);
-            }
-            if along_1 >= along_2 {
-                add_1.push(*x);
-            } else {
-                add_2.push(*y);
-            }
-        }
-        for x in add_1 {
-            grid::insert(&mut index_1, x);
-        }
-        for y in add_2 {
-            grid::insert(&mut index_2, y);
-        }
-    }
+    let runner = ArcRunner { setting, kind, arc, deck, conditions: conditions(setting.header, setting.vdd) };
+    let arc_name = format!("{} {}->{} {}", kind.name, arc.related, arc.pin, arc.timing_type);
+    let refined = refine(&arc_name, arc.tables, grid, &mut |points| runner.measure(points))?;
     let mut group = TimingGroup { related_pin: arc.related.to_string(), timing_type: arc.timing_type, timing_sense: arc.timing_sense, tables: Vec::new() };
     let mut notes = Vec::new();
     for table_kind in arc.tables {
-        group.tables.push((*table_kind, runner.table(*table_kind, &index_1, &index_2)?));
-        let mut side_states: Vec<String> = runner.known.values().filter_map(|values| values.get(table_kind)).map(|(_, state)| state.clone()).filter(|state| !state.is_empty()).collect();
+        group.tables.push((*table_kind, refined.table(*table_kind, &refined.index_1, &refined.index_2)?));
+        let mut side_states: Vec<String> = refined
+            .known
+            .values()
+            .filter_map(|values| values.get(table_kind))
+            .filter_map(|states| slowest(states))
+            .map(|(state, _)| state.clone())
+            .filter(|state| !state.is_empty())
+            .collect();
         side_states.sort();
         side_states.dedup();
         notes.push(TableNotes {
@@ -292,17 +424,35 @@ fn arc_tables(setting: &Setting, kind: &CellKind, arc: &ArcSpec, deck: &[String]
             table: table_kind.liberty().to_string(),
             kit_index_1: grid.index_1.clone(),
             kit_index_2: grid.index_2.clone(),
-            added_index_1: index_1.iter().filter(|x| !grid.index_1.contains(x)).copied().collect(),
-            added_index_2: index_2.iter().filter(|y| !grid.index_2.contains(y)).copied().collect(),
-            worst_middle_share: worst,
+            added_index_1: refined.index_1.iter().filter(|x| !grid.index_1.contains(x)).copied().collect(),
+            added_index_2: refined.index_2.iter().filter(|y| !grid.index_2.contains(y)).copied().collect(),
+            worst_middle_share: refined.worst.get(table_kind).map_or(0.0, |(share, _)| *share),
             side_states,
+            state_tables: refined.state_tables(*table_kind)?,
         });
     }
     Ok((group, notes))
 }
 
-/// Rise and fall capacitance of an input pin: |charge| drawn from its source over each edge,
-/// divided by the swing (vdd), in the library's capacitance unit.
+/// Rise and fall capacitance of a pin from the charge its source delivered on each edge.
+/// ngspice counts a source's branch current from its + node through the source, so a source
+/// that charges the pin (a rising input) gives a negative charge and a falling input a positive
+/// one. Either sign the other way round, or no charge, is an error.
+pub fn pin_capacitance(cell: &str, pin: &str, rise_charge: f64, fall_charge: f64, vdd: f64, capacitance_f: f64) -> Result<(f64, f64)> {
+    let mut wrong = Vec::new();
+    if rise_charge.is_nan() || rise_charge >= 0.0 {
+        wrong.push(format!("on the rising edge the source gave {rise_charge:e} C, where a charge into the pin is negative"));
+    }
+    if fall_charge.is_nan() || fall_charge <= 0.0 {
+        wrong.push(format!("on the falling edge the source gave {fall_charge:e} C, where a charge out of the pin is positive"));
+    }
+    if !wrong.is_empty() {
+        bail!("{cell} pin {pin}: {}", wrong.join("; "));
+    }
+    Ok((-rise_charge / vdd / capacitance_f, fall_charge / vdd / capacitance_f))
+}
+
+/// Rise and fall capacitance of an input pin: charge over swing, in the library's capacitance unit.
 fn capacitance(setting: &Setting, kind: &CellKind, pin: &'static str, deck: &[String], light_load: f64) -> Result<(f64, f64)> {
     let conditions = conditions(setting.header, setting.vdd);
     let sequence = stimulus::capacitance_sequence(kind, pin, &conditions)?;
@@ -310,8 +460,7 @@ fn capacitance(setting: &Setting, kind: &CellKind, pin: &'static str, deck: &[St
     let job = stimulus::capacitance_job(0, label.clone(), deck, kind, pin, &sequence, light_load, &conditions);
     let outcome = setting.pool.run(&format!("char {} capacitance {pin}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &[job]).remove(0).map_err(|error| anyhow!(error))?;
     let [rise, fall] = outcome.integrals[..] else { bail!("{label}: expected two charges, got {}", outcome.integrals.len()) };
-    let farads = |charge: f64| charge.abs() / setting.vdd / conditions.capacitance_f;
-    Ok((farads(rise), farads(fall)))
+    pin_capacitance(kind.name, pin, rise, fall, setting.vdd, conditions.capacitance_f)
 }
 
 /// The kit's pg_pin groups of a sky130_fd_sc_hd cell.
@@ -337,7 +486,7 @@ pub fn characterise(setting: &Setting, cell: &str) -> Result<Characterised> {
         let grid = arc_grid(&grids, &kind, arc)?;
         light_load = light_load.min(grid.index_2[0]);
         let (group, arc_notes) = arc_tables(setting, &kind, arc, &deck, grid).with_context(|| format!("{cell} {}->{}", arc.related, arc.pin))?;
-        let heaviest = *group.tables[0].1.index_2.last().unwrap();
+        let heaviest = *group.tables[0].1.index_2.last().context("a table with no load axis")?;
         groups.push((arc.pin, group, heaviest));
         notes.extend(arc_notes);
     }
@@ -378,6 +527,142 @@ mod tests {
     use crate::spice::pool::{Counts, KeyContext};
     use std::sync::Arc;
 
+    fn test_pool(folder: &Path) -> Pool {
+        Pool {
+            slots: Pool::slots(1),
+            runs_dir: folder.to_path_buf(),
+            executable: PathBuf::from("utsig"),
+            cache: None,
+            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
+            counts: Arc::new(Counts::default()),
+            show_progress: false,
+        }
+    }
+
+    fn unit_grid() -> Grid {
+        Grid { pin: "X".into(), related_pin: "A".into(), timing_type: "combinational".into(), table: "cell_rise".into(), index_1: vec![0.0, 1.0], index_2: vec![0.0, 1.0] }
+    }
+
+    type StateFunction = (&'static str, fn(f64, f64) -> f64);
+
+    /// A stand-in for the arc bench: each state's cell_rise is its function of (slew, load).
+    fn measure_with(states: Vec<StateFunction>) -> impl FnMut(&[(f64, f64)]) -> Result<Vec<StateValues>> {
+        move |points| {
+            Ok(points
+                .iter()
+                .map(|(x, y)| StateValues::from([(TableKind::CellRise, states.iter().map(|(name, function)| (name.to_string(), function(*x, *y))).collect())]))
+                .collect())
+        }
+    }
+
+    #[test]
+    fn a_bilinear_table_needs_no_added_point() {
+        let mut measure = measure_with(vec![("", |x, y| 0.1 + 0.2 * x + 0.3 * y + 0.4 * x * y)]);
+        let refined = refine("test arc", &[TableKind::CellRise], &unit_grid(), &mut measure).unwrap();
+        assert_eq!((refined.index_1.len(), refined.index_2.len()), (2, 2));
+        assert!(refined.worst[&TableKind::CellRise].0 < 1e-9);
+        assert!(refined.state_tables(TableKind::CellRise).unwrap().is_empty());
+    }
+
+    // v = k x^2 is refined along slew only. After grid::MAX_ROUNDS rounds the first cell is
+    // [0, 1/16]: its middle misses by k / 1024 ns against the 1 ps bound, a share of k / 1.024.
+    #[test]
+    fn a_table_just_under_the_target_after_the_last_round_passes() {
+        let mut measure = measure_with(vec![("", |x, _| 0.99 * 1.024 * x * x)]);
+        let refined = refine("test arc", &[TableKind::CellRise], &unit_grid(), &mut measure).unwrap();
+        let (share, _) = refined.worst[&TableKind::CellRise];
+        assert!((share - 0.99).abs() < 1e-6, "{share}");
+        assert_eq!(refined.index_1[1], 0.0625);
+        assert_eq!(refined.index_2, [0.0, 1.0]);
+    }
+
+    #[test]
+    fn a_table_just_past_the_target_after_the_last_round_fails() {
+        let mut measure = measure_with(vec![("", |x, _| 1.01 * 1.024 * x * x)]);
+        let error = format!("{:#}", refine("sky130_fd_sc_hd__clkbuf_4 A->X combinational", &[TableKind::CellRise], &unit_grid(), &mut measure).err().unwrap());
+        assert!(error.contains("sky130_fd_sc_hd__clkbuf_4 A->X combinational cell_rise: between points at slew 0."), "{error}");
+        assert!(error.contains("misses by 1.010 of the target") && error.contains("after 4 rounds"), "{error}");
+    }
+
+    #[test]
+    fn the_written_table_is_the_slowest_state_in_either_order() {
+        // "a" is the slower state where slew is below 0.5 and "b" above it.
+        let mut measure = measure_with(vec![("a", |x, y| 0.3 - 0.1 * x + 0.05 * y), ("b", |x, y| 0.2 + 0.1 * x + 0.05 * y)]);
+        let refined = refine("test arc", &[TableKind::CellRise], &unit_grid(), &mut measure).unwrap();
+        let (index_1, index_2) = (refined.index_1.clone(), refined.index_2.clone());
+        let table = refined.table(TableKind::CellRise, &index_1, &index_2).unwrap();
+        let states = refined.state_tables(TableKind::CellRise).unwrap();
+        assert_eq!(states.iter().map(|state| state.state.as_str()).collect::<Vec<_>>(), ["a", "b"]);
+        for (i, x) in index_1.iter().enumerate() {
+            for (j, y) in index_2.iter().enumerate() {
+                let (a, b) = (0.3 - 0.1 * x + 0.05 * y, 0.2 + 0.1 * x + 0.05 * y);
+                assert_eq!(table.values[i][j], a.max(b), "at {x}, {y}");
+                assert_eq!((states[0].table.values[i][j], states[1].table.values[i][j]), (a, b));
+            }
+        }
+        assert_eq!(table.values[0][0], 0.3);
+        assert!((table.values.last().unwrap().last().unwrap() - 0.35).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_missing_state_at_a_point_fails() {
+        let both = |a: f64| StateValues::from([(TableKind::CellRise, vec![("a".to_string(), a), ("b".to_string(), 0.5)])]);
+        let mut known = HashMap::new();
+        known.insert(key(0.0, 0.0), StateValues::from([(TableKind::CellRise, vec![("a".to_string(), 0.1)])]));
+        known.insert(key(0.0, 1.0), both(0.2));
+        known.insert(key(1.0, 0.0), both(0.3));
+        known.insert(key(1.0, 1.0), both(0.4));
+        let refined = Refined { index_1: vec![0.0, 1.0], index_2: vec![0.0, 1.0], known, worst: BTreeMap::new() };
+        let error = refined.state_tables(TableKind::CellRise).unwrap_err().to_string();
+        assert!(error.contains("no cell_rise value of side state b"), "{error}");
+    }
+
+    #[test]
+    fn pin_capacitance_takes_the_sign_of_each_edge() {
+        // 1.8 fC into the pin on the rise and back out on the fall, over 1.8 V: 1 fF each, 0.001 pF.
+        let (rise, fall) = pin_capacitance("sky130_fd_sc_hd__clkbuf_4", "A", -1.8e-15, 1.8e-15, 1.8, 1e-12).unwrap();
+        assert!((rise - 0.001).abs() < 1e-15 && (fall - 0.001).abs() < 1e-15);
+        let error = pin_capacitance("sky130_fd_sc_hd__clkbuf_4", "A", 1.8e-15, 1.8e-15, 1.8, 1e-12).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__clkbuf_4 pin A: on the rising edge") && !error.contains("falling"), "{error}");
+        let error = pin_capacitance("sky130_fd_sc_hd__dfrtp_2", "CLK", -1.8e-15, -1.8e-15, 1.8, 1e-12).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__dfrtp_2 pin CLK: on the falling edge") && !error.contains("rising"), "{error}");
+        assert!(pin_capacitance("sky130_fd_sc_hd__clkbuf_4", "A", 0.0, 1.8e-15, 1.8, 1e-12).is_err());
+        assert!(pin_capacitance("sky130_fd_sc_hd__clkbuf_4", "A", -1.8e-15, f64::NAN, 1.8, 1e-12).is_err());
+    }
+
+    #[test]
+    fn a_one_axis_kit_table_is_an_error_not_a_panic() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let liberty = root.join("tests/cases/kit/one_axis.lib");
+        let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let grids = crate::kit::header::read_grids(&liberty, kind.name).unwrap();
+        let error = arc_grid(&grids, &kind, &kind.arcs[0]).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__clkbuf_4: the kit's cell_rise table of A -> X combinational has one axis only"), "{error}");
+
+        // The whole characterisation stops there, before any simulation.
+        let header = crate::kit::header::read_header(&root.join("tests/cases/kit/good_header.lib")).unwrap();
+        let folder = std::env::temp_dir().join(format!("utsig-one-axis-test-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let pool = test_pool(&folder);
+        let lef = crate::kit::paths::Kit::from_env().unwrap().lef();
+        let setting = Setting {
+            root,
+            header: &header,
+            kit_liberty: &liberty,
+            kit_lef: &lef,
+            models: Path::new("/models/sky130.lib.spice"),
+            section: "tt",
+            extracted: root.join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice"),
+            vdd: 1.8,
+            temp_c: 25.0,
+            pool: &pool,
+        };
+        let error = format!("{:#}", characterise(&setting, kind.name).err().unwrap());
+        assert!(error.contains("cell_rise table of A -> X combinational has one axis only"), "{error}");
+        assert_eq!(pool.counts.runs(), 0);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
     /// A netlist extracted again with one capacitor changed gives another deck text by both roads,
     /// so the result cache, keyed by the deck's text, cannot serve the old results.
     #[test]
@@ -387,15 +672,7 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("utsig-deck-test-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         let original = std::fs::read_to_string(root.join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice")).unwrap();
-        let pool = Pool {
-            slots: Pool::slots(1),
-            runs_dir: folder.clone(),
-            executable: PathBuf::from("utsig"),
-            cache: None,
-            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-            counts: Arc::new(Counts::default()),
-            show_progress: false,
-        };
+        let pool = test_pool(&folder);
         let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
         let decks = |text: &str| {
             let extracted = folder.join("sky130_fd_sc_hd__clkbuf_4.spice");

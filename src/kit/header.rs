@@ -1,9 +1,11 @@
 //! The kit's Liberty header (architecture section 4.1): units, thresholds, slew derate, nominal
 //! conditions and driver waveforms; and the index grids of each cell's timing tables.
 //!
-//! Only header attributes and index values are read. A table's `values` are skipped byte by byte
-//! while the cell is parsed and never become numbers (the one exception is the library-level
-//! `normalized_driver_waveform`, which defines the input edge shape, not a characterised result).
+//! From the kit, only header attributes and index values are read. A table's `values` are skipped
+//! byte by byte while the cell is parsed and never become numbers (the one exception is the
+//! library-level `normalized_driver_waveform`, which defines the input edge shape, not a
+//! characterised result). The same parser reads the tables of a library Utsig wrote, values
+//! included, for the checks of its own output.
 
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -987,7 +989,8 @@ fn table_indexes(g: &Group, templates: &BTreeMap<String, Template>, origin: &str
     Ok((index_1, index_2))
 }
 
-fn grids_of_cell(cell: &Group, templates: &BTreeMap<String, Template>, origin: &str) -> Result<Vec<Grid>> {
+/// Every table group inside the timing groups of a cell, with its grid and where it stands.
+fn tables_of_cell<'g>(cell: &'g Group, templates: &BTreeMap<String, Template>, origin: &str) -> Result<Vec<(Grid, &'g Group, String)>> {
     // (pin name, group holding its timing groups); a bus or bundle's own timing uses its name.
     let mut pins: Vec<(String, &Group)> = Vec::new();
     for item in &cell.items {
@@ -1016,16 +1019,77 @@ fn grids_of_cell(cell: &Group, templates: &BTreeMap<String, Template>, origin: &
                     bail!("{at} holds groups (a CCS or noise table), which Utsig does not read");
                 }
                 let (index_1, index_2) = table_indexes(table, templates, origin).with_context(|| at.clone())?;
-                out.push(Grid {
+                let grid = Grid {
                     pin: pin.clone(),
                     related_pin: related_pin.to_string(),
                     timing_type: timing_type.to_string(),
                     table: table.name.clone(),
                     index_1,
                     index_2,
-                });
+                };
+                out.push((grid, table, at));
             }
         }
+    }
+    Ok(out)
+}
+
+fn grids_of_cell(cell: &Group, templates: &BTreeMap<String, Template>, origin: &str) -> Result<Vec<Grid>> {
+    Ok(tables_of_cell(cell, templates, origin)?.into_iter().map(|(grid, _, _)| grid).collect())
+}
+
+/// A timing table of a library Utsig wrote, with its values: values[i][j] at index_1[i] and
+/// index_2[j], or one row along index_1 for a one-axis table.
+#[derive(Clone, Debug, PartialEq)]
+pub struct TableValues {
+    pub grid: Grid,
+    pub values: Vec<Vec<f64>>,
+}
+
+/// The timing tables of every cell of a Liberty file that Utsig wrote, values included, by cell.
+/// This reads results back for Utsig's own checks. It must never be pointed at the kit's
+/// Liberty, whose values are not ours to use.
+pub fn read_written_tables(path: &Path) -> Result<BTreeMap<String, Vec<TableValues>>> {
+    let origin = path.display().to_string();
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading Liberty file {origin}"))?;
+    parse_written_tables(&text, &origin)
+}
+
+/// [`read_written_tables`] on a text; `origin` names it in errors.
+pub fn parse_written_tables(text: &str, origin: &str) -> Result<BTreeMap<String, Vec<TableValues>>> {
+    let mut cells: Vec<Group> = Vec::new();
+    let library = parse_library(text, origin, |lx, head| {
+        let Some(name) = head.args.first() else {
+            bail!("{origin}:{}: a cell group with no name", head.line);
+        };
+        if let Some(first) = cells.iter().find(|cell| cell.args.first() == Some(name)) {
+            bail!("{origin}:{}: cell {name} is defined a second time (first at line {})", head.line, first.line);
+        }
+        let items = parse_body(lx, head.line, "cell", false)?;
+        cells.push(Group { name: "cell".into(), args: head.args.clone(), line: head.line, items });
+        Ok(CellAction::Continue)
+    })?;
+    let templates = templates_from(&library.items, origin)?;
+    let mut out = BTreeMap::new();
+    for cell in &cells {
+        let name = &cell.args[0];
+        let mut tables = Vec::new();
+        for (grid, table, at) in tables_of_cell(cell, &templates, origin).with_context(|| format!("{origin}: cell {name}"))? {
+            let (rows, line) = complex(&table.items, "values", origin)?.ok_or_else(|| anyhow!("{origin}: cell {name}, {at} has no values"))?;
+            let values = rows
+                .iter()
+                .map(|row| index_values(std::slice::from_ref(row), &format!("cell {name}, {at}: values"), origin, line))
+                .collect::<Result<Vec<_>>>()?;
+            let (rows_wanted, columns_wanted) = if grid.index_2.is_empty() { (1, grid.index_1.len().max(1)) } else { (grid.index_1.len(), grid.index_2.len()) };
+            if values.len() != rows_wanted || values.iter().any(|row| row.len() != columns_wanted) {
+                bail!(
+                    "{origin}:{line}: cell {name}, {at}: values have rows of {:?} numbers, where the indexes want {rows_wanted} rows of {columns_wanted}",
+                    values.iter().map(Vec::len).collect::<Vec<_>>()
+                );
+            }
+            tables.push(TableValues { grid, values });
+        }
+        out.insert(name.clone(), tables);
     }
     Ok(out)
 }
@@ -1297,6 +1361,68 @@ mod tests {
         // internal_power is not read.
         assert!(grids.iter().all(|g| !g.table.ends_with("_power")));
         assert_eq!(grids.len(), 7);
+    }
+
+    #[test]
+    fn written_tables_read_back_with_their_values() {
+        use crate::cell::model::CellModel;
+        use crate::write::liberty::{write_library, LibraryHeader};
+        let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write");
+        let cells: Vec<CellModel> = ["buf_1", "dfrtp_1"]
+            .iter()
+            .map(|name| serde_json::from_str(&std::fs::read_to_string(cases.join(format!("{name}.json"))).unwrap()).unwrap())
+            .collect();
+        let header = LibraryHeader {
+            name: "utsig_sky130_fd_sc_hd__tt_025C_1v80".into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            thresholds: read_header(&case("good_header.lib")).unwrap().thresholds,
+            corner: "tt_025C_1v80".into(),
+            process: 1.0,
+            voltage: 1.8,
+            temperature: 25.0,
+            comment: "header.rs read-back test".into(),
+        };
+        let text = write_library(&header, &cells).unwrap();
+        let read = parse_written_tables(&text, "written").unwrap();
+        let mut compared = 0;
+        for cell in &cells {
+            let tables = &read[&cell.name];
+            for pin in &cell.pins {
+                for group in &pin.timing {
+                    for (kind, table) in &group.tables {
+                        let found = tables
+                            .iter()
+                            .find(|t| t.grid.pin == pin.name && t.grid.related_pin == group.related_pin && t.grid.timing_type == group.timing_type.liberty() && t.grid.table == kind.liberty())
+                            .unwrap_or_else(|| panic!("{} {} {kind}", cell.name, group.related_pin));
+                        close(&found.grid.index_1, &table.index_1, 1e-12);
+                        close(&found.grid.index_2, &table.index_2, 1e-12);
+                        for (row, own) in found.values.iter().zip(&table.values) {
+                            for (value, model) in row.iter().zip(own) {
+                                assert!((value - model).abs() <= 5e-10 * model.abs(), "{value} against {model}");
+                                compared += 1;
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        assert!(compared > 100, "{compared}");
+
+        // A row one value short, and a cell given twice, fail naming the cell and the table.
+        let short = text.replacen("\"0.053051, 0.09012, 0.36326, 1.4168\"", "\"0.053051, 0.09012, 0.36326\"", 1);
+        assert_ne!(short, text);
+        let error = format!("{:#}", parse_written_tables(&short, "short").unwrap_err());
+        assert!(error.contains("cell sky130_fd_sc_hd__buf_1") && error.contains("table cell_rise") && error.contains("[3, 4, 4]"), "{error}");
+        let twice = text.replacen("cell (\"sky130_fd_sc_hd__dfrtp_1\")", "cell (\"sky130_fd_sc_hd__buf_1\")", 1);
+        assert!(format!("{:#}", parse_written_tables(&twice, "twice").unwrap_err()).contains("defined a second time"));
+        let garbled = text.replacen("0.09012", "0.0g012", 1);
+        assert!(format!("{:#}", parse_written_tables(&garbled, "garbled").unwrap_err()).contains("is not a number"));
+        assert!(read_written_tables(Path::new("/nonexistent/utsig.lib")).is_err());
     }
 
     #[test]
