@@ -215,7 +215,7 @@ impl Context {
             stages.push(self.figures(&format!("char {cell}"), started, before));
         }
         let (before, started) = (self.counts(), Instant::now());
-        let made_by = format!("Utsig {} nominal tables, {} corner; `utsig run`", env!("CARGO_PKG_VERSION"), self.config.corner);
+        let made_by = format!("Utsig {} nominal tables at the {} corner by `utsig run`, sources of commit {}", env!("CARGO_PKG_VERSION"), self.config.corner, liberty::sources_commit(&self.config.root)?);
         let path = self.write_library(&made_by)?;
         stages.push(self.figures("write liberty", started, before));
         println!("wrote {}", path.display());

@@ -43,7 +43,8 @@ pub struct PinModel {
     pub fall_capacitance: Option<f64>,
     /// Output function in Liberty syntax, e.g. "(A)" or "IQ".
     pub function: Option<String>,
-    /// Output max_capacitance: the largest load the tables were characterised at (capacitance unit).
+    /// Output max_capacitance: the largest load the tables were characterised at (capacitance
+    /// unit). The writer lowers it where a transition table reaches max_transition sooner.
     pub max_capacitance: Option<f64>,
     pub timing: Vec<TimingGroup>,
 }

@@ -1,5 +1,5 @@
-//! One Liberty library from characterised cells (architecture section 4.6), laid out as the
-//! kit's own sky130_fd_sc_hd Liberty lays out its header, pg_pin, ff, pin and timing() groups.
+//! One Liberty library from characterised cells, laid out as the kit's own sky130_fd_sc_hd
+//! Liberty lays out its header, pg_pin, ff, pin and timing() groups.
 //!
 //! The numbers are written as the model holds them: the model's times are already in the
 //! library's time unit and its capacitances in the library's capacitive_load_unit (cell/model.rs),
@@ -12,9 +12,11 @@
 use crate::cell::arc::TableKind;
 use crate::cell::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
 use crate::kit::header::Thresholds;
-use anyhow::{bail, ensure, Result};
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::{BTreeSet, HashSet};
 use std::fmt::Write;
+use std::path::Path;
+use std::process::Command;
 
 /// Significant digits of every written number: the relative rounding error is at most
 /// 0.5e-(SIGNIFICANT_DIGITS-1) = 5e-10.
@@ -52,7 +54,51 @@ pub struct LibraryHeader {
     pub comment: String,
 }
 
-/// The file name of one corner's library (architecture section 4.6):
+/// The files that make the tables: the code, the deck templates, the locked dependencies and
+/// the configuration. The committed sample libraries are not among them.
+pub const SOURCE_PATHS: [&str; 5] = ["src", "decks", "Cargo.toml", "Cargo.lock", "utsig.toml"];
+
+/// The last commit that changed `SOURCE_PATHS` in the git work tree at `root`, with "-dirty"
+/// when they differ from it now.
+///
+/// We name this commit rather than HEAD because a sample library is committed after the
+/// sources that made it, and a rebuild at that later commit must name the same sources. A
+/// folder that is not the top of a work tree (a copy of the project) gives a text saying so.
+pub fn sources_commit(root: &Path) -> Result<String> {
+    let git = |args: &[&str]| -> Result<(bool, String)> {
+        let output = Command::new("git")
+            .arg("-C")
+            .arg(root)
+            .args(args)
+            .output()
+            .with_context(|| format!("cannot run git in {} to name the commit of the sources", root.display()))?;
+        Ok((output.status.success(), String::from_utf8_lossy(&output.stdout).trim().to_string()))
+    };
+
+    let (inside, top) = git(&["rev-parse", "--show-toplevel"])?;
+    let same = |a: &Path, b: &Path| match (a.canonicalize(), b.canonicalize()) {
+        (Ok(a), Ok(b)) => a == b,
+        _ => false,
+    };
+    if !inside || !same(Path::new(&top), root) {
+        return Ok("none, the sources are not a git work tree of their own".to_string());
+    }
+
+    let mut log = vec!["log", "-1", "--format=%H", "--"];
+    log.extend(SOURCE_PATHS);
+    let (ok, commit) = git(&log)?;
+    ensure!(ok, "git log in {} failed", root.display());
+    if commit.is_empty() {
+        return Ok("none, the sources were never committed".to_string());
+    }
+    let mut status = vec!["status", "--porcelain", "--untracked-files=all", "--"];
+    status.extend(SOURCE_PATHS);
+    let (ok, changes) = git(&status)?;
+    ensure!(ok, "git status in {} failed", root.display());
+    Ok(if changes.is_empty() { commit } else { format!("{commit}-dirty") })
+}
+
+/// The file name of one corner's library:
 /// `utsig_sky130_fd_sc_hd__<corner>.lib`, e.g. corner "tt_025C_1v80".
 pub fn library_file_name(corner: &str) -> String {
     format!("utsig_sky130_fd_sc_hd__{corner}.lib")
@@ -87,13 +133,122 @@ pub fn write_library(header: &LibraryHeader, cells: &[CellModel]) -> Result<Stri
         .map(|(_, table)| (table.index_1.len(), table.index_2.len()))
         .collect();
 
-    let mut out = String::new();
-    write_header(&mut out, header, &sizes)?;
+    let default_max_transition = default_max_transition(cells)?;
+    let mut limits = Vec::new();
     for cell in cells {
-        write_cell(&mut out, cell)?;
+        let pins: Vec<(f64, Option<f64>)> =
+            cell.pins.iter().map(|pin| pin_limits(cell, pin, default_max_transition)).collect::<Result<_>>()?;
+        limits.push(pins);
+    }
+
+    let mut out = String::new();
+    write_header(&mut out, header, &sizes, default_max_transition)?;
+    for (cell, pins) in cells.iter().zip(&limits) {
+        write_cell(&mut out, cell, pins)?;
     }
     out.push_str("}\n");
     Ok(out)
+}
+
+/// Slew limits, all taken from the characterised tables.
+///
+/// An input pin's max_transition is the largest input transition (last index_1) of the tables
+/// it is related_pin of, the least one where these differ, so no table is read past its last
+/// index_1. default_max_transition is the least of these over the library. An input pin that
+/// is related_pin of no table takes default_max_transition, and so does every output pin,
+/// because that is the slew the next stage can take.
+///
+/// An output pin's max_capacitance starts from the model's, the largest load all its arcs were
+/// characterised at, and is lowered where needed to the load at which one of its transition
+/// tables reaches the pin's max_transition. The table is read by its own bilinear
+/// interpolation, at the worst input transition from its first index_1 up to the related pin's
+/// max_transition. A table that is past max_transition already at its first load is an error.
+pub fn default_max_transition(cells: &[CellModel]) -> Result<f64> {
+    cells
+        .iter()
+        .flat_map(|cell| &cell.pins)
+        .flat_map(|pin| &pin.timing)
+        .flat_map(|group| &group.tables)
+        .filter_map(|(_, table)| table.index_1.last().copied())
+        .min_by(f64::total_cmp)
+        .ok_or_else(|| anyhow!("no cell of the library has a table, so there is no slew to limit inputs to"))
+}
+
+/// The least last index_1 of the tables whose related_pin is `input`, if any.
+fn largest_table_slew(cell: &CellModel, input: &str) -> Option<f64> {
+    cell.pins
+        .iter()
+        .flat_map(|pin| &pin.timing)
+        .filter(|group| group.related_pin == input)
+        .flat_map(|group| &group.tables)
+        .filter_map(|(_, table)| table.index_1.last().copied())
+        .min_by(f64::total_cmp)
+}
+
+/// max_transition of a pin and, for an output, its max_capacitance.
+pub fn pin_limits(cell: &CellModel, pin: &PinModel, default_max_transition: f64) -> Result<(f64, Option<f64>)> {
+    if pin.direction == Direction::Input {
+        let max_transition = largest_table_slew(cell, &pin.name).unwrap_or(default_max_transition);
+        return Ok((max_transition, None));
+    }
+
+    let at = format!("cell {}, pin {}", cell.name, pin.name);
+    let Some(mut max_capacitance) = pin.max_capacitance else { bail!("{at}: output pin without max_capacitance") };
+    for group in &pin.timing {
+        let related_slew = largest_table_slew(cell, &group.related_pin).unwrap_or(default_max_transition);
+        for (kind, table) in group.tables.iter().filter(|(kind, _)| !kind.is_delay()) {
+            let load = load_at_transition(table, related_slew, default_max_transition).with_context(|| {
+                format!(
+                    "{at}, timing(related_pin {}, timing_type {}), table {kind}",
+                    group.related_pin, group.timing_type
+                )
+            })?;
+            max_capacitance = max_capacitance.min(load);
+        }
+    }
+    Ok((default_max_transition, Some(max_capacitance)))
+}
+
+/// The least load at which `table`, read at any input transition from its first index_1 up to
+/// `max_slew`, reaches `max_transition`; its last index_2 when it never does.
+///
+/// Along one load interval the bilinear table is linear in the load at every fixed input
+/// transition, and along the input transition it is linear between index_1 points, so the worst
+/// transition over the input range is at an index_1 point or at `max_slew` itself.
+pub fn load_at_transition(table: &Table2, max_slew: f64, max_transition: f64) -> Result<f64> {
+    crate::table::validate(table)?;
+    let (first, last) = (table.index_1[0], table.index_1[table.index_1.len() - 1]);
+    ensure!(
+        (first..=last).contains(&max_slew),
+        "input transition limit {max_slew} lies outside the table's index_1 from {first} to {last}"
+    );
+    let mut slews: Vec<f64> = table.index_1.iter().copied().filter(|slew| *slew < max_slew).collect();
+    slews.push(max_slew);
+    let column = |load: f64| -> Result<Vec<f64>> { slews.iter().map(|slew| crate::table::at(table, *slew, load)).collect() };
+
+    let loads = &table.index_2;
+    let mut below = column(loads[0])?;
+    if let Some((slew, transition)) = slews.iter().zip(&below).find(|(_, transition)| **transition > max_transition) {
+        bail!(
+            "transition {transition} at input transition {slew} and the first load {} is already past max_transition {max_transition}, so no max_capacitance can hold it",
+            loads[0]
+        );
+    }
+
+    for pair in loads.windows(2) {
+        let above = column(pair[1])?;
+        let crossing = below
+            .iter()
+            .zip(&above)
+            .filter(|(_, high)| **high > max_transition)
+            .map(|(low, high)| pair[0] + (max_transition - low) / (high - low) * (pair[1] - pair[0]))
+            .min_by(f64::total_cmp);
+        if let Some(load) = crossing {
+            return Ok(load);
+        }
+        below = above;
+    }
+    Ok(loads[loads.len() - 1])
 }
 
 /// Time, capacitance and voltage units are fixed: the model holds no unit of its own, cell/model.rs
@@ -340,6 +495,16 @@ fn check_pin(cell: &CellModel, pin: &PinModel) -> Result<()> {
                 max_cap.is_finite() && max_cap > 0.0,
                 "{at}: max_capacitance {max_cap} is not a positive number"
             );
+            for group in &pin.timing {
+                for (kind, table) in &group.tables {
+                    let Some(&heaviest) = table.index_2.last() else { continue };
+                    ensure!(
+                        max_cap <= heaviest,
+                        "{at}: max_capacitance {max_cap} is above the largest load {heaviest} of the {kind} table related to {}",
+                        group.related_pin
+                    );
+                }
+            }
             ensure!(!pin.clock, "{at}: output pin marked clock");
             ensure!(
                 pin.rise_capacitance.is_none() && pin.fall_capacitance.is_none(),
@@ -436,11 +601,28 @@ pub fn liberty_number(x: f64) -> String {
     text
 }
 
+/// `x` as `liberty_number` writes it, one step lower in the last digit where that reads back
+/// above `x`: 0.00178812345678 -> "0.001788123456".
+pub fn liberty_number_at_most(x: f64) -> String {
+    let text = liberty_number(x);
+    let read: f64 = text.parse().unwrap_or(f64::INFINITY);
+    if read <= x {
+        return text;
+    }
+    let exponent = x.abs().log10().floor() as i32;
+    liberty_number(read - 10f64.powi(exponent + 1 - SIGNIFICANT_DIGITS))
+}
+
 fn number_list(xs: &[f64]) -> String {
     xs.iter().map(|x| liberty_number(*x)).collect::<Vec<_>>().join(", ")
 }
 
-fn write_header(out: &mut String, h: &LibraryHeader, sizes: &BTreeSet<(usize, usize)>) -> Result<()> {
+fn write_header(
+    out: &mut String,
+    h: &LibraryHeader,
+    sizes: &BTreeSet<(usize, usize)>,
+    default_max_transition: f64,
+) -> Result<()> {
     let n = liberty_number;
     writeln!(out, "library (\"{}\") {{", h.name)?;
     writeln!(out, "    technology(\"cmos\");")?;
@@ -457,6 +639,7 @@ fn write_header(out: &mut String, h: &LibraryHeader, sizes: &BTreeSet<(usize, us
         n(h.capacitive_load_unit.0),
         h.capacitive_load_unit.1
     )?;
+    writeln!(out, "    default_max_transition : {};", n(default_max_transition))?;
     writeln!(out, "    nom_process : {};", n(h.process))?;
     writeln!(out, "    nom_voltage : {};", n(h.voltage))?;
     writeln!(out, "    nom_temperature : {};", n(h.temperature))?;
@@ -484,7 +667,7 @@ fn write_header(out: &mut String, h: &LibraryHeader, sizes: &BTreeSet<(usize, us
     Ok(())
 }
 
-fn write_cell(out: &mut String, cell: &CellModel) -> Result<()> {
+fn write_cell(out: &mut String, cell: &CellModel, limits: &[(f64, Option<f64>)]) -> Result<()> {
     writeln!(out)?;
     writeln!(out, "    cell (\"{}\") {{", cell.name)?;
     writeln!(out, "        area : {};", liberty_number(cell.area))?;
@@ -515,14 +698,20 @@ fn write_cell(out: &mut String, cell: &CellModel) -> Result<()> {
     }
     let power = &pg_pin_of(cell, "primary_power")?.name;
     let ground = &pg_pin_of(cell, "primary_ground")?.name;
-    for pin in &cell.pins {
-        write_pin(out, pin, power, ground)?;
+    for (pin, limits) in cell.pins.iter().zip(limits) {
+        write_pin(out, pin, *limits, power, ground)?;
     }
     writeln!(out, "    }}")?;
     Ok(())
 }
 
-fn write_pin(out: &mut String, pin: &PinModel, power: &str, ground: &str) -> Result<()> {
+fn write_pin(
+    out: &mut String,
+    pin: &PinModel,
+    (max_transition, max_capacitance): (f64, Option<f64>),
+    power: &str,
+    ground: &str,
+) -> Result<()> {
     writeln!(out, "        pin (\"{}\") {{", pin.name)?;
     match pin.direction {
         Direction::Input => {
@@ -534,14 +723,17 @@ fn write_pin(out: &mut String, pin: &PinModel, power: &str, ground: &str) -> Res
             writeln!(out, "            rise_capacitance : {};", liberty_number(rise))?;
             writeln!(out, "            fall_capacitance : {};", liberty_number(fall))?;
             writeln!(out, "            clock : \"{}\";", pin.clock)?;
+            writeln!(out, "            max_transition : {};", liberty_number(max_transition))?;
         }
         Direction::Output => {
-            let (Some(function), Some(max_cap)) = (&pin.function, pin.max_capacitance) else {
+            let (Some(function), Some(max_cap)) = (&pin.function, max_capacitance) else {
                 bail!("pin {}: output pin without function or max_capacitance", pin.name)
             };
             writeln!(out, "            direction : \"output\";")?;
             writeln!(out, "            function : \"{function}\";")?;
-            writeln!(out, "            max_capacitance : {};", liberty_number(max_cap))?;
+            // Round down so that the transition at the written load stays within max_transition.
+            writeln!(out, "            max_capacitance : {};", liberty_number_at_most(max_cap))?;
+            writeln!(out, "            max_transition : {};", liberty_number(max_transition))?;
         }
     }
     writeln!(out, "            related_power_pin : \"{power}\";")?;
@@ -757,6 +949,7 @@ mod tests {
         assert_eq!((oc.one("process"), oc.one("voltage"), oc.one("temperature")), ("1.0", "1.8", "25.0"));
         assert_eq!((lib.one("nom_voltage"), lib.one("nom_temperature")), ("1.8", "25.0"));
         assert_eq!(lib.one("slew_upper_threshold_pct_fall"), "80.0");
+        assert_eq!(lib.one("default_max_transition"), "1.5");
         let maps: Vec<_> =
             lib.attrs.iter().filter(|(n, _)| n == "voltage_map").map(|(_, a)| a.join(" ")).collect();
         assert_eq!(maps, ["VPWR 1.8", "VGND 0.0", "VPB 1.8", "VNB 0.0"]);
@@ -797,15 +990,14 @@ mod tests {
                     assert_close(pin.one("rise_capacitance").parse().unwrap(), rise, "rise_capacitance");
                     assert_close(pin.one("fall_capacitance").parse().unwrap(), fall, "fall_capacitance");
                     assert_eq!(pin.one("clock"), if mp.clock { "true" } else { "false" });
+                    assert_eq!(pin.one("max_transition"), "1.5");
                     continue;
                 }
                 assert_eq!(pin.one("direction"), "output");
                 assert_eq!(pin.one("function"), mp.function.as_deref().unwrap());
-                assert_close(
-                    pin.one("max_capacitance").parse().unwrap(),
-                    mp.max_capacitance.unwrap(),
-                    "max_capacitance",
-                );
+                assert_eq!(pin.one("max_transition"), "1.5");
+                let max_capacitance: f64 = pin.one("max_capacitance").parse().unwrap();
+                assert!(max_capacitance <= mp.max_capacitance.unwrap(), "{} max_capacitance", model.name);
                 let groups: Vec<_> = pin.all("timing").collect();
                 assert_eq!(groups.len(), mp.timing.len());
                 for (g, mg) in groups.iter().zip(&mp.timing) {
@@ -880,6 +1072,153 @@ mod tests {
         assert!(text.contains("\", \\\n                        \"0.0"), "{text}");
     }
 
+    /// A 2 x 3 transition table: input transitions 0.1 and 1.0, loads 0, 0.1 and 0.3.
+    fn transition_table() -> Table2 {
+        Table2 {
+            index_1: vec![0.1, 1.0],
+            index_2: vec![0.0, 0.1, 0.3],
+            values: vec![vec![0.2, 0.6, 1.4], vec![0.5, 0.9, 1.7]],
+        }
+    }
+
+    #[test]
+    fn load_limit_is_interpolated_at_the_worst_input_transition() {
+        // Half way along index_1 the column is 0.35, 0.75, 1.55, which reaches 1.0 at
+        // 0.1 + 0.2 * (1.0 - 0.75) / (1.55 - 0.75) = 0.1625. The row at 0.1 reaches it later,
+        // at 0.1 + 0.2 * 0.4 / 0.8 = 0.2.
+        let load = load_at_transition(&transition_table(), 0.55, 1.0).unwrap();
+        assert!((load - 0.1625).abs() < 1e-12, "{load}");
+        let load = load_at_transition(&transition_table(), 1.0, 1.0).unwrap();
+        assert!((load - 0.125).abs() < 1e-12, "{load}");
+        let load = load_at_transition(&transition_table(), 0.1, 1.0).unwrap();
+        assert!((load - 0.2).abs() < 1e-12, "{load}");
+    }
+
+    #[test]
+    fn an_interior_input_transition_can_be_the_worst() {
+        let mut table = transition_table();
+        table.index_1 = vec![0.1, 0.5, 1.0];
+        table.values.insert(1, vec![0.3, 0.8, 1.6]);
+        let load = load_at_transition(&table, 1.0, 1.0).unwrap();
+        assert!((load - 0.125).abs() < 1e-12, "{load}");
+
+        // With the last row lowered the row at 0.5 is the worst, and it reaches 1.0 at
+        // 0.1 + 0.2 * 0.2 / 0.8 = 0.15.
+        table.values[2] = vec![0.25, 0.5, 1.2];
+        let load = load_at_transition(&table, 1.0, 1.0).unwrap();
+        assert!((load - 0.15).abs() < 1e-12, "{load}");
+    }
+
+    #[test]
+    fn a_transition_that_never_reaches_the_limit_keeps_the_last_load() {
+        assert_eq!(load_at_transition(&transition_table(), 1.0, 1.7).unwrap(), 0.3);
+        assert_eq!(load_at_transition(&transition_table(), 1.0, 2.5).unwrap(), 0.3);
+        let load = load_at_transition(&transition_table(), 1.0, 1.7 - 1e-9).unwrap();
+        assert!(load < 0.3 && load > 0.3 - 1e-8, "{load}");
+    }
+
+    #[test]
+    fn a_transition_past_the_limit_at_the_first_load_fails() {
+        assert_eq!(load_at_transition(&transition_table(), 1.0, 0.5).unwrap(), 0.0);
+        let err = format!("{:#}", load_at_transition(&transition_table(), 1.0, 0.499).unwrap_err());
+        assert!(
+            err.contains("transition 0.5 at input transition 1 and the first load 0 is already past max_transition 0.499"),
+            "{err}"
+        );
+        let mut c = cells();
+        buf_table(&mut c, 2).values[2][0] = 1.6;
+        fails(
+            &c,
+            &[BUF_ARC, "table rise_transition", "transition 1.6 at input transition 1.5 and the first load 0.0005"],
+        );
+    }
+
+    #[test]
+    fn a_slew_limit_outside_the_table_fails() {
+        let err = format!("{:#}", load_at_transition(&transition_table(), 1.5, 1.0).unwrap_err());
+        assert!(err.contains("input transition limit 1.5 lies outside the table's index_1 from 0.1 to 1"), "{err}");
+        let mut table = transition_table();
+        table.values[1][2] = f64::NAN;
+        let err = format!("{:#}", load_at_transition(&table, 1.0, 1.0).unwrap_err());
+        assert!(err.contains("table value [1][2] is not a finite number"), "{err}");
+        table.index_2.clear();
+        assert!(load_at_transition(&table, 1.0, 1.0).is_err());
+    }
+
+    fn pin<'a>(lib: &'a Group, cell: &str, pin: &str) -> &'a Group {
+        lib.group("cell", &format!("sky130_fd_sc_hd__{cell}")).group("pin", pin)
+    }
+
+    #[test]
+    fn the_least_largest_slew_is_picked_in_either_order() {
+        for (clock_slew, reset_slew) in [(1.2, 1.5), (1.5, 1.2)] {
+            let mut c = cells();
+            let q = &mut c[1].pins[3];
+            for (group, slew) in q.timing.iter_mut().zip([clock_slew, reset_slew]) {
+                for (_, table) in &mut group.tables {
+                    *table.index_1.last_mut().unwrap() = slew;
+                }
+            }
+            let lib = parse(&write_library(&header(), &c).unwrap());
+            assert_eq!(lib.one("default_max_transition"), "1.2");
+            assert_eq!(pin(&lib, "dfrtp_1", "CLK").one("max_transition"), liberty_number(clock_slew));
+            assert_eq!(pin(&lib, "dfrtp_1", "RESET_B").one("max_transition"), liberty_number(reset_slew));
+            assert_eq!(pin(&lib, "dfrtp_1", "D").one("max_transition"), "1.2");
+            assert_eq!(pin(&lib, "dfrtp_1", "Q").one("max_transition"), "1.2");
+            assert_eq!(pin(&lib, "buf_1", "A").one("max_transition"), "1.5");
+            assert_eq!(pin(&lib, "buf_1", "X").one("max_transition"), "1.2");
+        }
+        for (first, second) in [(1.3, 1.5), (1.5, 1.3)] {
+            let mut c = cells();
+            for (table, slew) in [(0, first), (2, second)] {
+                *buf_table(&mut c, table).index_1.last_mut().unwrap() = slew;
+            }
+            let lib = parse(&write_library(&header(), &c).unwrap());
+            assert_eq!(lib.one("default_max_transition"), "1.3");
+            assert_eq!(pin(&lib, "buf_1", "A").one("max_transition"), "1.3");
+            assert_eq!(pin(&lib, "dfrtp_1", "CLK").one("max_transition"), "1.5");
+        }
+    }
+
+    #[test]
+    fn the_least_load_limit_is_picked_in_either_order() {
+        // Flat transition tables reach 1.5 where they are set to: 0.1 and 0.2 pF.
+        let ramp = |load_at_limit: f64| move |load: f64| 1.5 * load / load_at_limit;
+        for (rise_at, fall_at) in [(0.1, 0.2), (0.2, 0.1)] {
+            let mut c = cells();
+            for (table, shape) in [(2, ramp(rise_at)), (3, ramp(fall_at))] {
+                let table = buf_table(&mut c, table);
+                let loads = table.index_2.clone();
+                for row in &mut table.values {
+                    *row = loads.iter().map(|load| shape(*load)).collect();
+                }
+            }
+            let lib = parse(&write_library(&header(), &c).unwrap());
+            let max_capacitance: f64 = pin(&lib, "buf_1", "X").one("max_capacitance").parse().unwrap();
+            assert!((max_capacitance - 0.1).abs() < 1e-9, "{max_capacitance}");
+        }
+    }
+
+    #[test]
+    fn the_written_max_capacitance_meets_its_transition_limit() {
+        let c = cells();
+        let lib = parse(&write_library(&header(), &c).unwrap());
+        for (cell, name, model) in [("buf_1", "X", &c[0].pins[1]), ("dfrtp_1", "Q", &c[1].pins[3])] {
+            let max_capacitance: f64 = pin(&lib, cell, name).one("max_capacitance").parse().unwrap();
+            let worst = model
+                .timing
+                .iter()
+                .flat_map(|group| &group.tables)
+                .filter(|(kind, _)| !kind.is_delay())
+                .flat_map(|(_, table)| {
+                    table.index_1.iter().map(|slew| crate::table::at(table, *slew, max_capacitance).unwrap())
+                })
+                .fold(0.0, f64::max);
+            assert!((worst - 1.5).abs() < 1e-8, "{cell}: transition {worst} at max_capacitance {max_capacitance}");
+            assert!(max_capacitance < model.max_capacitance.unwrap(), "{cell}: {max_capacitance}");
+        }
+    }
+
     #[test]
     fn tables_are_written_in_liberty_order_whatever_the_model_order() {
         let mut cells = cells();
@@ -918,8 +1257,71 @@ mod tests {
     }
 
     #[test]
-    fn file_name_follows_the_architecture() {
+    fn max_capacitance_is_rounded_down() {
+        assert_eq!(liberty_number_at_most(0.00178812345678), "0.001788123456");
+        assert_eq!(liberty_number_at_most(0.00178812345638), "0.001788123456");
+        assert_eq!(liberty_number_at_most(0.99999999996), "0.9999999999");
+        assert_eq!(liberty_number_at_most(0.517283), "0.517283");
+        assert_eq!(liberty_number_at_most(0.35), "0.35");
+    }
+
+    #[test]
+    fn file_name_names_the_corner() {
         assert_eq!(library_file_name("tt_025C_1v80"), "utsig_sky130_fd_sc_hd__tt_025C_1v80.lib");
+    }
+
+    #[test]
+    fn the_comment_names_the_last_commit_of_the_sources() {
+        let folder = std::env::temp_dir().join(format!("utsig-sources-commit-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("src")).unwrap();
+        let git = |args: &[&str]| {
+            let output = Command::new("git")
+                .arg("-C")
+                .arg(&folder)
+                .args(["-c", "user.name=utsig test", "-c", "user.email=test@example.invalid"])
+                .args(args)
+                .output()
+                .unwrap();
+            assert!(output.status.success(), "git {args:?}: {}", String::from_utf8_lossy(&output.stderr));
+            String::from_utf8_lossy(&output.stdout).trim().to_string()
+        };
+        assert_eq!(sources_commit(&folder).unwrap(), "none, the sources are not a git work tree of their own");
+
+        git(&["init", "-q"]);
+        std::fs::write(folder.join("README.md"), "notes\n").unwrap();
+        git(&["add", "."]);
+        git(&["commit", "-q", "-m", "notes"]);
+        assert_eq!(sources_commit(&folder).unwrap(), "none, the sources were never committed");
+
+        std::fs::write(folder.join("src/lib.rs"), "// one\n").unwrap();
+        git(&["add", "."]);
+        git(&["commit", "-q", "-m", "sources"]);
+        let sources = git(&["rev-parse", "HEAD"]);
+        assert_eq!(sources_commit(&folder).unwrap(), sources);
+
+        // A sample committed after its sources still names them.
+        std::fs::create_dir_all(folder.join("lib/tt")).unwrap();
+        std::fs::write(folder.join("lib/tt/sample.lib"), "library\n").unwrap();
+        git(&["add", "."]);
+        git(&["commit", "-q", "-m", "sample"]);
+        assert_ne!(git(&["rev-parse", "HEAD"]), sources);
+        assert_eq!(sources_commit(&folder).unwrap(), sources);
+
+        std::fs::write(folder.join("src/lib.rs"), "// two\n").unwrap();
+        assert_eq!(sources_commit(&folder).unwrap(), format!("{sources}-dirty"));
+        git(&["checkout", "-q", "src/lib.rs"]);
+        std::fs::write(folder.join("utsig.toml"), "cells = []\n").unwrap();
+        assert_eq!(sources_commit(&folder).unwrap(), format!("{sources}-dirty"));
+        std::fs::remove_file(folder.join("utsig.toml")).unwrap();
+        std::fs::write(folder.join("README.md"), "more notes\n").unwrap();
+        assert_eq!(sources_commit(&folder).unwrap(), sources);
+
+        // A folder inside another work tree is not one of its own.
+        assert_eq!(
+            sources_commit(&folder.join("src")).unwrap(),
+            "none, the sources are not a git work tree of their own"
+        );
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
@@ -1094,6 +1496,10 @@ mod tests {
             ),
             (|c| c[0].area = 0.0, "cell sky130_fd_sc_hd__buf_1: area 0 um^2"),
             (|c| c[0].pins[1].max_capacitance = None, "pin X: output pin without max_capacitance"),
+            (
+                |c| c[0].pins[1].max_capacitance = Some(0.35 * (1.0 + 1e-12)),
+                "pin X: max_capacitance 0.35000000000035003 is above the largest load 0.35 of the cell_rise table related to A",
+            ),
             (
                 |c| c[0].pins[0].fall_capacitance = Some(-1e-6),
                 "pin A: fall_capacitance -0.000001 is not a positive number",
