@@ -1,13 +1,14 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables, tt corner; `utsig run`";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run`, sources of commit 7c432ff612d11b96e7675c5a20cf49ff3750c7c2";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";
     leakage_power_unit : "1nW";
     pulling_resistance_unit : "1kohm";
     capacitive_load_unit(1.0, "pf");
+    default_max_transition : 1.5;
     nom_process : 1.0;
     nom_voltage : 1.8;
     nom_temperature : 25.0;
@@ -77,6 +78,7 @@ library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
             rise_capacitance : 0.002310920746;
             fall_capacitance : 0.002310843801;
             clock : "false";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -84,6 +86,7 @@ library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
             direction : "output";
             function : "(A)";
             max_capacitance : 0.517283;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -179,6 +182,7 @@ library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
             rise_capacitance : 0.002070560909;
             fall_capacitance : 0.002069915831;
             clock : "true";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -188,6 +192,7 @@ library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
             rise_capacitance : 0.002151640172;
             fall_capacitance : 0.002150183117;
             clock : "false";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -197,13 +202,15 @@ library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
             rise_capacitance : 0.003790310563;
             fall_capacitance : 0.003762519565;
             clock : "false";
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("Q") {
             direction : "output";
             function : "IQ";
-            max_capacitance : 0.322276;
+            max_capacitance : 0.2833068377;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
