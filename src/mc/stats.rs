@@ -1,8 +1,7 @@
-//! Statistics of Monte Carlo samples (architecture section 4.5): mean and sample sigma, the
-//! chi-square 95% interval of a normal sample's sigma, and the seed of each sample (section 3,
-//! "Monte Carlo": seeds are a pure function of the base seed and the sample index).
+//! Monte Carlo statistics: mean, sigma and its chi-square interval, and the sample seeds.
 
-use anyhow::{bail, ensure};
+use anyhow::{anyhow, bail, ensure};
+use statrs::distribution::{ChiSquared, ContinuousCDF};
 
 /// Mean and sample standard deviation of `x`, in the unit of `x`:
 /// mean = sum(x_i) / n, sigma = sqrt(sum((x_i - mean)^2) / (n - 1)) (two passes).
@@ -62,10 +61,8 @@ pub fn sample_seed(seed_base: u64, index: u64) -> anyhow::Result<u64> {
     }
 }
 
-/// The p quantile of the chi-square law with `dof` degrees of freedom: the x with
-/// P(dof/2, x/2) = p, P being the regularized lower incomplete gamma function, found by bracketing
-/// then bisection to a relative width of 1e-13. p must lie strictly between 0 and 1 and dof must
-/// be finite and above 0.
+/// The p quantile of the chi-square law with `dof` degrees of freedom. p must lie strictly
+/// between 0 and 1 and dof must be finite and above 0.
 pub fn chi_square_quantile(p: f64, dof: f64) -> anyhow::Result<f64> {
     ensure!(
         p > 0.0 && p < 1.0,
@@ -75,124 +72,8 @@ pub fn chi_square_quantile(p: f64, dof: f64) -> anyhow::Result<f64> {
         dof.is_finite() && dof > 0.0,
         "a chi-square quantile needs finite degrees of freedom above 0, got {dof}"
     );
-    let mut lo = 0.0;
-    let mut hi = dof.max(1.0);
-    let mut doublings = 0;
-    while chi_square_cdf(hi, dof)? < p {
-        lo = hi;
-        hi *= 2.0;
-        doublings += 1;
-        ensure!(
-            doublings < 1100,
-            "chi-square quantile p = {p}, dof = {dof}: no upper bracket"
-        );
-    }
-    for _ in 0..400 {
-        if hi - lo <= 1e-13 * hi {
-            break;
-        }
-        let mid = 0.5 * (lo + hi);
-        if chi_square_cdf(mid, dof)? < p {
-            lo = mid;
-        } else {
-            hi = mid;
-        }
-    }
-    Ok(0.5 * (lo + hi))
-}
-
-/// The chi-square distribution function with `dof` degrees of freedom at `x`:
-/// P(dof/2, x/2), the regularized lower incomplete gamma function. 0 for x <= 0.
-pub fn chi_square_cdf(x: f64, dof: f64) -> anyhow::Result<f64> {
-    ensure!(
-        dof.is_finite() && dof > 0.0,
-        "the chi-square distribution needs finite degrees of freedom above 0, got {dof}"
-    );
-    ensure!(!x.is_nan(), "the chi-square distribution at NaN");
-    if x <= 0.0 {
-        return Ok(0.0);
-    }
-    lower_gamma_regularized(0.5 * dof, 0.5 * x)
-}
-
-/// Regularized lower incomplete gamma P(a, x) = gamma(a, x) / Gamma(a), a > 0, x > 0:
-/// by its series sum_k x^k / (a (a+1) ... (a+k)) times x^a e^-x / Gamma(a) for x < a + 1,
-/// otherwise 1 - Q(a, x) with Q by its continued fraction (modified Lentz), as in Numerical
-/// Recipes (3rd edition), section 6.2. Fails if either does not converge in 10,000 terms.
-fn lower_gamma_regularized(a: f64, x: f64) -> anyhow::Result<f64> {
-    const EPS: f64 = 1e-16;
-    const TINY: f64 = 1e-300;
-    const TERMS: usize = 10_000;
-    if x.is_infinite() {
-        return Ok(1.0);
-    }
-    let prefactor = (-x + a * x.ln() - ln_gamma(a)).exp();
-    if x < a + 1.0 {
-        let mut ap = a;
-        let mut term = 1.0 / a;
-        let mut sum = term;
-        for _ in 0..TERMS {
-            ap += 1.0;
-            term *= x / ap;
-            sum += term;
-            if term.abs() < sum.abs() * EPS {
-                return Ok((sum * prefactor).min(1.0));
-            }
-        }
-        bail!("incomplete gamma series for a = {a}, x = {x} did not converge");
-    }
-    let mut b = x + 1.0 - a;
-    let mut c = 1.0 / TINY;
-    let mut d = 1.0 / b;
-    let mut h = d;
-    for i in 1..=TERMS {
-        let an = -(i as f64) * (i as f64 - a);
-        b += 2.0;
-        d = an * d + b;
-        if d.abs() < TINY {
-            d = TINY;
-        }
-        c = b + an / c;
-        if c.abs() < TINY {
-            c = TINY;
-        }
-        d = 1.0 / d;
-        let del = d * c;
-        h *= del;
-        if (del - 1.0).abs() < EPS {
-            return Ok((1.0 - prefactor * h).max(0.0));
-        }
-    }
-    bail!("incomplete gamma continued fraction for a = {a}, x = {x} did not converge");
-}
-
-/// ln Gamma(a) for a > 0, by the Lanczos approximation (g = 7, 9 coefficients; relative error
-/// about 1e-15).
-fn ln_gamma(a: f64) -> f64 {
-    const G: f64 = 7.0;
-    const C: [f64; 9] = [
-        0.999_999_999_999_809_9,
-        676.520_368_121_885_1,
-        -1_259.139_216_722_402_8,
-        771.323_428_777_653_1,
-        -176.615_029_162_140_6,
-        12.507_343_278_686_905,
-        -0.138_571_095_265_720_12,
-        9.984_369_578_019_572e-6,
-        1.505_632_735_149_311_6e-7,
-    ];
-    if a < 0.5 {
-        // Reflection: Gamma(a) Gamma(1 - a) = pi / sin(pi a).
-        let pi = std::f64::consts::PI;
-        return (pi / (pi * a).sin()).ln() - ln_gamma(1.0 - a);
-    }
-    let z = a - 1.0;
-    let mut s = C[0];
-    for (i, c) in C.iter().enumerate().skip(1) {
-        s += c / (z + i as f64);
-    }
-    let t = z + G + 0.5;
-    0.5 * (2.0 * std::f64::consts::PI).ln() + (z + 0.5) * t.ln() - t + s.ln()
+    let law = ChiSquared::new(dof).map_err(|error| anyhow!("chi-square law with {dof} degrees of freedom: {error}"))?;
+    Ok(law.inverse_cdf(p))
 }
 
 #[cfg(test)]
@@ -240,16 +121,26 @@ mod tests {
     }
 
     #[test]
-    fn chi_square_cdf_of_two_degrees_is_exponential() {
-        // With 2 degrees of freedom the law is exponential: F(x) = 1 - exp(-x/2).
-        for x in [0.1, 1.0, 2.5, 10.0, 40.0] {
-            let f = chi_square_cdf(x, 2.0).unwrap();
-            assert!(close(f, 1.0 - (-x / 2.0f64).exp(), 1e-14), "x = {x}: {f}");
-        }
-        assert_eq!(chi_square_cdf(0.0, 2.0).unwrap(), 0.0);
-        assert_eq!(chi_square_cdf(-1.0, 2.0).unwrap(), 0.0);
+    fn chi_square_median_of_two_degrees() {
+        // With 2 degrees of freedom the law is exponential, so its median is 2 ln 2.
         let q = chi_square_quantile(0.5, 2.0).unwrap();
         assert!(close(q, 2.0 * 2.0f64.ln(), 1e-12), "{q}");
+    }
+
+    #[test]
+    fn chi_square_quantiles_of_50_and_200_samples() {
+        // Quantiles of 49 and 199 degrees of freedom at 0.025 and 0.975, from mpmath's findroot on
+        // its regularized incomplete gamma at 60 digits.
+        let reference = [
+            (0.025, 49.0, 31.554_916_462_667_128_476_713_13),
+            (0.975, 49.0, 70.222_413_566_434_526_583_997_41),
+            (0.025, 199.0, 161.826_182_393_646_859_584_038_6),
+            (0.975, 199.0, 239.959_681_827_644_219_984_724),
+        ];
+        for (p, dof, exact) in reference {
+            let q = chi_square_quantile(p, dof).unwrap();
+            assert!(close(q, exact, 1e-14 * exact), "p = {p}, dof = {dof}: {q}");
+        }
     }
 
     #[test]
@@ -326,3 +217,4 @@ mod tests {
         }
     }
 }
+
