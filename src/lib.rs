@@ -6,6 +6,7 @@
 
 pub mod cache;
 pub mod cell;
+pub mod check;
 pub mod config;
 pub mod kit;
 pub mod mc;

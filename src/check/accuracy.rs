@@ -1,0 +1,239 @@
+//! The accuracy checks, with what runs each, and the other keys signoff/pending may hold.
+
+/// What runs an accuracy check.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Runner {
+    /// One of signoff's own checks, judged by `signoff run`.
+    Signoff,
+    /// A `utsig` subcommand, by its words after `utsig` (for example `check sigma`).
+    Utsig(&'static str),
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct AccuracyCheck {
+    pub name: &'static str,
+    /// Every pending key that starts with this one belongs to the check.
+    pub key: &'static str,
+    pub runner: Runner,
+}
+
+const fn signoff(name: &'static str, key: &'static str) -> AccuracyCheck {
+    AccuracyCheck { name, key, runner: Runner::Signoff }
+}
+
+const fn utsig(name: &'static str, key: &'static str, command: &'static str) -> AccuracyCheck {
+    AccuracyCheck { name, key, runner: Runner::Utsig(command) }
+}
+
+/// An accuracy check may stand on signoff/pending only as not built yet, and only while its
+/// command does not exist. signoff's never can.
+pub const ACCURACY_CHECKS: &[AccuracyCheck] = &[
+    // signoff's
+    signoff("delays, slews, constraints, capacitance, energy and leakage against ngspice", "utsig:arcs"),
+    signoff("kit-table median", "utsig:reference"),
+    signoff("committed Liberty against the library just built", "utsig:rebuilt"),
+    signoff("specification rows over mismatch", "utsig:spec"),
+    signoff("kit-table median bound on constraints", "utsig:goals:kit_median_error"),
+    signoff("kit-table median, under the project's own key", "spec:kit-table-median"),
+
+    // our own
+    utsig("device LUT at unseen (W, L) points", "spec:device-lut-at-unseen-points", "check device-lut"),
+    utsig("LVF sigma against Monte Carlo", "spec:sigma-vs-monte-carlo", "check sigma"),
+    utsig("transition sigma against Monte Carlo", "spec:transition-sigma-vs-monte-carlo", "check transition-sigma"),
+    utsig("Monte Carlo mean against the Liberty nominal", "spec:mean-vs-nominal", "check mean"),
+    utsig("early/late order", "spec:early-late-order", "check order"),
+    utsig("AOCV at depths 3 and 6", "spec:aocv-depth-3-and-6", "check aocv"),
+    utsig("AOCV formula against a hand calculation of derate(4)", "spec:aocv-formula", "check aocv-formula"),
+    utsig("POCV C against Monte Carlo", "spec:pocv-c-vs-monte-carlo", "check pocv"),
+    utsig("SDC derates against a hand calculation", "spec:sdc-derates", "check sdc"),
+    utsig("timed OpenSTA path against ngspice", "spec:opensta-two-flop-path", "check path"),
+];
+
+/// signoff's checks of a models library that judge no accuracy.
+pub const SIGNOFF_OTHER_CHECKS: &[&str] = &["lock", "logic", "liberty", "goals", "faults"];
+
+/// The project's own keys that are not accuracy checks, each matched exactly.
+pub const SPEC_PARTS: &[&str] = &[
+    // stages and writers
+    "spec:device-layer",
+    "spec:sensitivity-sigma",
+    "spec:lvf-tables",
+    "spec:dfrtp_2-constraints",
+    "spec:constraint-outcome-search",
+    "spec:pocv-file",
+    "spec:aocv-table",
+    "spec:unit-test-144ps",
+    "spec:yosys-mapping",
+
+    // planted faults
+    "spec:fault-early-late-swapped",
+    "spec:fault-sigma-ns-as-ps",
+    "spec:fault-sqrt-n-as-n",
+    "spec:fault-clock-inverter-long",
+
+    // corners and more cells
+    "spec:corner-ss",
+    "spec:corner-ff",
+    "spec:hdll-twins",
+    "spec:path-based-depth",
+];
+
+/// What a pending key stands for.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum KeyKind {
+    Accuracy(&'static AccuracyCheck),
+    /// A signoff check that judges no accuracy (`utsig:liberty:...`).
+    SignoffOther,
+    /// A part of the specification not built yet (`spec:device-layer`).
+    Part,
+}
+
+/// Sorts a pending key. signoff's keys are NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME
+/// and ITEM, so a key with a * or one that stops short of an accuracy key is taken as covering
+/// it. A key that names no known check or part is an error, so a near-spelling cannot pass.
+pub fn classify(key: &str) -> Result<KeyKind, String> {
+    let (name, rest) = key.split_once(':').ok_or_else(|| format!("{key}: a key is NAME:CHECK or NAME:CHECK:ITEM"))?;
+    if rest.is_empty() || rest.split(':').any(str::is_empty) {
+        return Err(format!("{key}: a key has no empty part"));
+    }
+
+    let full = if name == "spec" {
+        key.to_string()
+    } else if glob_matches(name, "utsig") {
+        format!("utsig:{rest}")
+    } else {
+        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec"));
+    };
+
+    if let Some(check) = ACCURACY_CHECKS.iter().find(|check| covers(&full, check.key)) {
+        return Ok(KeyKind::Accuracy(check));
+    }
+    if name == "spec" {
+        return if SPEC_PARTS.contains(&key) {
+            Ok(KeyKind::Part)
+        } else {
+            Err(format!("{key}: no such part or check of the specification"))
+        };
+    }
+    let check = rest.split(':').next().unwrap_or_default();
+    if SIGNOFF_OTHER_CHECKS.contains(&check) {
+        Ok(KeyKind::SignoffOther)
+    } else {
+        Err(format!("{key}: {check} is not a check of signoff's models kind"))
+    }
+}
+
+/// Whether pending key `row` can stand for anything under accuracy key `key`.
+fn covers(row: &str, key: &str) -> bool {
+    let mut row_chars = row.chars();
+    let mut key_chars = key.chars();
+    loop {
+        match (row_chars.next(), key_chars.next()) {
+            (Some('*'), _) => return true,
+            (_, None) => return true,
+            (None, Some(next)) => return next == ':',
+            (Some(a), Some(b)) if a != b => return false,
+            _ => {}
+        }
+    }
+}
+
+/// A glob with * only, as signoff reads the NAME of a key.
+fn glob_matches(pattern: &str, text: &str) -> bool {
+    match pattern.split_once('*') {
+        None => pattern == text,
+        Some((head, tail)) => {
+            let Some(remainder) = text.strip_prefix(head) else {
+                return false;
+            };
+            (0..=remainder.len()).any(|start| remainder.is_char_boundary(start) && glob_matches(tail, &remainder[start..]))
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn accuracy_key(key: &str) -> &'static str {
+        match classify(key) {
+            Ok(KeyKind::Accuracy(check)) => check.key,
+            other => panic!("{key}: {other:?}"),
+        }
+    }
+
+    #[test]
+    fn keys_and_commands_are_unique() {
+        for (index, check) in ACCURACY_CHECKS.iter().enumerate() {
+            for other in &ACCURACY_CHECKS[index + 1..] {
+                assert!(!covers(check.key, other.key) && !covers(other.key, check.key), "{} and {}", check.key, other.key);
+                if let (Runner::Utsig(a), Runner::Utsig(b)) = (check.runner, other.runner) {
+                    assert_ne!(a, b);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn no_part_falls_under_an_accuracy_check() {
+        for part in SPEC_PARTS {
+            assert_eq!(classify(part), Ok(KeyKind::Part), "{part}");
+        }
+        for check in SIGNOFF_OTHER_CHECKS {
+            assert_eq!(classify(&format!("utsig:{check}:x")), Ok(KeyKind::SignoffOther), "{check}");
+        }
+    }
+
+    #[test]
+    fn accuracy_by_prefix() {
+        assert_eq!(accuracy_key("spec:sigma-vs-monte-carlo"), "spec:sigma-vs-monte-carlo");
+        assert_eq!(accuracy_key("spec:sigma-vs-monte-carlo:dfrtp_2"), "spec:sigma-vs-monte-carlo");
+        assert_eq!(accuracy_key("spec:sigma-vs-monte-carlo-early"), "spec:sigma-vs-monte-carlo");
+        assert_eq!(accuracy_key("spec:transition-sigma-vs-monte-carlo"), "spec:transition-sigma-vs-monte-carlo");
+        assert_eq!(accuracy_key("utsig:rebuilt:lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib"), "utsig:rebuilt");
+        assert_eq!(accuracy_key("utsig:arcs:sky130_fd_sc_hd__clkbuf_4/tt/A-X/cell_rise"), "utsig:arcs");
+        assert_eq!(accuracy_key("utsig:goals:kit_median_error_tt_constraints_pct"), "utsig:goals:kit_median_error");
+        assert_eq!(accuracy_key("spec:kit-table-median"), "spec:kit-table-median");
+    }
+
+    #[test]
+    fn wildcards_and_whole_checks_cover_accuracy() {
+        assert_eq!(accuracy_key("*:arcs:x"), "utsig:arcs");
+        assert_eq!(accuracy_key("ut*:reference"), "utsig:reference");
+        assert_eq!(accuracy_key("utsig:goals"), "utsig:goals:kit_median_error");
+        assert_eq!(accuracy_key("utsig:goals:*"), "utsig:goals:kit_median_error");
+        assert_eq!(accuracy_key("spec:sigma-vs-*"), "spec:sigma-vs-monte-carlo");
+        assert_eq!(classify("utsig:goals:runtime_s"), Ok(KeyKind::SignoffOther));
+        assert_eq!(classify("*:liberty:x/tt/present"), Ok(KeyKind::SignoffOther));
+    }
+
+    #[test]
+    fn near_spellings_and_garbled_keys_fail() {
+        for key in [
+            "spec:sigma-vs-mc",
+            "spec:sigma_vs_monte_carlo",
+            "spec:device-layers",
+            "spec:device-layer:lut",
+            "utsig:arc:x",
+            "utsig:rebuild",
+            "utsig-tt:liberty:x",
+            "other:liberty:x",
+            "spec",
+            "spec:",
+            "utsig::x",
+            "",
+        ] {
+            assert!(classify(key).is_err(), "{key}: {:?}", classify(key));
+        }
+    }
+
+    #[test]
+    fn globs() {
+        assert!(glob_matches("utsig", "utsig"));
+        assert!(glob_matches("*", "utsig"));
+        assert!(glob_matches("u*g", "utsig"));
+        assert!(glob_matches("*sig*", "utsig"));
+        assert!(!glob_matches("utsig*x", "utsig"));
+        assert!(!glob_matches("utsi", "utsig"));
+    }
+}
