@@ -1,32 +1,218 @@
-Second review of the plan: the cases
-====================================
+Design review
+=============
 
-These are the four cases of the second review of the plan, filed by a person as an issue (issue 5)
-and found by reading the plan and the specification, with nothing simulated. Each was checked
-against Utsig architecture (sections 3, 4.3, 4.4, 4.5, 4.6, 5 and 8). Case 1 was simulated: one
-deck on one cell at one corner (tt, 25 C, 1.8 V). Cases 2, 3 and 4 concern parts that are not built
-yet (LVF sigma checks, SDC, transition sigma); no simulation can show them, so they were only read.
-All four held for the plan. Each rule now stands in a row of the pending list (signoff/pending),
-keyed by the part it belongs to, and is to be built with that part.
+This table holds every failing case that the reviews of Utsig found, with its severity, the fix or
+the reason for none, and the test or run that covers it. DR rows come from the design review of the
+plan, SR rows are the four cases of its second review, and RV rows come from the review of the
+first cells (clkbuf_4 and dfrtp_2 at tt). A row that is open names the pending row (in
+signoff/pending) or the command it lands with. A cover marked PLANNED is a test that lands with the
+repairs of the first cells and is not yet in the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR1
+     - A 10% gate on a plain 200-sample sigma estimate fails correct arcs by chance. The sample
+       sigma has a 5% standard error and a semi-deviation 7.9%, which misses 10% in 21% of trials.
+     - serious
+     - The judged estimate is the paired one (the sensitivity surrogate on each sample's read-back
+       draws as a control variate) with a bootstrap interval. The plain estimate is printed beside
+       it.
+     - Open, lands with ``utsig check sigma`` (spec:sigma-vs-monte-carlo). Today ``utsig mc``
+       prints the plain estimate with its chi-square interval, whose quantiles come from statrs and
+       are tested in src/mc/stats.rs against table values and 60-digit values at 49 and 199 degrees
+       of freedom (``chi_square_quantiles_of_50_and_200_samples``).
+   * - DR2
+     - A check that drops a missed arc swallows planted faults. Under sigma_ns_as_ps every arc
+       misses and what is left passes.
+     - serious
+     - A committed left-out list (signoff/left_out.toml) that the writers apply in every mode, with
+       the same rows in signoff/pending. A check never edits an output and fails on any miss that
+       is not listed.
+     - Open, lands with the left-out list and ``utsig check sigma`` (spec:sigma-vs-monte-carlo,
+       spec:fault-sigma-ns-as-ps). tests/pending.rs already fails on any accuracy check in
+       signoff/pending, except one whose command does not exist yet.
+   * - DR3
+     - The +-3 sigma directional check fails correct arcs (clkbuf_4 A->X rise is 10% off a 2%
+       bound) and lets the early/late swap through (on inv_1 at 0.5 ns the two differ by 1.1%).
+     - serious
+     - An order check at the point where abs(late - early)/max(sigma, 5 ps) is largest in the
+       sigma stage's output. The joint re-simulation must match the prediction from each device's
+       slope and curvature, and the written late - early must have its sign.
+     - Open, lands with ``utsig check order`` and its fault (spec:fault-early-late-swapped).
+   * - DR4
+     - special_nfet_01v8 exists only in its bins (W 0.36 to 0.42 um, L 0.15 to 0.18 um). At W 1 um
+       ngspice stops with "could not find a valid modelname" and the whole sweep fails.
+     - serious
+     - The device is swept only at the sizes the cells use, and lines are fitted on the continuous
+       models only.
+     - Open, lands with the device layer (spec:device-layer).
+   * - DR5
+     - The [delvto] read is not the draw. special_nfet_01v8 reads 0 while its Id moves 5%, and
+       pfet_01v8_hvt 0.64/0.15 has a nominal delvto of -12.5 mV.
+     - serious
+     - Draws are read values less the nominal read before any alter. special_nfet_01v8 draws come
+       from its model card (vth0, voff, toxe). Perturbations set nominal +- k sigma.
+     - Partly. src/spice/worker.rs reads a sample's [delvto] after ``mc_source`` and before any
+       alter, less the tt nominal. ``seeds_repeat_differ_and_agree_with_a_second_simulation``
+       (tests/monte_carlo.rs) checks one draw against a second simulation and that a seed repeats.
+       Open: the model-card draws (spec:device-layer) and the perturbation
+       (spec:sensitivity-sigma).
+   * - DR6
+     - One Pelgrom line cannot represent nfet_01v8. Its sigma(delvto) is 55.4, 32.2 and 20.4 mV at
+       W 0.42, 0.65 and 1.0 um, and a fitted line is 19% low at one end and 26% high at the other.
+     - serious
+     - sigma_i comes from the kit's own expression for each device size and is confirmed by device
+       Monte Carlo at the cells' sizes. The line is only a summary.
+     - Open, lands with the device layer (spec:device-layer) and ``utsig check device-lut``.
+   * - DR7
+     - clock_inverter_long can slip past every check. sdfxtp_1 CLK->Q rise moves 8.3% at 0.5 fF
+       but 1.1% at 163 fF, and a reference built through the same patched reader agrees with the
+       fault.
+     - serious
+     - Reference decks include build/extracted/CELL.spice as it is, never through the
+       characteriser's reader. The Monte Carlo mean is checked against the nominal at the smallest
+       load.
+     - Partly. The Monte Carlo decks include the extracted file and the characteriser's decks hold
+       the reader's copy (``Road`` in src/cell/characterise.rs).
+       ``seeds_repeat_differ_and_agree_with_a_second_simulation`` shows both give the same nominal
+       crossings. Open: ``utsig check mean`` and the fault (spec:fault-clock-inverter-long).
+   * - DR8
+     - One C/sqrt(n) cannot fit a chain of clkbuf_4 stages that ends in sdlclkp_4. A fitted C is
+       10% low in margin at depth 3 and 16% low at depth 6.
+     - serious
+     - Each lib_cell gets its own C, and the chain derate is the mu-weighted sum.
+     - Open, lands with ``utsig check aocv`` (spec:aocv-table, spec:aocv-depth-3-and-6).
+   * - DR9
+     - LVF had no CI line (3,143 runs, about 57 min on 2 cores), and seven load copies in one deck
+       saved only 7%.
+     - serious
+     - The ci_sample cells (sdfxtp_1, clkbuf_4, sdlclkp_4) get their own 15-minute line, and the
+       copies are dropped.
+     - Partly. tests/ci.sh prints each stage's time, and reports/tt-first-cells.md records runs,
+       model loads per 1000 runs and cache hits. The LVF line lands with spec:lvf-tables.
+   * - DR10
+     - Bisection makes the nominal constraints take 14 to 17 min on 2 cores (408 points, 11 to 13
+       runs a point, 0.25 to 0.56 s a run).
+     - serious
+     - A bracketed secant search seeded from the neighbouring point, about 5 runs a point. Where no
+       push-out exists the search is on the outcome (SR1).
+     - Open, lands with spec:dfrtp_2-constraints and spec:constraint-outcome-search.
+   * - DR11
+     - The clock_inverter_long rebuild (4 to 14 min on 2 cores) breaks the fault budget.
+     - serious
+     - The fault's build reruns only sdfxtp_1's delay tables and the writer (about 20 s), and the
+       project stays under 3 GB.
+     - Open, lands with the fault (spec:fault-clock-inverter-long), whose build time CI prints.
+   * - DR12
+     - Each added corner multiplies a cost that the cache cannot save in CI (45 to 55 min of
+       nominal for three corners).
+     - serious
+     - Nominal only for ss and ff in CI, about 7 min each, measured again when a corner lands.
+     - Open, lands with spec:corner-ss and spec:corner-ff.
+   * - DR13
+     - A committed report with plots is bulk output (a histogram per Monte Carlo point,
+       recommitted on every full run).
+     - serious
+     - Tables are committed and SVG plots stay in build/.
+     - Covered. reports/tt-first-cells.md is tables only, written by ``utsig report``, and no plot
+       is made or committed.
+   * - SR1
+     - A constraint search on clock-to-output push-out accepts a runt GCLK on a clock gate
+       (dlclkp_1 GATE hold, see below), and has nothing to search on where the right result is no
+       output edge (setup of a falling GATE, dlxtn_1, dfrtp_2 removal).
+     - serious
+     - Setup and hold of latches and clock gates, and dfrtp_2 removal, are searched on the outcome
+       (a wrong stored value, a GCLK glitch, or a GCLK pulse shortened past a stated limit) by
+       bisection. The CI minutes are counted again.
+     - Open, lands with spec:constraint-outcome-search and spec:dfrtp_2-constraints. Evidence:
+       tests/cases/review/dlclkp_1_gate_hold.sp, below.
+   * - SR2
+     - CI never checks the LVF sigma of four of the seven cells. 11 of the 17 delay arc-edges
+       (dfrtp_2, edfxtp_1, dlxtn_1, dlclkp_1) lie outside the ci_sample, and nothing ties the
+       shipped sigma to a passing ``utsig run --full``.
+     - serious
+     - CI checks one fixed off-grid point for every arc of every cell, and a release needs a
+       passing ``utsig run --full`` of its commit. At tt this adds about 5 minutes, and CI stays
+       under 60 minutes until ss and ff land, when it is counted again.
+     - Open, lands with ``utsig check sigma`` (spec:sigma-vs-monte-carlo).
+   * - SR3
+     - The SDC derate values are undefined (no N, no rule for which cell's C), and the slack check
+       reads the same derates back. With C = 0.03, both 1.03/0.97 and 1.09/0.91 pass it.
+     - serious
+     - Each value is 1 +- N*C, with N = 3 by default and C the largest among the cells it covers,
+       checked against a hand calculation from Monte Carlo sigma/mu.
+     - Open, lands with ``utsig check sdc`` (spec:sdc-derates).
+   * - SR4
+     - No check compares the output-transition sigma with a reference, so a writer that swaps or
+       doubles the transition tables passes every check.
+     - serious
+     - ocv_sigma_rise/fall_transition early and late are checked against the output slew of the
+       same Monte Carlo runs, paired. A rise/fall swap is judged where the two edges differ most,
+       because elsewhere it moves each value by less than the bound.
+     - Open, lands with ``utsig check transition-sigma`` (spec:transition-sigma-vs-monte-carlo).
+   * - RV1
+     - ``utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200`` on 2 workers left one worker idle after
+       20 s and ran the nominal job last with a third model load. It took 80 to 95 s against 71 to
+       73 s for one plain ngspice .control loop.
+     - minor
+     - No worker waits while jobs of a deck it can load are queued, and the nominal job goes first.
+     - PLANNED: the Monte Carlo pool benchmark in benches/ (CPU over wall of at least 1.8, and at
+       most 0.6 of the plain loop's wall time measured in the same run).
+   * - RV2
+     - An extracted netlist cut after 8 lines (no ``.ends``) gave cell_rise of 0.0579 to 3.869 ns
+       against 0.0873 to 1.052 ns, with exit 0. A capacitor value garbled to ``1.95O1e-16`` only
+       warned, and the run crawled.
+     - serious
+     - An unclosed subcircuit, an extracted file that no longer matches what ``signoff extract``
+       wrote, and any ngspice warning about the deck are errors. Every run has a limit by count.
+     - PLANNED: the netlist reader tests (both cuts fail, naming the file) and the ngspice warning
+       tests (the garbled value fails with the warning quoted, and a deck past the point limit
+       fails).
+   * - RV3
+     - Every run was held to a 5 ps step. A dfrtp_2 transient takes 0.83 s against 0.22 s at 50 ps,
+       while the noise of a delay difference grows from 0.015 to 0.1 ps.
+     - serious
+     - One measured step setting for all runs, the fastest whose noise adds under 1% to
+       max(sigma, 5 ps) and whose tables pass signoff's arcs.
+     - Open, lands with the sensitivity path (spec:sensitivity-sigma).
+   * - RV4
+     - No pin has max_transition, so OpenSTA reports no slew violation for a 3 ns input
+       transition where the kit's library does.
+     - serious
+     - max_transition on every pin and default_max_transition from our own tables, consistent with
+       max_capacitance. Note that dfrtp_2 Q rise_transition at max_capacitance is 1.704 ns against
+       a last slew index of 1.5 ns.
+     - PLANNED: the OpenSTA max-slew test (a violation reported on a two-flop path with a 3 ns
+       input transition).
+   * - RV10
+     - The worker measures the crossings and the cache keeps them under a key with no stamp of the
+       program, so a build whose crossing search changed is served the old build's crossings. CI
+       hides it by emptying the cache.
+     - serious
+     - What decides a result on the worker's side goes into the key.
+     - PLANNED: the cache program-stamp test (a key made with another program stamp misses).
 
 
-1. Clock-to-output push-out cannot find latch, clock-gate and removal constraints
----------------------------------------------------------------------------------
+SR1 evidence: GATE hold of dlclkp_1
+-----------------------------------
 
-**Held** (simulated for the hold of a falling GATE on dlclkp_1; the rest read).
+On a clock gate, a GATE that falls just too soon lets GCLK rise and then cuts it. The latch loses
+its 1 after the output has risen, the rising edge stays nearly on time, and a push-out search
+accepts a hold time that ships a shortened or runt GCLK. One deck at one corner shows it.
 
-Utsig architecture 4.3 finds setup and hold by a search on the clock-to-output push-out. On a clock
-gate, a GATE that falls just too soon lets GCLK rise and then cuts it: the latch loses its 1 after
-the output has risen, the rising edge stays nearly on time, and the search accepts a hold time that
-ships a shortened or runt GCLK. Where the right result is no output edge at all (setup of a falling
-GATE, hold against a rising GATE, dlxtn_1 whose D is taken at the closing edge, dfrtp_2 removal),
-there is no delay to push out, and section 3 makes the absent crossing an error.
-
-Evidence. Deck tests/cases/review/dlclkp_1_gate_hold.sp (how to run it and its whole output are in
-the README.md beside it), run by ``ngspice -b dlclkp_1_gate_hold.sp`` on the C-extracted netlist of
-``signoff extract signoff/utsig.toml sky130_fd_sc_hd__dlclkp_1``: GATE high, CLK rising (straight
-ramp, 20-80% in 0.1 ns), GATE falling t_h after CLK's 50% crossing, 5 fF on GCLK. All at 50% of VDD;
-the reference run (t_h = 1500 ps) gives a delay of 156.73 ps and a pulse of 2002 ps.
+The deck is tests/cases/review/dlclkp_1_gate_hold.sp, and the README beside it gives the commands
+and the whole output. It runs on the C-extracted netlist from ``signoff extract signoff/utsig.toml
+sky130_fd_sc_hd__dlclkp_1`` at tt, 25 C and 1.8 V. GATE is high and CLK rises (a straight ramp,
+20-80% in 0.1 ns), then GATE falls t_h after CLK's 50% crossing, with 5 fF on GCLK. Every time is
+taken at 50% of VDD. The reference run (t_h = 1500 ps) gives a delay of 156.73 ps and a GCLK pulse
+of 2002 ps.
 
 ==========  ===========  =========  ===========  ==========  ==============
 t_h (ps)    delay (ps)   push-out   GCLK pulse   GCLK peak   latch node M0
@@ -45,100 +231,22 @@ t_h (ps)    delay (ps)   push-out   GCLK pulse   GCLK peak   latch node M0
 300         156.7        0.00%      2002 ps      1.80 V      kept
 ==========  ===========  =========  ===========  ==========  ==============
 
-.. [*] From the same deck with its t_h list set to -162 to -138 ps in 1 ps steps; the other rows
-   are the kept deck's own output.
+.. [*] From the same deck with its t_h list set to -162 to -138 ps in 1 ps steps. The other rows
+   are the committed deck's own output.
 
-From t_h = -155 to -140.5 ps the latch loses its 1 after GCLK has risen and GCLK falls before CLK
+From t_h = -155 to -140.5 ps the latch loses its 1 after GCLK has risen, and GCLK falls before CLK
 does. A 10% push-out criterion puts the hold at about -152.4 ps (linear between the -153 and -152
-rows), where GCLK is a runt about 66 ps wide peaking near 1.09 V, 12 ps earlier than the earliest
-t_h that keeps the pulse whole (-140 ps); any criterion above 0.33% lands inside that window. At t_h
-of -156 ps and earlier GCLK has no rising edge: that is also the right result of a met setup of a
-falling GATE, with no delay to search on. A 0.25 ps time step moved these delays by at most 0.09 ps.
+rows), where GCLK is a runt about 66 ps wide that peaks near 1.09 V. That is 12 ps earlier than the
+earliest t_h that keeps the pulse whole (-140 ps), and any criterion above 0.33% lands inside the
+window. At -156 ps and earlier GCLK has no rising edge at all, which is also the right result of a
+met setup of a falling GATE, so there is no delay to search on. A 0.25 ps time step moved these
+delays by at most 0.09 ps.
 
-Read in the kit's Liberty (attribute names and structure only, no value): dlclkp_1 has, on GATE, a
-setup_rising and a hold_rising timing group related to CLK, each with rise_constraint and
-fall_constraint on the template vio_3_3_1 (related_pin_transition by constrained_pin_transition,
-3 x 3), and on CLK a min_pulse_width group with a fall_constraint only (template constraint_3_0_1,
-related_pin_transition). Its GATE timing groups also carry violation_delay_degrade_pct, so the kit's
-own tables name a delay-degradation criterion; an outcome search may land away from them, and its
-criterion is then written in the report and in models.differs (Utsig architecture 4.3). The same
-reading gives 42 setup, hold, recovery and removal tables over the seven cells, as section 8 counts.
-The case's 11 matches the tables whose right result is no output edge (dlclkp_1 2, sdlclkp_4 4 on
-GATE and SCE, dlxtn_1 4, dfrtp_2 removal 1); the hold of a falling enable shown here adds one table
-for each enable pin, at least 14.
-
-What the project does. Rows ``spec:constraint-outcome-search`` ("setup and hold of latches and
-clock gates (dlxtn_1, dlclkp_1, sdlclkp_4) searched on the outcome (wrong stored value, a GCLK
-glitch, or a GCLK pulse shortened past a stated limit), by bisection, with the CI minutes counted
-again") and ``spec:dfrtp_2-constraints`` ("removal must be searched on the outcome (a wrong stored
-value), not on clock-to-output push-out, since the right result is no Q edge"). Together they cover
-17 tables: every setup and hold of the three latch and clock-gate cells, and dfrtp_2 removal. They
-are built with the constraint search. For the minutes: with the figures of the first review (DR10:
-12 bisection runs a point against about 5 for the secant, 0.25 to 0.56 s a run), bisection on
-these 17 tables of 9 points adds about 270 to 600 CPU-s, 2 to 5 minutes on 2 cores, per corner.
-
-
-2. CI never checks the LVF sigma of four of the seven cells
------------------------------------------------------------
-
-**Held** (read, not simulated).
-
-Utsig architecture 8 runs LVF and Monte Carlo in CI only for the ci_sample (sdfxtp_1, clkbuf_4,
-sdlclkp_4); the other cells' sigma is computed and checked only by ``utsig run --full``, whose
-committed report names its run. Section 5 leaves sigma out of what ``signoff run`` judges. So a
-later commit that breaks the sigma of a cell outside the ci_sample, with its nominal tables
-unchanged, leaves CI green, and nothing ties the shipped sigma to a passing ``--full`` run of the
-commit that ships it.
-
-Recount from the cell table of section 4.3 (and the kit's timing groups): 17 delay arc-edges. The
-ci_sample covers 6: sdfxtp_1 CLK->Q rise and fall, clkbuf_4 A->X rise and fall, sdlclkp_4
-CLK->GCLK rise and fall. Left unguarded are 11, on four cells: dfrtp_2 CLK->Q rise and fall and
-RESET_B->Q (clear, fall only); edfxtp_1 CLK->Q rise and fall; dlxtn_1 D->Q and GATE_N->Q, each
-rise and fall; dlclkp_1 CLK->GCLK rise and fall. That is the clear arc and every latch arc, as the
-case says. Its cost holds as arithmetic: 4 of 49 grid points of the 42 minutes that the ci_sample
-leaves out is about 3.4 minutes; the Monte Carlo of one point for the 6 arcs, 200 samples at about
-0.17 s, adds about 1.7 minutes on 2 cores (3.1 if rise and fall run apart). With tt alone CI's
-lines sum to 44 minutes, so it fits; with ss and ff (about 58) it passes the 60-minute line.
-
-What the project does. Row ``spec:sigma-vs-monte-carlo`` now carries: "in CI one fixed off-grid
-point for every arc of every cell, not only the ci_sample cells", built
-with the Monte Carlo check, and now also "a passing ``utsig run --full`` of the release commit"; the CI minutes are to be counted again
-when ss and ff land, as section 8 already does for each corner.
-
-
-3. The SDC derate values are undefined, and their check cannot see a wrong value
---------------------------------------------------------------------------------
-
-**Held** (read, not simulated).
-
-Utsig architecture 4.6 writes the SDC's set_timing_derate values "from the cells' C", naming no N
-(the AOCV table there names N = 3) and no rule for which cell's C sets the one clock value and the
-one data value. The check of section 5 compares OpenSTA's slack with a hand sum that uses the same
-derates read from the file, so it checks how the derates are applied, not their size. With
-C = 0.03, 1.03/0.97 and 1.09/0.91 both pass it, and the first carries a third of the margin. The
-POCV check compares C, not the SDC.
-
-What the project does. Row ``spec:sdc-derates``: "each value 1 +- N*C with N = 3 by default and C
-the largest among the cells it covers, checked against a hand calculation from Monte Carlo
-sigma/mu (second review, case 3)", built with the SDC writer.
-
-
-4. No check compares the output-transition sigma with a reference
------------------------------------------------------------------
-
-**Held** (read, not simulated).
-
-Utsig architecture 4.4 computes the output-slew sigma ("the same for the output slew") and 4.6
-writes ocv_sigma_rise_transition and ocv_sigma_fall_transition, early and late. The Monte Carlo
-reference of 4.5 is defined for delay only (surrogate D(delta), residual delay minus surrogate),
-and the other checks of section 5 (mean against nominal, early/late order, AOCV chain, POCV, timed
-path) judge delay or path timing. A writer that swaps or doubles the transition tables can pass
-every listed check, and ``signoff run`` does not judge sigma.
-
-What the project does. Row ``spec:transition-sigma-vs-monte-carlo``: "ocv_sigma_rise/fall_transition
-early and late against output slew measured in the same Monte Carlo runs, paired, so a swapped or
-doubled transition table fails (second review, case 4)", built with the Monte Carlo check. One point
-from reading, for when it is built: a swap of rise and fall moves each value only by their
-difference, so at a point where the two edges' sigmas differ by less than the 10% bound a swap
-passes; as with the early/late order check (section 5, DR3), the swap is to be judged where the two
-edges differ most.
+The kit's Liberty (read for attribute names and structure only) gives dlclkp_1 a setup_rising and
+a hold_rising group on GATE related to CLK, each on the template vio_3_3_1, and these groups carry
+violation_delay_degrade_pct. The kit's own tables therefore use a delay-degradation criterion, so
+an outcome search may land away from them. Its criterion is then written in the report and in
+models.differs. Over the seven cells the kit has 42 setup, hold, recovery and removal tables. The
+outcome search covers 17 of them: every setup and hold of dlxtn_1, dlclkp_1 and sdlclkp_4, and
+dfrtp_2 removal. With the figures of DR10 (12 bisection runs a point, 0.25 to 0.56 s a run), these
+17 tables of 9 points add about 270 to 600 CPU-s, or 2 to 5 minutes on 2 cores, per corner.
