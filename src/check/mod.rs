@@ -1,3 +1,4 @@
-//! Checks of Utsig's own output, run on build/ after `utsig run`.
+//! Checks of Utsig's own output, run on build/ after `utsig run`, and the list of accuracy checks.
 
+pub mod accuracy;
 pub mod side_states;
