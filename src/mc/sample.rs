@@ -11,7 +11,7 @@ use crate::cell::arc::Edge;
 use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
-use crate::cell::stimulus::{self, Conditions};
+use crate::cell::stimulus::{self, Conditions, Sequence};
 use crate::run::{write_atomically, Context};
 use crate::spice::job::Job;
 use crate::spice::pool::Pool;
@@ -58,6 +58,43 @@ pub fn delvto_reads(netlist: &Netlist) -> Result<(Vec<String>, Vec<String>)> {
     Ok((names, reads))
 }
 
+/// The jobs of a Monte Carlo point, with the arc's sequence and the transistors whose draws are
+/// read. The nominal job on the tt deck comes first, so that the pool starts it at once and its
+/// model load overlaps the first samples, then one job a sample on the sampled deck.
+#[allow(clippy::too_many_arguments)]
+pub fn jobs(
+    kind: &CellKind,
+    arc: &ArcSpec,
+    netlist: &Netlist,
+    nominal_deck: &[String],
+    sampled_deck: &[String],
+    conditions: &Conditions,
+    seed_base: u64,
+    count: u64,
+    slew: f64,
+    load: f64,
+) -> Result<(Sequence, Vec<String>, Vec<Job>)> {
+    let mut sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
+    if sequences.len() != 1 {
+        bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
+    }
+    let sequence = sequences.remove(0);
+    let (transistors, reads) = delvto_reads(netlist)?;
+    let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
+    let mut jobs = Vec::new();
+    let mut nominal = stimulus::job(0, label("nominal"), nominal_deck, kind, &sequence, load, conditions);
+    nominal.reads = reads.clone();
+    jobs.push(nominal);
+    for index in 0..count {
+        let seed = stats::sample_seed(seed_base, index)?;
+        let mut job: Job = stimulus::job(index + 1, label(&format!("sample {index} (seed {seed})")), sampled_deck, kind, &sequence, load, conditions);
+        job.seed = Some(seed);
+        job.reads = reads.clone();
+        jobs.push(job);
+    }
+    Ok((sequence, transistors, jobs))
+}
+
 /// Run the nominal point and `count` samples of `arc` at (slew, load).
 #[allow(clippy::too_many_arguments)]
 pub fn samples(
@@ -73,24 +110,8 @@ pub fn samples(
     slew: f64,
     load: f64,
 ) -> Result<Samples> {
-    let sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
-    if sequences.len() != 1 {
-        bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
-    }
-    let sequence = &sequences[0];
-    let (transistors, reads) = delvto_reads(netlist)?;
-    let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
-    let mut jobs = Vec::new();
-    let mut nominal = stimulus::job(0, label("nominal"), nominal_deck, kind, sequence, load, conditions);
-    nominal.reads = reads.clone();
-    jobs.push(nominal);
-    for index in 0..count {
-        let seed = stats::sample_seed(seed_base, index)?;
-        let mut job: Job = stimulus::job(index + 1, label(&format!("sample {index} (seed {seed})")), sampled_deck, kind, sequence, load, conditions);
-        job.seed = Some(seed);
-        job.reads = reads.clone();
-        jobs.push(job);
-    }
+    let (sequence, transistors, jobs) = jobs(kind, arc, netlist, nominal_deck, sampled_deck, conditions, seed_base, count, slew, load)?;
+    let sequence = &sequence;
     let answers = pool.run(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
     let mut answers = answers.into_iter();
     let nominal = answers.next().unwrap().map_err(|error| anyhow!(error))?;
@@ -136,9 +157,20 @@ pub fn off_grid(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64)> {
     Ok((middle(index_1)?, middle(index_2)?))
 }
 
-/// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
-/// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
-pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+/// The Monte Carlo point of a cell's first arc, with its decks: the corner's own section for the
+/// nominal job and its _mm section for the samples.
+pub struct Point {
+    pub kind: CellKind,
+    pub netlist: Netlist,
+    pub nominal_deck: Vec<String>,
+    pub sampled_deck: Vec<String>,
+    pub conditions: Conditions,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// The point of `utsig mc CELL`: the given slew and load, else an off-grid point of the kit's grid.
+pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>) -> Result<Point> {
     let kind = describe(cell)?;
     let arc = kind.arcs.first().context("a cell with no arc")?;
     context.ensure_extracted(&[cell.to_string()])?;
@@ -168,7 +200,14 @@ pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, loa
     let nominal_deck = characterise::arc_deck(&setting(&context.config.corner), &kind, &netlist, Road::Verbatim)?;
     let sampled_deck = characterise::arc_deck(&setting(&sampled_section), &kind, &netlist, Road::Verbatim)?;
     let conditions = characterise::conditions(&context.header, context.vdd);
-    let found = samples(&context.pool, &kind, arc, &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
+    Ok(Point { kind, netlist, nominal_deck, sampled_deck, conditions, slew, load })
+}
+
+/// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
+/// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
+pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+    let Point { kind, netlist, nominal_deck, sampled_deck, conditions, slew, load } = point(context, cell, slew, load)?;
+    let found = samples(&context.pool, &kind, &kind.arcs[0], &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
     let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
     write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
     println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, seeds {}..{}", cell, found.arc, context.config.seed_base, context.config.seed_base + count - 1);

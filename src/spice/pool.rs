@@ -1,6 +1,7 @@
-//! The parent's side of the workers: spreads jobs over `jobs` worker processes by JSON lines,
-//! sends the jobs of a deck to the worker that has it loaded, serves repeated work from the cache,
-//! and shows progress by count (done/total, runs, cache hits, model loads).
+//! The parent's side of the workers. Jobs go as JSON lines to `jobs` worker processes, and a
+//! worker keeps to the deck it has loaded until that deck has no job queued; then it moves to
+//! another deck in a fresh process, so no worker waits while any job is queued. Repeated work is
+//! served from the cache, and progress is shown by count (done/total, runs, cache hits, loads).
 //!
 //! A worker that dies fails the job it was running, with a message naming it; its slot starts a
 //! new worker (at most [`RESTARTS`] times) and the other jobs go on.
@@ -18,11 +19,6 @@ use std::sync::{Arc, Mutex};
 /// How many times a slot starts a new worker after one died.
 pub const RESTARTS: usize = 3;
 
-/// A worker takes up another deck (a model load, some seconds) only while that deck has at least
-/// this many jobs left for each worker that has it loaded already; else it waits for its own
-/// deck's jobs or ends its turn. A run is a fraction of a second, a load several seconds.
-pub const JOBS_PER_LOAD: usize = 16;
-
 /// What the cache key holds beside the job: the ngspice version and the model files' stamps.
 #[derive(Clone, Debug)]
 pub struct KeyContext {
@@ -38,6 +34,7 @@ pub struct Counts {
     pub model_loads: AtomicU64,
     pub failures: AtomicU64,
     pub worker_deaths: AtomicU64,
+    pub cache_write_failures: AtomicU64,
 }
 
 impl Counts {
@@ -71,6 +68,13 @@ pub struct Slot {
     restarts: usize,
 }
 
+impl Slot {
+    /// The hash of the deck its worker holds loaded.
+    fn loaded(&self) -> Option<String> {
+        self.worker.as_ref().and_then(|worker| worker.loaded.clone())
+    }
+}
+
 impl Pool {
     /// `workers` empty slots.
     pub fn slots(workers: usize) -> Vec<Mutex<Slot>> {
@@ -78,37 +82,55 @@ impl Pool {
     }
 }
 
+/// The jobs not yet taken, by deck, and how many workers hold each deck loaded.
 struct Queue {
     by_deck: HashMap<String, VecDeque<usize>>,
-    /// How many slots have each deck loaded.
     holders: HashMap<String, usize>,
 }
 
 impl Queue {
-    /// The next job for a worker whose loaded deck is `loaded`: one of that deck if any is left;
-    /// else one of the deck with the most jobs left per holder, if it has enough to pay for a load
-    /// or no worker holds it.
-    fn take(&mut self, loaded: Option<&str>) -> Option<usize> {
+    /// The next job for a worker that holds `loaded`, and the job's deck. A worker stays with
+    /// its own deck while that has jobs queued. Otherwise it loads a deck that no worker holds,
+    /// earliest job first, so a sweep's nominal job starts at once. Failing that, it joins the
+    /// deck with the most jobs queued per holder. While any job is queued, every worker gets one.
+    fn take(&mut self, loaded: Option<&str>) -> Option<(usize, String)> {
         if let Some(deck) = loaded {
-            if let Some(index) = self.by_deck.get_mut(deck).and_then(|queue| queue.pop_front()) {
-                return Some(index);
+            if let Some(index) = self.by_deck.get_mut(deck).and_then(VecDeque::pop_front) {
+                return Some((index, deck.to_string()));
             }
         }
-        let (deck, _) = self
+        let holders = |deck: &str| self.holders.get(deck).copied().unwrap_or(0);
+        let (deck, _, _) = self
             .by_deck
             .iter()
-            .filter(|(_, queue)| !queue.is_empty())
-            .map(|(deck, queue)| (deck, queue.len(), self.holders.get(deck).copied().unwrap_or(0)))
-            .filter(|(_, left, holders)| *holders == 0 || *left >= JOBS_PER_LOAD * holders)
-            .map(|(deck, left, holders)| (deck.clone(), left / (holders + 1)))
-            .max_by(|a, b| a.1.cmp(&b.1).then(b.0.cmp(&a.0)))?;
+            .filter_map(|(deck, queue)| queue.front().map(|first| (deck.clone(), queue.len(), *first)))
+            .min_by(|a, b| {
+                let (held_a, held_b) = (holders(&a.0), holders(&b.0));
+                (held_a > 0)
+                    .cmp(&(held_b > 0))
+                    .then((b.1 * held_a).cmp(&(a.1 * held_b)))
+                    .then(a.2.cmp(&b.2))
+            })?;
         if let Some(old) = loaded {
-            if let Some(count) = self.holders.get_mut(old) {
-                *count = count.saturating_sub(1);
-            }
+            self.release(old);
         }
         *self.holders.entry(deck.clone()).or_default() += 1;
-        self.by_deck.get_mut(&deck).unwrap().pop_front()
+        let index = self.by_deck.get_mut(&deck)?.pop_front()?;
+        Some((index, deck))
+    }
+
+    /// After a job on `deck`: a worker left holding something else, or nothing (its job failed
+    /// or it died), no longer counts as a holder of `deck`.
+    fn finish(&mut self, deck: &str, loaded: Option<&str>) {
+        if loaded != Some(deck) {
+            self.release(deck);
+        }
+    }
+
+    fn release(&mut self, deck: &str) {
+        if let Some(count) = self.holders.get_mut(deck) {
+            *count = count.saturating_sub(1);
+        }
     }
 }
 
@@ -204,7 +226,7 @@ impl Pool {
         }
         let mut holders: HashMap<String, usize> = HashMap::new();
         for slot in &self.slots {
-            if let Some(deck) = slot.lock().unwrap().worker.as_ref().and_then(|worker| worker.loaded.clone()) {
+            if let Some(deck) = slot.lock().unwrap().loaded() {
                 *holders.entry(deck).or_default() += 1;
             }
         }
@@ -219,21 +241,20 @@ impl Pool {
                     let folder = self.runs_dir.join(format!("w{number:02}"));
                     let mut slot = slot.lock().unwrap();
                     loop {
+                        // A slot whose worker died too often stops; the other slots take its share.
                         if slot.worker.is_none() && slot.restarts > RESTARTS {
-                            // This slot gives up; the jobs left go to the others, or fail below.
                             break;
                         }
-                        let loaded = slot.worker.as_ref().and_then(|worker| worker.loaded.clone());
-                        let Some(index) = queue.lock().unwrap().take(loaded.as_deref()) else { break };
+                        let loaded = slot.loaded();
+                        let Some((index, deck)) = queue.lock().unwrap().take(loaded.as_deref()) else { break };
                         let job = &jobs[index];
-                        let answer = self.one(job, &mut slot, &folder);
-                        if let (Ok(outcome), Some(cache)) = (&answer, &self.cache) {
-                            if let Err(error) = cache.put(&keys[index], outcome) {
-                                eprintln!("warning: cannot store {} in the cache: {error:#}", job.label);
+                        let answer = self.one(job, &deck, &mut slot, &folder);
+                        queue.lock().unwrap().finish(&deck, slot.loaded().as_deref());
+                        match &answer {
+                            Ok(outcome) => self.keep(&keys[index], job, outcome),
+                            Err(_) => {
+                                self.counts.failures.fetch_add(1, Ordering::SeqCst);
                             }
-                        }
-                        if answer.is_err() {
-                            self.counts.failures.fetch_add(1, Ordering::SeqCst);
                         }
                         results.lock().unwrap()[index] = Some(answer);
                         let now = done.fetch_add(1, Ordering::SeqCst) + 1;
@@ -244,24 +265,7 @@ impl Pool {
                 });
             }
         });
-        // Jobs that no slot would take (every holder busy elsewhere, a deck too short to load
-        // twice) are run by the first slot able to.
-        let left: Vec<usize> = queue.into_inner().unwrap().by_deck.into_values().flatten().collect();
-        let mut results = results;
-        for index in left {
-            let mut taken = None;
-            for (number, slot) in self.slots.iter().enumerate() {
-                let mut slot = slot.lock().unwrap();
-                if slot.worker.is_some() || slot.restarts <= RESTARTS {
-                    taken = Some(self.one(&jobs[index], &mut slot, &self.runs_dir.join(format!("w{number:02}"))));
-                    break;
-                }
-            }
-            if let (Some(Ok(outcome)), Some(cache)) = (&taken, &self.cache) {
-                let _ = cache.put(&keys[index], outcome);
-            }
-            results.get_mut().unwrap()[index] = taken;
-        }
+        // Jobs are left over only when every slot has stopped.
         results
             .into_inner()
             .unwrap()
@@ -271,7 +275,24 @@ impl Pool {
             .collect()
     }
 
-    fn one(&self, job: &Job, slot: &mut Slot, folder: &Path) -> Result<Outcome, String> {
+    /// Store an outcome in the cache. A failed write costs only a later rerun, so the job keeps
+    /// its outcome and we warn.
+    fn keep(&self, key: &str, job: &Job, outcome: &Outcome) {
+        if let Some(cache) = &self.cache {
+            if let Err(error) = cache.put(key, outcome) {
+                self.counts.cache_write_failures.fetch_add(1, Ordering::SeqCst);
+                eprintln!("warning: cannot store {} in the cache: {error:#}", job.label);
+            }
+        }
+    }
+
+    fn one(&self, job: &Job, deck: &str, slot: &mut Slot, folder: &Path) -> Result<Outcome, String> {
+        // Another deck goes to a fresh process. ngspice keeps something of every circuit it has
+        // loaded, even after remcirc, and each later load of the kit's models is slower (in
+        // ngspice -b a second load took 1.8 times the first), while a new worker starts at once.
+        if slot.loaded().is_some_and(|loaded| loaded != deck) {
+            slot.worker = None;
+        }
         if slot.worker.is_none() {
             if slot.restarts > RESTARTS {
                 return Err(format!("{}: the worker in {} died {} times", job.label, folder.display(), slot.restarts));
@@ -291,7 +312,7 @@ impl Pool {
                 if reply.loaded_deck {
                     self.counts.model_loads.fetch_add(1, Ordering::SeqCst);
                 }
-                running.loaded = if reply.error.is_none() { Some(deck_hash(&job.deck)) } else { None };
+                running.loaded = if reply.error.is_none() { Some(deck.to_string()) } else { None };
                 match (reply.outcome, reply.error) {
                     (Some(outcome), None) => Ok(outcome),
                     (_, Some(error)) => Err(format!("{}: {error}", job.label)),
@@ -370,21 +391,111 @@ mod tests {
     }
 
     #[test]
-    fn jobs_of_a_loaded_deck_stay_with_its_worker() {
+    fn another_deck_goes_to_a_fresh_worker() {
+        let folder = std::env::temp_dir().join(format!("utsig-pool-switch-test-{}", std::process::id()));
+        let pool = pool(1, &folder);
+        let jobs = [job(0, "a job", "deck a"), job(1, "a job", "deck a"), job(2, "a job", "deck b"), job(3, "a job", "deck b")];
+        let process = |answer: &Result<Outcome, String>| answer.as_ref().unwrap().reads[0];
+        let answers = pool.run("test", &jobs);
+        assert_eq!(process(&answers[0]), process(&answers[1]));
+        assert_ne!(process(&answers[1]), process(&answers[2]));
+        assert_eq!(process(&answers[2]), process(&answers[3]));
+        // The worker holding deck b stays for the next call, and a replaced worker is no death.
+        let again = pool.run("test", &jobs[2..]);
+        assert_eq!(process(&again[0]), process(&answers[3]));
+        assert_eq!(pool.counts.worker_deaths.load(Ordering::SeqCst), 0);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    fn queued(decks: &[(&str, std::ops::Range<usize>, usize)]) -> Queue {
         let mut queue = Queue { by_deck: HashMap::new(), holders: HashMap::new() };
-        queue.by_deck.insert("a".into(), (0..3).collect());
-        queue.by_deck.insert("b".into(), (3..33).collect());
-        queue.holders.insert("a".into(), 1);
-        queue.holders.insert("b".into(), 1);
-        // A worker holding deck a takes a's jobs first, though b has more left.
-        assert_eq!(queue.take(Some("a")), Some(0));
-        // A fresh worker joins b, which has enough jobs for a second load (30 >= 16 x 1).
-        assert_eq!(queue.take(None), Some(3));
-        assert_eq!(queue.holders["b"], 2);
-        // With 29 left and two holders, a third load is not worth it (29 < 16 x 2): nothing.
-        assert_eq!(queue.take(Some("c")), None);
-        // A deck no worker holds is taken up whatever its length.
-        queue.by_deck.insert("d".into(), VecDeque::from(vec![99]));
-        assert_eq!(queue.take(Some("c")), Some(99));
+        for (deck, jobs, holders) in decks {
+            queue.by_deck.insert(deck.to_string(), jobs.clone().collect());
+            queue.holders.insert(deck.to_string(), *holders);
+        }
+        queue
+    }
+
+    fn taken(index: usize, deck: &str) -> Option<(usize, String)> {
+        Some((index, deck.to_string()))
+    }
+
+    #[test]
+    fn jobs_of_a_loaded_deck_stay_with_its_worker() {
+        let mut queue = queued(&[("a", 0..3, 1), ("b", 3..33, 1)]);
+        // Deck a goes on with its holder, though b has more jobs queued.
+        assert_eq!(queue.take(Some("a")), taken(0, "a"));
+        assert_eq!((queue.holders["a"], queue.holders["b"]), (1, 1));
+    }
+
+    #[test]
+    fn an_idle_worker_takes_a_queued_job_even_when_a_load_is_dear() {
+        // Two jobs of b are left for its one holder; a worker done with a loads b rather than wait.
+        let mut queue = queued(&[("a", 0..0, 1), ("b", 1..3, 1)]);
+        assert_eq!(queue.take(Some("a")), taken(1, "b"));
+        assert_eq!((queue.holders["a"], queue.holders["b"]), (0, 2));
+        // A fresh worker joins as well, and only an empty queue sends a worker away.
+        assert_eq!(queue.take(None), taken(2, "b"));
+        assert_eq!(queue.take(Some("b")), None);
+        assert_eq!(queue.take(None), None);
+    }
+
+    #[test]
+    fn the_nominal_job_goes_first() {
+        // Job 0 is the nominal on its own deck; jobs 1 to 200 are the samples on another.
+        let mut queue = queued(&[("nominal", 0..1, 0), ("sampled", 1..201, 0)]);
+        assert_eq!(queue.take(None), taken(0, "nominal"));
+        assert_eq!(queue.take(None), taken(1, "sampled"));
+        // The nominal's worker then joins the samples.
+        assert_eq!(queue.take(Some("nominal")), taken(2, "sampled"));
+        assert_eq!((queue.holders["nominal"], queue.holders["sampled"]), (0, 2));
+        // In the other order of job lists, the earliest job of an unheld deck still comes first.
+        let mut queue = queued(&[("sampled", 1..201, 0), ("nominal", 0..1, 0)]);
+        assert_eq!(queue.take(Some("old")), taken(0, "nominal"));
+    }
+
+    #[test]
+    fn a_busier_deck_gets_the_next_worker() {
+        // 10 jobs for 2 holders against 6 for 1: b has more per holder, in either order of decks.
+        let mut queue = queued(&[("a", 0..10, 2), ("b", 10..16, 1)]);
+        assert_eq!(queue.take(None), taken(10, "b"));
+        let mut queue = queued(&[("b", 0..6, 1), ("a", 6..16, 2)]);
+        assert_eq!(queue.take(None), taken(0, "b"));
+    }
+
+    #[test]
+    fn a_failed_or_dead_worker_lowers_its_decks_holder_count() {
+        let mut queue = queued(&[("a", 0..10, 2), ("b", 10..16, 1)]);
+        // A worker whose job on a failed (or that died) holds nothing afterwards.
+        queue.finish("a", None);
+        assert_eq!(queue.holders["a"], 1);
+        // Now a has 10 jobs for one holder, more than b's 6, and the next worker goes there.
+        assert_eq!(queue.take(None), taken(0, "a"));
+        assert_eq!(queue.holders["a"], 2);
+        // A job that went well leaves the count alone.
+        queue.finish("a", Some("a"));
+        assert_eq!(queue.holders["a"], 2);
+        // A count never goes below zero.
+        queue.finish("b", None);
+        queue.finish("b", None);
+        assert_eq!(queue.holders["b"], 0);
+    }
+
+    #[test]
+    fn a_failed_cache_write_warns_and_keeps_the_outcome() {
+        let folder = std::env::temp_dir().join(format!("utsig-pool-cache-test-{}", std::process::id()));
+        let mut pool = pool(1, &folder.join("runs"));
+        let store = folder.join("cache");
+        pool.cache = Some(Arc::new(Cache::open(&store).unwrap()));
+        // The cache folder turns into a file after opening, so every write fails.
+        std::fs::remove_dir_all(&store).unwrap();
+        std::fs::write(&store, "not a folder").unwrap();
+        let jobs: Vec<Job> = (0..3).map(|id| job(id, "a job", "one deck")).collect();
+        let answers = pool.run("test", &jobs);
+        for (id, answer) in answers.iter().enumerate() {
+            assert_eq!(answer.as_ref().unwrap().crossings_s, vec![id as f64]);
+        }
+        assert_eq!(pool.counts.cache_write_failures.load(Ordering::SeqCst), 3);
+        std::fs::remove_dir_all(&folder).ok();
     }
 }
