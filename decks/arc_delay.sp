@@ -11,7 +11,7 @@
 *
 .lib {{models}} {{section}}
 * The cell: the C-extracted netlist, either as the characteriser's reader writes it back or, in a
-* reference deck, by `.include` of the extracted file verbatim (DR7).
+* reference deck, by `.include` of the extracted file verbatim.
 {{netlist}}
 * The extracted netlist gives W and L in microns.
 .option scale=1e-6

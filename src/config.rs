@@ -1,4 +1,4 @@
-//! The project configuration, utsig.toml at the project root (architecture section 7):
+//! The project configuration, utsig.toml at the project root:
 //!
 //! ```toml
 //! kit = "$PDK_ROOT/sky130A"        # the kit; $PDK_ROOT is expanded from the environment

@@ -1,8 +1,8 @@
 //! Utsig: local (mismatch) variation of sky130_fd_sc_hd registers and clock gates,
 //! characterised through libngspice and written as Liberty with LVF.
 //!
-//! The crate follows the data flow of the architecture (section 2): kit reading, cell arcs,
-//! Monte Carlo samples, writers. Every stage reads what the previous one wrote.
+//! The modules follow the data flow: kit reading, cell arcs, Monte Carlo samples, writers and
+//! checks. Every stage reads what the previous one wrote.
 
 pub mod cache;
 pub mod cell;

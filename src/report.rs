@@ -1,4 +1,4 @@
-//! `utsig report`: the short report of a run, tables only (DR13), from the files the run left:
+//! `utsig report`: the short report of a run, tables only (plots would be bulk output), from the files the run left:
 //! signoff's report.json and models/reference.CORNER.csv, utsig's run summaries of the first
 //! (empty cache) and second run, and the stage times tests/ci.sh wrote.
 //!

@@ -70,7 +70,8 @@ pub fn conditions(header: &Header, vdd: f64) -> Conditions {
     }
 }
 
-/// Which road the cell's netlist takes into a deck (DR7).
+/// Which road the cell's netlist takes into a deck. Reference decks never go through the
+/// netlist reader, so a fault in the reader cannot reach the reference.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Road {
     /// The characteriser's decks: the subcircuit as the netlist reader writes it back.

@@ -1,4 +1,4 @@
-//! Points added to a kit grid where interpolation between points misses (architecture 4.3).
+//! Points added to a kit grid where interpolation between points misses.
 //!
 //! signoff's between-points check takes the middle of a grid cell (the mean of neighbouring index
 //! values along both axes) and allows 5% or 2 ps of ngspice there. Utsig's own target is half of

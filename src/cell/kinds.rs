@@ -1,4 +1,4 @@
-//! One description per cell kind (architecture section 4.3): its pins, its Liberty function or
+//! One description per cell kind: its pins, its Liberty function or
 //! ff group, and its delay arcs with their Liberty names and the tables each has.
 
 use super::arc::{TableKind, TimingSense, TimingType};

@@ -1,4 +1,4 @@
-//! Cell arcs (architecture section 4.3): one description per cell kind, the stimulus of each
+//! Cell arcs: one description per cell kind, the stimulus of each
 //! arc, and the measured delay, slew and pin-capacitance tables.
 
 pub mod arc;

@@ -1,4 +1,4 @@
-//! The kit's Liberty header (architecture section 4.1): units, thresholds, slew derate, nominal
+//! The kit's Liberty header: units, thresholds, slew derate, nominal
 //! conditions and driver waveforms; and the index grids of each cell's timing tables.
 //!
 //! From the kit, only header attributes and index values are read. A table's `values` are skipped

@@ -1,6 +1,6 @@
 //! Where the kit's files are: the combined ngspice model library, the sky130_fd_sc_hd Liberty
-//! and LEF, and every model file a `.lib <combined> <section>` reads (for the result cache key,
-//! architecture section 3, "Cache").
+//! and LEF, and every model file a `.lib <combined> <section>` reads (their stamps go into the
+//! result cache key).
 
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};

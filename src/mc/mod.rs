@@ -1,4 +1,4 @@
-//! Monte Carlo samples (architecture sections 3 and 4.5).
+//! Monte Carlo samples and their statistics.
 
 pub mod stats;
 pub mod sample;

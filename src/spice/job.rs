@@ -12,8 +12,9 @@ pub struct Job {
     pub label: String,
     /// The expanded deck, title line first and `.end` last; loaded once per worker and kept.
     pub deck: Vec<String>,
-    /// A Monte Carlo sample's seed: the worker runs `setseed N` and `mc_source` before the setup,
-    /// so the seed is set before the circuit is parsed again (architecture section 3).
+    /// A Monte Carlo sample's seed: the worker runs `setseed N` and `mc_source` before the setup.
+    /// The seed must be set before the circuit is parsed again; a `set rndseed` inside .control
+    /// comes too late and was seen to give other draws on each run.
     pub seed: Option<u64>,
     /// Commands run before the analysis: the `alter` lines that set this point's sources and loads. Every job sets all that it
     /// needs, since alters stay in force for the next job on the same deck.

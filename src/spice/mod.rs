@@ -1,4 +1,4 @@
-//! The simulator layer (architecture section 3): the binding to ngspice's shared API, the
+//! The simulator layer: the binding to ngspice's shared API, the
 //! worker processes that each hold one libngspice, and the measurements on its vectors.
 
 pub mod deck;

@@ -1,3 +1,3 @@
-//! Writers (architecture section 4.6).
+//! Writers of Utsig's outputs.
 
 pub mod liberty;
