@@ -7,4 +7,5 @@ pub mod job;
 pub mod measure;
 pub mod pool;
 pub mod session;
+pub mod warnings;
 pub mod worker;

@@ -1,20 +1,10 @@
 //! One libngspice in this process: loading, the callbacks, commands, background runs and vectors.
 //!
-//! libngspice keeps global state, so a process holds at most one live session; parallel work is
-//! separate `utsig worker` processes (architecture section 3). The callbacks write into one
-//! process-wide [`Shared`] record:
-//! - SendChar: every output line goes to the worker's log; lines that start "stderr Error" are kept
-//!   as errors of the command under way, which then fails;
-//! - SendStat: the newest status string (progress), kept for messages;
-//! - ControlledExit: ngspice asked to quit or hit a fatal error; the job fails, the process lives,
-//!   and the session is marked dead so that the worker loads a fresh library before its next job;
-//! - SendData: counts the points of a background run, which is halted past its point limit;
-//! - SendInitData: counts the plots started;
-//! - BGThreadRunning: the background thread's start and end, on which a run is waited for.
-//!
-//! A background run is waited on by its end event or by its point count, never by seconds.
+//! libngspice keeps global state, so a process holds at most one live session and parallel work
+//! is separate `utsig worker` processes. The callbacks write into one process-wide [`Shared`].
 
 use super::ffi::*;
+use super::warnings;
 use anyhow::{anyhow, bail, Context, Result};
 use libloading::Library;
 use std::ffi::{c_char, c_int, c_void, CStr, CString};
@@ -34,6 +24,8 @@ const QUOTED_LINES: usize = 12;
 struct BgState {
     started: u64,
     ended: u64,
+    /// The kernel's id of the background thread, taken in its own callback.
+    thread: Option<u64>,
 }
 
 /// What the callbacks record; one per process.
@@ -41,6 +33,11 @@ struct Shared {
     log: Mutex<Option<BufWriter<File>>>,
     recent: Mutex<Vec<String>>,
     errors: Mutex<Vec<String>>,
+    harmless: Mutex<&'static [warnings::Harmless]>,
+    /// Warning lines of the command under way that `harmless` does not cover.
+    alarms: Mutex<Vec<String>>,
+    /// The last alarm ended "from line", so the next line (the deck line) belongs to it.
+    continued: AtomicBool,
     status: Mutex<String>,
     exited: AtomicBool,
     exit_detail: Mutex<String>,
@@ -48,6 +45,9 @@ struct Shared {
     bg_changed: Condvar,
     points: AtomicU64,
     point_limit: AtomicU64,
+    steps: AtomicU64,
+    rejected: AtomicU64,
+    rejected_limit: AtomicU64,
     over_limit: AtomicBool,
     plots: AtomicU64,
 }
@@ -58,6 +58,9 @@ fn shared() -> &'static Shared {
         log: Mutex::new(None),
         recent: Mutex::new(Vec::new()),
         errors: Mutex::new(Vec::new()),
+        harmless: Mutex::new(warnings::HARMLESS),
+        alarms: Mutex::new(Vec::new()),
+        continued: AtomicBool::new(false),
         status: Mutex::new(String::new()),
         exited: AtomicBool::new(false),
         exit_detail: Mutex::new(String::new()),
@@ -65,6 +68,9 @@ fn shared() -> &'static Shared {
         bg_changed: Condvar::new(),
         points: AtomicU64::new(0),
         point_limit: AtomicU64::new(u64::MAX),
+        steps: AtomicU64::new(0),
+        rejected: AtomicU64::new(0),
+        rejected_limit: AtomicU64::new(u64::MAX),
         over_limit: AtomicBool::new(false),
         plots: AtomicU64::new(0),
     })
@@ -89,6 +95,20 @@ unsafe extern "C" fn send_char(line: *mut c_char, _id: c_int, _user: *mut c_void
     let lower = line.to_ascii_lowercase();
     if lower.starts_with("stderr error") || lower.starts_with("stderr fatal") {
         state.errors.lock().unwrap().push(line.clone());
+    }
+
+    // Unlisted warnings
+    if state.continued.swap(false, Ordering::SeqCst) {
+        if let Some(last) = state.alarms.lock().unwrap().last_mut() {
+            last.push_str("\n    ");
+            last.push_str(warnings::bare(&line));
+        }
+    } else if warnings::is_unlisted(*state.harmless.lock().unwrap(), &line) {
+        state.alarms.lock().unwrap().push(warnings::bare(&line).to_string());
+        state.continued.store(lower.trim_end().ends_with("from line"), Ordering::SeqCst);
+        // Wakes the waiter, which halts a run under way.
+        let _guard = state.bg.lock().unwrap();
+        state.bg_changed.notify_all();
     }
     let mut recent = state.recent.lock().unwrap();
     recent.push(line);
@@ -125,14 +145,40 @@ unsafe extern "C" fn send_data(_values: *mut VecValuesAll, _count: c_int, _id: c
     0
 }
 
+/// Called by dctran.c at the start of every time step (place 0) and after every attempt at it
+/// (place 1), with `redo` set when the attempt was rejected (no convergence, or too large a
+/// truncation error). Attempts are counted at place 1.
+unsafe extern "C" fn get_sync_data(_time: f64, _delta: *mut f64, _old_delta: f64, redo: c_int, _id: c_int, place: c_int, _user: *mut c_void) -> c_int {
+    if place != 1 {
+        return 0;
+    }
+    let state = shared();
+    state.steps.fetch_add(1, Ordering::SeqCst);
+    if redo != 0 {
+        let rejected = state.rejected.fetch_add(1, Ordering::SeqCst) + 1;
+        if rejected > state.rejected_limit.load(Ordering::SeqCst) && !state.over_limit.swap(true, Ordering::SeqCst) {
+            let _guard = state.bg.lock().unwrap();
+            state.bg_changed.notify_all();
+        }
+    }
+    0
+}
+
 unsafe extern "C" fn send_init_data(_info: *mut VecInfoAll, _id: c_int, _user: *mut c_void) -> c_int {
     shared().plots.fetch_add(1, Ordering::SeqCst);
     0
 }
 
+/// The kernel's id of the calling thread, from /proc/thread-self ("PID/task/TID").
+fn thread_id() -> Option<u64> {
+    std::fs::read_link("/proc/thread-self").ok()?.file_name()?.to_str()?.parse().ok()
+}
+
 unsafe extern "C" fn bg_thread_running(not_running: NgBool, _id: c_int, _user: *mut c_void) -> c_int {
     let state = shared();
+    let thread = thread_id();
     let mut bg = state.bg.lock().unwrap();
+    bg.thread = thread;
     if not_running {
         bg.ended += 1;
     } else {
@@ -162,6 +208,25 @@ pub fn parse_version(lines: &[String]) -> Option<String> {
     })
 }
 
+/// Counts past which a background run is halted and failed; never seconds.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct RunLimits {
+    /// Accepted time points (SendData calls).
+    pub points: u64,
+    /// Time steps tried and rejected. ngspice spends up to 100 Newton iterations on each, so
+    /// this bounds the work that never becomes a point.
+    pub rejected: u64,
+}
+
+/// What a finished background run took.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct RunCounts {
+    pub points: u64,
+    /// Time steps tried, accepted or rejected.
+    pub steps: u64,
+    pub rejected: u64,
+}
+
 /// A loaded libngspice with its entry points.
 pub struct Session {
     // The entry points are copied out of the library, which must outlive them: it is dropped last.
@@ -170,7 +235,6 @@ pub struct Session {
     vec_info_fn: NgGetVecInfo,
     cur_plot_fn: NgSpiceCurPlot,
     all_vecs_fn: NgSpiceAllVecs,
-    running_fn: NgSpiceRunning,
     version: String,
     dead: bool,
     path: PathBuf,
@@ -188,6 +252,11 @@ impl Session {
             *state.log.lock().unwrap() = Some(BufWriter::new(file));
         }
         state.exited.store(false, Ordering::SeqCst);
+        warnings::check(warnings::HARMLESS).context("in the list of harmless ngspice warnings (spice/warnings.rs)")?;
+        state.errors.lock().unwrap().clear();
+        *state.harmless.lock().unwrap() = warnings::HARMLESS;
+        state.alarms.lock().unwrap().clear();
+        state.continued.store(false, Ordering::SeqCst);
         // SAFETY: loading a shared library runs its initialisers; libngspice's are plain C.
         let library = unsafe { Library::new(&path) }.map_err(|error| {
             anyhow!("cannot load libngspice from {}: {error} (set NGSPICE_LIBRARY_PATH to the ngspice {NGSPICE_VERSION} shared library)", path.display())
@@ -195,13 +264,13 @@ impl Session {
         // SAFETY: each symbol is declared with its sharedspice.h signature.
         let session = unsafe {
             let init: NgSpiceInit = *library.get(b"ngSpice_Init\0").context("libngspice has no ngSpice_Init")?;
+            let init_sync: NgSpiceInitSync = *library.get(b"ngSpice_Init_Sync\0").context("libngspice has no ngSpice_Init_Sync")?;
             let session = Session {
                 command_fn: *library.get(b"ngSpice_Command\0").context("libngspice has no ngSpice_Command")?,
                 circ_fn: *library.get(b"ngSpice_Circ\0").context("libngspice has no ngSpice_Circ")?,
                 vec_info_fn: *library.get(b"ngGet_Vec_Info\0").context("libngspice has no ngGet_Vec_Info")?,
                 cur_plot_fn: *library.get(b"ngSpice_CurPlot\0").context("libngspice has no ngSpice_CurPlot")?,
                 all_vecs_fn: *library.get(b"ngSpice_AllVecs\0").context("libngspice has no ngSpice_AllVecs")?,
-                running_fn: *library.get(b"ngSpice_running\0").context("libngspice has no ngSpice_running")?,
                 version: String::new(),
                 dead: false,
                 path: path.clone(),
@@ -216,9 +285,12 @@ impl Session {
                 Some(bg_thread_running),
                 std::ptr::null_mut(),
             );
+            // Only the step count is wanted: the callback leaves every step as ngspice chose it.
+            init_sync(std::ptr::null_mut(), std::ptr::null_mut(), Some(get_sync_data), std::ptr::null_mut(), std::ptr::null_mut());
             session
         };
         let mut session = session;
+        session.finish("starting ngspice")?;
         let lines = session.command_output("version")?;
         let found = parse_version(&lines).ok_or_else(|| anyhow!("{} printed no version line for `version`", path.display()))?;
         if found != NGSPICE_VERSION {
@@ -226,6 +298,13 @@ impl Session {
         }
         session.version = found;
         Ok(session)
+    }
+
+    /// Accept the warnings of `list` instead of [`warnings::HARMLESS`] until the session closes.
+    pub fn set_harmless(&mut self, list: &'static [warnings::Harmless]) -> Result<()> {
+        warnings::check(list)?;
+        *shared().harmless.lock().unwrap() = list;
+        Ok(())
     }
 
     pub fn version(&self) -> &str {
@@ -246,7 +325,10 @@ impl Session {
         if self.is_dead() {
             bail!("this ngspice session has exited or failed; it must be loaded again");
         }
-        shared().errors.lock().unwrap().clear();
+        let state = shared();
+        state.errors.lock().unwrap().clear();
+        state.alarms.lock().unwrap().clear();
+        state.continued.store(false, Ordering::SeqCst);
         Ok(())
     }
 
@@ -262,6 +344,12 @@ impl Session {
             // that failed to parse was seen to corrupt its heap): the library is loaded afresh.
             self.dead = true;
             bail!("{what}: ngspice reported an error:\n{}", errors.join("\n"));
+        }
+        let alarms = std::mem::take(&mut *state.alarms.lock().unwrap());
+        if !alarms.is_empty() {
+            // Treated like an error: the deck is suspect, and so is ngspice's state after it.
+            self.dead = true;
+            bail!("{what}: ngspice printed a warning that is not on the harmless list:\n{}", alarms.join("\n"));
         }
         Ok(())
     }
@@ -321,17 +409,23 @@ impl Session {
     }
 
     /// Run `command` in ngspice's background thread and wait for its end event. The run is halted
-    /// and fails once it has sent more than `point_limit` points: a limit by count, not by seconds.
-    pub fn run_background(&mut self, command: &str, point_limit: u64) -> Result<u64> {
+    /// and fails past either limit of `limits`, or at its first unlisted warning.
+    pub fn run_background(&mut self, command: &str, limits: RunLimits) -> Result<RunCounts> {
         self.begin()?;
         let state = shared();
         state.points.store(0, Ordering::SeqCst);
-        state.point_limit.store(point_limit, Ordering::SeqCst);
+        state.steps.store(0, Ordering::SeqCst);
+        state.rejected.store(0, Ordering::SeqCst);
+        state.point_limit.store(limits.points, Ordering::SeqCst);
+        state.rejected_limit.store(limits.rejected, Ordering::SeqCst);
         state.over_limit.store(false, Ordering::SeqCst);
         let ended_before = state.bg.lock().unwrap().ended;
         let text = CString::new(format!("bg_{command}")).map_err(|_| anyhow!("command has a NUL byte: {command:?}"))?;
+        let halt = CString::new("bg_halt").unwrap();
         // SAFETY: as in `command`.
         unsafe { (self.command_fn)(text.as_ptr() as *mut c_char) };
+
+        // Wait for the end, halting on a limit or a warning
         let mut halted = false;
         {
             let mut bg = state.bg.lock().unwrap();
@@ -339,10 +433,10 @@ impl Session {
                 if bg.ended > ended_before || state.exited.load(Ordering::SeqCst) {
                     break;
                 }
-                if state.over_limit.load(Ordering::SeqCst) && !halted {
+                let alarmed = !state.alarms.lock().unwrap().is_empty();
+                if (state.over_limit.load(Ordering::SeqCst) || alarmed) && !halted {
                     halted = true;
                     drop(bg);
-                    let halt = CString::new("bg_halt").unwrap();
                     // SAFETY: as in `command`.
                     unsafe { (self.command_fn)(halt.as_ptr() as *mut c_char) };
                     bg = state.bg.lock().unwrap();
@@ -351,21 +445,62 @@ impl Session {
                 bg = state.bg_changed.wait(bg).unwrap();
             }
         }
-        // The thread has said it ended; its flag may lag a moment behind the callback.
-        // SAFETY: a plain query.
-        while !state.exited.load(Ordering::SeqCst) && unsafe { (self.running_fn)() } {
-            std::thread::yield_now();
+
+        // The thread runs on in the library for a few instructions after its end callback. We
+        // wait here until it has gone, because unloading the library before then crashes the
+        // process (seen in workers that reload after a failed job).
+        let thread = state.bg.lock().unwrap().thread.take();
+        match thread {
+            Some(id) => {
+                let task = PathBuf::from(format!("/proc/self/task/{id}"));
+                while task.exists() {
+                    std::thread::yield_now();
+                }
+            }
+            None if !state.exited.load(Ordering::SeqCst) => {
+                self.dead = true;
+                bail!("`{command}`: ngspice's background thread could not be identified, so it cannot be waited for");
+            }
+            None => {}
         }
-        let points = state.points.load(Ordering::SeqCst);
+
+        let counts = RunCounts {
+            points: state.points.load(Ordering::SeqCst),
+            steps: state.steps.load(Ordering::SeqCst),
+            rejected: state.rejected.load(Ordering::SeqCst),
+        };
         state.point_limit.store(u64::MAX, Ordering::SeqCst);
+        state.rejected_limit.store(u64::MAX, Ordering::SeqCst);
         self.finish(&format!("`{command}`"))?;
-        if halted {
-            bail!("`{command}` was halted after {points} points, past its limit of {point_limit}");
+        if counts.points > limits.points {
+            bail!("`{command}` was halted after {} points, past its limit of {}", counts.points, limits.points);
         }
-        if points == 0 {
+        if counts.rejected > limits.rejected {
+            bail!("`{command}` was halted after {} rejected time steps ({} points), past its limit of {}", counts.rejected, counts.points, limits.rejected);
+        }
+        if halted {
+            bail!("`{command}` was halted; last output:\n{}", self.recent());
+        }
+        if counts.points == 0 {
             bail!("`{command}` computed no point; last output:\n{}", self.recent());
         }
-        Ok(points)
+        // Every point but the one at t = 0 is an accepted step. Fewer steps mean the step
+        // callback did not run, so the rejected steps went uncounted.
+        if counts.steps + 1 < counts.points {
+            bail!("`{command}` sent {} points but ngspice reported only {} time steps, so its rejected steps were not counted", counts.points, counts.steps);
+        }
+        Ok(counts)
+    }
+
+    /// Write a line of our own into the ngspice log, marked "utsig".
+    pub fn note(&self, text: &str) {
+        if let Ok(mut log) = shared().log.lock() {
+            if let Some(file) = log.as_mut() {
+                // Flushed at once: a worker is killed, not dropped, when its pool ends.
+                let _ = writeln!(file, "utsig {text}");
+                let _ = file.flush();
+            }
+        }
     }
 
     /// A real vector of the current plot, copied out.

@@ -3,17 +3,23 @@
 //! It reads jobs as JSON lines on standard input and answers each with one JSON line on standard
 //! output. The deck of the last job stays loaded, so jobs of the same deck cost no model load.
 //! A failed job is answered with its error, and the library is loaded afresh before the next
-//! one; the process goes on.
+//! one. A deck that failed to load is not loaded again: its later jobs get the same error.
 
 use super::job::{deck_hash, Job, Outcome, Reply};
 use super::measure;
-use super::session::Session;
-use anyhow::{bail, Context, Result};
+use super::session::{RunLimits, Session};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::HashMap;
 use std::io::{BufRead, Write};
 use std::path::Path;
 
 /// The .spiceinit of every run folder: the same settings as signoff's decks.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+/// A run fails past this many rejected time steps. The full run of utsig.toml and a Monte Carlo
+/// of clkbuf_4 rejected at most 69 steps in any of their 839 runs (dfrtp_2), so this sits 29
+/// times above it, the margin POINT_LIMIT keeps over the most points seen (6998, clkbuf_4).
+pub const REJECTED_STEP_LIMIT: u64 = 2_000;
 
 /// Make a run folder with its .spiceinit.
 pub fn prepare_folder(folder: &Path) -> Result<()> {
@@ -38,6 +44,7 @@ pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Resu
     std::env::set_var("OMP_NUM_THREADS", "1");
     let log = folder.join("ngspice.log");
     let mut loaded: Option<Loaded> = None;
+    let mut refused: HashMap<String, String> = HashMap::new();
     for line in input.lines() {
         let line = line.context("reading a job")?;
         if line.trim().is_empty() {
@@ -48,7 +55,7 @@ pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Resu
             Err(error) => bail!("a job line that is not a job: {error}"),
         };
         let mut loaded_deck = false;
-        let result = run_job(&job, &mut loaded, &log, &mut loaded_deck);
+        let result = run_job(&job, &mut loaded, &mut refused, &log, &mut loaded_deck);
         let reply = match result {
             Ok(outcome) => Reply { id: job.id, outcome: Some(outcome), error: None, loaded_deck },
             Err(error) => {
@@ -64,7 +71,11 @@ pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Resu
     Ok(())
 }
 
-fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut bool) -> Result<Outcome> {
+fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String, String>, log: &Path, loaded_deck: &mut bool) -> Result<Outcome> {
+    let hash = deck_hash(&job.deck);
+    if let Some(error) = refused.get(&hash) {
+        bail!("loading the deck of {}: this deck failed to load before in this worker: {error}", job.label);
+    }
     if loaded.as_ref().is_some_and(|state| state.session.is_dead()) {
         *loaded = None;
     }
@@ -72,16 +83,19 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut
         *loaded = Some(Loaded { session: Session::open(None, Some(log))?, deck: None, sampled: false });
     }
     let state = loaded.as_mut().unwrap();
-    let hash = deck_hash(&job.deck);
     if state.deck.as_deref() != Some(hash.as_str()) || (state.sampled && job.seed.is_none()) {
         if state.deck.is_some() {
             state.session.command("remcirc")?;
         }
         state.deck = None;
-        state.session.load_circuit(&job.deck).with_context(|| format!("loading the deck of {}", job.label))?;
+        *loaded_deck = true;
+        if let Err(error) = state.session.load_circuit(&job.deck) {
+            let error = format!("{error:#}");
+            refused.insert(hash, error.clone());
+            return Err(anyhow!(error).context(format!("loading the deck of {}", job.label)));
+        }
         state.deck = Some(hash);
         state.sampled = false;
-        *loaded_deck = true;
     }
     if let Some(seed) = job.seed {
         state.session.command(&format!("setseed {seed}")).with_context(|| format!("seeding {}", job.label))?;
@@ -101,7 +115,9 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut
     for command in &job.setup {
         session.command(command).with_context(|| format!("setting up {}", job.label))?;
     }
-    let points = session.run_background(&job.analysis, job.point_limit).with_context(|| format!("running {}", job.label))?;
+    let limits = RunLimits { points: job.point_limit, rejected: REJECTED_STEP_LIMIT };
+    let counts = session.run_background(&job.analysis, limits).with_context(|| format!("running {}", job.label))?;
+    session.note(&format!("job {}: {} points, {} steps, {} rejected: {}", job.id, counts.points, counts.steps, counts.rejected, job.label));
     let time = session.vector("time").with_context(|| format!("after {}", job.label))?;
     let mut vectors = std::collections::HashMap::new();
     let mut crossings_s = Vec::with_capacity(job.crossings.len());
@@ -122,5 +138,5 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, log: &Path, loaded_deck: &mut
         integrals.push(measure::integral(&time, &vectors[&spec.vector], spec.from_s, spec.to_s).with_context(|| format!("{} in {}", spec.vector, job.label))?);
     }
     session.command("destroy all")?;
-    Ok(Outcome { crossings_s, integrals, reads, points })
+    Ok(Outcome { crossings_s, integrals, reads, points: counts.points })
 }
