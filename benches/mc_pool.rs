@@ -52,7 +52,6 @@ fn bench() -> Result<()> {
         &point.kind,
         &point.kind.arcs[0],
         &point.netlist,
-        &point.nominal_deck,
         &point.sampled_deck,
         &point.conditions,
         context.config.seed_base,
@@ -123,8 +122,8 @@ fn bench() -> Result<()> {
         let draw_s = (draws.wall_s - load.wall_s) / (count - 1.0);
         let transient_s = (plain_time.wall_s - draws.wall_s) / count;
         println!("model load {:.2} s, setseed, mc_source and reads {:.1} ms a sample, alters, tran and meas {:.1} ms a sample", load.wall_s, 1e3 * draw_s, 1e3 * transient_s);
-        // Utsig loads three times (the nominal deck, and the sampled deck on each worker).
-        let floor = (3.0 * load.wall_s + count * (draw_s + transient_s)) / JOBS as f64;
+        // Utsig loads the sampled deck once on each worker; the nominal runs on it too.
+        let floor = (JOBS as f64 * load.wall_s + count * (draw_s + transient_s)) / JOBS as f64;
         println!("utsig wall with no time lost {floor:.2} s, a ratio of {:.3}", floor / plain_time.wall_s);
     }
 

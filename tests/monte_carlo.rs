@@ -71,7 +71,7 @@ fn bench(name: &str, cache: Option<Arc<Cache>>) -> Bench {
 
 fn run(bench: &Bench, seed_base: u64, count: u64) -> Samples {
     let kind = describe(CELL).unwrap();
-    sample::samples(&bench.pool, &kind, &kind.arcs[0], &bench.netlist, &bench.nominal, &bench.sampled, &bench.conditions, seed_base, count, SLEW_NS, LOAD_PF).unwrap()
+    sample::samples(&bench.pool, &kind, &kind.arcs[0], &bench.netlist, &bench.sampled, &bench.conditions, seed_base, count, SLEW_NS, LOAD_PF).unwrap()
 }
 
 /// The same sample run by the ngspice program: the arc deck of tt_mm with a .control section that
@@ -118,7 +118,7 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
         assert_ne!(sample.delays, other.samples[0].delays);
         assert_ne!(sample.draws_v, other.samples[0].draws_v);
     }
-    // Each transistor's draw is its delvto less the nominal read on the tt deck.
+    // Each transistor's draw is its delvto less the nominal read with mismatch off.
     assert_eq!(first.transistors.len(), 10);
     assert!(first.samples[0].draws_v.iter().all(|draw| draw.abs() > 0.0 && draw.abs() < 0.3));
 
@@ -135,14 +135,25 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     // The two roads to the netlist agree on the nominal delays: the reader loses nothing.
     let kind = describe(CELL).unwrap();
     let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
-    let jobs = [
+    let (_, reads) = sample::delvto_reads(&bench.netlist).unwrap();
+    let mut jobs = vec![
         stimulus::job(0, "verbatim".into(), &bench.nominal, &kind, sequence, LOAD_PF, &bench.conditions),
         stimulus::job(1, "reader".into(), &bench.reader, &kind, sequence, LOAD_PF, &bench.conditions),
+        stimulus::job(2, "tt_mm, mismatch off".into(), &bench.sampled, &kind, sequence, LOAD_PF, &bench.conditions),
     ];
-    let answers: Vec<Vec<f64>> = bench.pool.run("roads", &jobs).into_iter().map(|answer| answer.unwrap().crossings_s).collect();
-    for (verbatim, reader) in answers[0].iter().zip(&answers[1]) {
+    jobs[0].reads = reads.clone();
+    jobs[2].reads = reads;
+    jobs[2].mismatch_off = true;
+    let answers: Vec<_> = bench.pool.run("roads", &jobs).into_iter().map(|answer| answer.unwrap()).collect();
+    for (verbatim, reader) in answers[0].crossings_s.iter().zip(&answers[1].crossings_s) {
         assert!((verbatim - reader).abs() < 1e-15, "verbatim {verbatim} s, reader {reader} s");
     }
+
+    // The nominal that Monte Carlo takes on the tt_mm deck with mismatch off is the tt deck's, to
+    // the bit, in delays and in each transistor's delvto.
+    same_bits(&answers[2].crossings_s, &answers[0].crossings_s, "crossings with mismatch off on tt_mm");
+    same_bits(&answers[2].reads, &answers[0].reads, "delvto with mismatch off on tt_mm");
+    same_bits(&first.nominal_delvto_v, &answers[0].reads, "the Monte Carlo nominal delvto");
     std::fs::remove_dir_all(&bench.folder).ok();
 }
 

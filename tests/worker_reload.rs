@@ -33,6 +33,7 @@ fn failed_measurements_reload_without_a_crash() {
             label: format!("unreachable crossing {id}"),
             deck: deck.clone(),
             seed: None,
+            mismatch_off: false,
             setup: Vec::new(),
             analysis: "tran 1p 4n".into(),
             point_limit: 1_000_000,

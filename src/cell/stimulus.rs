@@ -254,6 +254,7 @@ pub fn job(id: u64, label: String, deck: &[String], kind: &CellKind, sequence: &
         label,
         deck: deck.to_vec(),
         seed: None,
+        mismatch_off: false,
         setup,
         analysis: format!("tran {MAX_STEP_S:e} {:.6e}", sequence.stop_s),
         point_limit: POINT_LIMIT,

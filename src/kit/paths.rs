@@ -103,6 +103,71 @@ impl Kit {
             .with_context(|| format!("listing the model files of `.lib {} {section}`", combined.display()))?;
         Ok(reader.files.into_iter().collect())
     }
+
+    /// The corner's Monte Carlo section (`<corner>_mm`) must be the corner's own section with
+    /// `.param MC_MM_SWITCH=1` where the corner has 0, line for line. A Monte Carlo point then takes
+    /// its nominal on the sampled deck with the switch turned off, and needs no second model load.
+    pub fn check_mismatch_section(&self, corner: &str) -> Result<()> {
+        let path = self.combined_lib();
+        let text = fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+        mismatch_section_is_corner_plus_switch(&text, corner).with_context(|| format!("in {}", path.display()))
+    }
+}
+
+/// The lines of `.lib NAME` ... `.endl` in a model file, trimmed, without blanks and comments.
+fn section_lines<'t>(text: &'t str, name: &str) -> Result<Vec<&'t str>> {
+    let mut found: Option<Vec<&str>> = None;
+    let mut inside = false;
+    for raw in text.lines() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let word = words[0].to_ascii_lowercase();
+        if word == ".lib" && words.len() == 2 && words[1].eq_ignore_ascii_case(name) {
+            if found.is_some() {
+                bail!("section {name} is defined twice");
+            }
+            found = Some(Vec::new());
+            inside = true;
+        } else if word == ".endl" && inside {
+            inside = false;
+        } else if inside {
+            found.as_mut().unwrap().push(line);
+        }
+    }
+    if inside {
+        bail!("section {name} has no .endl");
+    }
+    found.with_context(|| format!("no section {name}"))
+}
+
+/// The value of a `.param MC_MM_SWITCH=N` line, if the line is one.
+fn mismatch_switch(line: &str) -> Option<&str> {
+    let rest = line.strip_prefix(".param").or_else(|| line.strip_prefix(".PARAM"))?;
+    let (name, value) = rest.split_once('=')?;
+    name.trim().eq_ignore_ascii_case("mc_mm_switch").then(|| value.trim())
+}
+
+fn mismatch_section_is_corner_plus_switch(text: &str, corner: &str) -> Result<()> {
+    let sampled = format!("{corner}_mm");
+    let (plain, drawn) = (section_lines(text, corner)?, section_lines(text, &sampled)?);
+    if plain.len() != drawn.len() {
+        bail!("sections {corner} and {sampled} have {} and {} lines; they must differ only in MC_MM_SWITCH", plain.len(), drawn.len());
+    }
+    let mut switches = 0;
+    for (ours, theirs) in plain.iter().zip(&drawn) {
+        match (mismatch_switch(ours), mismatch_switch(theirs)) {
+            (Some("0"), Some("1")) => switches += 1,
+            _ if ours == theirs => {}
+            _ => bail!("sections {corner} and {sampled} differ in more than MC_MM_SWITCH: {ours:?} against {theirs:?}"),
+        }
+    }
+    if switches != 1 {
+        bail!("sections {corner} and {sampled} must differ in exactly one MC_MM_SWITCH line (0 against 1); found {switches}");
+    }
+    Ok(())
 }
 
 fn from_vars(pdk_root: Option<OsString>, pdk: Option<OsString>) -> Result<Kit> {
@@ -316,6 +381,23 @@ mod tests {
             PathBuf::from("/r/k/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
         );
         assert_eq!(kit.lef(), PathBuf::from("/r/k/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"));
+    }
+
+    #[test]
+    fn the_mismatch_section_is_the_corner_with_the_switch_on() {
+        Kit::from_env().unwrap().check_mismatch_section("tt").unwrap();
+        let good = ".lib tt\n.param MC_MM_SWITCH=0\n.include a.spice\n.endl tt\n* sampled\n.lib tt_mm\n.param mc_mm_switch = 1\n.include a.spice\n.endl tt_mm\n";
+        mismatch_section_is_corner_plus_switch(good, "tt").unwrap();
+        let fails = |text: &str, words: &str| {
+            let error = format!("{:#}", mismatch_section_is_corner_plus_switch(text, "tt").unwrap_err());
+            assert!(error.contains(words), "{words:?} not in: {error}");
+        };
+        fails(&good.replace("tt_mm\n.param mc_mm_switch = 1\n.include a.spice", "tt_mm\n.param mc_mm_switch = 1\n.include b.spice"), "differ in more than MC_MM_SWITCH");
+        fails(&good.replace(".param mc_mm_switch = 1", ".param MC_MM_SWITCH=0"), "found 0");
+        fails(&good.replace(".include a.spice\n.endl tt_mm", ".endl tt_mm"), "have 2 and 1 lines");
+        fails(&good.replace(".endl tt_mm\n", ""), "section tt_mm has no .endl");
+        fails(&good.replace(".lib tt_mm", ".lib ss_mm"), "no section tt_mm");
+        fails(&format!("{good}{good}"), "defined twice");
     }
 
     #[test]

@@ -1,10 +1,11 @@
-//! Monte Carlo samples of an arc at one point (architecture section 3, Monte Carlo).
+//! Monte Carlo samples of an arc at one point.
 //!
 //! A sample is one job on the tt_mm deck with its own seed, seed_base + i: the worker runs
 //! `setseed`, then `mc_source`, which parses the circuit again with fresh draws, then reads each
 //! transistor's [delvto], then sets the point's sources and load by `alter` and runs the transient.
-//! Each draw is the read value minus the same transistor's nominal delvto, read on the tt deck
-//! before any alter (DR5): pfet_01v8_hvt's nominal is not zero.
+//! Each draw is the read value minus the same transistor's nominal delvto, read before any alter
+//! (pfet_01v8_hvt's nominal is not zero). The nominal job runs on the same tt_mm deck with the
+//! kit's mismatch switch turned off, which is the tt circuit without a second model load.
 
 use super::stats;
 use crate::cell::arc::Edge;
@@ -59,14 +60,12 @@ pub fn delvto_reads(netlist: &Netlist) -> Result<(Vec<String>, Vec<String>)> {
 }
 
 /// The jobs of a Monte Carlo point, with the arc's sequence and the transistors whose draws are
-/// read. The nominal job on the tt deck comes first, so that the pool starts it at once and its
-/// model load overlaps the first samples, then one job a sample on the sampled deck.
+/// read: the nominal job first, then one job a sample, all on the sampled deck.
 #[allow(clippy::too_many_arguments)]
 pub fn jobs(
     kind: &CellKind,
     arc: &ArcSpec,
     netlist: &Netlist,
-    nominal_deck: &[String],
     sampled_deck: &[String],
     conditions: &Conditions,
     seed_base: u64,
@@ -82,7 +81,8 @@ pub fn jobs(
     let (transistors, reads) = delvto_reads(netlist)?;
     let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
     let mut jobs = Vec::new();
-    let mut nominal = stimulus::job(0, label("nominal"), nominal_deck, kind, &sequence, load, conditions);
+    let mut nominal = stimulus::job(0, label("nominal"), sampled_deck, kind, &sequence, load, conditions);
+    nominal.mismatch_off = true;
     nominal.reads = reads.clone();
     jobs.push(nominal);
     for index in 0..count {
@@ -102,7 +102,6 @@ pub fn samples(
     kind: &CellKind,
     arc: &ArcSpec,
     netlist: &Netlist,
-    nominal_deck: &[String],
     sampled_deck: &[String],
     conditions: &Conditions,
     seed_base: u64,
@@ -110,7 +109,7 @@ pub fn samples(
     slew: f64,
     load: f64,
 ) -> Result<Samples> {
-    let (sequence, transistors, jobs) = jobs(kind, arc, netlist, nominal_deck, sampled_deck, conditions, seed_base, count, slew, load)?;
+    let (sequence, transistors, jobs) = jobs(kind, arc, netlist, sampled_deck, conditions, seed_base, count, slew, load)?;
     let sequence = &sequence;
     let answers = pool.run(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
     let mut answers = answers.into_iter();
@@ -157,12 +156,10 @@ pub fn off_grid(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64)> {
     Ok((middle(index_1)?, middle(index_2)?))
 }
 
-/// The Monte Carlo point of a cell's first arc, with its decks: the corner's own section for the
-/// nominal job and its _mm section for the samples.
+/// The Monte Carlo point of a cell's first arc, with its deck on the corner's _mm section.
 pub struct Point {
     pub kind: CellKind,
     pub netlist: Netlist,
-    pub nominal_deck: Vec<String>,
     pub sampled_deck: Vec<String>,
     pub conditions: Conditions,
     pub slew: f64,
@@ -184,30 +181,30 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
     let models = context.kit.combined_lib();
     let lef = context.kit.lef();
     let sampled_section = format!("{}_mm", context.config.corner);
-    let setting = |section| Setting {
+    context.kit.check_mismatch_section(&context.config.corner)?;
+    let setting = Setting {
         root: &context.config.root,
         header: &context.header,
         kit_liberty: &liberty,
         kit_lef: &lef,
         models: &models,
-        section,
+        section: &sampled_section,
         extracted: extracted.clone(),
         vdd: context.vdd,
         temp_c: context.temp_c,
         pool: &context.pool,
     };
-    // Monte Carlo is a reference: its decks include the extracted netlist verbatim (DR7).
-    let nominal_deck = characterise::arc_deck(&setting(&context.config.corner), &kind, &netlist, Road::Verbatim)?;
-    let sampled_deck = characterise::arc_deck(&setting(&sampled_section), &kind, &netlist, Road::Verbatim)?;
+    // Reference decks take the extracted netlist verbatim
+    let sampled_deck = characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim)?;
     let conditions = characterise::conditions(&context.header, context.vdd);
-    Ok(Point { kind, netlist, nominal_deck, sampled_deck, conditions, slew, load })
+    Ok(Point { kind, netlist, sampled_deck, conditions, slew, load })
 }
 
 /// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
 /// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
 pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
-    let Point { kind, netlist, nominal_deck, sampled_deck, conditions, slew, load } = point(context, cell, slew, load)?;
-    let found = samples(&context.pool, &kind, &kind.arcs[0], &netlist, &nominal_deck, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
+    let Point { kind, netlist, sampled_deck, conditions, slew, load } = point(context, cell, slew, load)?;
+    let found = samples(&context.pool, &kind, &kind.arcs[0], &netlist, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
     let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
     write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
     println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, seeds {}..{}", cell, found.arc, context.config.seed_base, context.config.seed_base + count - 1);

@@ -16,6 +16,11 @@ pub struct Job {
     /// The seed must be set before the circuit is parsed again; a `set rndseed` inside .control
     /// comes too late and was seen to give other draws on each run.
     pub seed: Option<u64>,
+    /// The nominal point on a Monte Carlo deck: the worker sets the kit's mismatch switch to 0
+    /// and parses the circuit again (`alterparam mc_mm_switch=0`, `reset`) before the reads. The
+    /// kit's _mm section is its corner section with that switch at 1, so this gives the nominal
+    /// circuit without a second model load.
+    pub mismatch_off: bool,
     /// Commands run before the analysis: the `alter` lines that set this point's sources and loads. Every job sets all that it
     /// needs, since alters stay in force for the next job on the same deck.
     pub setup: Vec<String>,

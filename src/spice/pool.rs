@@ -194,6 +194,9 @@ impl Pool {
         let mut sweep = job.setup.clone();
         sweep.push(job.analysis.clone());
         sweep.push(format!("point_limit {}", job.point_limit));
+        if job.mismatch_off {
+            sweep.push("mismatch off".to_string());
+        }
         let measurement = serde_json::to_string(&(&job.crossings, &job.integrals, &job.reads)).expect("measurements serialise");
         CacheKey {
             deck: job.deck.join("\n"),
@@ -353,6 +356,7 @@ mod tests {
             label: label.to_string(),
             deck: vec![format!("* {deck}"), ".end".to_string()],
             seed: None,
+            mismatch_off: false,
             setup: Vec::new(),
             analysis: "tran 1p 1n".to_string(),
             point_limit: 10,
@@ -382,6 +386,7 @@ mod tests {
             label: format!("clkbuf_4 A->X sample {id}"),
             deck: vec!["* arc deck".into(), "xdut a x vpwr vgnd sky130_fd_sc_hd__clkbuf_4".into(), ".end".into()],
             seed: Some(20261219),
+            mismatch_off: false,
             setup: vec!["alter va pwl = [ 0 0 1e-9 0 1.0878e-9 1.8 ]".into(), "alter cload 10.6f".into()],
             analysis: "tran 1e-12 6e-9".into(),
             point_limit: 200_000,
@@ -419,6 +424,7 @@ mod tests {
         };
         change("seed", &|job| job.seed = Some(20261220));
         change("seed (none)", &|job| job.seed = None);
+        change("mismatch off", &|job| job.mismatch_off = true);
         change("one setup value", &|job| job.setup[1] = "alter cload 10.7f".into());
         change("setup order", &|job| job.setup.reverse());
         change("analysis", &|job| job.analysis = "tran 1e-12 7e-9".into());

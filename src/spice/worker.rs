@@ -31,9 +31,10 @@ pub fn prepare_folder(folder: &Path) -> Result<()> {
 struct Loaded {
     session: Session,
     deck: Option<String>,
-    /// Whether `mc_source` has drawn a sample on the loaded deck: a job without a seed then
-    /// loads the deck again, so that it sees the deck as written.
+    /// Whether `mc_source` has drawn a sample on the loaded deck, or the mismatch switch was
+    /// turned off: a plain job then loads the deck again, so that it sees the deck as written.
     sampled: bool,
+    mismatch_off: bool,
 }
 
 /// Serve jobs from `input` until it closes. ngspice reads .spiceinit from the folder it starts in,
@@ -59,7 +60,7 @@ pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Resu
         let reply = match result {
             Ok(outcome) => Reply { id: job.id, outcome: Some(outcome), error: None, loaded_deck },
             Err(error) => {
-                // After an error ngspice is loaded afresh (see session.rs).
+                // ngspice's state after an error is not trusted
                 loaded = None;
                 Reply { id: job.id, outcome: None, error: Some(format!("{error:#}")), loaded_deck }
             }
@@ -80,10 +81,11 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
         *loaded = None;
     }
     if loaded.is_none() {
-        *loaded = Some(Loaded { session: Session::open(None, Some(log))?, deck: None, sampled: false });
+        *loaded = Some(Loaded { session: Session::open(None, Some(log))?, deck: None, sampled: false, mismatch_off: false });
     }
     let state = loaded.as_mut().unwrap();
-    if state.deck.as_deref() != Some(hash.as_str()) || (state.sampled && job.seed.is_none()) {
+    let plain = job.seed.is_none() && !job.mismatch_off;
+    if state.deck.as_deref() != Some(hash.as_str()) || ((state.sampled || state.mismatch_off) && plain) {
         if state.deck.is_some() {
             state.session.command("remcirc")?;
         }
@@ -96,14 +98,31 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
         }
         state.deck = Some(hash);
         state.sampled = false;
+        state.mismatch_off = false;
     }
+
+    // Nominal on a Monte Carlo deck
+    if job.mismatch_off && job.seed.is_some() {
+        bail!("{} asks for a seed with mismatch off", job.label);
+    }
+    if job.mismatch_off {
+        state.session.command("alterparam mc_mm_switch=0").with_context(|| format!("turning mismatch off for {}", job.label))?;
+        state.session.command("reset").with_context(|| format!("parsing {} again without mismatch", job.label))?;
+        state.mismatch_off = true;
+        state.sampled = false;
+    }
+
     if let Some(seed) = job.seed {
+        if state.mismatch_off {
+            state.session.command("alterparam mc_mm_switch=1").with_context(|| format!("turning mismatch on for {}", job.label))?;
+            state.mismatch_off = false;
+        }
         state.session.command(&format!("setseed {seed}")).with_context(|| format!("seeding {}", job.label))?;
         state.sampled = true;
         state.session.command("mc_source").with_context(|| format!("drawing sample {seed} of {}", job.label))?;
     }
     let session = &mut state.session;
-    // The draws are read before any alter (DR5).
+    // Draws are read before any alter
     let mut reads = Vec::with_capacity(job.reads.len());
     for name in &job.reads {
         let values = session.vector(name).with_context(|| format!("reading {name} for {}", job.label))?;
