@@ -74,7 +74,7 @@ fn wrong_rows(rows: &[(String, String)], exists: &dyn Fn(&str) -> Result<bool, S
     for (key, reason) in rows {
         match classify(key) {
             Err(error) => wrong.push(error),
-            Ok(KeyKind::SignoffOther) => {}
+            Ok(KeyKind::SignoffOther) | Ok(KeyKind::Bench) => {}
             Ok(KeyKind::Part) => {
                 if !reason.starts_with(NOT_BUILT) {
                     wrong.push(format!("{key}: a part of the specification stands here only as \"{NOT_BUILT}\""));

@@ -78,6 +78,10 @@ pub const SPEC_PARTS: &[&str] = &[
     "spec:path-based-depth",
 ];
 
+/// Bounds of the benchmarks in benches/ that are not met yet, each matched exactly. A benchmark
+/// judges speed, never accuracy.
+pub const BENCH_BOUNDS: &[&str] = &["bench:mc-pool-wall-ratio"];
+
 /// What a pending key stands for.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum KeyKind {
@@ -86,6 +90,8 @@ pub enum KeyKind {
     SignoffOther,
     /// A part of the specification not built yet (`spec:device-layer`).
     Part,
+    /// A benchmark bound not met yet (`bench:mc-pool-wall-ratio`).
+    Bench,
 }
 
 /// Sorts a pending key. signoff's keys are NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME
@@ -97,12 +103,16 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
         return Err(format!("{key}: a key has no empty part"));
     }
 
+    if name == "bench" {
+        return if BENCH_BOUNDS.contains(&key) { Ok(KeyKind::Bench) } else { Err(format!("{key}: no such benchmark bound")) };
+    }
+
     let full = if name == "spec" {
         key.to_string()
     } else if glob_matches(name, "utsig") {
         format!("utsig:{rest}")
     } else {
-        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec"));
+        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec or bench"));
     };
 
     if let Some(check) = ACCURACY_CHECKS.iter().find(|check| covers(&full, check.key)) {
@@ -182,6 +192,11 @@ mod tests {
         for check in SIGNOFF_OTHER_CHECKS {
             assert_eq!(classify(&format!("utsig:{check}:x")), Ok(KeyKind::SignoffOther), "{check}");
         }
+        for bound in BENCH_BOUNDS {
+            assert_eq!(classify(bound), Ok(KeyKind::Bench), "{bound}");
+        }
+        assert!(classify("bench:mc-pool-ratio").is_err());
+        assert!(classify("bench:sigma-vs-monte-carlo").is_err());
     }
 
     #[test]
