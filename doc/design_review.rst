@@ -4,9 +4,9 @@ Design review
 This table holds every failing case that the reviews of Utsig found, with its severity, the fix or
 the reason for none, and the test or run that covers it. DR rows come from the design review of the
 plan, SR rows are the four cases of its second review, and RV rows come from the review of the
-first cells (clkbuf_4 and dfrtp_2 at tt). A row that is open names the pending row (in
-signoff/pending) or the command it lands with. A cover marked PLANNED is a test that lands with the
-repairs of the first cells and is not yet in the tree.
+first cells (clkbuf_4 and dfrtp_2 at tt). RF rows are the other findings of that review, numbered
+as its items. A row that is open names the pending row (in signoff/pending) or the command it
+lands with.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +162,21 @@ repairs of the first cells and is not yet in the tree.
        20 s and ran the nominal job last with a third model load. It took 80 to 95 s against 71 to
        73 s for one plain ngspice .control loop.
      - minor
-     - No worker waits while jobs of a deck it can load are queued, and the nominal job goes first.
-     - PLANNED: the Monte Carlo pool benchmark in benches/ (CPU over wall of at least 1.8, and at
-       most 0.6 of the plain loop's wall time measured in the same run).
+     - No worker waits while any job is queued: a worker keeps its deck while it has jobs, else
+       takes a deck no worker holds, else joins the busiest deck, and a deck change starts a fresh
+       worker process (a second model load in one ngspice was seen to take 2 to 5 times as long).
+       Holder counts drop when a worker dies, fails or moves. The nominal job goes first and runs on
+       the sampled deck with the kit's MC_MM_SWITCH off, so a Monte Carlo point loads the models
+       once a worker.
+     - Partly. Queue tests in src/spice/pool.rs (``the_nominal_job_goes_first``,
+       ``an_idle_worker_takes_a_queued_job_even_when_a_load_is_dear``,
+       ``a_failed_or_dead_worker_lowers_its_decks_holder_count``,
+       ``another_deck_goes_to_a_fresh_worker``); the nominal with mismatch off equals the tt deck's
+       to the bit (``seeds_repeat_differ_and_agree_with_a_second_simulation``); the benchmark
+       benches/mc_pool.rs passes CPU over wall (1.96 to 1.97). Open: the wall ratio is 0.62 to
+       0.84 against 0.6, because one model load a worker (7 to 10 s on this machine) already
+       sets a floor near 0.62 at 200 samples (bench:mc-pool-wall-ratio,
+       reports/bench-mc-pool.md).
    * - RV2
      - An extracted netlist cut after 8 lines (no ``.ends``) gave cell_rise of 0.0579 to 3.869 ns
        against 0.0873 to 1.052 ns, with exit 0. A capacitor value garbled to ``1.95O1e-16`` only
@@ -172,9 +184,11 @@ repairs of the first cells and is not yet in the tree.
      - serious
      - An unclosed subcircuit, an extracted file that no longer matches what ``signoff extract``
        wrote, and any ngspice warning about the deck are errors. Every run has a limit by count.
-     - PLANNED: the netlist reader tests (both cuts fail, naming the file) and the ngspice warning
-       tests (the garbled value fails with the warning quoted, and a deck past the point limit
-       fails).
+     - Covered. ``cut_netlists_are_refused_by_the_reader``, ``cut_netlists_are_refused_by_the_stamp``
+       and ``cut_netlists_stop_the_characteriser`` (both cuts fail, naming the file, with no ngspice
+       run); ``garbled_value_fails_at_load`` (tests/garbled_value.rs) and ``binding_on_tiny_decks``
+       (the warning is quoted at load, before any transient; runs past the point and rejected-step
+       limits fail). Faults unclosed_subckt_accepted, warning_case and rejected_limit_doubled.
    * - RV3
      - Every run was held to a 5 ps step. A dfrtp_2 transient takes 0.83 s against 0.22 s at 50 ps,
        while the noise of a delay difference grows from 0.015 to 0.1 ps.
@@ -189,16 +203,100 @@ repairs of the first cells and is not yet in the tree.
      - max_transition on every pin and default_max_transition from our own tables, consistent with
        max_capacitance. Note that dfrtp_2 Q rise_transition at max_capacitance is 1.704 ns against
        a last slew index of 1.5 ns.
-     - PLANNED: the OpenSTA max-slew test (a violation reported on a two-flop path with a 3 ns
-       input transition).
+     - Covered. tests/max_slew.rs on the committed sample: a 3 ns edge on D of a two-flop path is a
+       max-slew violation, 1.0 and 1.5 ns are not, and Q at the written max_capacitance keeps
+       within max_transition. dfrtp_2 Q's max_capacitance is now 0.2833 pF. Fault
+       max_capacitance_not_lowered.
    * - RV10
      - The worker measures the crossings and the cache keeps them under a key with no stamp of the
        program, so a build whose crossing search changed is served the old build's crossings. CI
        hides it by emptying the cache.
      - serious
      - What decides a result on the worker's side goes into the key.
-     - PLANNED: the cache program-stamp test (a key made with another program stamp misses).
+     - Covered. ``another_worker_stamp_misses`` (src/cache.rs): build.rs hashes the worker's
+       sources into the key, and a key with another stamp misses in a real cache.
 
+   * - RF4
+     - ``jobs = 100000000000`` aborted on a 12 TB allocation (exit 134).
+     - minor
+     - ``jobs`` and ``--jobs`` are bounded by 4 times the cores, with a clear error.
+     - Covered. ``jobs_bound_is_four_a_core``, ``a_hundred_billion_jobs_fails`` and
+       ``jobs_flag_at_and_past_the_bound``.
+   * - RF5
+     - The pending-list guard matched four exact keys and trusted any reason that began "not built
+       yet", so rows such as ``spec:sigma-vs-mc ...`` and ``utsig:rebuilt:... differ by 3%`` passed.
+     - serious
+     - Accuracy checks are matched by key prefix from one list (src/check/accuracy.rs), every
+       unknown key fails, and a "not built yet" row stands only while its ``utsig`` command does not
+       exist and says nothing of a measured miss.
+     - Covered. tests/pending.rs (``rows_that_walked_round_the_old_guard_fail`` and the others).
+   * - RF6
+     - Failures became values: a table still over the between-points target after the last round
+       was written, ``charge.abs()`` turned a charge on the wrong edge into a capacitance, a one-axis
+       kit table panicked, and a failed cache write on the pool's fallback path was dropped.
+     - serious
+     - Each is an error naming cell, arc, table and point, or pin and edge; every failed cache
+       write warns and is counted.
+     - Covered. ``a_table_just_past_the_target_after_the_last_round_fails`` (and just under),
+       ``pin_capacitance_takes_the_sign_of_each_edge``, ``a_one_axis_kit_table_is_an_error_not_a_panic``,
+       ``a_failed_cache_write_warns_and_keeps_the_outcome``.
+   * - RF7
+     - A run served from the cache differed from the run that filled it by up to 938 ULP in the
+       char JSON.
+     - minor
+     - serde_json's float_roundtrip, so every number is read back exactly.
+     - Covered. ``outcome_comes_back_from_the_cache_bit_for_bit`` and
+       ``pretty_json_round_trips_bit_for_bit``.
+   * - RF8
+     - An unknown cell was reported as "``signoff extract`` failed".
+     - minor
+     - Cells with no description are named, with the described cells, before anything runs.
+     - Covered. ``a_configuration_with_undescribed_cells_fails_before_anything_runs`` and
+       ``an_undescribed_cell_fails_before_anything_runs``.
+   * - RF10
+     - With the seed left out of the pool's cache key, CI passed and a second 200-sample Monte Carlo
+       was served one sample for all (sigma 0.000 ps).
+     - serious
+     - The pool's key is tested field by field, and a Monte Carlo runs twice through a real cache.
+     - Covered. ``jobs_that_differ_in_one_thing_give_different_keys`` and
+       ``samples_come_back_from_the_cache_whole_and_distinct``. Fault seed_left_out_of_key.
+   * - RF11
+     - A planted bug that kept the first side state of dfrtp_2's clear arc moved fall_transition by up
+       to 5.18%, and only the comparison with the committed library caught it.
+     - serious
+     - The characteriser keeps each side state's own table, and ``utsig check side-states`` (a CI
+       stage) finds every written value to be the slowest state's.
+     - Covered. The tests of src/check/side_states.rs and the fault first_side_state.
+   * - RF13
+     - The library comment named its tool and command but not the commit.
+     - minor
+     - The comment names the last commit of the sources (src, decks, Cargo files, utsig.toml).
+     - Covered. ``the_comment_names_the_last_commit_of_the_sources``.
+   * - RF16
+     - Chi-square quantiles came from an own incomplete gamma.
+     - minor
+     - statrs gives them. It agrees with 60-digit values to 8.7e-15 and the old code to 3.5e-14.
+     - Covered. ``chi_square_quantiles_of_50_and_200_samples``.
+   * - RF14
+     - The README did not say how to read our library beside the kit's, whose cells have the same
+       names, nor that power is not characterised.
+     - minor
+     - README, "Reading the library in a flow".
+     - Covered by the text. The OpenSTA binding order and Warning 1111 were seen on a two-flop
+       netlist; Yosys abc with both libraries did not abort on three small designs here.
+   * - RF17
+     - Module comments pointed at sections and findings of the plan.
+     - minor
+     - Comments say what the code does; this table ties findings to tests.
+     - Covered by the change (no test).
+   * - RF18
+     - Found while mending RV2: a worker that reloaded libngspice after a failed job could crash,
+       because the library was unloaded while ngspice's background thread was still in its last
+       instructions.
+     - serious
+     - A run waits until the background thread has gone before it returns.
+     - Covered. ``binding_on_tiny_decks`` unloads five times straight after a run (it crashed 6 of 6
+       tries without the wait) and ``failed_measurements_reload_without_a_crash``.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------

@@ -10,8 +10,7 @@ Utsig is a Rust crate and command line. It drives ngspice 45 through libngspice 
 API of sharedspice.h), one library per worker process, on the kit's own device models
 (libs.tech/combined) and on the cells' C-extracted netlists. Every number in its output comes
 from its own ngspice runs; no table is taken from a shipped library. The plan is the Utsig
-architecture; its review is the design review of 2026-12-19 (docs/review.md says what covers
-each finding).
+architecture; its reviews and what covers each finding are in doc/design_review.rst.
 
 ## What is built
 
@@ -21,6 +20,7 @@ each finding).
 | kit reading: Liberty header, index grids, LEF size, model files | built (src/kit) |
 | sky130_fd_sc_hd__clkbuf_4: A->X combinational positive_unate | nominal delay and transition tables at tt, pin capacitance |
 | sky130_fd_sc_hd__dfrtp_2: CLK->Q rising_edge non_unate, RESET_B->Q clear positive_unate | nominal tables at tt, pin capacitance, ff group with clear; constraints not yet |
+| slew limits | max_transition on every pin, default_max_transition, max_capacitance lowered to where our own transition table reaches max_transition |
 | the other five cells, device layer, sensitivity sigma, LVF, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
@@ -37,34 +37,93 @@ them, characterises each cell (build/char/tt/CELL.json) and writes the Liberty l
 is shown as jobs done of total, ngspice runs, cache hits and model loads. A second run with the
 same inputs is served from build/cache/ and says that it ran no ngspice.
 
-Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Monte Carlo of the
-cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig
-report --run "..."` (the short report from build/), `utsig worker` (internal).
+Right after `signoff extract` writes build/extracted/CELL.spice, Utsig writes its SHA-256 beside
+it (CELL.spice.sha256, in sha256sum's format). Every later run compares the two and stops if the
+netlist has changed; delete the netlist to have it extracted again. The netlist reader also
+refuses a subcircuit that is not closed, so a file cut short is never characterised.
 
-Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build).
+A job fails on any ngspice warning that src/spice/warnings.rs does not list (the list is empty,
+because correct decks print none), and the warning is quoted. A run fails past 200,000 time
+points or 2,000 rejected time steps, both about 29 times the most seen in a full run. Such a
+failure is an error for its point and is never replaced by a value.
+
+The cache key holds the deck, the sweep, the measurements, the seed, the ngspice version, the
+model files' stamps and a stamp of the worker's own sources (taken by build.rs), so a build whose
+worker or crossing search changed measures again instead of being served the old results.
+Numbers come back from the cache bit for bit.
+
+Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Monte Carlo of the
+cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig check
+side-states` (every written table of an arc with several side states is, point by point, the
+slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report --run "..."` (the
+short report from build/), `utsig worker` (internal).
+
+Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build). `jobs` and
+`--jobs` take 0 (one worker per core) up to 4 times the cores. A cell that Utsig has no
+description of is refused before anything runs.
+
+A Monte Carlo point runs its nominal job and its samples on one deck, the corner's _mm section:
+the nominal job turns the kit's MC_MM_SWITCH off (`alterparam`, `reset`), which gives the tt
+circuit to the bit without a second model load. Utsig checks that the kit's _mm section differs
+from its corner section only in that switch.
+
+The benchmark `cargo bench --bench mc_pool [-- --breakdown --cores 6,7]` runs `utsig mc
+sky130_fd_sc_hd__clkbuf_4 --samples 200` on 2 workers and one plain ngspice loop over the same
+samples on the same two cores; reports/bench-mc-pool.md gives its runs.
 
 The test command, which .ci/run calls after installing what it uses:
 
     bash tests/ci.sh
 
 It runs the unit and integration tests, `utsig run` from an empty cache and again (which must
-run no ngspice), a 200-sample Monte Carlo of clkbuf_4, and `signoff run signoff/utsig.toml`,
-then prints signoff/pending and each stage's time.
+run no ngspice), `utsig check side-states`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
+run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
+signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
 
 ## Sign-off
 
 `signoff` is a tool this project needs: it is on the machine (`signoff help`), and Utsig never
 copies, wraps or re-implements its checks. It simulates the written library again against
-ngspice (logic, liberty, arcs, reference). Its last line is the verdict, and only
+ngspice (logic, liberty, arcs, reference), and plants each [[fault]] of signoff/utsig.toml in a
+copy of the project, where a test or check must catch it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: what fails is only what
 signoff/pending lists (the five cells not characterised yet); that file also lists every part,
-check and fault of the specification not built yet, and no release is made while it holds a row.
+check and fault of the specification not built yet and the benchmark bound not met, and no
+release is made while it holds a row. tests/pending.rs fails if an accuracy check stands there,
+except one of ours whose command does not exist yet (src/check/accuracy.rs lists them).
+
+## Reading the library in a flow
+
+Our cells keep the kit's names (sky130_fd_sc_hd__dfrtp_2 ...), so a tool that reads our library
+and the kit's binds each instance to the library it read first, and does not say which one it
+chose. Read ours alone, or ours before the kit's:
+
+    read_liberty build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+OpenSTA 3.1.0 then links our cells and prints Warning 1111 for each timing group that the kit's
+cell has and ours lacks. In Yosys, map flip-flops with `dfflibmap -liberty` on our library if our
+cells are wanted, and give `abc` the kit's library alone: ours holds only the characterised
+cells, and abc is not meant to see two cells of one name.
+
+| not in the library yet | what it means for a flow |
+|---|---|
+| setup, hold, recovery, removal and min_pulse_width of dfrtp_2 | with our library alone, a path that ends at D or RESET_B has no check |
+| internal_power, leakage_power | power is not characterised; take power from the kit's library |
+| LVF (ocv_sigma_*) | not yet |
+
+The library comment names the last commit that changed src, decks, Cargo.toml, Cargo.lock or
+utsig.toml ("-dirty" when they differ from it). Commit source changes first, then regenerate
+lib/tt/ with `utsig run` and commit it on its own.
 
 ## Packages
 
-Every package the specification names was served: clap, serde, serde_json, toml, sha2,
-libloading and anyhow from crates.io, and ngspice 45 as the machine's libngspice
-(/usr/local/lib/libngspice.so.0, or $NGSPICE_LIBRARY_PATH). No substitute was needed.
+Every package the specification names was served: clap, serde, serde_json (with
+float_roundtrip), toml, sha2, libloading, anyhow and statrs (chi-square quantiles) from
+crates.io, and ngspice 45 as the machine's libngspice (/usr/local/lib/libngspice.so.0, or
+$NGSPICE_LIBRARY_PATH). No substitute was needed. The Liberty reader and writer and the ngspice
+binding are our own: the review of the first cells found that liberty-db fills missing header
+values with defaults, drops some LVF tables and writes a first line that OpenSTA rejects.
 
 ## Layout
 
@@ -76,6 +135,8 @@ libloading and anyhow from crates.io, and ngspice 45 as the machine's libngspice
     src/write/   liberty.rs
     decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending
     lib/         committed Liberty sample    reports/  short reports, each naming its run
-    docs/        review.md (design-review findings and what covers them)
-    doc/         design_review.rst (cases of the second review)
-    tests/       integration tests, cases/ (inputs Utsig wrote), fixtures/ (files from elsewhere)
+    src/check/   side_states.rs (the own check), accuracy.rs (the accuracy checks and their commands)
+    benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck
+    doc/         design_review.rst (every failing case of the reviews, its fix and its cover)
+    tests/       integration tests, cases/ (inputs Utsig wrote), fixtures/ (files from elsewhere),
+                 faults/ (planted-fault patches for signoff's faults check)
