@@ -10,7 +10,7 @@ use crate::cell::netlist;
 use crate::config::{self, Config};
 use crate::kit::header::{self, Header};
 use crate::kit::paths::Kit;
-use crate::spice::pool::{Counts, KeyContext, Pool};
+use crate::spice::pool::{KeyContext, Pool};
 use crate::spice::session::NGSPICE_VERSION;
 use crate::write::liberty::{self, LibraryHeader};
 use anyhow::{bail, Context as _, Result};
@@ -70,16 +70,9 @@ impl Context {
         }
         let executable = std::env::current_exe().context("cannot find the utsig executable for the workers")?;
         let workers = config::flag_jobs(jobs, &config)?;
-        let pool = Pool {
-
-            slots: Pool::slots(workers),
-            runs_dir: config.build.join("runs"),
-            executable,
-            cache: Some(cache.clone()),
-            key_context: KeyContext { ngspice_version: NGSPICE_VERSION.to_string(), model_files: stamps },
-            counts: Arc::new(Counts::default()),
-            show_progress: true,
-        };
+        let key_context = KeyContext { ngspice_version: NGSPICE_VERSION.to_string(), model_files: stamps };
+        let mut pool = Pool::new(workers, config.build.join("runs"), executable, Some(cache.clone()), key_context);
+        pool.show_progress = true;
         Ok(Context { config, kit, header, pool, cache, stem, vdd, temp_c })
     }
 

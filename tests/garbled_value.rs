@@ -1,17 +1,16 @@
-//! The garbled capacitor value of issue 7 (`1.9501e-16` read as `1.95O1e-16` in clkbuf_4's
+//! A garbled capacitor value (`1.9501e-16` read as `1.95O1e-16` in clkbuf_4's
 //! extracted netlist) fails every job at the deck load, quoting ngspice's warning and the deck
 //! line, with one load per worker and no transient. The correct deck then runs in the same
 //! workers. Needs the kit ($PDK_ROOT) and libngspice.
 
 use std::path::{Path, PathBuf};
-use std::sync::Arc;
 use utsig::cell::characterise::{self, Road, Setting};
 use utsig::cell::kinds::describe;
 use utsig::cell::netlist;
 use utsig::cell::stimulus;
 use utsig::kit::header::read_header;
 use utsig::kit::paths::Kit;
-use utsig::spice::pool::{Counts, KeyContext, Pool};
+use utsig::spice::pool::{KeyContext, Pool};
 
 const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 
@@ -22,16 +21,8 @@ fn garbled_capacitor_value_fails_at_load() {
     let header = read_header(&kit.liberty("tt_025C_1v80")).unwrap();
     let extracted = root.join("tests/fixtures/extracted").join(format!("{CELL}.spice"));
     let folder = std::env::temp_dir().join(format!("utsig-garbled-test-{}", std::process::id()));
-    let counts = Arc::new(Counts::default());
-    let pool = Pool {
-        slots: Pool::slots(2),
-        runs_dir: folder.clone(),
-        executable: PathBuf::from(env!("CARGO_BIN_EXE_utsig")),
-        cache: None,
-        key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-        counts: counts.clone(),
-        show_progress: false,
-    };
+    let pool = Pool::new(2, folder.clone(), PathBuf::from(env!("CARGO_BIN_EXE_utsig")), None, KeyContext { ngspice_version: "45".into(), model_files: Vec::new() });
+    let counts = pool.counts.clone();
     let (models, liberty, lef) = (kit.combined_lib(), kit.liberty("tt_025C_1v80"), kit.lef());
     let setting = Setting {
         root,

@@ -11,7 +11,7 @@ use utsig::cell::stimulus;
 use utsig::kit::header::read_header;
 use utsig::kit::paths::Kit;
 use utsig::mc::sample::{self, Samples};
-use utsig::spice::pool::{Counts, KeyContext, Pool};
+use utsig::spice::pool::{KeyContext, Pool};
 
 const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const SLEW_NS: f64 = 0.0878;
@@ -37,15 +37,7 @@ fn bench(name: &str, cache: Option<Arc<Cache>>) -> Bench {
     let header = read_header(&kit.liberty("tt_025C_1v80")).unwrap();
     let extracted = root.join("tests/fixtures/extracted").join(format!("{CELL}.spice"));
     let folder = std::env::temp_dir().join(format!("utsig-mc-{name}-{}", std::process::id()));
-    let pool = Pool {
-        slots: Pool::slots(2),
-        runs_dir: folder.clone(),
-        executable: PathBuf::from(env!("CARGO_BIN_EXE_utsig")),
-        cache,
-        key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-        counts: Arc::new(Counts::default()),
-        show_progress: false,
-    };
+    let pool = Pool::new(2, folder.clone(), PathBuf::from(env!("CARGO_BIN_EXE_utsig")), cache, KeyContext { ngspice_version: "45".into(), model_files: Vec::new() });
     let kind = describe(CELL).unwrap();
     let netlist = netlist::read(&extracted, CELL).unwrap();
     let (models, liberty, lef) = (kit.combined_lib(), kit.liberty("tt_025C_1v80"), kit.lef());

@@ -3,27 +3,18 @@
 
 use std::path::PathBuf;
 use std::sync::atomic::Ordering;
-use std::sync::Arc;
 use utsig::cell::arc::Edge;
 use utsig::spice::job::Job;
 use utsig::spice::measure::{CrossingSpec, Occurrence};
-use utsig::spice::pool::{Counts, KeyContext, Pool};
+use utsig::spice::pool::{KeyContext, Pool};
 
 const JOBS: u64 = 16;
 
 #[test]
 fn failed_measurements_reload_without_a_crash() {
     let folder = std::env::temp_dir().join(format!("utsig-reload-test-{}", std::process::id()));
-    let counts = Arc::new(Counts::default());
-    let pool = Pool {
-        slots: Pool::slots(1),
-        runs_dir: folder.clone(),
-        executable: PathBuf::from(env!("CARGO_BIN_EXE_utsig")),
-        cache: None,
-        key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-        counts: counts.clone(),
-        show_progress: false,
-    };
+    let pool = Pool::new(1, folder.clone(), PathBuf::from(env!("CARGO_BIN_EXE_utsig")), None, KeyContext { ngspice_version: "45".into(), model_files: Vec::new() });
+    let counts = pool.counts.clone();
     let deck: Vec<String> = ["* rc low-pass", "vin in 0 pwl(0 0 1p 1)", "r1 in out 1k", "c1 out 0 1p", ".end"].iter().map(|line| line.to_string()).collect();
 
     // v(out) never reaches 2 V, so every job fails after its transient.

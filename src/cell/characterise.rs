@@ -525,19 +525,10 @@ pub fn characterise(setting: &Setting, cell: &str) -> Result<Characterised> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::spice::pool::{Counts, KeyContext};
-    use std::sync::Arc;
+    use crate::spice::pool::KeyContext;
 
     fn test_pool(folder: &Path) -> Pool {
-        Pool {
-            slots: Pool::slots(1),
-            runs_dir: folder.to_path_buf(),
-            executable: PathBuf::from("utsig"),
-            cache: None,
-            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-            counts: Arc::new(Counts::default()),
-            show_progress: false,
-        }
+        Pool::new(1, folder.to_path_buf(), PathBuf::from("utsig"), None, KeyContext { ngspice_version: "45".into(), model_files: Vec::new() })
     }
 
     fn unit_grid() -> Grid {

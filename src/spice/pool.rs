@@ -76,6 +76,11 @@ impl Slot {
 }
 
 impl Pool {
+    /// A pool of `workers` slots, none started yet, with fresh counts and no progress lines.
+    pub fn new(workers: usize, runs_dir: PathBuf, executable: PathBuf, cache: Option<Arc<Cache>>, key_context: KeyContext) -> Pool {
+        Pool { slots: Pool::slots(workers), runs_dir, executable, cache, key_context, counts: Arc::new(Counts::default()), show_progress: false }
+    }
+
     /// `workers` empty slots.
     pub fn slots(workers: usize) -> Vec<Mutex<Slot>> {
         (0..workers.max(1)).map(|_| Mutex::new(Slot::default())).collect()
@@ -367,15 +372,8 @@ mod tests {
     }
 
     fn pool(workers: usize, folder: &Path) -> Pool {
-        Pool {
-            slots: Pool::slots(workers),
-            runs_dir: folder.to_path_buf(),
-            executable: Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pool/fake_worker.py"),
-            cache: None,
-            key_context: KeyContext { ngspice_version: "45".into(), model_files: Vec::new() },
-            counts: Arc::new(Counts::default()),
-            show_progress: false,
-        }
+        let fake_worker = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/pool/fake_worker.py");
+        Pool::new(workers, folder.to_path_buf(), fake_worker, None, KeyContext { ngspice_version: "45".into(), model_files: Vec::new() })
     }
 
     fn sample_job(id: u64) -> Job {
