@@ -14,7 +14,8 @@ before any figure is printed. That is twice the rounding of the 7 digits that `m
 know both sides did the same work. Every run so far agreed to 5.0e-7 ns.
 
 The bounds are a CPU/wall ratio of at least 1.8 for Utsig (both workers busy) and a wall time of at
-most 0.6 times the plain loop. The benchmark exits with status 1 when either is missed.
+most 0.6 times the plain loop. The benchmark exits with status 1 when either is missed. The wall
+ratio is not met; it stands in signoff/pending as bench:mc-pool-wall-ratio.
 
 ```
 cargo bench --bench mc_pool -- --breakdown      # --cores LIST pins elsewhere (default 6,7)
@@ -25,39 +26,48 @@ and with all 200 samples and no transient. From these we split the plain loop in
 
 ## Runs
 
-Three runs, one after the other, of `cargo bench --bench mc_pool -- --breakdown` at commit e4710e8
-(clean tree) on cores 6 and 7, on 2026-12-20 between 03:44 and 03:49 UTC. The machine is an
-8-vCPU virtual machine shared with other jobs. "Others" is the CPU time that other processes took
-on cores 6 and 7 while a side ran, and "steal" is time taken by the host.
+Three runs, one after the other, of `cargo bench --bench mc_pool -- --breakdown` at commit c063ddf
+(clean tree) on cores 6 and 7, on 2026-12-20 from 04:32 to 04:36 UTC, while CI ran on cores 0 and
+1. Here the nominal job runs on the sampled deck with the kit's MC_MM_SWITCH turned off, so Utsig
+loads the models once on each worker. "Others" is the CPU time that other processes took on cores
+6 and 7 while a side ran, and "steal" is time taken by the host.
 
-| Run | Plain wall (s) | Plain CPU (s) | Utsig wall (s) | Utsig CPU (s) | Utsig CPU/wall | Wall ratio | Others, plain / Utsig (s) | Steal, plain / Utsig (s) |
+| Run | Plain wall (s) | Utsig wall (s) | Utsig CPU (s) | Utsig CPU/wall | Wall ratio | Model load (s) | Sample (ms) | Floor ratio |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 33.09 | 33.04 | 23.54 | 46.30 | 1.97 | 0.711 | 14.03 / 0.02 | 0.08 / 0.03 |
-| 2 | 37.55 | 37.44 | 36.31 | 70.07 | 1.93 | 0.967 | 0.11 / 0.00 | 0.16 / 1.67 |
-| 3 | 51.86 | 45.60 | 36.33 | 68.38 | 1.88 | 0.701 | 27.74 / 0.34 | 15.92 / 3.37 |
+| 1 | 36.05 | 23.49 | 45.72 | 1.95 | 0.652 | 7.44 | 143.1 | 0.604 |
+| 2 | 26.82 | 21.09 | 41.00 | 1.94 | 0.786 | 6.29 | 102.8 | 0.618 |
+| 3 | 27.67 | 20.13 | 39.54 | 1.96 | 0.728 | 7.00 | 103.5 | 0.627 |
 
-Utsig loaded the models 3 times in every run. Both workers stay busy, so the CPU/wall bound passes
-in all three runs. The wall ratio bound fails in all three.
+Others took at most 0.04 s and steal at most 0.02 s on either side. Both workers stay busy, so the
+CPU/wall bound passes in all three runs. The wall ratio bound fails in all three.
 
-## Where the time goes
+The sample time is setseed, mc_source, the reads, the alters, the transient and the crossings,
+from the plain deck's breakdown. The floor is Utsig's wall time with no time lost at all, L + 100 S
+for a model load L and a sample S, because the two workers load at the same time and then share
+the 200 samples. The plain loop takes L + 200 S, so the floor ratio is (L + 100 S) / (L + 200 S).
+It reaches 0.6 only where L is at most 50 S, a load of about 5 s at these samples, and loads took
+6.3 to 7.4 s. So the bound cannot be met at 200 samples on this machine by any schedule. Utsig
+came within 1 to 3 s of its floor, and the plain loop's own wall time moved between 26.8 and
+36.1 s over the three runs, which makes the measured ratio move too.
 
-| Run | Model load (s) | setseed, mc_source, reads (ms a sample) | alters, tran, meas (ms a sample) | Utsig floor (s) | Floor ratio |
-|---|---|---|---|---|---|
-| 1 | 8.42 | 18.5 | 104.9 | 24.97 | 0.755 |
-| 2 | 10.55 | 52.2 | 83.0 | 29.35 | 0.782 |
-| 3 | 10.28 | 27.9 | 180.1 | 36.22 | 0.698 |
+At commit f51d39c, with one worker, `taskset -c 6 utsig mc ... --jobs 1` took 30.9 s of wall against 29.8 s for the
+plain loop alone on the same core, so a worker adds about 5 ms a sample to what ngspice itself
+does. Two plain loops run at once on cores 6 and 7 took 30.6 and 31.4 s against 29.8 s alone, so
+the two cores do not slow each other much.
 
-The plain loop loads the models once. Utsig must load them three times, because the nominal job
-needs the tt section and each of the two workers needs tt_mm for the samples. The floor is the wall
-time of Utsig with no time lost at all, (3 L + 200 S) / 2 for a load L and a sample S, and it is
-already 0.70 to 0.78 of the plain loop. Run 1 came in a little under its floor. A worker on its own
-was seen to load in 7.9 s and run a sample in 118 ms, a little less than the plain loop needs.
+## The first repair
 
-So the 0.6 bound cannot be met at 200 samples by scheduling. With the figures of run 1 it needs
-either a model load of at most 2.7 s on both sides, or at least 615 samples. The load is dominated by
-the kit's `continuous/models_fet.spice` (42,186 lines of every FET family), of which the cells use
-three. A model file cut to those families would be the change that lets the bound hold, and it
-belongs with the deck and kit code, not the pool.
+At commit e4710e8 the nominal job ran on the tt deck, first, in a worker of its own, so Utsig
+loaded the models three times. Three runs on cores 6 and 7 from 03:44 to 03:49 UTC, while other
+jobs ran on the machine:
+
+| Run | Plain wall (s) | Utsig wall (s) | Utsig CPU (s) | Utsig CPU/wall | Wall ratio | Model load (s) | Floor ratio |
+|---|---|---|---|---|---|---|---|
+| 1 | 33.09 | 23.54 | 46.30 | 1.97 | 0.711 | 8.42 | 0.755 |
+| 2 | 37.55 | 36.31 | 70.07 | 1.93 | 0.967 | 10.55 | 0.782 |
+| 3 | 51.86 | 36.33 | 68.38 | 1.88 | 0.701 | 10.28 | 0.698 |
+
+There the floor was (3 L + 200 S) / 2, already 0.70 to 0.78 of the plain loop.
 
 ## Before the change
 
@@ -68,7 +78,7 @@ and shared the samples, then the nominal job came last. Its worker loaded the tt
 ngspice after 200 samples, and the other worker had nothing to do meanwhile. In a second run with
 timed progress lines, that load took 33 s.
 
-Now the nominal job starts first, and a worker that moves to another deck is replaced by a fresh
-process. The reason is that a second load into the same ngspice is much slower than the first. In
-one `ngspice -b` process three loads in a row took 19.8, 35.8 and 49.8 s. In a worker, loading
-tt_mm after one job on tt took 69.7 s, against 14.4 s for its first load.
+A worker that moves to another deck is replaced by a fresh process, because a second load into the
+same ngspice is much slower than the first. In one `ngspice -b` process three loads in a row took
+19.8, 35.8 and 49.8 s. In a worker, loading tt_mm after one job on tt took 69.7 s, against 14.4 s
+for its first load.
