@@ -50,7 +50,7 @@ It reaches 0.6 only where L is at most 50 S, a load of about 5 s at these sample
 came within 1 to 3 s of its floor, and the plain loop's own wall time moved between 26.8 and
 36.1 s over the three runs, which makes the measured ratio move too.
 
-At commit f51d39c, with one worker, `taskset -c 6 utsig mc ... --jobs 1` took 30.9 s of wall against 29.8 s for the
+At commit 6e272b2, with one worker, `taskset -c 6 utsig mc ... --jobs 1` took 30.9 s of wall against 29.8 s for the
 plain loop alone on the same core, so a worker adds about 5 ms a sample to what ngspice itself
 does. Two plain loops run at once on cores 6 and 7 took 30.6 and 31.4 s against 29.8 s alone, so
 the two cores do not slow each other much.
