@@ -87,7 +87,11 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Result<f64>
     let mut points: Vec<(f64, f64)> = vec![(from, value_at(from))];
     points.extend(time.iter().zip(values).filter(|(t, _)| **t > from && **t < to).map(|(t, v)| (*t, *v)));
     points.push((to, value_at(to)));
-    Ok(points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum())
+    let sum: f64 = points.windows(2).map(|pair| 0.5 * (pair[0].1 + pair[1].1) * (pair[1].0 - pair[0].0)).sum();
+    if !sum.is_finite() {
+        bail!("the integral over {from:e} to {to:e} s is {sum}: a value in the window is not finite");
+    }
+    Ok(sum)
 }
 
 fn min(values: &[f64]) -> f64 {
@@ -176,5 +180,12 @@ mod tests {
         let rising = vec![0.0, 1e-3, 2e-3];
         assert!((integral(&time, &rising, 0.0, 2e-9).unwrap() - 2e-12).abs() < 1e-24);
         assert!(integral(&time, &rising, 0.0, 3e-9).is_err());
+        // A NaN or an infinity inside the window fails; outside it, it is never read.
+        let broken = vec![1e-3, f64::NAN, 1e-3];
+        assert!(integral(&time, &broken, 0.0, 2e-9).unwrap_err().to_string().contains("not finite"));
+        assert!(integral(&time, &[1e-3, f64::INFINITY, 1e-3], 0.0, 2e-9).is_err());
+        let late = vec![1e-3, 1e-3, f64::NAN];
+        assert!((integral(&[0.0, 1e-9, 2e-9, 3e-9], &[1e-3, 1e-3, 1e-3, f64::NAN], 0.0, 1e-9).unwrap() - 1e-12).abs() < 1e-24);
+        assert!(integral(&time, &late, 0.0, 2e-9).is_err());
     }
 }
