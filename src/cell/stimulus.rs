@@ -304,11 +304,12 @@ pub fn capacitance_job(id: u64, label: String, deck: &[String], kind: &CellKind,
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cell::kinds::describe;
 
-    pub fn kit_like() -> Conditions {
+    /// The kit's thresholds at 1.8 V: 50% delays, 20-80% slews, ns and pF.
+    pub(crate) fn kit_like() -> Conditions {
         Conditions {
             vdd: 1.8,
             time_s: 1e-9,

@@ -167,24 +167,12 @@ mod tests {
     use crate::cell::arc::TimingType;
     use crate::cell::characterise::StateTable;
     use crate::cell::model::{CellModel, Table2};
+    use crate::cell::stimulus::tests::kit_like;
     use crate::kit::header::Grid;
 
     const STATES: [&str; 4] = ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"];
     const INDEX_1: [f64; 2] = [0.01, 0.5];
     const INDEX_2: [f64; 2] = [0.001, 0.05];
-
-    fn kit_like() -> Conditions {
-        Conditions {
-            vdd: 1.8,
-            time_s: 1e-9,
-            capacitance_f: 1e-12,
-            input_pct: [50.0, 50.0],
-            output_pct: [50.0, 50.0],
-            slew_lower_pct: [20.0, 20.0],
-            slew_upper_pct: [80.0, 80.0],
-            slew_derate: 1.0,
-        }
-    }
 
     fn clear_only() -> CellKind {
         let mut kind = describe("sky130_fd_sc_hd__dfrtp_2").unwrap();
