@@ -1,7 +1,7 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run`, sources of commit c3d48cbab8205614018565cfa9ab58a9a425c28f";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run`, sources of commit e43d324b0a68d50a9cf95deec1686a79974650f2";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";
