@@ -5,12 +5,14 @@ use std::fs;
 
 // The parent side (characterise.rs, stimulus.rs, mc/) builds each job, and every job field that
 // decides a result is already in the cache key, so only the worker's side is hashed here: the
-// worker loop, the ngspice binding, the crossing and integral search, the job and outcome types,
-// the Edge they use and the worker's entry in main.rs. Cargo.toml and Cargo.lock are hashed too
+// worker loop, the ngspice binding, the list of harmless warnings (which decides whether a run
+// fails), the crossing and integral search, the job and outcome types, the Edge they use and the
+// worker's entry in main.rs. Cargo.toml and Cargo.lock are hashed too
 // because serde_json's version and features decide how the numbers cross the pipe.
 const WORKER_SOURCES: &[&str] = &[
     "src/spice/worker.rs",
     "src/spice/session.rs",
+    "src/spice/warnings.rs",
     "src/spice/ffi.rs",
     "src/spice/measure.rs",
     "src/spice/job.rs",
