@@ -1,0 +1,3 @@
+pub mod fit;
+pub mod lut;
+pub mod stats;
