@@ -4,4 +4,5 @@
 
 pub mod header;
 pub mod lef;
+pub mod mismatch;
 pub mod paths;
