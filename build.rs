@@ -1,4 +1,5 @@
-// Stamp of the code that turns a job into numbers, for the result cache key.
+// Stamps of the code that turns a job into numbers (for the result cache key) and of the code
+// that makes the device table.
 
 use sha2::{Digest, Sha256};
 use std::fs;
@@ -22,16 +23,24 @@ const WORKER_SOURCES: &[&str] = &[
     "Cargo.lock",
 ];
 
-fn main() {
+// The code that turns the device sweep's outcomes into build/device/lut.json; a change makes
+// `utsig run` build the table again.
+const DEVICE_SOURCES: &[&str] = &["src/device/sweep.rs", "src/device/table.rs", "src/device/stats.rs", "src/device/lut.rs", "src/device/fit.rs", "src/kit/mismatch.rs", "src/mc/stats.rs"];
+
+fn stamp(sources: &[&str]) -> String {
     let mut hasher = Sha256::new();
-    for path in WORKER_SOURCES {
+    for path in sources {
         println!("cargo:rerun-if-changed={path}");
-        let bytes = fs::read(path).unwrap_or_else(|error| panic!("cannot read {path} for the worker stamp: {error}"));
+        let bytes = fs::read(path).unwrap_or_else(|error| panic!("cannot read {path} for a code stamp: {error}"));
         hasher.update((path.len() as u64).to_le_bytes());
         hasher.update(path.as_bytes());
         hasher.update((bytes.len() as u64).to_le_bytes());
         hasher.update(&bytes);
     }
-    let digest: String = hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect();
-    println!("cargo:rustc-env=UTSIG_WORKER_STAMP={digest}");
+    hasher.finalize().iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+fn main() {
+    println!("cargo:rustc-env=UTSIG_WORKER_STAMP={}", stamp(WORKER_SOURCES));
+    println!("cargo:rustc-env=UTSIG_DEVICE_STAMP={}", stamp(DEVICE_SOURCES));
 }

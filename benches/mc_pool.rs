@@ -48,10 +48,10 @@ fn bench() -> Result<()> {
     let utsig = Path::new(env!("CARGO_BIN_EXE_utsig"));
     let context = Context::open(&root.join("utsig.toml"), Some(JOBS))?;
     let point = sample::point(&context, CELL, None, None)?;
-    let (sequence, _, jobs) = sample::jobs(
+    let (sequence, jobs) = sample::jobs(
         &point.kind,
         &point.kind.arcs[0],
-        &point.netlist,
+        &point.draws,
         &point.sampled_deck,
         &point.conditions,
         context.config.seed_base,

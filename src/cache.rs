@@ -558,6 +558,7 @@ mod tests {
             crossings_s: values.clone(),
             integrals: values.iter().rev().copied().collect(),
             reads: values[..100].to_vec(),
+            vectors: vec![values[100..200].to_vec(), Vec::new()],
             points: u64::MAX,
         };
         let cache = Cache::open(&scratch("bits")).unwrap();
@@ -567,6 +568,8 @@ mod tests {
         same_bits(&read.crossings_s, &written.crossings_s);
         same_bits(&read.integrals, &written.integrals);
         same_bits(&read.reads, &written.reads);
+        same_bits(&read.vectors[0], &written.vectors[0]);
+        assert!(read.vectors[1].is_empty());
         assert_eq!(read.points, written.points);
     }
 

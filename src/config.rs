@@ -56,6 +56,30 @@ pub struct Config {
     pub build: PathBuf,
     /// The project root, absolute.
     pub root: PathBuf,
+    /// The device layer's sweep, from the `[device]` table (none when the file has no such table).
+    pub device: Option<DeviceConfig>,
+}
+
+/// The `[device]` table: the sizes and gate voltages of the device sweep.
+///
+/// ```toml
+/// [device]
+/// cells = [...]                  # every cell whose transistor sizes the table must hold
+/// samples = 200                  # Monte Carlo samples; sample i uses seed seed_base + i
+/// vgs = [0.6, 0.9, 1.2, 1.5, 1.8]  # |Vgs| in volts, evenly spaced
+/// widths = [0.42, 0.64, 1.0]     # um, ascending
+/// lengths = [0.15, 0.30, 1.0]    # um, ascending
+/// unseen = [[0.53, 0.22]]        # (W, L) in um, inside the grid and on none of its lines
+/// ```
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DeviceConfig {
+    pub cells: Vec<String>,
+    pub samples: u64,
+    pub vgs: Vec<f64>,
+    pub widths: Vec<f64>,
+    pub lengths: Vec<f64>,
+    pub unseen: Vec<[f64; 2]>,
 }
 
 /// utsig.toml as written.
@@ -68,6 +92,7 @@ struct ConfigFile {
     seed_base: u64,
     jobs: Option<usize>,
     build: Option<String>,
+    device: Option<DeviceConfig>,
 }
 
 /// The Liberty file stem of a corner: "tt" -> "tt_025C_1v80". Another corner fails, naming the
@@ -211,6 +236,11 @@ fn parse_with_env(
     }
     let build = root.join(build);
 
+    // device
+    if let Some(device) = &raw.device {
+        check_device(device, raw.seed_base).map_err(|e| anyhow!("{f}: table `device`: {e}"))?;
+    }
+
     Ok(Config {
         kit_root,
         pdk_root,
@@ -221,7 +251,56 @@ fn parse_with_env(
         jobs,
         build,
         root,
+        device: raw.device,
     })
+}
+
+fn ascending(values: &[f64], what: &str) -> anyhow::Result<()> {
+    if values.is_empty() {
+        bail!("`{what}` is empty");
+    }
+    if let Some(bad) = values.iter().find(|value| !value.is_finite() || **value <= 0.0) {
+        bail!("`{what}` holds {bad}; every value must be finite and above 0");
+    }
+    if let Some(pair) = values.windows(2).find(|pair| pair[1] <= pair[0]) {
+        bail!("`{what}` must be strictly ascending, but {} comes after {}", pair[1], pair[0]);
+    }
+    Ok(())
+}
+
+fn check_device(device: &DeviceConfig, seed_base: u64) -> anyhow::Result<()> {
+    for cell in &device.cells {
+        if !cell.starts_with(CELL_PREFIX) {
+            bail!("`cells`: {cell:?} does not start with {CELL_PREFIX}");
+        }
+    }
+    if device.samples < 2 {
+        bail!("`samples` is {}; a sigma needs at least 2", device.samples);
+    }
+    crate::mc::stats::sample_seed(seed_base, device.samples - 1).map_err(|e| anyhow!("`samples`: {e}"))?;
+    ascending(&device.vgs, "vgs")?;
+    ascending(&device.widths, "widths")?;
+    ascending(&device.lengths, "lengths")?;
+
+    // The samples sweep Vgs in one DC run, so the values must be evenly spaced
+    if device.vgs.len() > 2 {
+        let step = device.vgs[1] - device.vgs[0];
+        if let Some(pair) = device.vgs.windows(2).find(|pair| ((pair[1] - pair[0]) - step).abs() > 1e-9) {
+            bail!("`vgs` must be evenly spaced (one DC sweep), but {} to {} is not a step of {step}", pair[0], pair[1]);
+        }
+    }
+
+    // Unseen points inside the grid and off its lines
+    let (w_range, l_range) = ((device.widths[0], device.widths[device.widths.len() - 1]), (device.lengths[0], device.lengths[device.lengths.len() - 1]));
+    for [w, l] in &device.unseen {
+        if !(*w > w_range.0 && *w < w_range.1 && *l > l_range.0 && *l < l_range.1) {
+            bail!("`unseen` point W {w} L {l} um is not inside the grid (W {} to {}, L {} to {} um)", w_range.0, w_range.1, l_range.0, l_range.1);
+        }
+        if device.widths.contains(w) || device.lengths.contains(l) {
+            bail!("`unseen` point W {w} L {l} um lies on a grid line; the table would have seen it");
+        }
+    }
+    Ok(())
 }
 
 /// The worker count that `--jobs` asks for, or the configuration's when the flag is not given.
@@ -641,4 +720,42 @@ build = "out/b"
             );
         }
     }
+
+    const DEVICE: &str = r#"
+[device]
+cells = ["sky130_fd_sc_hd__clkbuf_4"]
+samples = 200
+vgs = [0.6, 0.9, 1.2]
+widths = [0.42, 0.64, 1.0]
+lengths = [0.15, 0.30]
+unseen = [[0.53, 0.22]]
+"#;
+
+    #[test]
+    fn device_table() {
+        let config = parse_good(&format!("{GOOD}{DEVICE}")).unwrap();
+        let device = config.device.unwrap();
+        assert_eq!(device.unseen, vec![[0.53, 0.22]]);
+        assert!(parse_good(GOOD).unwrap().device.is_none());
+
+        // Each limit, and one past it
+        let bad = |from: &str, to: &str, needle: &str| {
+            let text = format!("{GOOD}{}", DEVICE.replace(from, to));
+            let error = format!("{:#}", parse_good(&text).expect_err(to));
+            assert!(error.contains("table `device`") && error.contains(needle), "{to}: {error}");
+        };
+        assert!(parse_good(&format!("{GOOD}{}", DEVICE.replace("samples = 200", "samples = 2"))).is_ok());
+        bad("samples = 200", "samples = 1", "at least 2");
+        bad("vgs = [0.6, 0.9, 1.2]", "vgs = [0.6, 0.9, 1.3]", "evenly spaced");
+        bad("widths = [0.42, 0.64, 1.0]", "widths = [0.42, 1.0, 0.64]", "strictly ascending");
+        bad("lengths = [0.15, 0.30]", "lengths = []", "empty");
+        bad("lengths = [0.15, 0.30]", "lengths = [0.0, 0.30]", "above 0");
+        bad("unseen = [[0.53, 0.22]]", "unseen = [[0.64, 0.22]]", "grid line");
+        bad("unseen = [[0.53, 0.22]]", "unseen = [[0.53, 0.30]]", "not inside");
+        bad("unseen = [[0.53, 0.22]]", "unseen = [[1.01, 0.22]]", "not inside");
+        bad("cells = [\"sky130_fd_sc_hd__clkbuf_4\"]", "cells = [\"clkbuf_4\"]", "does not start");
+        let unknown = format!("{GOOD}{DEVICE}extra = 1\n");
+        assert!(parse_good(&unknown).is_err());
+    }
+
 }

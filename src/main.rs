@@ -21,6 +21,13 @@ struct Cli {
 enum Command {
     /// The main job: characterise every configured cell and write the Liberty library.
     Run,
+    /// The device layer: Id Monte Carlo of the kit's transistors, the sigma table and the
+    /// Pelgrom lines (build/device/lut.json).
+    Device {
+        /// Build the table even when the one on disk matches the sweep.
+        #[arg(long)]
+        force: bool,
+    },
     /// Characterise one cell (build/char/CORNER/CELL.json); the library is not rewritten.
     Char { cell: String },
     /// Monte Carlo of one cell's first arc at an off-grid point: mean and sigma with the 95% interval.
@@ -40,8 +47,12 @@ enum Command {
         /// The run's name for the report: its commit and command.
         #[arg(long)]
         run: String,
-        #[arg(long, default_value = "reports/tt-first-cells.md")]
-        out: PathBuf,
+        /// The device layer's report, from build/device/lut.json, instead of the cells'.
+        #[arg(long)]
+        device: bool,
+        /// Default: reports/tt-first-cells.md, or reports/device.md with --device.
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// Checks of the output under build/.
     Check {
@@ -59,6 +70,9 @@ enum Command {
 enum Check {
     /// Every written table of an arc with several side states is the slowest of their own tables.
     SideStates,
+    /// The device table at its unseen sizes, the read-back draws against the kit's laws, and the
+    /// hand calculation.
+    DeviceLut,
 }
 
 fn main() {
@@ -71,8 +85,17 @@ fn main() {
         }
         Command::Run => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run()),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
-        Command::Report { run, out } => utsig::config::load(&cli.config).and_then(|config| utsig::report::write(&config.build, &config.corner, &run, &out)),
+        Command::Report { run, device: false, out } => {
+            let out = out.unwrap_or_else(|| PathBuf::from("reports/tt-first-cells.md"));
+            utsig::config::load(&cli.config).and_then(|config| utsig::report::write(&config.build, &config.corner, &run, &out))
+        }
+        Command::Report { run, device: true, out } => {
+            let out = out.unwrap_or_else(|| PathBuf::from("reports/device.md"));
+            utsig::config::load(&cli.config).and_then(|config| utsig::device::report::write(&config, &run, &out))
+        }
         Command::Check { check: Check::SideStates } => utsig::check::side_states::command(&cli.config),
+        Command::Check { check: Check::DeviceLut } => utsig::check::device_lut::command(&cli.config),
+        Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),
         Command::Mc { cell, samples, slew, load } => {
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
         }

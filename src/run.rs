@@ -85,6 +85,11 @@ impl Context {
     /// extracted again and stamped, and every other netlist must match its stamp.
     pub fn ensure_extracted(&self, cells: &[String]) -> Result<()> {
         check_described(cells)?;
+        self.ensure_netlists(cells)
+    }
+
+    /// The same for cells that need not be described (the device layer reads only their sizes).
+    pub fn ensure_netlists(&self, cells: &[String]) -> Result<()> {
         let mut missing = Vec::new();
         for cell in cells {
             let path = self.extracted(cell);
@@ -219,6 +224,11 @@ impl Context {
         let started = Instant::now();
         self.ensure_extracted(&self.config.cells)?;
         stages.push(self.figures("extract", started, self.counts()));
+        if self.config.device.is_some() {
+            let (before, started) = (self.counts(), Instant::now());
+            self.device_stage(false).context("the device layer")?;
+            stages.push(self.figures("device", started, before));
+        }
         for cell in &self.config.cells {
             let (before, started) = (self.counts(), Instant::now());
             self.char_cell(cell).with_context(|| format!("characterising {cell}"))?;
@@ -241,6 +251,52 @@ impl Context {
         }
         write_atomically(&self.config.build.join("run-summary.json"), &serde_json::to_string_pretty(&stages)?)?;
         Ok(())
+    }
+
+    /// build/device/lut.json.
+    pub fn device_table_path(&self) -> PathBuf {
+        self.config.build.join("device").join("lut.json")
+    }
+
+    /// The device layer: sweep, table and lines, written to build/device/lut.json. Unless forced,
+    /// a table whose stamp matches the sweep's jobs and this build's code is kept as it is.
+    pub fn device_stage(&self, force: bool) -> Result<crate::device::table::DeviceTable> {
+        use crate::device::{sweep, table};
+        let device = self.config.device.as_ref().context("utsig.toml has no [device] table, which the device layer needs")?;
+        self.ensure_netlists(&device.cells)?;
+        let mut netlists = Vec::new();
+        for cell in &device.cells {
+            netlists.push(netlist::read(&self.extracted(cell), cell)?);
+        }
+        let used = sweep::cell_sizes(&netlists)?;
+        let section = format!("{}_mm", self.config.corner);
+        self.kit.check_mismatch_section(&self.config.corner)?;
+        let mismatch = crate::kit::mismatch::MismatchKit::read(&self.kit, &section)?;
+        let sizes = sweep::plan(device, &mismatch, &used)?;
+        let deck = sweep::deck(&self.config.root, &self.kit.combined_lib(), &section, self.vdd, self.temp_c, &sizes)?;
+        let jobs = sweep::jobs(&deck, &sizes, &device.vgs, self.vdd, device.samples, self.config.seed_base)?;
+        let keys: Vec<String> = jobs.iter().map(|job| self.pool.key(job).hash()).collect();
+        let stamp = table::stamp(&keys);
+
+        let path = self.device_table_path();
+        if !force && path.exists() {
+            if let Ok(found) = table::read(&path) {
+                if found.stamp == stamp {
+                    println!("device table {} is current ({} sizes, {} samples)", path.display(), sizes.len(), found.samples);
+                    return Ok(found);
+                }
+            }
+        }
+        println!("device sweep: {} sizes of {} devices, {} Vgs values, nominal and {} samples (seeds {}..{})", sizes.len(), sweep::DEVICES.len(), device.vgs.len(), device.samples, self.config.seed_base, self.config.seed_base + device.samples - 1);
+        let (before, started) = (self.counts(), Instant::now());
+        let answers = self.pool.run("device", &jobs);
+        let measured = sweep::collect(&sizes, &device.vgs, &jobs, answers)?;
+        let mut made = table::build(&measured, &used, &self.config.corner, &stamp)?;
+        let figures = self.figures("device", started, before);
+        made.figures = table::SweepFigures { seconds: figures.seconds, workers: self.pool.slots.len(), ngspice_runs: figures.jobs_run, cache_hits: figures.cache_hits, model_loads: figures.model_loads };
+        table::write(&made, &path)?;
+        println!("wrote {}", path.display());
+        Ok(made)
     }
 
     /// `utsig mc CELL`: see mc/sample.rs.

@@ -66,6 +66,18 @@ fn binding_on_tiny_decks() {
     let expected = 1e3 * 1e-12 * std::f64::consts::LN_2;
     assert!((delay / expected - 1.0).abs() < 0.01, "delay {delay} against R C ln 2 = {expected}");
 
+    // A DC sweep: its points, by hand (I = V / 1k), and its point limit
+    let mut deck = rc_deck_with("vdc nd 0 0");
+    deck.insert(5, "rdc nd 0 1k".into());
+    session.load_circuit(&deck).unwrap();
+    let counts = session.run_background("dc vdc 0 1 0.25", OPEN).unwrap();
+    assert_eq!((counts.points, counts.steps), (5, 0), "{counts:?}");
+    let current = session.vector("vdc#branch").unwrap();
+    assert_eq!(current.len(), 5);
+    assert!((current[4] + 1e-3).abs() < 1e-9, "{current:?}");
+    let error = session.run_background("dc vdc 0 1 0.25", RunLimits { points: 4, ..OPEN }).expect_err("a sweep past its point limit must fail").to_string();
+    assert!(error.contains("points, past its limit"), "{error}");
+
     // Limits by count: exactly at each passes, one below fails
     session.load_circuit(&inverter_deck()).unwrap();
     let counts = session.run_background("tran 5p 4n", OPEN).unwrap();

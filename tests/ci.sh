@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The test command (README): unit and integration tests, the main job on utsig.toml from an
-# empty build folder, its second run (which must run no ngspice), the side-state check of the
+# The test command (README): unit and integration tests, the device layer and its check, the main
+# job on utsig.toml from an empty build folder, its second run (which must run no ngspice), the side-state check of the
 # written library, a Monte Carlo of clkbuf_4, and
 # `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
 # Each stage prints its time; signoff/pending is printed at the end.
@@ -32,9 +32,11 @@ signoff_run() {
     esac
 }
 
-rm -rf build/cache build/char build/lib build/mc build/runs build/run-summary.json
+rm -rf build/cache build/char build/device build/lib build/mc build/runs build/run-summary.json
 stage "build" cargo build --release --locked
 stage "unit and integration tests" cargo test --release --locked
+stage "utsig device (empty cache)" target/release/utsig device
+stage "utsig check device-lut" target/release/utsig check device-lut
 stage "utsig run (empty cache)" target/release/utsig run
 cp build/run-summary.json build/run-summary.first.json
 stage "utsig run (second, cached)" second_run

@@ -9,6 +9,7 @@ use utsig::cell::kinds::describe;
 use utsig::cell::netlist;
 use utsig::cell::stimulus;
 use utsig::kit::header::read_header;
+use utsig::kit::mismatch::MismatchKit;
 use utsig::kit::paths::Kit;
 use utsig::mc::sample::{self, Samples};
 use utsig::spice::pool::{KeyContext, Pool};
@@ -27,6 +28,7 @@ struct Bench {
     reader: Vec<String>,
     sampled: Vec<String>,
     netlist: netlist::Netlist,
+    draws: sample::Draws,
     conditions: stimulus::Conditions,
     folder: PathBuf,
 }
@@ -58,12 +60,13 @@ fn bench(name: &str, cache: Option<Arc<Cache>>) -> Bench {
     };
     let ((nominal, reader), (sampled, _)) = (deck("tt"), deck("tt_mm"));
     let conditions = characterise::conditions(&header, 1.8);
-    Bench { nominal, reader, sampled, netlist, conditions, folder, pool }
+    let draws = sample::draw_reads(&netlist, &MismatchKit::read(&kit, "tt_mm").unwrap()).unwrap();
+    Bench { nominal, reader, sampled, netlist, draws, conditions, folder, pool }
 }
 
 fn run(bench: &Bench, seed_base: u64, count: u64) -> Samples {
     let kind = describe(CELL).unwrap();
-    sample::samples(&bench.pool, &kind, &kind.arcs[0], &bench.netlist, &bench.sampled, &bench.conditions, seed_base, count, SLEW_NS, LOAD_PF).unwrap()
+    sample::samples(&bench.pool, &kind, &kind.arcs[0], &bench.draws, &bench.sampled, &bench.conditions, seed_base, count, SLEW_NS, LOAD_PF).unwrap()
 }
 
 /// The same sample run by the ngspice program: the arc deck of tt_mm with a .control section that
@@ -108,11 +111,11 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     let other = run(&bench, 1002, 1);
     for sample in &first.samples {
         assert_ne!(sample.delays, other.samples[0].delays);
-        assert_ne!(sample.draws_v, other.samples[0].draws_v);
+        assert_ne!(sample.draws, other.samples[0].draws);
     }
     // Each transistor's draw is its delvto less the nominal read with mismatch off.
-    assert_eq!(first.transistors.len(), 10);
-    assert!(first.samples[0].draws_v.iter().all(|draw| draw.abs() > 0.0 && draw.abs() < 0.3));
+    assert_eq!(first.draw_names.len(), 10);
+    assert!(first.samples[0].draws.iter().all(|draw| draw.abs() > 0.0 && draw.abs() < 0.3));
 
     // A second simulation of sample 0 (seed 1000): rise and fall delays within 0.5%, and the
     // draw of X5 (an nfet_01v8) equal to what the worker read, less the nominal.
@@ -120,14 +123,14 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     let sample = &first.samples[0];
     assert!((rise / sample.delays[0] - 1.0).abs() < 0.005, "rise {rise} ns by meas, {} ns by Utsig", sample.delays[0]);
     assert!((fall / sample.delays[1] - 1.0).abs() < 0.005, "fall {fall} ns by meas, {} ns by Utsig", sample.delays[1]);
-    let draw = delvto - first.nominal_delvto_v[5];
+    let draw = delvto - first.nominal_reads[5];
     // `print` gives 7 significant digits.
-    assert!((draw - sample.draws_v[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws_v[5]);
+    assert!((draw - sample.draws[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws[5]);
 
     // The two roads to the netlist agree on the nominal delays: the reader loses nothing.
     let kind = describe(CELL).unwrap();
     let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
-    let (_, reads) = sample::delvto_reads(&bench.netlist).unwrap();
+    let reads = bench.draws.reads.clone();
     let mut jobs = vec![
         stimulus::job(0, "verbatim".into(), &bench.nominal, &kind, sequence, LOAD_PF, &bench.conditions),
         stimulus::job(1, "reader".into(), &bench.reader, &kind, sequence, LOAD_PF, &bench.conditions),
@@ -145,7 +148,7 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     // the bit, in delays and in each transistor's delvto.
     same_bits(&answers[2].crossings_s, &answers[0].crossings_s, "crossings with mismatch off on tt_mm");
     same_bits(&answers[2].reads, &answers[0].reads, "delvto with mismatch off on tt_mm");
-    same_bits(&first.nominal_delvto_v, &answers[0].reads, "the Monte Carlo nominal delvto");
+    same_bits(&first.nominal_reads, &answers[0].reads, "the Monte Carlo nominal delvto");
     std::fs::remove_dir_all(&bench.folder).ok();
 }
 
@@ -172,12 +175,12 @@ fn samples_come_back_from_the_cache_whole_and_distinct() {
 
     // Bit for bit
     same_bits(&again.nominal_delays, &first.nominal_delays, "the nominal delays");
-    same_bits(&again.nominal_delvto_v, &first.nominal_delvto_v, "the nominal delvto");
+    same_bits(&again.nominal_reads, &first.nominal_reads, "the nominal delvto");
     assert_eq!(again.samples.len(), 6);
     for (found, expected) in again.samples.iter().zip(&first.samples) {
         assert_eq!(found.seed, expected.seed);
         same_bits(&found.delays, &expected.delays, &format!("the delays of seed {}", expected.seed));
-        same_bits(&found.draws_v, &expected.draws_v, &format!("the draws of seed {}", expected.seed));
+        same_bits(&found.draws, &expected.draws, &format!("the draws of seed {}", expected.seed));
     }
 
     // Distinct samples
@@ -186,8 +189,8 @@ fn samples_come_back_from_the_cache_whole_and_distinct() {
             for (edge, (a, b)) in one.delays.iter().zip(&other.delays).enumerate() {
                 assert_ne!(a.to_bits(), b.to_bits(), "seeds {} and {} gave one delay of edge {edge}: {a}", one.seed, other.seed);
             }
-            for (transistor, (a, b)) in one.draws_v.iter().zip(&other.draws_v).enumerate() {
-                assert_ne!(a.to_bits(), b.to_bits(), "seeds {} and {} gave one draw of {}: {a}", one.seed, other.seed, first.transistors[transistor]);
+            for (transistor, (a, b)) in one.draws.iter().zip(&other.draws).enumerate() {
+                assert_ne!(a.to_bits(), b.to_bits(), "seeds {} and {} gave one draw of {}: {a}", one.seed, other.seed, first.draw_names[transistor]);
             }
         }
     }

@@ -75,6 +75,11 @@ fn wrong_rows(rows: &[(String, String)], exists: &dyn Fn(&str) -> Result<bool, S
         match classify(key) {
             Err(error) => wrong.push(error),
             Ok(KeyKind::SignoffOther) | Ok(KeyKind::Bench) => {}
+            Ok(KeyKind::Miss) => {
+                if !states_a_miss(reason) {
+                    wrong.push(format!("{key}: a listed miss states what it measured"));
+                }
+            }
             Ok(KeyKind::Part) => {
                 if !reason.starts_with(NOT_BUILT) {
                     wrong.push(format!("{key}: a part of the specification stands here only as \"{NOT_BUILT}\""));
@@ -183,6 +188,12 @@ fn parts_and_other_checks_pass_as_they_should() {
     assert!(wrong_rows(&fine, &never_built).is_empty());
     let part = rows("spec:device-layer  built, but the fit misses by 4%\n").unwrap();
     assert_eq!(wrong_rows(&part, &never_built).len(), 1);
+
+    // A listed miss states what it measured
+    let listed = rows("miss:device-hand:sky130_fd_pr__nfet_01v8  misses: sigma(Id) is 1.25 of gm x sigma_Vt\n").unwrap();
+    assert!(wrong_rows(&listed, &never_built).is_empty());
+    let silent = rows("miss:device-hand:sky130_fd_pr__nfet_01v8  the hand formula is first order\n").unwrap();
+    assert_eq!(wrong_rows(&silent, &never_built).len(), 1);
 }
 
 #[test]

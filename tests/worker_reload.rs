@@ -31,6 +31,8 @@ fn failed_measurements_reload_without_a_crash() {
             crossings: vec![CrossingSpec { vector: "v(out)".into(), level_v: 2.0, edge: Edge::Rise, after_s: 0.0, occurrence: Occurrence::First }],
             integrals: Vec::new(),
             reads: Vec::new(),
+            vectors: Vec::new(),
+            vector_points: Vec::new(),
         })
         .collect();
     let answers = pool.run("reload", &jobs);

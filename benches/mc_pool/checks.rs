@@ -175,7 +175,7 @@ mod tests {
     }
 
     fn sample(seed: u64, delays: &[f64]) -> Sample {
-        Sample { seed, delays: delays.to_vec(), draws_v: Vec::new() }
+        Sample { seed, delays: delays.to_vec(), draws: Vec::new() }
     }
 
     #[test]

@@ -261,6 +261,8 @@ pub fn job(id: u64, label: String, deck: &[String], kind: &CellKind, sequence: &
         crossings,
         integrals: Vec::new(),
         reads: Vec::new(),
+        vectors: Vec::new(),
+        vector_points: Vec::new(),
     }
 }
 

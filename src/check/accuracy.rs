@@ -82,6 +82,12 @@ pub const SPEC_PARTS: &[&str] = &[
 /// judges speed, never accuracy.
 pub const BENCH_BOUNDS: &[&str] = &["bench:mc-pool-wall-ratio"];
 
+/// Self-made cases that miss and stay in as listed misses, by key prefix; the item after the
+/// prefix names what missed (`miss:device-hand:sky130_fd_pr__nfet_01v8`). The check that runs
+/// the case reads the row, and fails on a miss that is not listed and on a row under which
+/// nothing misses.
+pub const LISTED_MISSES: &[&str] = &["miss:device-hand:"];
+
 /// What a pending key stands for.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum KeyKind {
@@ -92,6 +98,8 @@ pub enum KeyKind {
     Part,
     /// A benchmark bound not met yet (`bench:mc-pool-wall-ratio`).
     Bench,
+    /// A self-made case that misses (`miss:device-hand:...`).
+    Miss,
 }
 
 /// Sorts a pending key. signoff's keys are NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME
@@ -103,6 +111,13 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
         return Err(format!("{key}: a key has no empty part"));
     }
 
+    if name == "miss" {
+        return match LISTED_MISSES.iter().find(|prefix| key.starts_with(*prefix)) {
+            Some(prefix) if key.len() > prefix.len() && !key[prefix.len()..].contains(':') => Ok(KeyKind::Miss),
+            _ => Err(format!("{key}: no such listed miss (known: {})", LISTED_MISSES.join(", "))),
+        };
+    }
+
     if name == "bench" {
         return if BENCH_BOUNDS.contains(&key) { Ok(KeyKind::Bench) } else { Err(format!("{key}: no such benchmark bound")) };
     }
@@ -112,7 +127,7 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
     } else if glob_matches(name, "utsig") {
         format!("utsig:{rest}")
     } else {
-        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec or bench"));
+        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec, bench or miss"));
     };
 
     if let Some(check) = ACCURACY_CHECKS.iter().find(|check| covers(&full, check.key)) {
@@ -197,6 +212,12 @@ mod tests {
         }
         assert!(classify("bench:mc-pool-ratio").is_err());
         assert!(classify("bench:sigma-vs-monte-carlo").is_err());
+
+        // Listed misses: a known prefix and one item after it
+        assert_eq!(classify("miss:device-hand:sky130_fd_pr__nfet_01v8"), Ok(KeyKind::Miss));
+        for wrong in ["miss:device-hand:", "miss:device-hand", "miss:device-hands:x", "miss:device-hand:x:y", "miss:sigma-vs-monte-carlo"] {
+            assert!(classify(wrong).is_err(), "{wrong}");
+        }
     }
 
     #[test]

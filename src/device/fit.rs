@@ -1,8 +1,9 @@
 //! Pelgrom line sigma = A / sqrt(W L) + B, fitted by least squares.
 
 use anyhow::{ensure, Result};
+use serde::{Deserialize, Serialize};
 
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Line {
     /// Area coefficient (V um)
     pub a: f64,

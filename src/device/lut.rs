@@ -46,6 +46,19 @@ impl Entry {
         )
     }
 
+    /// The threshold shift with the same sigma(Id): paired sigma(Id) over |dId/dVth|, the slope
+    /// of Id in the threshold draw (delvto, or vth0 of a model card), with its interval (V). It
+    /// differs from sigma(Id)/gm because a threshold shift also moves the mobility degradation.
+    pub fn sigma_vt_equivalent(&self) -> Result<(f64, f64, f64)> {
+        let Some(at) = self.slopes_names.iter().position(|name| name == "delvto" || name == "vth0") else {
+            bail!("{} W {} um L {} um has no threshold draw among {:?}", self.device, self.w_um, self.l_um, self.slopes_names);
+        };
+        let slope = self.sigma_id.slopes[at].abs();
+        ensure!(slope > 0.0, "{} W {} um L {} um: Id does not move with its threshold draw", self.device, self.w_um, self.l_um);
+        let sigma = &self.sigma_id;
+        Ok((sigma.paired / slope, sigma.paired_low / slope, sigma.paired_high / slope))
+    }
+
     /// sigma(Id) / gm from the sample sigma, with its chi-square interval (V)
     pub fn plain_vt_eff(&self) -> (f64, f64, f64) {
         let sigma = &self.sigma_id;
@@ -72,16 +85,20 @@ pub struct Lut {
 pub enum Quantity {
     /// Paired sigma(Id) / gm (V)
     SigmaVtEff,
-    /// Paired sigma(Id) / Id (no unit)
+    /// Paired sigma(Id) / |dId/dVth| (V)
+    SigmaVtEquivalent,
+    /// Paired sigma(Id) / Id (no unit), at grid sizes only: near threshold gm/Id follows the
+    /// threshold's roll-off with L, which no bilinear form between grid lines follows
     SigmaIdRel,
 }
 
 impl Quantity {
-    fn of(self, entry: &Entry) -> f64 {
-        match self {
+    fn of(self, entry: &Entry) -> Result<f64> {
+        Ok(match self {
             Quantity::SigmaVtEff => entry.sigma_vt_eff().0,
+            Quantity::SigmaVtEquivalent => entry.sigma_vt_equivalent()?.0,
             Quantity::SigmaIdRel => entry.sigma_id_rel().0,
-        }
+        })
     }
 }
 
@@ -160,12 +177,17 @@ impl Lut {
         })?;
 
         // Exact size or bilinear
-        let value = |i: usize, j: usize| {
-            let entry = cells[i][j].unwrap();
-            quantity.of(entry)
-        };
+        let mut values = vec![vec![0.0; lengths.len()]; widths.len()];
+        for (i, row) in cells.iter().enumerate() {
+            for (j, entry) in row.iter().enumerate() {
+                values[i][j] = quantity.of(entry.unwrap())?;
+            }
+        }
+        let value = |i: usize, j: usize| values[i][j];
         let result = if w_part == 0.0 && l_part == 0.0 {
             value(w_low, l_low)
+        } else if quantity == Quantity::SigmaIdRel {
+            bail!("sigma(Id)/Id of {device} is given at grid sizes only, and W {w_um} um L {l_um} um is not one");
         } else {
             let w_high = (w_low + 1).min(widths.len() - 1);
             let l_high = (l_low + 1).min(lengths.len() - 1);
@@ -202,7 +224,7 @@ impl Lut {
         Ok(table)
     }
 
-    fn check(&self) -> Result<()> {
+    pub fn check(&self) -> Result<()> {
         for &vgs in &self.vgs_v {
             ensure!(vgs.is_finite(), "a Vgs of the table is not finite ({vgs})");
         }
@@ -406,11 +428,16 @@ mod tests {
             "{found} {}",
             1e-3 * g / (w * l).sqrt()
         );
-        // sigma_id_rel of the same entries is sigma_vt_eff gm / Id = 10 sigma_vt_eff.
-        let relative = table()
-            .lookup("nfet_01v8", w, l, 1.8, Quantity::SigmaIdRel)
-            .unwrap();
-        assert!(close(relative, 10.0 * found), "{relative} {found}");
+        // The threshold equivalent is sigma_id / 2.5e-4 (the slope) = 0.4 sigma_vt_eff.
+        let equivalent = table().lookup("nfet_01v8", w, l, 1.8, Quantity::SigmaVtEquivalent).unwrap();
+        assert!(close(equivalent, 0.4 * found), "{equivalent} {found}");
+
+        // sigma_id_rel only at grid sizes, where it is sigma_vt_eff gm / Id = 10 sigma_vt_eff.
+        let error = table().lookup("nfet_01v8", w, l, 1.8, Quantity::SigmaIdRel).unwrap_err().to_string();
+        assert!(error.contains("grid sizes only"), "{error}");
+        let relative = table().lookup("nfet_01v8", 4.0, 2.0, 1.8, Quantity::SigmaIdRel).unwrap();
+        let at_grid = table().lookup("nfet_01v8", 4.0, 2.0, 1.8, Quantity::SigmaVtEff).unwrap();
+        assert!(close(relative, 10.0 * at_grid), "{relative} {at_grid}");
     }
 
     #[test]

@@ -2,9 +2,10 @@
 //!
 //! A sample is one job on the tt_mm deck with its own seed, seed_base + i: the worker runs
 //! `setseed`, then `mc_source`, which parses the circuit again with fresh draws, then reads each
-//! transistor's [delvto], then sets the point's sources and load by `alter` and runs the transient.
-//! Each draw is the read value minus the same transistor's nominal delvto, read before any alter
-//! (pfet_01v8_hvt's nominal is not zero). The nominal job runs on the same tt_mm deck with the
+//! transistor's draws, then sets the point's sources and load by `alter` and runs the transient.
+//! The draws are [delvto] of nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and vth0, voff and toxe of
+//! special_nfet_01v8's own copy of its model card. Each draw is the read value minus the same
+//! parameter's nominal, read before any alter (pfet_01v8_hvt's nominal delvto is not zero). The nominal job runs on the same tt_mm deck with the
 //! kit's mismatch switch turned off, which is the tt circuit without a second model load.
 
 use super::stats;
@@ -12,6 +13,7 @@ use crate::cell::arc::Edge;
 use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
+use crate::kit::mismatch::MismatchKit;
 use crate::cell::stimulus::{self, Conditions, Sequence};
 use crate::run::{write_atomically, Context};
 use crate::spice::job::Job;
@@ -19,17 +21,20 @@ use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
 
-/// Models whose draw sits in [delvto]; special_nfet_01v8's sits in its model card and comes with
-/// the device layer.
+/// Models whose draw sits in [delvto].
 pub const DELVTO_MODELS: &[&str] = &["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"];
+
+/// special_nfet_01v8 draws into its model card; each instance gets its own copy of the card.
+pub const CARD_MODEL: &str = "sky130_fd_pr__special_nfet_01v8";
+pub const CARD_DRAWS: [&str; 3] = ["vth0", "voff", "toxe"];
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Sample {
     pub seed: u64,
     /// Delay of each measured output edge, in the library's time unit, in the arc's edge order.
     pub delays: Vec<f64>,
-    /// Each transistor's draw in volts, in netlist order.
-    pub draws_v: Vec<f64>,
+    /// Each draw (V, or m for toxe), in the order of `Samples::draw_names`.
+    pub draws: Vec<f64>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -40,23 +45,40 @@ pub struct Samples {
     pub load: f64,
     pub edges: Vec<Edge>,
     pub nominal_delays: Vec<f64>,
-    pub transistors: Vec<String>,
-    pub nominal_delvto_v: Vec<f64>,
+    /// Transistor and parameter of each draw, in netlist order ("X0 delvto", "X1 vth0", ...)
+    pub draw_names: Vec<String>,
+    /// The nominal value of each drawn parameter (V, or m for toxe)
+    pub nominal_reads: Vec<f64>,
     pub samples: Vec<Sample>,
 }
 
-/// The transistors whose draw is read, and the names ngspice gives their [delvto].
-pub fn delvto_reads(netlist: &Netlist) -> Result<(Vec<String>, Vec<String>)> {
+/// Every draw of the cell's transistors, named "X0 delvto", and the name ngspice gives it. A
+/// copy of special_nfet_01v8's card is named after the instance path and the bin the size falls in.
+pub fn draw_reads(netlist: &Netlist, mismatch: &MismatchKit) -> Result<Draws> {
     let mut names = Vec::new();
     let mut reads = Vec::new();
     for transistor in &netlist.transistors {
-        if !DELVTO_MODELS.contains(&transistor.model.as_str()) {
-            bail!("{}: transistor {} is a {}, whose draw is not read yet (it comes with the device layer)", netlist.cell, transistor.name, transistor.model);
+        if DELVTO_MODELS.contains(&transistor.model.as_str()) {
+            names.push(format!("{} delvto", transistor.name));
+            reads.push(format!("@{}[delvto]", netlist.instance_path(transistor)));
+        } else if transistor.model == CARD_MODEL {
+            let bin = mismatch.bin(&transistor.model, transistor.w_um, transistor.l_um).with_context(|| format!("{}: transistor {}", netlist.cell, transistor.name))?;
+            for parameter in CARD_DRAWS {
+                names.push(format!("{} {parameter}", transistor.name));
+                reads.push(format!("@xdut.{}:{}[{parameter}]", transistor.name.to_ascii_lowercase(), bin.model));
+            }
+        } else {
+            bail!("{}: transistor {} is a {}, whose draws Utsig does not know", netlist.cell, transistor.name, transistor.model);
         }
-        names.push(transistor.name.clone());
-        reads.push(format!("@{}[delvto]", netlist.instance_path(transistor)));
     }
-    Ok((names, reads))
+    Ok(Draws { names, reads })
+}
+
+/// The draws of a cell: names ("X0 delvto") and what ngspice calls them.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Draws {
+    pub names: Vec<String>,
+    pub reads: Vec<String>,
 }
 
 /// The jobs of a Monte Carlo point, with the arc's sequence and the transistors whose draws are
@@ -65,20 +87,20 @@ pub fn delvto_reads(netlist: &Netlist) -> Result<(Vec<String>, Vec<String>)> {
 pub fn jobs(
     kind: &CellKind,
     arc: &ArcSpec,
-    netlist: &Netlist,
+    draws: &Draws,
     sampled_deck: &[String],
     conditions: &Conditions,
     seed_base: u64,
     count: u64,
     slew: f64,
     load: f64,
-) -> Result<(Sequence, Vec<String>, Vec<Job>)> {
+) -> Result<(Sequence, Vec<Job>)> {
     let mut sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
     if sequences.len() != 1 {
         bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
     }
     let sequence = sequences.remove(0);
-    let (transistors, reads) = delvto_reads(netlist)?;
+    let reads = &draws.reads;
     let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
     let mut jobs = Vec::new();
     let mut nominal = stimulus::job(0, label("nominal"), sampled_deck, kind, &sequence, load, conditions);
@@ -92,7 +114,7 @@ pub fn jobs(
         job.reads = reads.clone();
         jobs.push(job);
     }
-    Ok((sequence, transistors, jobs))
+    Ok((sequence, jobs))
 }
 
 /// Run the nominal point and `count` samples of `arc` at (slew, load).
@@ -101,7 +123,7 @@ pub fn samples(
     pool: &Pool,
     kind: &CellKind,
     arc: &ArcSpec,
-    netlist: &Netlist,
+    draws: &Draws,
     sampled_deck: &[String],
     conditions: &Conditions,
     seed_base: u64,
@@ -109,7 +131,7 @@ pub fn samples(
     slew: f64,
     load: f64,
 ) -> Result<Samples> {
-    let (sequence, transistors, jobs) = jobs(kind, arc, netlist, sampled_deck, conditions, seed_base, count, slew, load)?;
+    let (sequence, jobs) = jobs(kind, arc, draws, sampled_deck, conditions, seed_base, count, slew, load)?;
     let sequence = &sequence;
     let answers = pool.run(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
     let mut answers = answers.into_iter();
@@ -122,7 +144,7 @@ pub fn samples(
             Ok((measured, values)) => found.push(Sample {
                 seed: jobs[index + 1].seed.unwrap(),
                 delays: measured.iter().map(|one| one.delay).collect(),
-                draws_v: values.iter().zip(&nominal.reads).map(|(value, nominal)| value - nominal).collect(),
+                draws: values.iter().zip(&nominal.reads).map(|(value, nominal)| value - nominal).collect(),
             }),
             Err(error) => errors.push(format!("{error:#}")),
         }
@@ -137,8 +159,8 @@ pub fn samples(
         load,
         edges: sequence.measured.iter().map(|output| output.edge).collect(),
         nominal_delays,
-        transistors,
-        nominal_delvto_v: nominal.reads,
+        draw_names: draws.names.clone(),
+        nominal_reads: nominal.reads,
         samples: found,
     })
 }
@@ -160,6 +182,7 @@ pub fn off_grid(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64)> {
 pub struct Point {
     pub kind: CellKind,
     pub netlist: Netlist,
+    pub draws: Draws,
     pub sampled_deck: Vec<String>,
     pub conditions: Conditions,
     pub slew: f64,
@@ -197,14 +220,16 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
     // Reference decks take the extracted netlist verbatim
     let sampled_deck = characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim)?;
     let conditions = characterise::conditions(&context.header, context.vdd);
-    Ok(Point { kind, netlist, sampled_deck, conditions, slew, load })
+    let mismatch = MismatchKit::read(&context.kit, &sampled_section)?;
+    let draws = draw_reads(&netlist, &mismatch)?;
+    Ok(Point { kind, netlist, draws, sampled_deck, conditions, slew, load })
 }
 
 /// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
 /// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
 pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
-    let Point { kind, netlist, sampled_deck, conditions, slew, load } = point(context, cell, slew, load)?;
-    let found = samples(&context.pool, &kind, &kind.arcs[0], &netlist, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
+    let Point { kind, draws, sampled_deck, conditions, slew, load, .. } = point(context, cell, slew, load)?;
+    let found = samples(&context.pool, &kind, &kind.arcs[0], &draws, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
     let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
     write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
     println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, seeds {}..{}", cell, found.arc, context.config.seed_base, context.config.seed_base + count - 1);

@@ -33,6 +33,10 @@ pub struct Job {
     /// Values read after the seed and before the setup's alters (device parameters such as
     /// `@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]`): a Monte Carlo sample's draws.
     pub reads: Vec<String>,
+    /// Vectors returned after the analysis (a DC sweep's currents, say), each at `vector_points`
+    /// (the points' indices; every point when empty).
+    pub vectors: Vec<String>,
+    pub vector_points: Vec<usize>,
 }
 
 impl Job {
@@ -55,13 +59,15 @@ pub fn hex(bytes: &[u8]) -> String {
     bytes.iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
-/// What a job measured: each crossing's time (s), each integral, each read value, and the number of
-/// points the analysis computed.
+/// What a job measured: each crossing's time (s), each integral, each read value, the vectors it
+/// asked for, and the number of points the analysis computed.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Outcome {
     pub crossings_s: Vec<f64>,
     pub integrals: Vec<f64>,
     pub reads: Vec<f64>,
+    /// Each of the job's `vectors` at its `vector_points`.
+    pub vectors: Vec<Vec<f64>>,
     pub points: u64,
 }
 

@@ -202,7 +202,7 @@ impl Pool {
         if job.mismatch_off {
             sweep.push("mismatch off".to_string());
         }
-        let measurement = serde_json::to_string(&(&job.crossings, &job.integrals, &job.reads)).expect("measurements serialise");
+        let measurement = serde_json::to_string(&(&job.crossings, &job.integrals, &job.reads, &job.vectors, &job.vector_points)).expect("measurements serialise");
         CacheKey {
             deck: job.deck.join("\n"),
             sweep,
@@ -368,6 +368,8 @@ mod tests {
             crossings: Vec::new(),
             integrals: Vec::new(),
             reads: Vec::new(),
+            vectors: Vec::new(),
+            vector_points: Vec::new(),
         }
     }
 
@@ -394,6 +396,8 @@ mod tests {
             ],
             integrals: vec![IntegralSpec { vector: "i(vdd)".into(), from_s: 1e-9, to_s: 3e-9 }],
             reads: vec!["@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]".into()],
+            vectors: Vec::new(),
+            vector_points: Vec::new(),
         }
     }
 
@@ -435,6 +439,8 @@ mod tests {
         change("crossing order", &|job| job.crossings.reverse());
         change("integral window", &|job| job.integrals[0].to_s = 3.5e-9);
         change("reads", &|job| job.reads.clear());
+        change("vectors", &|job| job.vectors.push("i(vd1)".into()));
+        change("vector points", &|job| job.vector_points.push(3));
         change("deck", &|job| job.deck[1] = "xdut a x vpwr vgnd sky130_fd_sc_hd__clkbuf_2".into());
         let base_hash = ours.key(&base).hash();
         let mut seen = vec![base_hash.clone()];

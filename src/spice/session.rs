@@ -484,9 +484,11 @@ impl Session {
         if counts.points == 0 {
             bail!("`{command}` computed no point; last output:\n{}", self.recent());
         }
-        // Every point but the one at t = 0 is an accepted step. Fewer steps mean the step
-        // callback did not run, so the rejected steps went uncounted.
-        if counts.steps + 1 < counts.points {
+        // Every point of a transient but the one at t = 0 is an accepted step. Fewer steps mean
+        // the step callback did not run, so the rejected steps went uncounted. A DC sweep has no
+        // time steps; its points alone are limited.
+        let transient = command.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case("tran"));
+        if transient && counts.steps + 1 < counts.points {
             bail!("`{command}` sent {} points but ngspice reported only {} time steps, so its rejected steps were not counted", counts.points, counts.steps);
         }
         Ok(counts)

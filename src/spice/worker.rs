@@ -137,7 +137,8 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
     let limits = RunLimits { points: job.point_limit, rejected: REJECTED_STEP_LIMIT };
     let counts = session.run_background(&job.analysis, limits).with_context(|| format!("running {}", job.label))?;
     session.note(&format!("job {}: {} points, {} steps, {} rejected: {}", job.id, counts.points, counts.steps, counts.rejected, job.label));
-    let time = session.vector("time").with_context(|| format!("after {}", job.label))?;
+    // A DC sweep has no time vector
+    let time = if job.crossings.is_empty() && job.integrals.is_empty() { Vec::new() } else { session.vector("time").with_context(|| format!("after {}", job.label))? };
     let mut vectors = std::collections::HashMap::new();
     let mut crossings_s = Vec::with_capacity(job.crossings.len());
     for spec in &job.crossings {
@@ -156,6 +157,46 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
         }
         integrals.push(measure::integral(&time, &vectors[&spec.vector], spec.from_s, spec.to_s).with_context(|| format!("{} in {}", spec.vector, job.label))?);
     }
+    let mut returned = Vec::with_capacity(job.vectors.len());
+    for name in &job.vectors {
+        let values = session.vector(name).with_context(|| format!("after {}", job.label))?;
+        returned.push(pick_points(&values, &job.vector_points).with_context(|| format!("{name} in {}", job.label))?);
+    }
     session.command("destroy all")?;
-    Ok(Outcome { crossings_s, integrals, reads, points: counts.points })
+    Ok(Outcome { crossings_s, integrals, reads, vectors: returned, points: counts.points })
+}
+
+/// The values at `points` (every value when empty); a point past the end or a non-finite value fails.
+pub fn pick_points(values: &[f64], points: &[usize]) -> Result<Vec<f64>> {
+    let picked: Vec<f64> = if points.is_empty() {
+        values.to_vec()
+    } else {
+        let mut picked = Vec::with_capacity(points.len());
+        for &point in points {
+            match values.get(point) {
+                Some(value) => picked.push(*value),
+                None => bail!("point {point} asked for, but the vector has {} points", values.len()),
+            }
+        }
+        picked
+    };
+    if let Some(at) = picked.iter().position(|value| !value.is_finite()) {
+        bail!("value {at} is not finite ({})", picked[at]);
+    }
+    Ok(picked)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::pick_points;
+
+    #[test]
+    fn points_of_a_vector() {
+        let values = [1.0, 2.0, 3.0, 4.0];
+        assert_eq!(pick_points(&values, &[]).unwrap(), values.to_vec());
+        assert_eq!(pick_points(&values, &[3, 0]).unwrap(), vec![4.0, 1.0]);
+        // One past the end, and a non-finite value
+        assert!(pick_points(&values, &[4]).unwrap_err().to_string().contains("has 4 points"));
+        assert!(pick_points(&[1.0, f64::NAN], &[1]).is_err());
+    }
 }

@@ -10,7 +10,7 @@ for line in sys.stdin:
     job = json.loads(line)
     if "die" in job["label"]:
         sys.exit(3)
-    reply = {"id": job["id"], "outcome": {"crossings_s": [float(job["id"])], "integrals": [], "reads": [float(os.getpid())], "points": 1},
+    reply = {"id": job["id"], "outcome": {"crossings_s": [float(job["id"])], "integrals": [], "reads": [float(os.getpid())], "vectors": [], "points": 1},
              "error": None, "loaded_deck": False}
     sys.stdout.write(json.dumps(reply) + "\n")
     sys.stdout.flush()
