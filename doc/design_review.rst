@@ -51,18 +51,24 @@ lands with.
        ngspice stops with "could not find a valid modelname" and the whole sweep fails.
      - serious
      - The device is swept only at the sizes the cells use, and lines are fitted on the continuous
-       models only.
-     - Open, lands with the device layer (spec:device-layer).
+       models only. The kit reader finds its bins and refuses a size outside them.
+     - Covered. ``special_nfet_01v8_bins`` (src/kit/mismatch.rs) asks for W 1 um and gets an error
+       that names both bins; ``plan_refuses_a_special_nfet_size_outside_its_bins``
+       (src/device/sweep.rs) does the same through the sweep's plan. The CI stage ``utsig
+       device`` sweeps all four devices.
    * - DR5
      - The [delvto] read is not the draw. special_nfet_01v8 reads 0 while its Id moves 5%, and
        pfet_01v8_hvt 0.64/0.15 has a nominal delvto of -12.5 mV.
      - serious
      - Draws are read values less the nominal read before any alter. special_nfet_01v8 draws come
        from its model card (vth0, voff, toxe). Perturbations set nominal +- k sigma.
-     - Partly. src/spice/worker.rs reads a sample's [delvto] after ``mc_source`` and before any
-       alter, less the tt nominal. ``seeds_repeat_differ_and_agree_with_a_second_simulation``
-       (tests/monte_carlo.rs) checks one draw against a second simulation and that a seed repeats.
-       Open: the model-card draws (spec:device-layer) and the perturbation
+     - Partly. A sample reads [delvto] of the continuous models and vth0, voff and toxe of
+       special_nfet_01v8's own card copy after ``mc_source`` and before any alter, less the nominal
+       read with the mismatch switch off, in the device sweep and in ``utsig mc``.
+       ``seeds_repeat_differ_and_agree_with_a_second_simulation`` (tests/monte_carlo.rs) checks one
+       draw against a second simulation and that a seed repeats; tests/device_draws.rs repeats a
+       seed on all four devices, and ``utsig check device-lut`` holds every nominal read to the kit
+       expression (pfet_01v8_hvt 0.64/0.15 reads -12.5 mV). Open: the perturbation
        (spec:sensitivity-sigma).
    * - DR6
      - One Pelgrom line cannot represent nfet_01v8. Its sigma(delvto) is 55.4, 32.2 and 20.4 mV at
@@ -70,7 +76,11 @@ lands with.
      - serious
      - sigma_i comes from the kit's own expression for each device size and is confirmed by device
        Monte Carlo at the cells' sizes. The line is only a summary.
-     - Open, lands with the device layer (spec:device-layer) and ``utsig check device-lut``.
+     - Covered. ``nfet_01v8_at_0p42_by_0p15`` (src/kit/mismatch.rs) gives 55.45 mV against the hand
+       working in its comment. ``utsig check device-lut`` holds each device's read-back draws,
+       pooled over its sizes, to the parsed law within three standard errors, and reports/device.md
+       lists the law against the read-back sigma at every size the cells use, with the line's
+       errors at the unseen sizes beside the table's.
    * - DR7
      - clock_inverter_long can slip past every check. sdfxtp_1 CLK->Q rise moves 8.3% at 0.5 fF
        but 1.1% at 163 fF, and a reference built through the same patched reader agrees with the
@@ -298,7 +308,72 @@ lands with.
      - Covered. ``binding_on_tiny_decks`` unloads five times straight after a run (it crashed 6 of 6
        tries without the wait) and ``failed_measurements_reload_without_a_crash``.
 
+Findings of the device layer
+----------------------------
+
+These rows come from building the device layer (issue 3) and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DV1
+     - The hand formula sigma(Id) = gm x sigma_Vt is 1.252 of the Monte Carlo for nfet_01v8 at
+       0.42/0.15 and 1.8 V, and 1.529 for special_nfet_01v8 at 0.36/0.15 (with its toxe term), past
+       the 1 +- 0.25 the check stated. A threshold shift also moves the mobility degradation, so
+       the slope of Id in the threshold draw is 1.33 gm (nfet_01v8) and 1.36 gm
+       (special_nfet_01v8), and Id moves as toxe^-1.67, not 1/toxe.
+     - ordinary
+     - None to the bound. Both stand in signoff/pending as ``miss:device-hand:...``. The table
+       carries the threshold equivalent sigma(Id)/|dId/dVth| beside sigma_Vt,eff, and the
+       sensitivity path must take the equivalent for special_nfet_01v8, since sigma_Vt,eff would
+       overstate it by the same 1.36.
+     - ``hand_calculation_and_its_listed_misses`` (src/check/device_lut.rs) and the CI stage ``utsig
+       check device-lut``, which fails on an unlisted miss and on a listed row that passes.
+   * - DV2
+     - sigma(Id)/Id interpolated between grid sizes missed the Monte Carlo at nfet_01v8 0.53/0.22 by
+       13.8% at 0.6 V and 11.3% at 0.9 V. Near threshold gm/Id follows the roll-off of the
+       threshold with L, which a bilinear form in 1/W and 1/L does not.
+     - ordinary
+     - sigma(Id)/Id is given at grid sizes only; the lookup refuses other sizes. sigma_Vt,eff and
+       the threshold equivalent, which follow the Pelgrom scaling, are interpolated and judged.
+     - ``last_interval_of_both_axes`` (src/device/lut.rs) and ``unseen_sizes_just_inside_and_past_the_bound``
+       (src/check/device_lut.rs).
+   * - DV3
+     - The bin ngspice takes depends on ``ngbehavior=hsa``. special_nfet_01v8 at W 0.39 um takes
+       model.0 with it and model.1 without it, and W 0.42 um finds no bin with it.
+     - ordinary
+     - Every run folder has the project's .spiceinit, and ``MismatchKit::bin`` follows the rule
+       seen under hsa (lower edge in, upper edge out). A read of a card copy names its bin, so a
+       wrong bin fails the read.
+     - ``special_nfet_01v8_bins`` (src/kit/mismatch.rs) and tests/device_draws.rs.
+   * - DV4
+     - nfet_01v8, pfet_01v8 and pfet_01v8_hvt have no bin below W 0.42 um, so a grid from W 0.36 um
+       stops ngspice with "could not find a valid modelname".
+     - minor
+     - The grid starts at W 0.42 um, the smallest width of their bins and of the cells' devices.
+     - ``continuous_bins_of_the_kit`` (src/kit/mismatch.rs).
+   * - DV5
+     - A DC sweep failed every job, because the binding took a sweep with no time steps for a run
+       whose rejected steps went uncounted.
+     - serious
+     - The step count is checked on transients only; a DC sweep is limited by its points.
+     - ``binding_on_tiny_decks`` (tests/binding.rs) runs a DC sweep, checks its currents by hand
+       and its point limit.
+   * - DV6
+     - The paired estimate at the least sample count it takes (draws + 3) can fail in its
+       bootstrap, when a resample holds too few distinct samples for the fit.
+     - minor
+     - None needed at 200 samples; the failure is a clear error, never a value.
+     - ``least_samples_for_the_draws`` (src/device/stats.rs).
+
 SR1 evidence: GATE hold of dlclkp_1
+-----------------------------------
 -----------------------------------
 
 On a clock gate, a GATE that falls just too soon lets GCLK rise and then cuts it. The latch loses

@@ -201,3 +201,179 @@ pub fn command(config_path: &Path) -> Result<()> {
     let config = crate::config::load(config_path)?;
     check(&config.build.join("device").join("lut.json"), &config.root.join("signoff").join("pending"))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::lut::{Entry, Lut};
+    use crate::device::stats::Estimate;
+    use crate::device::sweep::Role;
+    use crate::device::table::{DrawCheck, SweepFigures, UsedSize};
+
+    const NFET: &str = "sky130_fd_pr__nfet_01v8";
+    const GM: f64 = 1e-4;
+    const KIT: f64 = 0.01;
+
+    /// g = sigma_Vt,eff sqrt(W L) = 10 mV um at every grid size, so the table interpolates exactly.
+    fn sigma_at(w: f64, l: f64) -> f64 {
+        0.01 / (w * l).sqrt()
+    }
+
+    fn entry(w: f64, l: f64, sigma_vt: f64, plain_ratio: f64) -> Entry {
+        let paired = sigma_vt * GM;
+        let plain = plain_ratio * GM * KIT;
+        Entry {
+            device: NFET.into(),
+            w_um: w,
+            l_um: l,
+            vgs_v: 1.8,
+            id_a: 1e-5,
+            gm_s: GM,
+            sigma_id: Estimate { plain, plain_low: 0.9 * plain, plain_high: 1.1 * plain, paired, paired_low: 0.99 * paired, paired_high: 1.01 * paired, slopes: vec![-GM], surrogate_law: paired, surrogate_sample: paired, residual: 0.0 },
+            slopes_names: vec!["delvto".into()],
+        }
+    }
+
+    fn draw(w: f64, l: f64, sample: f64, read_nominal: f64) -> DrawCheck {
+        DrawCheck { device: NFET.into(), w_um: w, l_um: l, role: Role::Grid, parameter: "delvto".into(), kit_nominal: 0.0, read_nominal, kit_sigma: KIT, samples: 200, sample_sigma: sample, low: 0.9 * sample, high: 1.1 * sample }
+    }
+
+    /// A 2 x 2 grid, one unseen size off by `unseen_error`, draws at `draw_ratio` of the kit, and a
+    /// hand ratio of `hand` at W 1 L 0.5.
+    fn table(unseen_error: f64, draw_ratio: f64, hand: f64) -> DeviceTable {
+        let mut grid = Vec::new();
+        let mut draws = Vec::new();
+        for (w, l) in [(1.0, 0.5), (2.0, 0.5), (1.0, 1.0), (2.0, 1.0)] {
+            let ratio = if (w, l) == (1.0, 0.5) { hand } else { 1.0 };
+            grid.push(entry(w, l, sigma_at(w, l), ratio));
+            draws.push(draw(w, l, draw_ratio * KIT, 0.0));
+        }
+        let (w, l) = (1.5, 0.7);
+        let unseen = vec![entry(w, l, sigma_at(w, l) / (1.0 + unseen_error), 1.0)];
+        DeviceTable {
+            stamp: "s".into(),
+            corner: "tt".into(),
+            samples: 200,
+            first_seed: 1,
+            last_seed: 200,
+            lut: Lut { devices: vec![NFET.into()], vgs_v: vec![1.8], grid, unseen },
+            used: vec![UsedSize { device: NFET.into(), w_um: 1.0, l_um: 0.5, count: 3, cells: vec!["c".into()] }],
+            draws,
+            fits: Vec::new(),
+            figures: SweepFigures::default(),
+        }
+    }
+
+    fn misses(table: &DeviceTable, listed: &[&str]) -> Vec<String> {
+        let listed: Vec<String> = listed.iter().map(|device| device.to_string()).collect();
+        judge(table, &listed).unwrap().misses
+    }
+
+    #[test]
+    fn a_good_table_passes() {
+        let verdict = judge(&table(0.0, 1.0, 1.0), &[]).unwrap();
+        assert!(verdict.misses.is_empty() && verdict.listed.is_empty(), "{:?}", verdict.misses);
+    }
+
+    #[test]
+    fn unseen_sizes_just_inside_and_past_the_bound() {
+        // The table reads 1 + error of the Monte Carlo there, for both quantities
+        for error in [0.0999, -0.0999] {
+            assert!(misses(&table(error, 1.0, 1.0), &[]).is_empty(), "{error}");
+        }
+        for error in [0.1001, -0.1001] {
+            let found = misses(&table(error, 1.0, 1.0), &[]);
+            assert_eq!(found.len(), 2, "{error}: {found:?}");
+            assert!(found[0].contains("sigma_Vt,eff") && found[1].contains("threshold equivalent"), "{found:?}");
+        }
+    }
+
+    #[test]
+    fn pooled_draws_within_three_standard_errors() {
+        // Four sizes of 200 samples: 796 degrees of freedom
+        let three = 3.0 / (2.0 * 796.0_f64).sqrt();
+        for ratio in [1.0 + 0.99 * three, 1.0 - 0.99 * three] {
+            assert!(misses(&table(0.0, ratio, 1.0), &[]).is_empty(), "{ratio}");
+        }
+        for ratio in [1.0 + 1.01 * three, 1.0 - 1.01 * three] {
+            let found = misses(&table(0.0, ratio, 1.0), &[]);
+            assert!(found.len() == 1 && found[0].contains("pooled"), "{ratio}: {found:?}");
+        }
+    }
+
+    #[test]
+    fn nominal_reads_against_the_kit() {
+        let mut good = table(0.0, 1.0, 1.0);
+        good.draws[2].read_nominal = 0.9e-6 * KIT;
+        assert!(misses(&good, &[]).is_empty());
+        let mut bad = table(0.0, 1.0, 1.0);
+        bad.draws[2].read_nominal = -1.1e-6 * KIT;
+        let found = misses(&bad, &[]);
+        assert!(found.len() == 1 && found[0].contains("nominal"), "{found:?}");
+    }
+
+    #[test]
+    fn hand_calculation_and_its_listed_misses() {
+        for ratio in [1.249, 0.751] {
+            assert!(misses(&table(0.0, 1.0, ratio), &[]).is_empty(), "{ratio}");
+        }
+        for ratio in [1.251, 0.749] {
+            let found = misses(&table(0.0, 1.0, ratio), &[]);
+            assert!(found.len() == 1 && found[0].contains("does not list it"), "{ratio}: {found:?}");
+
+            // Listed, it passes and is reported
+            let verdict = judge(&table(0.0, 1.0, ratio), &[NFET.to_string()]).unwrap();
+            assert!(verdict.misses.is_empty() && verdict.listed.len() == 1, "{ratio}: {verdict:?}");
+        }
+
+        // A listed device that passes, or that the table lacks, fails
+        let found = misses(&table(0.0, 1.0, 1.0), &[NFET]);
+        assert!(found.len() == 1 && found[0].contains("remove the row"), "{found:?}");
+        let found = misses(&table(0.0, 1.0, 1.0), &["sky130_fd_pr__nokit_fet"]);
+        assert!(found.len() == 1 && found[0].contains("no such device"), "{found:?}");
+        assert_eq!(listed_hand_misses("# a comment\nmiss:device-hand:a  misses by 3%\nspec:x  not built yet: y\n"), vec!["a".to_string()]);
+    }
+
+    #[test]
+    fn the_hand_size_is_the_most_used_in_either_order() {
+        let mut found = table(0.0, 1.0, 1.0);
+        let few = UsedSize { device: NFET.into(), w_um: 2.0, l_um: 1.0, count: 2, cells: vec!["c".into()] };
+        let many = UsedSize { device: NFET.into(), w_um: 1.0, l_um: 1.0, count: 5, cells: vec!["c".into()] };
+        found.used = vec![few.clone(), many.clone()];
+        assert_eq!(hand_size(&found, NFET), Some((1.0, 1.0)));
+        found.used = vec![many, few];
+        assert_eq!(hand_size(&found, NFET), Some((1.0, 1.0)));
+
+        // No cell uses the device: the first grid size
+        found.used.clear();
+        assert_eq!(hand_size(&found, NFET), Some((1.0, 0.5)));
+    }
+
+    #[test]
+    fn hand_value_by_hand() {
+        // gm 1e-4 S x 10 mV = 1 uA
+        let found = table(0.0, 1.0, 1.0);
+        assert!((hand_sigma(&found, NFET, 1.0, 0.5, GM, 1e-5).unwrap() - 1e-6).abs() < 1e-15);
+        assert!(hand_sigma(&found, NFET, 3.0, 0.5, GM, 1e-5).is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_input_fails() {
+        let folder = std::env::temp_dir().join(format!("utsig-device-lut-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (lut, pending) = (folder.join("lut.json"), folder.join("pending"));
+        std::fs::write(&pending, "").unwrap();
+        assert!(check(&lut, &pending).unwrap_err().to_string().contains("cannot read the device table"));
+        std::fs::write(&lut, "{\"stamp\": ").unwrap();
+        assert!(format!("{:#}", check(&lut, &pending).unwrap_err()).contains("is not a device table"));
+        crate::device::table::write(&table(0.0, 1.0, 1.0), &lut).unwrap();
+        check(&lut, &pending).unwrap();
+        assert!(check(&lut, &folder.join("no-pending")).unwrap_err().to_string().contains("cannot read the pending list"));
+
+        // A table with no unseen size cannot be judged
+        let mut bare = table(0.0, 1.0, 1.0);
+        bare.lut.unseen.clear();
+        assert!(judge(&bare, &[]).is_err());
+        std::fs::remove_dir_all(&folder).ok();
+    }
+}

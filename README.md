@@ -17,11 +17,12 @@ architecture; its reviews and what covers each finding are in doc/design_review.
 | part | state |
 |---|---|
 | ngspice binding, workers, cache, Monte Carlo samples | built (src/spice, src/cache.rs, src/mc) |
-| kit reading: Liberty header, index grids, LEF size, model files | built (src/kit) |
+| kit reading: Liberty header, index grids, LEF size, model files, mismatch laws | built (src/kit) |
+| device layer: Id Monte Carlo of nfet_01v8, pfet_01v8, pfet_01v8_hvt and special_nfet_01v8, sigma table, Pelgrom lines | built (src/device), reports/device.md |
 | sky130_fd_sc_hd__clkbuf_4: A->X combinational positive_unate | nominal delay and transition tables at tt, pin capacitance |
 | sky130_fd_sc_hd__dfrtp_2: CLK->Q rising_edge non_unate, RESET_B->Q clear positive_unate | nominal tables at tt, pin capacitance, ff group with clear; constraints not yet |
 | slew limits | max_transition on every pin, default_max_transition, max_capacitance lowered to where our own transition table reaches max_transition |
-| the other five cells, device layer, sensitivity sigma, LVF, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
+| the other five cells, sensitivity sigma, LVF, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
 is lib/tt/, and reports/tt-first-cells.md gives its kit-table errors and run figures.
@@ -52,13 +53,49 @@ model files' stamps and a stamp of the worker's own sources (taken by build.rs),
 worker or crossing search changed measures again instead of being served the old results.
 Numbers come back from the cache bit for bit.
 
+## Device layer
+
+`utsig device` (and `utsig run`, first, when build/device/lut.json is missing or stale) sweeps
+the drain current of single transistors at |Vds| = 1.8 V over the |Vgs| values of utsig.toml's
+[device] table. nfet_01v8, pfet_01v8 and pfet_01v8_hvt are swept on its W x L grid, which must
+hold every size the listed cells use, and at its unseen sizes. special_nfet_01v8 exists only in
+its two bins, so it is swept at the cells' own sizes. Every size is one instance of
+decks/device_iv.sp with its own drain source, so one DC sweep gives every current. A sample is
+`setseed`, `mc_source`, a read of each instance's draws, and a coarse sweep; the nominal job runs
+a fine sweep (5 mV) with the mismatch switch off, and gm is its central difference.
+
+Each draw's law comes from the model files that `.lib ... tt_mm` reads (src/kit/mismatch.rs):
+the delvto expression of the three continuous models, with nfet_01v8's W and L factors, and the
+vth0, voff and toxe of special_nfet_01v8's bin. The draws read back are the instance's [delvto],
+or the values of the instance's own copy of the model card
+(`@xdut.x1:sky130_fd_pr__special_nfet_01v8__model.1[vth0]`), less the nominal read with the
+mismatch switch off.
+
+build/device/lut.json holds, per device, size and |Vgs|, sigma(Id) as a paired estimate (the
+sigma of a linear surrogate in the draws under the kit's law, plus the Monte Carlo's difference
+from the surrogate over the same samples) with its bootstrap interval, the plain sigma with its
+chi-square interval, sigma(Id)/Id, sigma_Vt,eff = sigma(Id)/gm and the threshold equivalent
+sigma(Id)/|dId/dVth|. `Lut::lookup` interpolates sigma_Vt,eff and the equivalent between grid
+sizes (the value times sqrt(W L), bilinear in 1/W and 1/L) and refuses sizes outside the grid;
+sigma(Id)/Id is given at grid sizes only. The file also holds the Pelgrom line A/sqrt(W L) + B of
+each continuous device and |Vgs|, which is a summary: nfet_01v8's law does not follow a line.
+
+`utsig check device-lut` judges the written table: at every unseen size the interpolated values
+against the Monte Carlo there (10%), the read-back draws of each device pooled over its sizes
+against the kit's law (three standard errors), every nominal read against the kit expression,
+and at one size per device sigma(Id) against the hand formula gm x sigma_Vt (1 +- 0.25). The hand
+formula misses for nfet_01v8 and special_nfet_01v8, and both stand in signoff/pending as listed
+misses (`miss:device-hand:...`); the check fails on a miss that is not listed and on a listed row
+that no longer misses. `utsig report --device --run "..."` writes reports/device.md.
+
 Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Monte Carlo of the
 cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig check
 side-states` (every written table of an arc with several side states is, point by point, the
 slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report --run "..."` (the
 short report from build/), `utsig worker` (internal).
 
-Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build). `jobs` and
+Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, and the
+[device] table: cells, samples, vgs, widths, lengths, unseen). `jobs` and
 `--jobs` take 0 (one worker per core) up to 4 times the cores. A cell that Utsig has no
 description of is refused before anything runs.
 
@@ -75,7 +112,8 @@ The test command, which .ci/run calls after installing what it uses:
 
     bash tests/ci.sh
 
-It runs the unit and integration tests, `utsig run` from an empty cache and again (which must
+It runs the unit and integration tests, `utsig device` from an empty cache and `utsig check
+device-lut`, `utsig run` from an empty cache and again (which must
 run no ngspice), `utsig check side-states`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
 run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
 signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
@@ -88,8 +126,8 @@ ngspice (logic, liberty, arcs, reference), and plants each [[fault]] of signoff/
 copy of the project, where a test or check must catch it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: what fails is only what
 signoff/pending lists (the five cells not characterised yet); that file also lists every part,
-check and fault of the specification not built yet and the benchmark bound not met, and no
-release is made while it holds a row. tests/pending.rs fails if an accuracy check stands there,
+check and fault of the specification not built yet, the benchmark bound not met and the
+listed misses of our own cases, and no release is made while it holds a row. tests/pending.rs fails if an accuracy check stands there,
 except one of ours whose command does not exist yet (src/check/accuracy.rs lists them).
 
 ## Reading the library in a flow
@@ -128,14 +166,16 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
 ## Layout
 
     src/spice/   binding (ffi.rs, session.rs), worker.rs, pool.rs, job.rs, measure.rs, deck.rs
-    src/kit/     paths.rs, header.rs (Liberty header and index grids), lef.rs
+    src/kit/     paths.rs, header.rs (Liberty header and index grids), lef.rs, mismatch.rs (laws)
+    src/device/  sweep.rs, stats.rs (paired estimate), lut.rs, fit.rs, table.rs, report.rs
     src/cell/    kinds.rs (cell descriptions), stimulus.rs, characterise.rs, grid.rs (added points),
                  netlist.rs (the characteriser's reader), arc.rs and model.rs (Liberty's names)
     src/mc/      sample.rs (seeded samples and read-back draws), stats.rs
     src/write/   liberty.rs
     decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending
     lib/         committed Liberty sample    reports/  short reports, each naming its run
-    src/check/   side_states.rs (the own check), accuracy.rs (the accuracy checks and their commands)
+    src/check/   side_states.rs, device_lut.rs (own checks), accuracy.rs (the accuracy checks and
+                 their commands, and the listed misses)
     benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck
     doc/         design_review.rst (every failing case of the reviews, its fix and its cover)
     tests/       integration tests, cases/ (inputs Utsig wrote), fixtures/ (files from elsewhere),
