@@ -138,7 +138,8 @@ pub fn text(table: &DeviceTable, listed: &[String], run: &str) -> Result<String>
          The read-back draws of each device, pooled over its sizes, must be within {POOLED_STANDARD_ERRORS} standard errors of the kit's law.\n"
     );
     let _ = writeln!(out, "```");
-    for line in &verdict.lines {
+    let first = verdict.lines.iter().position(|line| line.starts_with("draws against the kit")).context("the check printed no draws table")?;
+    for line in &verdict.lines[first..] {
         let _ = writeln!(out, "{line}");
     }
     let _ = writeln!(out, "```\n");
