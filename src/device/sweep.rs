@@ -768,4 +768,34 @@ mod tests {
         assert!(message.contains("device sweep sample 0 (seed 700): 3 vectors came back for 3 sizes"), "{message}");
     }
 
+    #[test]
+    #[ignore = "listed miss: collect zips the answers with the jobs, so a missing answer drops its sample without an error"]
+    fn collect_fails_on_fewer_answers_than_jobs() {
+        let mut short = case();
+        short.answers.pop();
+        let result = run_case(short);
+        assert!(result.is_err(), "a sweep with one answer missing came back as {:?} samples", result.map(|measured| measured.samples.len()));
+    }
+
+    #[test]
+    #[ignore = "listed miss: collect indexes the sweep vector before it counts the vectors, so a reply without vectors panics"]
+    fn collect_fails_without_vectors_in_a_reply() {
+        for index in [0, 1] {
+            let mut empty = case();
+            answer(&mut empty, index).vectors.clear();
+            let result = std::panic::catch_unwind(|| run_case(empty).map(|_| ()));
+            assert!(matches!(result, Ok(Err(_))), "a reply without vectors (answer {index}) did not give an error");
+        }
+    }
+
+    #[test]
+    #[ignore = "listed miss: collect never compares a current's length with the sweep's, so a short sample row passes and a short nominal row panics"]
+    fn collect_fails_on_a_current_with_points_missing() {
+        for (index, point) in [(0, 5), (1, 1)] {
+            let mut short = case();
+            answer(&mut short, index).vectors[1].remove(point);
+            let result = std::panic::catch_unwind(|| run_case(short).map(|_| ()));
+            assert!(matches!(result, Ok(Err(_))), "a current with a point missing (answer {index}) did not give an error");
+        }
+    }
 }
