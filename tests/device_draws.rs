@@ -127,7 +127,7 @@ fn nominal_fine_sweep_agrees_with_a_coarse_run() {
     jobs[1].seed = None;
     jobs[1].mismatch_off = true;
     let answers: Vec<_> = bench.pool.run("coarse", &jobs).into_iter().map(|answer| answer.unwrap()).collect();
-    let nominal = sweep::collect(&bench.sizes, &VGS, &jobs[..1], answers[..1].to_vec().into_iter().map(Ok).collect()).unwrap();
+    let nominal = sweep::collect(&bench.sizes, &VGS, &jobs[..1], answers[..1].iter().cloned().map(Ok).collect()).unwrap();
 
     let nfet = bench.sizes.iter().position(|size| size.device == NFET && size.w_um == 0.42).unwrap();
     let coarse = answers[1].vectors[nfet + 1][VGS.len() - 1].abs();
