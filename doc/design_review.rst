@@ -371,6 +371,15 @@ These rows come from building the device layer (issue 3) and its runs.
      - minor
      - None needed at 200 samples; the failure is a clear error, never a value.
      - ``least_samples_for_the_draws`` (src/device/stats.rs).
+   * - DV7
+     - The sweep's reader of the workers' answers dropped a sample when an answer was missing,
+       crashed on a reply with no vectors, and took a current with points missing.
+     - serious
+     - It fails unless there is one answer a job, one current a size and one point of each current
+       a point of the sweep, naming what is short.
+     - ``collect_fails_on_fewer_answers_than_jobs``, ``collect_fails_without_vectors_in_a_reply``
+       and ``collect_fails_on_a_current_with_points_missing`` (src/device/sweep.rs), written before
+       the fix and failing on the code they found.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------

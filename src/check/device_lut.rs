@@ -8,6 +8,7 @@
 //! - at one size a device, sigma(Id) against the hand formula gm x sigma_Vt. A device whose hand
 //!   calculation misses stands in signoff/pending as `miss:device-hand:DEVICE`; an unlisted miss,
 //!   or a listed device that no longer misses, fails.
+//!
 //! The Pelgrom lines' errors at the unseen points are printed; the lines are a summary and feed
 //! nothing.
 
@@ -35,6 +36,11 @@ pub const HAND_BOUND: f64 = 0.25;
 
 /// ngspice's nominal read must equal the kit expression to a millionth of the draw's sigma.
 pub const NOMINAL_SHARE: f64 = 1e-6;
+
+/// |value| <= bound; a NaN is never within.
+fn within(value: f64, bound: f64) -> bool {
+    value.abs() <= bound
+}
 
 #[derive(Debug, Default)]
 pub struct Verdict {
@@ -105,7 +111,7 @@ pub fn judge(table: &DeviceTable, listed: &[String]) -> Result<Verdict> {
             line.map(|error| format!("{:.1}", 100.0 * error)).unwrap_or_else(|| "-".into())
         ));
         for (what, error) in [("sigma_Vt,eff", error_eff), ("threshold equivalent", error_equivalent)] {
-            if !(error.abs() <= UNSEEN_BOUND) {
+            if !within(error, UNSEEN_BOUND) {
                 verdict.misses.push(format!("{} W {} L {} Vgs {} V: the table's {what} is {:+.2}% from the Monte Carlo there (bound {:.0}%)", entry.device, entry.w_um, entry.l_um, entry.vgs_v, 100.0 * error, 100.0 * UNSEEN_BOUND));
             }
         }
@@ -125,7 +131,7 @@ pub fn judge(table: &DeviceTable, listed: &[String]) -> Result<Verdict> {
         let rows: Vec<_> = table.draws.iter().filter(|draw| &draw.device == device && &draw.parameter == parameter).collect();
         let (mut sum, mut freedom) = (0.0, 0.0);
         for row in &rows {
-            if !(row.kit_sigma > 0.0) || row.samples < 2 {
+            if !row.kit_sigma.is_finite() || row.kit_sigma <= 0.0 || row.samples < 2 {
                 bail!("{device} W {} L {} {parameter}: a kit sigma of {} over {} samples cannot be judged", row.w_um, row.l_um, row.kit_sigma, row.samples);
             }
             let dof = (row.samples - 1) as f64;
@@ -135,14 +141,14 @@ pub fn judge(table: &DeviceTable, listed: &[String]) -> Result<Verdict> {
         let pooled = (sum / freedom).sqrt();
         let standard_error = 1.0 / (2.0 * freedom).sqrt();
         verdict.lines.push(format!("{:<32} {:<7} {:>6} {:>10.4} {:>10.4} {:>8}", device, parameter, rows.len(), pooled, POOLED_STANDARD_ERRORS * standard_error, rows[0].samples));
-        if !((pooled - 1.0).abs() <= POOLED_STANDARD_ERRORS * standard_error) {
+        if !within(pooled - 1.0, POOLED_STANDARD_ERRORS * standard_error) {
             verdict.misses.push(format!("{device} {parameter}: the pooled read-back draws are {pooled:.4} of the kit's sigma, past 1 +- {:.4} (three standard errors)", POOLED_STANDARD_ERRORS * standard_error));
         }
     }
 
     // Nominal reads against the kit expression
     for draw in &table.draws {
-        if !((draw.read_nominal - draw.kit_nominal).abs() <= NOMINAL_SHARE * draw.kit_sigma) {
+        if !within(draw.read_nominal - draw.kit_nominal, NOMINAL_SHARE * draw.kit_sigma) {
             verdict.misses.push(format!("{} W {} L {} {}: ngspice's nominal {:e} is not the kit expression's {:e}", draw.device, draw.w_um, draw.l_um, draw.parameter, draw.read_nominal, draw.kit_nominal));
         }
     }
@@ -158,7 +164,7 @@ pub fn judge(table: &DeviceTable, listed: &[String]) -> Result<Verdict> {
         let hand = hand_sigma(table, device, w, l, entry.gm_s, entry.id_a)?;
         let ratio = entry.sigma_id.plain / hand;
         verdict.lines.push(format!("{:<32} {:>6} {:>6} {:>5} {:>12.4} {:>12.4} {:>12.2} {:>8.3}", device, w, l, top, 1e6 * entry.sigma_id.plain, 1e6 * hand, 1e6 * entry.gm_s, ratio));
-        let missed = !((ratio - 1.0).abs() <= HAND_BOUND);
+        let missed = !within(ratio - 1.0, HAND_BOUND);
         let is_listed = listed.contains(device);
         if missed && !is_listed {
             verdict.misses.push(format!("{device} W {w} L {l}: sigma(Id) from the Monte Carlo is {ratio:.3} of the hand value gm x sigma_Vt (bound 1 +- {HAND_BOUND}), and signoff/pending does not list it"));

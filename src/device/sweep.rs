@@ -229,7 +229,8 @@ pub fn jobs(deck: &[String], sizes: &[Size], vgs: &[f64], vdd: f64, samples: u64
     };
 
     // Samples: the Vgs values alone
-    let step = if vgs.len() > 1 { vgs[1] - vgs[0] } else { 1.0 };
+    // Rounded to the microvolt, so the deck reads 0.3 and not 0.30000000000000004
+    let step = if vgs.len() > 1 { ((vgs[1] - vgs[0]) * 1e6).round() / 1e6 } else { 1.0 };
     let sampled = format!("dc vg {} {} {}", vgs[0], vgs[vgs.len() - 1], step);
     let mut jobs = vec![base.clone()];
     for index in 0..samples {
@@ -272,11 +273,12 @@ pub struct SampleRow {
 /// |Id| of every size at each returned point; the sign must be the device's (a pfet's drain
 /// current flows into vd<k>, an nfet's out of it), else the bench is wired wrong.
 fn currents(outcome: &Outcome, sizes: &[Size], label: &str) -> Result<Vec<Vec<f64>>> {
-    if outcome.vectors.len() != sizes.len() + 1 {
-        bail!("{label}: {} vectors came back for {} sizes", outcome.vectors.len(), sizes.len());
-    }
+    let points = outcome.vectors[0].len();
     let mut found = Vec::with_capacity(sizes.len());
     for (size, values) in sizes.iter().zip(&outcome.vectors[1..]) {
+        if values.len() != points {
+            bail!("{label}: {} W {} L {} came back with {} points of a {points}-point sweep", size.device, size.w_um, size.l_um, values.len());
+        }
         let sign = if is_pfet(&size.device) { 1.0 } else { -1.0 };
         if let Some(bad) = values.iter().find(|value| sign * **value <= 0.0) {
             bail!("{label}: {} W {} L {} has a drain current of {bad} A, of the wrong sign", size.device, size.w_um, size.l_um);
@@ -301,7 +303,12 @@ fn split_reads(values: &[f64], sizes: &[Size]) -> Result<Vec<Vec<f64>>> {
     Ok(found)
 }
 
-fn check_sweep(values: &[f64], expected: &[f64], label: &str) -> Result<()> {
+/// The reply's sweep vector must be the expected Vgs, and one current must follow it per size.
+fn check_sweep(outcome: &Outcome, sizes: &[Size], expected: &[f64], label: &str) -> Result<()> {
+    if outcome.vectors.len() != sizes.len() + 1 {
+        bail!("{label}: {} vectors came back for {} sizes and the sweep", outcome.vectors.len(), sizes.len());
+    }
+    let values = &outcome.vectors[0];
     if values.len() != expected.len() || values.iter().zip(expected).any(|(a, b)| (a - b).abs() > 1e-9) {
         bail!("{label}: the DC sweep ran at {values:?} V, not at {expected:?} V");
     }
@@ -311,6 +318,9 @@ fn check_sweep(values: &[f64], expected: &[f64], label: &str) -> Result<()> {
 /// Turn the jobs' outcomes into the measured currents and draws; any failed job fails the whole
 /// sweep, and none is replaced.
 pub fn collect(sizes: &[Size], vgs: &[f64], jobs: &[Job], answers: Vec<Result<Outcome, String>>) -> Result<Measured> {
+    if answers.len() != jobs.len() || jobs.is_empty() {
+        bail!("{} answers came back for {} device jobs", answers.len(), jobs.len());
+    }
     let mut answers = answers.into_iter();
     let nominal = answers.next().context("no nominal answer")?.map_err(|error| anyhow!(error)).context("the nominal device sweep failed")?;
 
@@ -320,7 +330,7 @@ pub fn collect(sizes: &[Size], vgs: &[f64], jobs: &[Job], answers: Vec<Result<Ou
         let at = fine_index(value)? as f64 * GM_STEP_V;
         fine.extend([at - GM_STEP_V, at, at + GM_STEP_V]);
     }
-    check_sweep(&nominal.vectors[0], &fine, "nominal")?;
+    check_sweep(&nominal, sizes, &fine, "nominal")?;
     let three = currents(&nominal, sizes, "nominal")?;
     let id_a: Vec<Vec<f64>> = three.iter().map(|row| row.chunks(3).map(|c| c[1]).collect()).collect();
     let gm_s: Vec<Vec<f64>> = three.iter().map(|row| row.chunks(3).map(|c| (c[2] - c[0]) / (2.0 * GM_STEP_V)).collect()).collect();
@@ -334,7 +344,7 @@ pub fn collect(sizes: &[Size], vgs: &[f64], jobs: &[Job], answers: Vec<Result<Ou
     let mut errors = Vec::new();
     for (job, answer) in jobs[1..].iter().zip(answers) {
         let row = answer.map_err(|error| anyhow!(error)).and_then(|outcome| {
-            check_sweep(&outcome.vectors[0], vgs, &job.label)?;
+            check_sweep(&outcome, sizes, vgs, &job.label)?;
             let id_a = currents(&outcome, sizes, &job.label)?;
             let reads = split_reads(&outcome.reads, sizes).with_context(|| job.label.clone())?;
             let draws = reads.iter().zip(&nominal_reads).map(|(read, base)| read.iter().zip(base).map(|(value, nominal)| value - nominal).collect()).collect();
@@ -733,7 +743,7 @@ mod tests {
 
         let mut none = case();
         none.answers.clear();
-        assert!(error(run_case(none)).contains("no nominal answer"));
+        assert!(error(run_case(none)).contains("0 answers came back for 3 device jobs"));
     }
 
     #[test]
@@ -769,7 +779,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: collect zips the answers with the jobs, so a missing answer drops its sample without an error"]
     fn collect_fails_on_fewer_answers_than_jobs() {
         let mut short = case();
         short.answers.pop();
@@ -778,7 +787,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: collect indexes the sweep vector before it counts the vectors, so a reply without vectors panics"]
     fn collect_fails_without_vectors_in_a_reply() {
         for index in [0, 1] {
             let mut empty = case();
@@ -789,7 +797,6 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "listed miss: collect never compares a current's length with the sweep's, so a short sample row passes and a short nominal row panics"]
     fn collect_fails_on_a_current_with_points_missing() {
         for (index, point) in [(0, 5), (1, 1)] {
             let mut short = case();

@@ -86,7 +86,9 @@ against the kit's law (three standard errors), every nominal read against the ki
 and at one size per device sigma(Id) against the hand formula gm x sigma_Vt (1 +- 0.25). The hand
 formula misses for nfet_01v8 and special_nfet_01v8, and both stand in signoff/pending as listed
 misses (`miss:device-hand:...`); the check fails on a miss that is not listed and on a listed row
-that no longer misses. `utsig report --device --run "..."` writes reports/device.md.
+that no longer misses. `utsig report --device --run "..."` writes reports/device.md. tests/device_draws.rs runs the sweep
+on four sizes through two workers and shows that draws repeat by seed and that ngspice's nominal
+reads equal the kit expressions.
 
 Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Monte Carlo of the
 cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig check
