@@ -8,7 +8,6 @@ use crate::kit::mismatch::{Law, MismatchKit};
 use crate::mc::stats;
 use crate::spice::deck;
 use crate::spice::job::{Job, Outcome};
-use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -359,13 +358,6 @@ pub fn collect(sizes: &[Size], vgs: &[f64], jobs: &[Job], answers: Vec<Result<Ou
         bail!("{} of {} device samples failed; none is replaced:\n{}", errors.len(), jobs.len() - 1, errors.join("\n"));
     }
     Ok(Measured { sizes: sizes.to_vec(), vgs_v: vgs.to_vec(), id_a, gm_s, nominal_reads, samples })
-}
-
-/// Run the sweep through the pool.
-pub fn run(pool: &Pool, deck: &[String], sizes: &[Size], device: &DeviceConfig, vdd: f64, seed_base: u64) -> Result<Measured> {
-    let jobs = jobs(deck, sizes, &device.vgs, vdd, device.samples, seed_base)?;
-    let answers = pool.run("device", &jobs);
-    collect(sizes, &device.vgs, &jobs, answers)
 }
 
 #[cfg(test)]
