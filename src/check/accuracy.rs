@@ -94,7 +94,7 @@ pub enum KeyKind {
     Accuracy(&'static AccuracyCheck),
     /// A signoff check that judges no accuracy (`utsig:liberty:...`).
     SignoffOther,
-    /// A part of the specification not built yet (`spec:device-layer`).
+    /// A part not built yet (`spec:lvf-tables`).
     Part,
     /// A benchmark bound not met yet (`bench:mc-pool-wall-ratio`).
     Bench,

@@ -81,8 +81,8 @@ pub struct Draws {
     pub reads: Vec<String>,
 }
 
-/// The jobs of a Monte Carlo point, with the arc's sequence and the transistors whose draws are
-/// read: the nominal job first, then one job a sample, all on the sampled deck.
+/// The jobs of a Monte Carlo point, with the arc's sequence: the nominal job first, then one job
+/// a sample, all on the sampled deck, each reading `draws`.
 #[allow(clippy::too_many_arguments)]
 pub fn jobs(
     kind: &CellKind,
