@@ -53,7 +53,7 @@ lands with.
      - The device is swept only at the sizes the cells use, and lines are fitted on the continuous
        models only. The kit reader finds its bins and refuses a size outside them.
      - Covered. ``special_nfet_01v8_bins`` (src/kit/mismatch.rs) asks for W 1 um and gets an error
-       that names both bins; ``plan_refuses_a_special_nfet_size_outside_its_bins``
+       that names both bins; ``plan_fails_on_a_special_size_outside_the_bins``
        (src/device/sweep.rs) does the same through the sweep's plan. The CI stage ``utsig
        device`` sweeps all four devices.
    * - DR5
@@ -66,7 +66,8 @@ lands with.
        special_nfet_01v8's own card copy after ``mc_source`` and before any alter, less the nominal
        read with the mismatch switch off, in the device sweep and in ``utsig mc``.
        ``seeds_repeat_differ_and_agree_with_a_second_simulation`` (tests/monte_carlo.rs) checks one
-       draw against a second simulation and that a seed repeats; tests/device_draws.rs repeats a
+       draw against a second simulation and that a seed repeats;
+       ``draws_repeat_by_seed_and_nominal_reads_match_the_kit`` (tests/device_draws.rs) repeats a
        seed on all four devices, and ``utsig check device-lut`` holds every nominal read to the kit
        expression (pfet_01v8_hvt 0.64/0.15 reads -12.5 mV). Open: the perturbation
        (spec:sensitivity-sigma).
