@@ -2,7 +2,7 @@
 
 The device layer measures the drain current of single transistors at |Vds| = 1.8 V and |Vgs| of 0.6, 0.9, 1.2, 1.5, 1.8 V, nominal and over 200 Monte Carlo samples of the kit's tt_mm section (seeds 20261219 to 20261418). Each sample reads back every instance's draw before the sweep: delvto for nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and the model card's vth0, voff and toxe for special_nfet_01v8. sigma(Id) is the paired estimate: the sigma of a linear surrogate in the draws under the kit's own law, plus the Monte Carlo's difference from that surrogate over the same samples. sigma_Vt,eff is sigma(Id)/gm, with gm from the nominal sweep.
 
-Made by `utsig report --device` (src/device/report.rs) from build/device/lut.json of the run: commit e2dfd0b, `utsig device --jobs 4` (taskset -c 4-7) from an empty device cache, 2026-12-20. Nothing here was typed in.
+Made by `utsig report --device` (src/device/report.rs) from build/device/lut.json of the run: commit 0d82c50, `utsig device --jobs 6` (taskset -c 2-7), 2026-12-20, its nominal job served from the cache of a run at e2dfd0b on 4 workers whose printed tables were the same. Nothing here was typed in.
 
 ## The kit's laws against the Monte Carlo at the cells' sizes
 
@@ -105,7 +105,7 @@ sigma_Vt,eff = A/sqrt(W L) + B by least squares over each continuous device's gr
 
 | sizes | samples | ngspice runs | cache hits | model loads | workers | seconds |
 |---:|---:|---:|---:|---:|---:|---:|
-| 128 | 200 | 201 | 0 | 4 | 4 | 44.5 |
+| 128 | 200 | 200 | 1 | 6 | 6 | 41.5 |
 
 ## Hand calculation and draws
 
