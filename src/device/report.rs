@@ -59,16 +59,17 @@ pub fn text(table: &DeviceTable, listed: &[String], run: &str) -> Result<String>
     let _ = writeln!(
         out,
         "Paired estimate of sigma(Id)/gm in mV at each |Vgs|, then at {top} V the plain estimate with its chi-square interval, \
-         sigma(Id)/Id, and the threshold equivalent sigma(Id)/|dId/dVth| with its interval. The equivalent is the threshold \
-         step that moves Id as much as the draws do; it differs from sigma(Id)/gm because a threshold shift also moves the \
-         mobility degradation.\n"
+         sigma(Id)/Id, the threshold equivalent sigma(Id)/|dId/dVth| with its interval, and the kit's law of the threshold \
+         draw (delvto, or vth0 of special_nfet_01v8). The equivalent is the threshold step that moves Id as much as the draws \
+         do; it differs from sigma(Id)/gm because a threshold shift also moves the mobility degradation. For the continuous \
+         models it equals the kit's law, and for special_nfet_01v8 it is larger by what voff and toxe add.\n"
     );
     let mut header = String::from("| device | W um | L um |");
     for value in &vgs {
         let _ = write!(header, " {value} V |");
     }
-    let _ = writeln!(out, "{header} plain at {top} V | 95% interval | sigma(Id)/Id % | equivalent mV | 95% interval |");
-    let _ = writeln!(out, "|---|---:|---:|{}---:|---|---:|---:|---|", "---:|".repeat(vgs.len()));
+    let _ = writeln!(out, "{header} plain at {top} V | 95% interval | sigma(Id)/Id % | equivalent mV | 95% interval | kit law mV |");
+    let _ = writeln!(out, "|---|---:|---:|{}---:|---|---:|---:|---|---:|", "---:|".repeat(vgs.len()));
     for used in &table.used {
         let entries: Vec<_> = table.lut.grid.iter().filter(|entry| entry.device == used.device && entry.w_um == used.w_um && entry.l_um == used.l_um).collect();
         let mut row = format!("| {} | {} | {} |", short_name(&used.device), used.w_um, used.l_um);
@@ -79,10 +80,16 @@ pub fn text(table: &DeviceTable, listed: &[String], run: &str) -> Result<String>
         let at_top = entries.iter().find(|entry| entry.vgs_v == top).context("no entry at the top Vgs")?;
         let plain = at_top.plain_vt_eff();
         let equivalent = at_top.sigma_vt_equivalent()?;
+        let threshold = if used.device == BINNED_ONLY { "vth0" } else { "delvto" };
+        let law = table
+            .draws
+            .iter()
+            .find(|draw| draw.device == used.device && draw.w_um == used.w_um && draw.l_um == used.l_um && draw.parameter == threshold)
+            .with_context(|| format!("{} W {} L {} has no {threshold} law", used.device, used.w_um, used.l_um))?;
         let _ = writeln!(
             out,
-            "{row} {} | {} to {} | {:.2} | {} | {} to {} |",
-            millivolts(plain.0), millivolts(plain.1), millivolts(plain.2), 100.0 * at_top.sigma_id_rel().0, millivolts(equivalent.0), millivolts(equivalent.1), millivolts(equivalent.2)
+            "{row} {} | {} to {} | {:.2} | {} | {} to {} | {} |",
+            millivolts(plain.0), millivolts(plain.1), millivolts(plain.2), 100.0 * at_top.sigma_id_rel().0, millivolts(equivalent.0), millivolts(equivalent.1), millivolts(equivalent.2), millivolts(law.kit_sigma)
         );
     }
 

@@ -27,20 +27,20 @@ The kit's sigma is its own expression at the size. The read-back sigma is that o
 
 ## sigma_Vt,eff at the cells' sizes
 
-Paired estimate of sigma(Id)/gm in mV at each |Vgs|, then at 1.8 V the plain estimate with its chi-square interval, sigma(Id)/Id, and the threshold equivalent sigma(Id)/|dId/dVth| with its interval. The equivalent is the threshold step that moves Id as much as the draws do; it differs from sigma(Id)/gm because a threshold shift also moves the mobility degradation.
+Paired estimate of sigma(Id)/gm in mV at each |Vgs|, then at 1.8 V the plain estimate with its chi-square interval, sigma(Id)/Id, the threshold equivalent sigma(Id)/|dId/dVth| with its interval, and the kit's law of the threshold draw (delvto, or vth0 of special_nfet_01v8). The equivalent is the threshold step that moves Id as much as the draws do; it differs from sigma(Id)/gm because a threshold shift also moves the mobility degradation. For the continuous models it equals the kit's law, and for special_nfet_01v8 it is larger by what voff and toxe add.
 
-| device | W um | L um | 0.6 V | 0.9 V | 1.2 V | 1.5 V | 1.8 V | plain at 1.8 V | 95% interval | sigma(Id)/Id % | equivalent mV | 95% interval |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---|
-| nfet_01v8 | 0.42 | 0.15 | 103.81 | 57.88 | 62.99 | 68.22 | 73.55 | 69.40 | 63.20 to 76.96 | 7.64 | 55.45 | 55.33 to 55.58 |
-| nfet_01v8 | 0.64 | 0.15 | 45.23 | 33.88 | 35.83 | 38.26 | 40.88 | 41.47 | 37.77 to 45.99 | 4.31 | 32.77 | 32.73 to 32.81 |
-| nfet_01v8 | 0.65 | 0.15 | 44.69 | 33.55 | 35.22 | 37.55 | 40.09 | 39.49 | 35.96 to 43.79 | 4.23 | 32.19 | 32.16 to 32.23 |
-| pfet_01v8_hvt | 0.42 | 0.15 | 22.10 | 19.91 | 18.45 | 20.23 | 25.87 | 26.17 | 23.83 to 29.02 | 3.66 | 21.91 | 21.91 to 21.92 |
-| pfet_01v8_hvt | 0.64 | 0.15 | 17.08 | 15.75 | 14.82 | 16.38 | 21.05 | 22.28 | 20.29 to 24.71 | 2.86 | 17.75 | 17.74 to 17.76 |
-| pfet_01v8_hvt | 0.75 | 0.15 | 15.58 | 14.57 | 13.80 | 15.30 | 19.67 | 19.97 | 18.18 to 22.14 | 2.65 | 16.40 | 16.39 to 16.40 |
-| pfet_01v8_hvt | 0.84 | 0.15 | 14.42 | 13.75 | 13.12 | 14.58 | 18.74 | 17.95 | 16.35 to 19.90 | 2.52 | 15.49 | 15.49 to 15.50 |
-| pfet_01v8_hvt | 1 | 0.15 | 13.15 | 12.63 | 12.14 | 13.53 | 17.39 | 16.69 | 15.20 to 18.51 | 2.33 | 14.20 | 14.20 to 14.20 |
-| special_nfet_01v8 | 0.36 | 0.15 | 30.86 | 23.08 | 25.13 | 28.44 | 31.86 | 31.89 | 29.04 to 35.37 | 3.14 | 23.47 | 23.37 to 23.56 |
-| special_nfet_01v8 | 0.39 | 0.15 | 31.36 | 21.79 | 23.75 | 26.93 | 30.17 | 30.35 | 27.64 to 33.66 | 2.99 | 22.41 | 22.35 to 22.48 |
+| device | W um | L um | 0.6 V | 0.9 V | 1.2 V | 1.5 V | 1.8 V | plain at 1.8 V | 95% interval | sigma(Id)/Id % | equivalent mV | 95% interval | kit law mV |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---:|---|---:|
+| nfet_01v8 | 0.42 | 0.15 | 103.81 | 57.88 | 62.99 | 68.22 | 73.55 | 69.40 | 63.20 to 76.96 | 7.64 | 55.45 | 55.33 to 55.58 | 55.45 |
+| nfet_01v8 | 0.64 | 0.15 | 45.23 | 33.88 | 35.83 | 38.26 | 40.88 | 41.47 | 37.77 to 45.99 | 4.31 | 32.77 | 32.73 to 32.81 | 32.77 |
+| nfet_01v8 | 0.65 | 0.15 | 44.69 | 33.55 | 35.22 | 37.55 | 40.09 | 39.49 | 35.96 to 43.79 | 4.23 | 32.19 | 32.16 to 32.23 | 32.19 |
+| pfet_01v8_hvt | 0.42 | 0.15 | 22.10 | 19.91 | 18.45 | 20.23 | 25.87 | 26.17 | 23.83 to 29.02 | 3.66 | 21.91 | 21.91 to 21.92 | 21.91 |
+| pfet_01v8_hvt | 0.64 | 0.15 | 17.08 | 15.75 | 14.82 | 16.38 | 21.05 | 22.28 | 20.29 to 24.71 | 2.86 | 17.75 | 17.74 to 17.76 | 17.75 |
+| pfet_01v8_hvt | 0.75 | 0.15 | 15.58 | 14.57 | 13.80 | 15.30 | 19.67 | 19.97 | 18.18 to 22.14 | 2.65 | 16.40 | 16.39 to 16.40 | 16.40 |
+| pfet_01v8_hvt | 0.84 | 0.15 | 14.42 | 13.75 | 13.12 | 14.58 | 18.74 | 17.95 | 16.35 to 19.90 | 2.52 | 15.49 | 15.49 to 15.50 | 15.49 |
+| pfet_01v8_hvt | 1 | 0.15 | 13.15 | 12.63 | 12.14 | 13.53 | 17.39 | 16.69 | 15.20 to 18.51 | 2.33 | 14.20 | 14.20 to 14.20 | 14.20 |
+| special_nfet_01v8 | 0.36 | 0.15 | 30.86 | 23.08 | 25.13 | 28.44 | 31.86 | 31.89 | 29.04 to 35.37 | 3.14 | 23.47 | 23.37 to 23.56 | 14.44 |
+| special_nfet_01v8 | 0.39 | 0.15 | 31.36 | 21.79 | 23.75 | 26.93 | 30.17 | 30.35 | 27.64 to 33.66 | 2.99 | 22.41 | 22.35 to 22.48 | 13.88 |
 
 ## The table at sizes it never saw
 
