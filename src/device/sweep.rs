@@ -160,18 +160,20 @@ pub fn is_pfet(device: &str) -> bool {
     device.contains("__pfet")
 }
 
-/// The names ngspice gives each draw of a size. The continuous models draw into the instance's
-/// delvto; special_nfet_01v8 draws into its own copy of the model card, named after the instance
-/// and the bin.
+/// The name ngspice gives one draw of a transistor at `instance` (x1, or xdut.x1 inside a cell).
+/// The continuous models draw into the instance's delvto; special_nfet_01v8 draws into its own
+/// copy of the model card, named after the instance and the bin.
+pub fn draw_read(instance: &str, device: &str, bin: &str, parameter: &str) -> String {
+    match parameter {
+        "delvto" => format!("@m.{instance}.m{device}[delvto]"),
+        parameter => format!("@{instance}:{bin}[{parameter}]"),
+    }
+}
+
+/// The names ngspice gives each draw of a size.
 pub fn draw_reads(index: usize, size: &Size) -> Vec<String> {
-    let k = index + 1;
-    size.laws
-        .iter()
-        .map(|law| match law.parameter.as_str() {
-            "delvto" => format!("@m.x{k}.m{}[delvto]", size.device),
-            parameter => format!("@x{k}:{}[{parameter}]", size.bin),
-        })
-        .collect()
+    let instance = format!("x{}", index + 1);
+    size.laws.iter().map(|law| draw_read(&instance, &size.device, &size.bin, &law.parameter)).collect()
 }
 
 /// The expanded device deck.

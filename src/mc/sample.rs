@@ -3,16 +3,18 @@
 //! A sample is one job on the tt_mm deck with its own seed, seed_base + i: the worker runs
 //! `setseed`, then `mc_source`, which parses the circuit again with fresh draws, then reads each
 //! transistor's draws, then sets the point's sources and load by `alter` and runs the transient.
-//! The draws are [delvto] of nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and vth0, voff and toxe of
-//! special_nfet_01v8's own copy of its model card. Each draw is the read value minus the same
-//! parameter's nominal, read before any alter (pfet_01v8_hvt's nominal delvto is not zero). The nominal job runs on the same tt_mm deck with the
-//! kit's mismatch switch turned off, which is the tt circuit without a second model load.
+//! The drawn parameters are those of the kit's law for each transistor: [delvto] of nfet_01v8,
+//! pfet_01v8 and pfet_01v8_hvt, and toxe, vth0 and voff of special_nfet_01v8's own copy of its
+//! model card. Each draw is the read value minus the same parameter's nominal, read before any
+//! alter (pfet_01v8_hvt's nominal delvto is not zero). The nominal job runs on the same tt_mm deck
+//! with the kit's mismatch switch turned off, which is the tt circuit without a second model load.
 
 use super::stats;
 use crate::cell::arc::Edge;
 use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
+use crate::device::sweep::draw_read;
 use crate::kit::mismatch::MismatchKit;
 use crate::cell::stimulus::{self, Conditions, Sequence};
 use crate::run::{write_atomically, Context};
@@ -20,13 +22,6 @@ use crate::spice::job::Job;
 use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
-
-/// Models whose draw sits in [delvto].
-pub const DELVTO_MODELS: &[&str] = &["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"];
-
-/// special_nfet_01v8 draws into its model card; each instance gets its own copy of the card.
-pub const CARD_MODEL: &str = "sky130_fd_pr__special_nfet_01v8";
-pub const CARD_DRAWS: [&str; 3] = ["vth0", "voff", "toxe"];
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Sample {
@@ -52,23 +47,19 @@ pub struct Samples {
     pub samples: Vec<Sample>,
 }
 
-/// Every draw of the cell's transistors, named "X0 delvto", and the name ngspice gives it. A
-/// copy of special_nfet_01v8's card is named after the instance path and the bin the size falls in.
+/// Every draw of the cell's transistors, named "X0 delvto", and the name ngspice gives it, in the
+/// parameters and order of the kit's law for each transistor's model and size.
 pub fn draw_reads(netlist: &Netlist, mismatch: &MismatchKit) -> Result<Draws> {
     let mut names = Vec::new();
     let mut reads = Vec::new();
     for transistor in &netlist.transistors {
-        if DELVTO_MODELS.contains(&transistor.model.as_str()) {
-            names.push(format!("{} delvto", transistor.name));
-            reads.push(format!("@{}[delvto]", netlist.instance_path(transistor)));
-        } else if transistor.model == CARD_MODEL {
-            let bin = mismatch.bin(&transistor.model, transistor.w_um, transistor.l_um).with_context(|| format!("{}: transistor {}", netlist.cell, transistor.name))?;
-            for parameter in CARD_DRAWS {
-                names.push(format!("{} {parameter}", transistor.name));
-                reads.push(format!("@xdut.{}:{}[{parameter}]", transistor.name.to_ascii_lowercase(), bin.model));
-            }
-        } else {
-            bail!("{}: transistor {} is a {}, whose draws Utsig does not know", netlist.cell, transistor.name, transistor.model);
+        let (w, l) = (transistor.w_um, transistor.l_um);
+        let found = mismatch.bin(&transistor.model, w, l).and_then(|bin| Ok((bin, mismatch.laws(&transistor.model, w, l, 1.0)?)));
+        let (bin, laws) = found.with_context(|| format!("{}: the draws of transistor {} ({})", netlist.cell, transistor.name, transistor.model))?;
+        let instance = format!("xdut.{}", transistor.name.to_ascii_lowercase());
+        for law in laws {
+            names.push(format!("{} {}", transistor.name, law.parameter));
+            reads.push(draw_read(&instance, &transistor.model, &bin.model, &law.parameter));
         }
     }
     Ok(Draws { names, reads })
