@@ -78,6 +78,11 @@ fn binding_on_tiny_decks() {
     let error = session.run_background("dc vdc 0 1 0.25", RunLimits { points: 4, ..OPEN }).expect_err("a sweep past its point limit must fail").to_string();
     assert!(error.contains("points, past its limit"), "{error}");
 
+    // A halted sweep can leave its circuit in progress, and the next analysis then warns
+    // "losing old state". A worker drops its session after a failed job, so we do too.
+    drop(session);
+    let mut session = Session::open(None, None).unwrap();
+
     // Limits by count: exactly at each passes, one below fails
     session.load_circuit(&inverter_deck()).unwrap();
     let counts = session.run_background("tran 5p 4n", OPEN).unwrap();
