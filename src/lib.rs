@@ -13,6 +13,7 @@ pub mod kit;
 pub mod mc;
 pub mod report;
 pub mod run;
+pub mod sigma;
 pub mod spice;
 pub mod table;
 pub mod write;

@@ -102,7 +102,7 @@ impl fmt::Display for TimingSense {
 }
 
 /// Liberty's sigma_type values of LVF tables (ocv_sigma_cell_rise and its kin).
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, Serialize, Deserialize)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
 #[serde(rename_all = "snake_case")]
 pub enum SigmaType {
     Early,

@@ -406,7 +406,7 @@ fn arc_tables(setting: &Setting, kind: &CellKind, arc: &ArcSpec, deck: &[String]
     let runner = ArcRunner { setting, kind, arc, deck, conditions: conditions(setting.header, setting.vdd) };
     let arc_name = format!("{} {}->{} {}", kind.name, arc.related, arc.pin, arc.timing_type);
     let refined = refine(&arc_name, arc.tables, grid, &mut |points| runner.measure(points))?;
-    let mut group = TimingGroup { related_pin: arc.related.to_string(), timing_type: arc.timing_type, timing_sense: arc.timing_sense, tables: Vec::new() };
+    let mut group = TimingGroup { related_pin: arc.related.to_string(), timing_type: arc.timing_type, timing_sense: arc.timing_sense, tables: Vec::new(), sigma_tables: Vec::new() };
     let mut notes = Vec::new();
     for table_kind in arc.tables {
         group.tables.push((*table_kind, refined.table(*table_kind, &refined.index_1, &refined.index_2)?));

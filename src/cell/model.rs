@@ -3,7 +3,7 @@
 //! capacitances in its capacitive_load_unit (pF), areas in um^2: the unit conversion from
 //! SPICE's seconds and farads happens once, in cell/, where the values are measured.
 
-use super::arc::{TableKind, TimingSense, TimingType};
+use super::arc::{SigmaType, TableKind, TimingSense, TimingType};
 use serde::{Deserialize, Serialize};
 
 /// A two-axis lookup table: index_1 is the input transition (library time unit), index_2 the
@@ -30,6 +30,19 @@ pub struct TimingGroup {
     pub timing_sense: TimingSense,
     /// The tables in Liberty's order; a clear arc has only cell_fall and fall_transition.
     pub tables: Vec<(TableKind, Table2)>,
+    /// LVF: ocv_sigma_cell_rise and its kin, each early and late, on the nominal table's grid
+    /// (library time unit). Empty where the cell has no LVF.
+    #[serde(default)]
+    pub sigma_tables: Vec<SigmaTable>,
+}
+
+/// One LVF table: the sigma of a delay or a transition (`kind` names the nominal table it goes
+/// with, so CellRise is written as ocv_sigma_cell_rise) on one side.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SigmaTable {
+    pub kind: TableKind,
+    pub sigma_type: SigmaType,
+    pub table: Table2,
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
