@@ -15,7 +15,7 @@
 {{netlist}}
 * The extracted netlist gives W and L in microns.
 .option scale=1e-6
-.option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16
+.option method=gear reltol={{reltol}} abstol=1e-13 vntol=1e-7 chgtol=1e-16
 .temp {{temp_c}}
 .param vdd={{vdd_v}}
 

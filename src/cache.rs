@@ -560,6 +560,7 @@ mod tests {
             reads: values[..100].to_vec(),
             vectors: vec![values[100..200].to_vec(), Vec::new()],
             points: u64::MAX,
+            reads_after: Vec::new(),
         };
         let cache = Cache::open(&scratch("bits")).unwrap();
         let h = key().hash();

@@ -58,6 +58,48 @@ pub struct Config {
     pub root: PathBuf,
     /// The device layer's sweep, from the `[device]` table (none when the file has no such table).
     pub device: Option<DeviceConfig>,
+    /// The transient settings of every arc run.
+    pub transient: Transient,
+    /// The sensitivity path, from the `[sigma]` table (none: no sigma stage).
+    pub sigma: Option<SigmaConfig>,
+}
+
+/// The `[transient]` table: the largest time step and reltol of every arc run, nominal,
+/// sensitivity and Monte Carlo alike.
+///
+/// ```toml
+/// [transient]
+/// max_step_ps = 5
+/// reltol = 1e-4
+/// ```
+#[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Transient {
+    pub max_step_ps: f64,
+    pub reltol: f64,
+}
+
+/// Bounds of the `[transient]` keys.
+pub const MAX_STEP_PS_RANGE: (f64, f64) = (0.1, 200.0);
+pub const RELTOL_RANGE: (f64, f64) = (1e-7, 1e-2);
+
+/// The `[sigma]` table: the sensitivity path's step, its screen, and which cells are run on
+/// every grid point.
+///
+/// ```toml
+/// [sigma]
+/// k = 1.0                 # steps are nominal +- k sigma
+/// noise_ps = 0.015        # noise width of a delay difference at the [transient] setting
+/// full = ["sky130_fd_sc_hd__clkbuf_4"]   # every grid point; other cells by points
+/// ```
+///
+/// A device whose two steps both move a value by less than three noise widths is left out.
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SigmaConfig {
+    pub k: f64,
+    pub noise_ps: f64,
+    pub full: Vec<String>,
 }
 
 /// The `[device]` table: the sizes and gate voltages of the device sweep.
@@ -93,6 +135,8 @@ struct ConfigFile {
     jobs: Option<usize>,
     build: Option<String>,
     device: Option<DeviceConfig>,
+    transient: Transient,
+    sigma: Option<SigmaConfig>,
 }
 
 /// The Liberty file stem of a corner: "tt" -> "tt_025C_1v80". Another corner fails, naming the
@@ -241,6 +285,28 @@ fn parse_with_env(
         check_device(device, raw.seed_base).map_err(|e| anyhow!("{f}: table `device`: {e}"))?;
     }
 
+    // transient
+    let transient = raw.transient;
+    if !(transient.max_step_ps >= MAX_STEP_PS_RANGE.0 && transient.max_step_ps <= MAX_STEP_PS_RANGE.1) {
+        bail!("{f}: table `transient`: `max_step_ps` is {}; it must lie in {} to {} ps", transient.max_step_ps, MAX_STEP_PS_RANGE.0, MAX_STEP_PS_RANGE.1);
+    }
+    if !(transient.reltol >= RELTOL_RANGE.0 && transient.reltol <= RELTOL_RANGE.1) {
+        bail!("{f}: table `transient`: `reltol` is {}; it must lie in {:e} to {:e}", transient.reltol, RELTOL_RANGE.0, RELTOL_RANGE.1);
+    }
+
+    // sigma
+    if let Some(sigma) = &raw.sigma {
+        if !(sigma.k.is_finite() && sigma.k > 0.0 && sigma.k <= 3.0) {
+            bail!("{f}: table `sigma`: `k` is {}; it must lie above 0 and at most 3", sigma.k);
+        }
+        if !(sigma.noise_ps.is_finite() && sigma.noise_ps >= 0.0) {
+            bail!("{f}: table `sigma`: `noise_ps` is {}; it must be at or above 0", sigma.noise_ps);
+        }
+        if let Some(cell) = sigma.full.iter().find(|cell| !raw.cells.contains(cell)) {
+            bail!("{f}: table `sigma`: `full` names {cell}, which `cells` does not list");
+        }
+    }
+
     Ok(Config {
         kit_root,
         pdk_root,
@@ -252,6 +318,8 @@ fn parse_with_env(
         build,
         root,
         device: raw.device,
+        transient,
+        sigma: raw.sigma,
     })
 }
 
@@ -394,6 +462,10 @@ cells = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
 seed_base = 20261219
 jobs = 3
 build = "out/b"
+
+[transient]
+max_step_ps = 5
+reltol = 1e-4
 "#;
 
     fn parse_good(text: &str) -> anyhow::Result<Config> {
@@ -719,6 +791,34 @@ build = "out/b"
                 )
             );
         }
+    }
+
+    #[test]
+    fn transient_settings_at_and_past_their_bounds() {
+        let c = parse_good(GOOD).unwrap();
+        assert_eq!(c.transient, Transient { max_step_ps: 5.0, reltol: 1e-4 });
+        for (from, to) in [("max_step_ps = 5", "max_step_ps = 200"), ("max_step_ps = 5", "max_step_ps = 0.1"), ("reltol = 1e-4", "reltol = 1e-2"), ("reltol = 1e-4", "reltol = 1e-7")] {
+            assert!(parse_good(&GOOD.replace(from, to)).is_ok(), "{to}");
+        }
+        for (from, to) in [("max_step_ps = 5", "max_step_ps = 200.5"), ("max_step_ps = 5", "max_step_ps = 0.09"), ("reltol = 1e-4", "reltol = 0.011"), ("reltol = 1e-4", "reltol = nan")] {
+            error_of(&GOOD.replace(from, to), &["`transient`"]);
+        }
+        error_of(&GOOD.replace("max_step_ps = 5\n", ""), &["max_step_ps"]);
+        error_of(&GOOD.replace("[transient]", "[transients]"), &["transient"]);
+    }
+
+    #[test]
+    fn sigma_table_at_and_past_its_bounds() {
+        let sigma = "\n[sigma]\nk = 1.0\nnoise_ps = 0.015\nfull = [\"sky130_fd_sc_hd__clkbuf_4\"]\n";
+        let c = parse_good(&format!("{GOOD}{sigma}")).unwrap();
+        assert_eq!(c.sigma, Some(SigmaConfig { k: 1.0, noise_ps: 0.015, full: vec!["sky130_fd_sc_hd__clkbuf_4".into()] }));
+        assert!(parse_good(GOOD).unwrap().sigma.is_none());
+        assert!(parse_good(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 3.0"))).is_ok());
+        error_of(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 3.01")), &["`sigma`", "`k`"]);
+        error_of(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 0.0")), &["`sigma`", "`k`"]);
+        error_of(&format!("{GOOD}{}", sigma.replace("noise_ps = 0.015", "noise_ps = -0.001")), &["`sigma`", "noise_ps"]);
+        error_of(&format!("{GOOD}{}", sigma.replace("clkbuf_4", "dlxtn_1")), &["`sigma`", "sky130_fd_sc_hd__dlxtn_1"]);
+        error_of(&format!("{GOOD}{}screen = 1\n", sigma), &["screen"]);
     }
 
     const DEVICE: &str = r#"

@@ -19,8 +19,21 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// The main job: characterise every configured cell and write the Liberty library.
-    Run,
+    /// The main job: characterise every configured cell, run its sensitivity path, and write the
+    /// Liberty library.
+    Run {
+        /// Sigma of every cell on every grid point, written to build/lib/CORNER-full/.
+        #[arg(long)]
+        full: bool,
+    },
+    /// The sensitivity path of one characterised cell: early and late sigma of every arc's delay
+    /// and transition (build/sigma/CORNER/CELL.json).
+    Sigma {
+        cell: String,
+        /// Every grid point, even for a cell that [sigma] runs by points.
+        #[arg(long)]
+        full: bool,
+    },
     /// The device layer: Id Monte Carlo of the kit's transistors, the sigma table and the
     /// Pelgrom lines (build/device/lut.json).
     Device {
@@ -83,7 +96,13 @@ fn main() {
             let stdout = std::io::stdout();
             utsig::spice::worker::serve(&folder, stdin.lock(), stdout.lock())
         }
-        Command::Run => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run()),
+        Command::Run { full } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run(full)),
+        Command::Sigma { cell, full } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| {
+            let found = context.sigma_cell(&cell, full)?;
+            utsig::sigma::report::print_screen(&found, &context.header.units);
+            println!("wrote {}", context.sigma_path(&cell).display());
+            Ok(())
+        }),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
         Command::Report { run, device: false, out } => {
             let out = out.unwrap_or_else(|| PathBuf::from("reports/tt-first-cells.md"));

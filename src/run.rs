@@ -37,6 +37,8 @@ pub struct StageFigures {
     pub jobs_run: u64,
     pub cache_hits: u64,
     pub model_loads: u64,
+    /// Workers' CPU seconds on the runs
+    pub cpu_s: f64,
 }
 
 /// Write a file by a temporary name and a rename, so no half file is ever read.
@@ -127,6 +129,55 @@ impl Context {
         self.config.build.join("char").join(&self.config.corner).join(format!("{cell}.json"))
     }
 
+    fn setting<'s>(&'s self, cell: &str, liberty: &'s Path, lef: &'s Path, models: &'s Path) -> Setting<'s> {
+        Setting {
+            root: &self.config.root,
+            header: &self.header,
+            kit_liberty: liberty,
+            kit_lef: lef,
+            models,
+            section: &self.config.corner,
+            extracted: self.extracted(cell),
+            vdd: self.vdd,
+            temp_c: self.temp_c,
+            transient: self.config.transient,
+            pool: &self.pool,
+        }
+    }
+
+    /// build/sigma/CORNER/CELL.json
+    pub fn sigma_path(&self, cell: &str) -> PathBuf {
+        self.config.build.join("sigma").join(&self.config.corner).join(format!("{cell}.json"))
+    }
+
+    /// Whether a cell's sigma runs on every grid point: with --full, or when [sigma] lists it.
+    pub fn sigma_full(&self, cell: &str, full: bool) -> bool {
+        full || self.config.sigma.as_ref().is_some_and(|sigma| sigma.full.iter().any(|name| name == cell))
+    }
+
+    /// The sensitivity path of one cell on its characterised grid (build/char must hold the
+    /// cell), written to build/sigma/CORNER/CELL.json.
+    pub fn sigma_cell(&self, cell: &str, full: bool) -> Result<crate::sigma::CellSigma> {
+        let sigma = self.config.sigma.as_ref().context("utsig.toml has no [sigma] table, which the sensitivity path needs")?;
+        let characterised = self.read_char(cell)?;
+        let table = self.device_stage(false).context("the device layer")?;
+        let section = format!("{}_mm", self.config.corner);
+        self.kit.check_mismatch_section(&self.config.corner)?;
+        let mismatch = crate::kit::mismatch::MismatchKit::read(&self.kit, &section)?;
+        let (liberty, lef, models) = (self.kit.liberty(self.stem), self.kit.lef(), self.kit.combined_lib());
+        let setting = self.setting(cell, &liberty, &lef, &models);
+        let inputs = crate::sigma::path::Inputs { setting: &setting, characterised: &characterised, mismatch: &mismatch, lut: &table.lut, sigma, corner: &self.config.corner, full: self.sigma_full(cell, full) };
+        let found = crate::sigma::path::sensitivity(&inputs).with_context(|| format!("the sensitivity path of {cell}"))?;
+        write_atomically(&self.sigma_path(cell), &serde_json::to_string_pretty(&found)?)?;
+        Ok(found)
+    }
+
+    fn read_char(&self, cell: &str) -> Result<Characterised> {
+        let path = self.char_path(cell);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig char {cell}`)", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))
+    }
+
     /// Characterise one cell and write build/char/CORNER/CELL.json.
     pub fn char_cell(&self, cell: &str) -> Result<Characterised> {
         self.ensure_extracted(&[cell.to_string()])?;
@@ -140,6 +191,7 @@ impl Context {
             extracted: self.extracted(cell),
             vdd: self.vdd,
             temp_c: self.temp_c,
+            transient: self.config.transient,
             pool: &self.pool,
         };
         self.check_driver_waveform()?;
@@ -166,18 +218,44 @@ impl Context {
         Ok(())
     }
 
-    pub fn library_path(&self) -> PathBuf {
-        self.config.build.join("lib").join(&self.config.corner).join(liberty::library_file_name(self.stem))
+    /// build/lib/CORNER/..., or build/lib/CORNER-full/... for the library with every cell's LVF.
+    pub fn library_path_of(&self, full: bool) -> PathBuf {
+        let folder = if full { format!("{}-full", self.config.corner) } else { self.config.corner.clone() };
+        self.config.build.join("lib").join(folder).join(liberty::library_file_name(self.stem))
     }
 
-    /// Read each configured cell's build/char file and write the corner's Liberty library.
+    pub fn library_path(&self) -> PathBuf {
+        self.library_path_of(false)
+    }
+
+    /// Read each configured cell's build/char file, and its build/sigma file where the cell's
+    /// sigma covers every grid point, and write the corner's Liberty library. A cell whose sigma
+    /// was run by points gets no LVF.
     pub fn write_library(&self, made_by: &str) -> Result<PathBuf> {
+        self.write_library_to(made_by, &self.library_path())
+    }
+
+    pub fn write_library_to(&self, made_by: &str, path: &Path) -> Result<PathBuf> {
         let mut cells = Vec::new();
         for cell in &self.config.cells {
-            let path = self.char_path(cell);
-            let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig char {cell}`)", path.display()))?;
-            let found: Characterised = serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))?;
-            cells.push(found.model);
+            let mut model = self.read_char(cell)?.model;
+            let sigma_path = self.sigma_path(cell);
+            if self.config.sigma.is_some() && sigma_path.exists() {
+                let text = std::fs::read_to_string(&sigma_path).with_context(|| format!("cannot read {}", sigma_path.display()))?;
+                let found: crate::sigma::CellSigma = serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", sigma_path.display()))?;
+                for arc in found.arcs.iter().filter(|arc| arc.full) {
+                    let tables = crate::sigma::path::sigma_tables(arc).with_context(|| format!("{cell}: LVF from {}", sigma_path.display()))?;
+                    let group = model
+                        .pins
+                        .iter_mut()
+                        .filter(|pin| pin.name == arc.pin)
+                        .flat_map(|pin| pin.timing.iter_mut())
+                        .find(|group| group.related_pin == arc.related && group.timing_type == arc.timing_type)
+                        .with_context(|| format!("{cell}: the sigma of {}->{} {} has no nominal group", arc.related, arc.pin, arc.timing_type))?;
+                    group.sigma_tables = tables;
+                }
+            }
+            cells.push(model);
         }
         let units = &self.header.units;
         let header = LibraryHeader {
@@ -196,12 +274,11 @@ impl Context {
             comment: made_by.to_string(),
         };
         let text = liberty::write_library(&header, &cells)?;
-        let path = self.library_path();
-        write_atomically(&path, &text)?;
-        Ok(path)
+        write_atomically(path, &text)?;
+        Ok(path.to_path_buf())
     }
 
-    fn figures(&self, stage: &str, started: Instant, before: (u64, u64, u64)) -> StageFigures {
+    fn figures(&self, stage: &str, started: Instant, before: (u64, u64, u64, f64)) -> StageFigures {
         let counts = &self.pool.counts;
         StageFigures {
             stage: stage.to_string(),
@@ -209,17 +286,18 @@ impl Context {
             jobs_run: counts.runs() - before.0,
             cache_hits: counts.cache_hits() - before.1,
             model_loads: counts.model_loads() - before.2,
+            cpu_s: counts.cpu_s() - before.3,
         }
     }
 
-    fn counts(&self) -> (u64, u64, u64) {
+    fn counts(&self) -> (u64, u64, u64, f64) {
         let counts = &self.pool.counts;
-        (counts.runs(), counts.cache_hits(), counts.model_loads())
+        (counts.runs(), counts.cache_hits(), counts.model_loads(), counts.cpu_s())
     }
 
     /// The main job: every configured cell, then the library; stage times and counts are printed
     /// and written to build/run-summary.json.
-    pub fn run(&self) -> Result<()> {
+    pub fn run(&self, full: bool) -> Result<()> {
         let mut stages = Vec::new();
         let started = Instant::now();
         self.ensure_extracted(&self.config.cells)?;
@@ -234,15 +312,40 @@ impl Context {
             self.char_cell(cell).with_context(|| format!("characterising {cell}"))?;
             stages.push(self.figures(&format!("char {cell}"), started, before));
         }
+        let mut by_points = Vec::new();
+        if self.config.sigma.is_some() {
+            for cell in &self.config.cells {
+                let (before, started) = (self.counts(), Instant::now());
+                let found = self.sigma_cell(cell, full)?;
+                crate::sigma::report::print_screen(&found, &self.header.units);
+                if !self.sigma_full(cell, full) {
+                    by_points.push(cell.clone());
+                }
+                stages.push(self.figures(&format!("sigma {cell}{}", if self.sigma_full(cell, full) { "" } else { " (by points)" }), started, before));
+            }
+        }
         let (before, started) = (self.counts(), Instant::now());
-        let made_by = format!("Utsig {} nominal tables at the {} corner by `utsig run`, sources of commit {}", env!("CARGO_PKG_VERSION"), self.config.corner, liberty::sources_commit(&self.config.root)?);
-        let path = self.write_library(&made_by)?;
+        let lvf = if self.config.sigma.is_none() {
+            "no LVF".to_string()
+        } else if by_points.is_empty() {
+            "LVF of every cell".to_string()
+        } else {
+            format!("no LVF for {}, whose sigma was run only at the grid points around one off-grid point per arc (its full LVF is in the --full library)", by_points.join(", "))
+        };
+        let made_by = format!(
+            "Utsig {} nominal tables at the {} corner by `utsig run{}`, {lvf}, sources of commit {}",
+            env!("CARGO_PKG_VERSION"),
+            self.config.corner,
+            if full { " --full" } else { "" },
+            liberty::sources_commit(&self.config.root)?
+        );
+        let path = self.write_library_to(&made_by, &self.library_path_of(full))?;
         stages.push(self.figures("write liberty", started, before));
         println!("wrote {}", path.display());
         let counts = &self.pool.counts;
-        println!("{:<40} {:>9} {:>9} {:>11} {:>11}", "stage", "seconds", "runs", "cache hits", "model loads");
+        println!("{:<40} {:>9} {:>9} {:>11} {:>11} {:>9}", "stage", "seconds", "runs", "cache hits", "model loads", "CPU s");
         for stage in &stages {
-            println!("{:<40} {:>9.1} {:>9} {:>11} {:>11}", stage.stage, stage.seconds, stage.jobs_run, stage.cache_hits, stage.model_loads);
+            println!("{:<40} {:>9.1} {:>9} {:>11} {:>11} {:>9.1}", stage.stage, stage.seconds, stage.jobs_run, stage.cache_hits, stage.model_loads, stage.cpu_s);
         }
         if counts.runs() == 0 {
             println!("every result came from the cache: no ngspice run ({} cache hits)", counts.cache_hits());
@@ -339,7 +442,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(&folder).unwrap();
         let list: Vec<String> = cells.iter().map(|cell| format!("{cell:?}")).collect();
-        let text = format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [{}]\nseed_base = 20261219\njobs = 2\n", list.join(", "));
+        let text = format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [{}]\nseed_base = 20261219\njobs = 2\n[transient]\nmax_step_ps = 5\nreltol = 1e-4\n", list.join(", "));
         std::fs::write(folder.join("utsig.toml"), text).unwrap();
         folder
     }

@@ -34,6 +34,7 @@ fn garbled_capacitor_value_fails_at_load() {
         extracted: extracted.clone(),
         vdd: 1.8,
         temp_c: 25.0,
+            transient: project_transient(),
         pool: &pool,
     };
     let kind = describe(CELL).unwrap();
@@ -44,7 +45,7 @@ fn garbled_capacitor_value_fails_at_load() {
     let garbled = characterise::arc_deck(&setting, &kind, &netlist::parse(&garbled_text, CELL).unwrap(), Road::Reader).unwrap();
 
     // Six points of the arc on the garbled deck
-    let conditions = characterise::conditions(&header, 1.8);
+    let conditions = characterise::conditions(&header, 1.8, project_transient());
     let mut jobs = Vec::new();
     for (at, load) in [0.0005, 0.0016, 0.005, 0.016, 0.05, 0.16].iter().enumerate() {
         let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], 0.01, *load, &conditions).unwrap()[0];
@@ -72,4 +73,9 @@ fn garbled_capacitor_value_fails_at_load() {
     let outcome = pool.run("correct", &[job]).remove(0).expect("the correct deck runs after the garbled one");
     assert_eq!(outcome.crossings_s.len(), 6);
     std::fs::remove_dir_all(&folder).ok();
+}
+
+/// The project's transient setting, from utsig.toml.
+fn project_transient() -> utsig::config::Transient {
+    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient
 }

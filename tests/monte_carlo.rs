@@ -54,12 +54,13 @@ fn bench(name: &str, cache: Option<Arc<Cache>>) -> Bench {
             extracted: extracted.clone(),
             vdd: 1.8,
             temp_c: 25.0,
+            transient: project_transient(),
             pool: &pool,
         };
         (characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim).unwrap(), characterise::arc_deck(&setting, &kind, &netlist, Road::Reader).unwrap())
     };
     let ((nominal, reader), (sampled, _)) = (deck("tt"), deck("tt_mm"));
-    let conditions = characterise::conditions(&header, 1.8);
+    let conditions = characterise::conditions(&header, 1.8, project_transient());
     let draws = sample::draw_reads(&netlist, &MismatchKit::read(&kit, "tt_mm").unwrap()).unwrap();
     Bench { nominal, reader, sampled, netlist, draws, conditions, folder, pool }
 }
@@ -196,4 +197,9 @@ fn samples_come_back_from_the_cache_whole_and_distinct() {
     }
     std::fs::remove_dir_all(&bench.folder).ok();
     std::fs::remove_dir_all(&store).ok();
+}
+
+/// The project's transient setting, from utsig.toml.
+fn project_transient() -> utsig::config::Transient {
+    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient
 }

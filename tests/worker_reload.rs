@@ -33,6 +33,8 @@ fn failed_measurements_reload_without_a_crash() {
             reads: Vec::new(),
             vectors: Vec::new(),
             vector_points: Vec::new(),
+            fresh_load: false,
+            reads_after: Vec::new(),
         })
         .collect();
     let answers = pool.run("reload", &jobs);

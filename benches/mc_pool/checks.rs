@@ -154,6 +154,7 @@ mod tests {
             slew_lower_pct: [20.0, 20.0],
             slew_upper_pct: [80.0, 80.0],
             slew_derate: 1.0,
+            transient: utsig::config::Transient { max_step_ps: 5.0, reltol: 1e-4 },
         }
     }
 

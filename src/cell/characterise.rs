@@ -9,6 +9,7 @@ use super::kinds::{describe, ArcSpec, CellKind};
 use super::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
 use super::netlist::{self, Netlist};
 use super::stimulus::{self, Conditions, Measured, Sequence};
+use crate::config::Transient;
 use crate::kit::header::{Grid, Header};
 use crate::spice::deck;
 use crate::spice::pool::Pool;
@@ -29,6 +30,7 @@ pub struct Setting<'a> {
     pub extracted: PathBuf,
     pub vdd: f64,
     pub temp_c: f64,
+    pub transient: Transient,
     pub pool: &'a Pool,
 }
 
@@ -56,7 +58,7 @@ pub struct Characterised {
 }
 
 /// Thresholds and units of the kit's header, as the stimulus uses them.
-pub fn conditions(header: &Header, vdd: f64) -> Conditions {
+pub fn conditions(header: &Header, vdd: f64, transient: Transient) -> Conditions {
     let t = &header.thresholds;
     Conditions {
         vdd,
@@ -67,6 +69,7 @@ pub fn conditions(header: &Header, vdd: f64) -> Conditions {
         slew_lower_pct: [t.slew_lower_threshold_pct_rise, t.slew_lower_threshold_pct_fall],
         slew_upper_pct: [t.slew_upper_threshold_pct_rise, t.slew_upper_threshold_pct_fall],
         slew_derate: t.slew_derate_from_library,
+        transient,
     }
 }
 
@@ -99,6 +102,7 @@ pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Roa
         },
     );
     values.insert("temp_c", format!("{}", setting.temp_c));
+    values.insert("reltol", format!("{:e}", setting.transient.reltol));
     values.insert("vdd_v", format!("{}", setting.vdd));
     values.insert(
         "input_sources",
@@ -403,7 +407,7 @@ impl ArcRunner<'_> {
 
 /// All tables of one arc on its grid with added points.
 fn arc_tables(setting: &Setting, kind: &CellKind, arc: &ArcSpec, deck: &[String], grid: &Grid) -> Result<(TimingGroup, Vec<TableNotes>)> {
-    let runner = ArcRunner { setting, kind, arc, deck, conditions: conditions(setting.header, setting.vdd) };
+    let runner = ArcRunner { setting, kind, arc, deck, conditions: conditions(setting.header, setting.vdd, setting.transient) };
     let arc_name = format!("{} {}->{} {}", kind.name, arc.related, arc.pin, arc.timing_type);
     let refined = refine(&arc_name, arc.tables, grid, &mut |points| runner.measure(points))?;
     let mut group = TimingGroup { related_pin: arc.related.to_string(), timing_type: arc.timing_type, timing_sense: arc.timing_sense, tables: Vec::new(), sigma_tables: Vec::new() };
@@ -455,7 +459,7 @@ pub fn pin_capacitance(cell: &str, pin: &str, rise_charge: f64, fall_charge: f64
 
 /// Rise and fall capacitance of an input pin: charge over swing, in the library's capacitance unit.
 fn capacitance(setting: &Setting, kind: &CellKind, pin: &'static str, deck: &[String], light_load: f64) -> Result<(f64, f64)> {
-    let conditions = conditions(setting.header, setting.vdd);
+    let conditions = conditions(setting.header, setting.vdd, setting.transient);
     let sequence = stimulus::capacitance_sequence(kind, pin, &conditions)?;
     let label = format!("{} capacitance of {pin}", kind.name);
     let job = stimulus::capacitance_job(0, label.clone(), deck, kind, pin, &sequence, light_load, &conditions);
@@ -647,6 +651,7 @@ mod tests {
             extracted: root.join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice"),
             vdd: 1.8,
             temp_c: 25.0,
+            transient: Transient { max_step_ps: 5.0, reltol: 1e-4 },
             pool: &pool,
         };
         let error = format!("{:#}", characterise(&setting, kind.name).err().unwrap());
@@ -680,6 +685,7 @@ mod tests {
                 extracted,
                 vdd: 1.8,
                 temp_c: 25.0,
+                transient: Transient { max_step_ps: 5.0, reltol: 1e-4 },
                 pool: &pool,
             };
             (arc_deck(&setting, &kind, &netlist, Road::Reader).unwrap(), arc_deck(&setting, &kind, &netlist, Road::Verbatim).unwrap())

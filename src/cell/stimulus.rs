@@ -8,6 +8,7 @@
 
 use super::arc::{Edge, TableKind};
 use super::kinds::{ArcSpec, CellKind, Scenario};
+use crate::config::Transient;
 use crate::spice::job::Job;
 use crate::spice::measure::{CrossingSpec, IntegralSpec, Occurrence};
 use anyhow::{bail, Result};
@@ -18,8 +19,6 @@ pub const QUICK_SLEW_NS: f64 = 0.05;
 /// Time allowed after an edge: its ramp, plus this, plus [`SETTLE_NS_PER_PF`] per pF of load.
 pub const SETTLE_NS: f64 = 2.0;
 pub const SETTLE_NS_PER_PF: f64 = 20.0;
-/// The largest transient step, in seconds; ngspice takes smaller ones where the waveform needs.
-pub const MAX_STEP_S: f64 = 5e-12;
 /// A run fails past this many points (a limit by count).
 pub const POINT_LIMIT: u64 = 200_000;
 
@@ -36,6 +35,8 @@ pub struct Conditions {
     pub slew_lower_pct: [f64; 2],
     pub slew_upper_pct: [f64; 2],
     pub slew_derate: f64,
+    /// Largest time step and reltol of every transient
+    pub transient: Transient,
 }
 
 fn by_edge(pair: &[f64; 2], edge: Edge) -> f64 {
@@ -256,13 +257,15 @@ pub fn job(id: u64, label: String, deck: &[String], kind: &CellKind, sequence: &
         seed: None,
         mismatch_off: false,
         setup,
-        analysis: format!("tran {MAX_STEP_S:e} {:.6e}", sequence.stop_s),
+        analysis: format!("tran {:e} {:.6e}", conditions.transient.max_step_ps * 1e-12, sequence.stop_s),
         point_limit: POINT_LIMIT,
         crossings,
         integrals: Vec::new(),
         reads: Vec::new(),
         vectors: Vec::new(),
         vector_points: Vec::new(),
+        fresh_load: false,
+        reads_after: Vec::new(),
     }
 }
 
@@ -321,6 +324,7 @@ pub(crate) mod tests {
             slew_lower_pct: [20.0, 20.0],
             slew_upper_pct: [80.0, 80.0],
             slew_derate: 1.0,
+            transient: Transient { max_step_ps: 5.0, reltol: 1e-4 },
         }
     }
 

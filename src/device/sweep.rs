@@ -227,6 +227,8 @@ pub fn jobs(deck: &[String], sizes: &[Size], vgs: &[f64], vdd: f64, samples: u64
         reads,
         vectors,
         vector_points: points,
+        fresh_load: false,
+        reads_after: Vec::new(),
     };
 
     // Samples: the Vgs values alone
@@ -611,7 +613,7 @@ mod tests {
             let sign = if is_pfet(&size.device) { 1.0 } else { -1.0 };
             vectors.push(sweep.iter().map(|v| sign * (index as f64 + 1.0) * made_up(*v)).collect());
         }
-        Outcome { crossings_s: Vec::new(), integrals: Vec::new(), reads, vectors, points: sweep.len() as u64 }
+        Outcome { crossings_s: Vec::new(), integrals: Vec::new(), reads, vectors, points: sweep.len() as u64, reads_after: Vec::new() }
     }
 
     struct Case {

@@ -206,11 +206,12 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
         extracted: extracted.clone(),
         vdd: context.vdd,
         temp_c: context.temp_c,
+        transient: context.config.transient,
         pool: &context.pool,
     };
     // Reference decks take the extracted netlist verbatim
     let sampled_deck = characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim)?;
-    let conditions = characterise::conditions(&context.header, context.vdd);
+    let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
     let mismatch = MismatchKit::read(&context.kit, &sampled_section)?;
     let draws = draw_reads(&netlist, &mismatch)?;
     Ok(Point { kind, netlist, draws, sampled_deck, conditions, slew, load })

@@ -3,6 +3,8 @@
 //! from those one-sided steps.
 
 pub mod order;
+pub mod path;
+pub mod report;
 pub mod rss;
 
 use crate::cell::arc::{TableKind, TimingType};

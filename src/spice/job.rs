@@ -37,6 +37,13 @@ pub struct Job {
     /// (the points' indices; every point when empty).
     pub vectors: Vec<String>,
     pub vector_points: Vec<usize>,
+    /// Load the deck afresh before this job, so that `reads` see the deck as written and no
+    /// earlier job's alters.
+    #[serde(default)]
+    pub fresh_load: bool,
+    /// Values read after the setup's alters, before the analysis: that an alter landed.
+    #[serde(default)]
+    pub reads_after: Vec<String>,
 }
 
 impl Job {
@@ -69,6 +76,9 @@ pub struct Outcome {
     /// Each of the job's `vectors` at its `vector_points`.
     pub vectors: Vec<Vec<f64>>,
     pub points: u64,
+    /// Each of the job's `reads_after`
+    #[serde(default)]
+    pub reads_after: Vec<f64>,
 }
 
 /// The worker's answer to a job.
@@ -79,4 +89,8 @@ pub struct Reply {
     pub error: Option<String>,
     /// Whether the worker loaded the deck (and so the models) for this job.
     pub loaded_deck: bool,
+    /// The worker's CPU seconds (user and system) spent on this job, the deck's load included;
+    /// none where the worker could not read its own CPU time.
+    #[serde(default)]
+    pub cpu_s: Option<f64>,
 }

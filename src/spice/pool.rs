@@ -35,11 +35,32 @@ pub struct Counts {
     pub failures: AtomicU64,
     pub worker_deaths: AtomicU64,
     pub cache_write_failures: AtomicU64,
+    /// Workers' CPU time on the jobs they ran, in microseconds
+    pub cpu_us: AtomicU64,
+    pub cpu_unknown: AtomicU64,
 }
 
 impl Counts {
     pub fn runs(&self) -> u64 {
         self.runs.load(Ordering::SeqCst)
+    }
+    pub fn add_cpu(&self, seconds: Option<f64>) {
+        match seconds {
+            Some(seconds) if seconds.is_finite() && seconds >= 0.0 => {
+                self.cpu_us.fetch_add((seconds * 1e6).round() as u64, Ordering::SeqCst);
+            }
+            _ => {
+                self.cpu_unknown.fetch_add(1, Ordering::SeqCst);
+            }
+        }
+    }
+    /// Workers' CPU seconds on the jobs they ran (none for cache hits)
+    pub fn cpu_s(&self) -> f64 {
+        self.cpu_us.load(Ordering::SeqCst) as f64 * 1e-6
+    }
+    /// Jobs whose worker could not tell its CPU time
+    pub fn cpu_unknown(&self) -> u64 {
+        self.cpu_unknown.load(Ordering::SeqCst)
     }
     pub fn cache_hits(&self) -> u64 {
         self.cache_hits.load(Ordering::SeqCst)
@@ -202,7 +223,10 @@ impl Pool {
         if job.mismatch_off {
             sweep.push("mismatch off".to_string());
         }
-        let measurement = serde_json::to_string(&(&job.crossings, &job.integrals, &job.reads, &job.vectors, &job.vector_points)).expect("measurements serialise");
+        if job.fresh_load {
+            sweep.push("fresh load".to_string());
+        }
+        let measurement = serde_json::to_string(&(&job.crossings, &job.integrals, &job.reads, &job.vectors, &job.vector_points, &job.reads_after)).expect("measurements serialise");
         CacheKey {
             deck: job.deck.join("\n"),
             sweep,
@@ -319,6 +343,7 @@ impl Pool {
         match running.ask(job) {
             Ok(reply) => {
                 self.counts.runs.fetch_add(1, Ordering::SeqCst);
+                self.counts.add_cpu(reply.cpu_s);
                 if reply.loaded_deck {
                     self.counts.model_loads.fetch_add(1, Ordering::SeqCst);
                 }
@@ -370,6 +395,8 @@ mod tests {
             reads: Vec::new(),
             vectors: Vec::new(),
             vector_points: Vec::new(),
+            fresh_load: false,
+            reads_after: Vec::new(),
         }
     }
 
@@ -398,6 +425,8 @@ mod tests {
             reads: vec!["@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]".into()],
             vectors: Vec::new(),
             vector_points: Vec::new(),
+            fresh_load: false,
+            reads_after: Vec::new(),
         }
     }
 
@@ -441,6 +470,8 @@ mod tests {
         change("reads", &|job| job.reads.clear());
         change("vectors", &|job| job.vectors.push("i(vd1)".into()));
         change("vector points", &|job| job.vector_points.push(3));
+        change("fresh load", &|job| job.fresh_load = true);
+        change("reads after the setup", &|job| job.reads_after.push("@m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]".into()));
         change("deck", &|job| job.deck[1] = "xdut a x vpwr vgnd sky130_fd_sc_hd__clkbuf_2".into());
         let base_hash = ours.key(&base).hash();
         let mut seen = vec![base_hash.clone()];

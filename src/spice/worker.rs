@@ -56,13 +56,18 @@ pub fn serve(folder: &Path, input: impl BufRead, mut output: impl Write) -> Resu
             Err(error) => bail!("a job line that is not a job: {error}"),
         };
         let mut loaded_deck = false;
+        let started = cpu_seconds();
         let result = run_job(&job, &mut loaded, &mut refused, &log, &mut loaded_deck);
+        let cpu_s = match (started, cpu_seconds()) {
+            (Some(before), Some(after)) => Some(after - before),
+            _ => None,
+        };
         let reply = match result {
-            Ok(outcome) => Reply { id: job.id, outcome: Some(outcome), error: None, loaded_deck },
+            Ok(outcome) => Reply { id: job.id, outcome: Some(outcome), error: None, loaded_deck, cpu_s },
             Err(error) => {
                 // ngspice's state after an error is not trusted
                 loaded = None;
-                Reply { id: job.id, outcome: None, error: Some(format!("{error:#}")), loaded_deck }
+                Reply { id: job.id, outcome: None, error: Some(format!("{error:#}")), loaded_deck, cpu_s }
             }
         };
         serde_json::to_writer(&mut output, &reply)?;
@@ -85,7 +90,7 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
     }
     let state = loaded.as_mut().unwrap();
     let plain = job.seed.is_none() && !job.mismatch_off;
-    if state.deck.as_deref() != Some(hash.as_str()) || ((state.sampled || state.mismatch_off) && plain) {
+    if state.deck.as_deref() != Some(hash.as_str()) || ((state.sampled || state.mismatch_off) && plain) || job.fresh_load {
         if state.deck.is_some() {
             state.session.command("remcirc")?;
         }
@@ -134,6 +139,14 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
     for command in &job.setup {
         session.command(command).with_context(|| format!("setting up {}", job.label))?;
     }
+    let mut reads_after = Vec::with_capacity(job.reads_after.len());
+    for name in &job.reads_after {
+        let values = session.vector(name).with_context(|| format!("reading {name} after the setup of {}", job.label))?;
+        match values.as_slice() {
+            [value] if value.is_finite() => reads_after.push(*value),
+            _ => bail!("{name} read {} values after the setup of {}, not one finite value", values.len(), job.label),
+        }
+    }
     let limits = RunLimits { points: job.point_limit, rejected: REJECTED_STEP_LIMIT };
     let counts = session.run_background(&job.analysis, limits).with_context(|| format!("running {}", job.label))?;
     session.note(&format!("job {}: {} points, {} steps, {} rejected: {}", job.id, counts.points, counts.steps, counts.rejected, job.label));
@@ -163,7 +176,24 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
         returned.push(pick_points(&values, &job.vector_points).with_context(|| format!("{name} in {}", job.label))?);
     }
     session.command("destroy all")?;
-    Ok(Outcome { crossings_s, integrals, reads, vectors: returned, points: counts.points })
+    Ok(Outcome { crossings_s, integrals, reads, vectors: returned, points: counts.points, reads_after })
+}
+
+/// This process's CPU seconds so far, user and system, all threads (ngspice runs in its own);
+/// none where /proc/self/stat cannot be read.
+fn cpu_seconds() -> Option<f64> {
+    let text = std::fs::read_to_string("/proc/self/stat").ok()?;
+    parse_cpu_seconds(&text)
+}
+
+/// utime and stime of a /proc/PID/stat line (fields 14 and 15), in USER_HZ ticks, which Linux
+/// fixes at 100 a second for user space.
+fn parse_cpu_seconds(text: &str) -> Option<f64> {
+    let (_, rest) = text.rsplit_once(')')?;
+    let fields: Vec<&str> = rest.split_whitespace().collect();
+    let user: u64 = fields.get(11)?.parse().ok()?;
+    let system: u64 = fields.get(12)?.parse().ok()?;
+    Some((user + system) as f64 / 100.0)
 }
 
 /// The values at `points` (every value when empty); a point past the end or a non-finite value fails.
@@ -198,5 +228,15 @@ mod tests {
         // One past the end, and a non-finite value
         assert!(pick_points(&values, &[4]).unwrap_err().to_string().contains("has 4 points"));
         assert!(pick_points(&[1.0, f64::NAN], &[1]).is_err());
+    }
+
+    #[test]
+    fn cpu_time_of_a_stat_line() {
+        let line = "4242 (utsig worker) R 1 2 3 4 5 6 7 8 9 10 250 37 0 0 20 0 2 0 99 1000 200";
+        assert_eq!(super::parse_cpu_seconds(line), Some(2.87));
+        assert_eq!(super::parse_cpu_seconds("4242 (utsig) R 1 2 3 4 5 6 7 8 9 10 x 37"), None);
+        assert_eq!(super::parse_cpu_seconds("4242 (utsig) R 1 2"), None);
+        assert_eq!(super::parse_cpu_seconds(""), None);
+        assert!(super::cpu_seconds().is_some());
     }
 }

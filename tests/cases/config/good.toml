@@ -5,3 +5,7 @@ cells = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"]
 seed_base = 20261219             # Monte Carlo seeds are seed_base + sample index
 jobs = 2                         # worker processes; 0 means the machine's cores
 build = "build"                  # the output folder, relative to the root
+
+[transient]
+max_step_ps = 5
+reltol = 1e-4

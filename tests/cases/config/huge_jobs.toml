@@ -4,3 +4,7 @@ corner = "tt"
 cells = ["sky130_fd_sc_hd__clkbuf_4"]
 seed_base = 20261219
 jobs = 100000000000
+
+[transient]
+max_step_ps = 5
+reltol = 1e-4

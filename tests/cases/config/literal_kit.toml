@@ -4,3 +4,7 @@ corner = "tt"
 cells = ["sky130_fd_sc_hd__sdfxtp_1"]
 seed_base = 20261219
 jobs = 1
+
+[transient]
+max_step_ps = 5
+reltol = 1e-4

@@ -3,3 +3,7 @@ kit = "$PDK_ROOT/sky130A"
 corner = "tt"
 cells = ["sky130_fd_sc_hd__dlclkp_1"]
 seed_base = 20261219
+
+[transient]
+max_step_ps = 5
+reltol = 1e-4

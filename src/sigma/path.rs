@@ -1,0 +1,327 @@
+//! The sensitivity runs of a cell: for every arc point, the nominal run and two runs per
+//! transistor with its delvto stepped, all on one deck through the worker pool.
+
+use super::rss::{self, Step};
+use super::{ArcSigma, CellSigma, Device, KindSigma, PointSigma};
+use crate::cell::arc::TableKind;
+use crate::cell::characterise::{self, Characterised, Road, Setting, TableNotes};
+use crate::cell::kinds::{describe, ArcSpec, CellKind};
+use crate::cell::model::{SigmaTable, Table2, TimingGroup};
+use crate::cell::arc::SigmaType;
+use crate::cell::netlist::{self, Netlist};
+use crate::cell::stimulus::{self, Conditions, Sequence};
+use crate::config::SigmaConfig;
+use crate::device::lut::{Lut, Quantity};
+use crate::device::sweep::BINNED_ONLY;
+use crate::kit::mismatch::MismatchKit;
+use crate::spice::job::{Job, Outcome};
+use anyhow::{anyhow, bail, ensure, Context, Result};
+use std::collections::BTreeMap;
+
+/// A nominal value of the sensitivity deck must equal the characterised table's to this share:
+/// both come from the same circuit, with every delvto set to the value it already had.
+pub const NOMINAL_AGREEMENT: f64 = 1e-9;
+
+/// An alter must land at the value asked for, to this many volts.
+pub const ALTER_LANDING_V: f64 = 1e-12;
+
+/// What the sensitivity runs of one cell need.
+pub struct Inputs<'a> {
+    pub setting: &'a Setting<'a>,
+    pub characterised: &'a Characterised,
+    /// The corner's mismatch laws (the _mm section)
+    pub mismatch: &'a MismatchKit,
+    pub lut: &'a Lut,
+    pub sigma: &'a SigmaConfig,
+    pub corner: &'a str,
+    /// Every grid point, else the points around one off-grid point per arc
+    pub full: bool,
+}
+
+/// The characteriser's deck with its title line marking the sensitivity bench. Its jobs alter
+/// every delvto, so it must never be the deck of a nominal table's job.
+pub fn sensitivity_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist) -> Result<Vec<String>> {
+    let mut deck = characterise::arc_deck(setting, kind, netlist, Road::Reader)?;
+    let title = deck.first_mut().context("an empty deck")?;
+    ensure!(title.starts_with("* "), "the arc deck's first line is not its title: {title}");
+    *title = format!("* {} sensitivity bench, {} section of the kit's models", kind.name, setting.section);
+    Ok(deck)
+}
+
+/// Each transistor's sigma: the kit's delvto law, or for special_nfet_01v8, whose mismatch
+/// sits in its model card, the device table's threshold equivalent at vdd.
+pub fn device_sigmas(netlist: &Netlist, mismatch: &MismatchKit, lut: &Lut, vdd: f64) -> Result<Vec<(String, f64, String, Option<f64>)>> {
+    let mut found = Vec::new();
+    for transistor in &netlist.transistors {
+        let (w, l) = (transistor.w_um, transistor.l_um);
+        let what = || format!("{} transistor {} ({} W {w} L {l})", netlist.cell, transistor.name, transistor.model);
+        if transistor.model == BINNED_ONLY {
+            let sigma = lut.lookup(&transistor.model, w, l, vdd, Quantity::SigmaVtEquivalent).with_context(what)?;
+            found.push((transistor.name.clone(), sigma, format!("device table, threshold equivalent at {vdd} V"), None));
+        } else {
+            let laws = mismatch.laws(&transistor.model, w, l, 1.0).with_context(what)?;
+            let law = laws.iter().find(|law| law.parameter == "delvto").ok_or_else(|| anyhow!("{}: the kit's law draws no delvto", what()))?;
+            found.push((transistor.name.clone(), law.sigma, "kit law".to_string(), Some(law.nominal)));
+        }
+        let (_, sigma, _, _) = found.last().unwrap();
+        ensure!(sigma.is_finite() && *sigma > 0.0, "{}: sigma {sigma} V is not a positive number", what());
+    }
+    Ok(found)
+}
+
+/// The read name of a transistor's delvto on the arc deck.
+fn delvto(netlist: &Netlist, at: usize) -> String {
+    format!("@{}[delvto]", netlist.instance_path(&netlist.transistors[at]))
+}
+
+fn alters(netlist: &Netlist, values: &[f64]) -> Vec<String> {
+    values.iter().enumerate().map(|(at, value)| format!("alter {} = {value:e}", delvto(netlist, at))).collect()
+}
+
+/// The grid points of an arc that a run covers: all, or the four around `around`.
+pub fn points_around(index_1: &[f64], index_2: &[f64], around: (f64, f64)) -> Result<Vec<(usize, usize)>> {
+    let cell_of = |index: &[f64], value: f64, axis: &str| -> Result<usize> {
+        ensure!(index.len() >= 2, "the {axis} index has {} values, so no cell", index.len());
+        (0..index.len() - 1)
+            .find(|at| index[*at] < value && value < index[at + 1])
+            .ok_or_else(|| anyhow!("{value} lies on or outside the {axis} index {index:?}, so it is not an off-grid point"))
+    };
+    let (i, j) = (cell_of(index_1, around.0, "slew")?, cell_of(index_2, around.1, "load")?);
+    Ok(vec![(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)])
+}
+
+/// The side state whose value a nominal table holds at grid point (i, j): the slowest.
+fn slowest_state(notes: &TableNotes, i: usize, j: usize) -> Result<String> {
+    if notes.state_tables.is_empty() {
+        return Ok(String::new());
+    }
+    let mut best: Option<(&str, f64)> = None;
+    for state in &notes.state_tables {
+        let value = *state.table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("{} {}: side state {} has no value at ({i}, {j})", notes.arc, notes.table, state.state))?;
+        if best.is_none_or(|(_, found)| value > found) {
+            best = Some((&state.state, value));
+        }
+    }
+    Ok(best.unwrap().0.to_string())
+}
+
+fn group_of<'c>(characterised: &'c Characterised, arc: &ArcSpec) -> Result<&'c TimingGroup> {
+    characterised
+        .model
+        .pins
+        .iter()
+        .filter(|pin| pin.name == arc.pin)
+        .flat_map(|pin| &pin.timing)
+        .find(|group| group.related_pin == arc.related && group.timing_type == arc.timing_type)
+        .ok_or_else(|| anyhow!("{}: the characterised cell has no {} -> {} {} group", characterised.model.name, arc.related, arc.pin, arc.timing_type))
+}
+
+/// One simulated point and side state: the nominal run, then plus and minus of each device.
+struct Planned {
+    arc: usize,
+    point: usize,
+    state: String,
+    sequence: Sequence,
+    first_job: usize,
+}
+
+/// A measured value of a table kind from a run.
+fn value_of(kind: TableKind, sequence: &Sequence, outcome: &Outcome, conditions: &Conditions) -> Result<f64> {
+    let measured = stimulus::measured(sequence, &outcome.crossings_s, conditions)?;
+    let at = sequence.measured.iter().position(|output| output.edge == kind.edge()).ok_or_else(|| anyhow!("the run measures no {} edge", kind.edge()))?;
+    Ok(if kind.is_delay() { measured[at].delay } else { measured[at].transition })
+}
+
+/// The steps of one kind at one point from its runs: the nominal, then plus and minus of each
+/// device in order. A failed run fails the point; nothing stands in for it.
+pub fn collect_steps(
+    kind: TableKind,
+    sequence: &Sequence,
+    conditions: &Conditions,
+    devices: &[Device],
+    answers: &[Result<Outcome, String>],
+    intended: &[(f64, f64)],
+) -> Result<(f64, Vec<Step>)> {
+    ensure!(answers.len() == 1 + 2 * devices.len(), "{} runs for {} devices", answers.len(), devices.len());
+    let outcome = |at: usize| answers[at].as_ref().map_err(|error| anyhow!("{error}"));
+    let nominal = value_of(kind, sequence, outcome(0).context("the nominal run")?, conditions).context("the nominal run")?;
+    let mut steps = Vec::with_capacity(devices.len());
+    for (at, device) in devices.iter().enumerate() {
+        let side = |offset: usize, sign: &str, value: f64| -> Result<f64> {
+            let found = outcome(1 + 2 * at + offset).with_context(|| format!("{} at nominal {sign} k sigma", device.name))?;
+            match found.reads_after.as_slice() {
+                [landed] if (landed - value).abs() <= ALTER_LANDING_V => {}
+                other => bail!("{}: delvto read {other:?} V after the alter, where {value:e} V was set", device.name),
+            }
+            value_of(kind, sequence, found, conditions).with_context(|| format!("{} at nominal {sign} k sigma", device.name))
+        };
+        let plus = side(0, "+", intended[at].0)?;
+        let minus = side(1, "-", intended[at].1)?;
+        steps.push(Step { device: device.name.clone(), plus, minus });
+    }
+    Ok((nominal, steps))
+}
+
+/// Run the sensitivity path of one cell.
+pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
+    let setting = inputs.setting;
+    let cell = inputs.characterised.model.name.as_str();
+    let kind = describe(cell)?;
+    let netlist = netlist::read(&setting.extracted, cell)?;
+    let deck = sensitivity_deck(setting, &kind, &netlist)?;
+    let conditions = characterise::conditions(setting.header, setting.vdd, setting.transient);
+    let k = inputs.sigma.k;
+    let screen = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
+
+    // Nominal delvto of every transistor, before any alter
+    let reads: Vec<String> = (0..netlist.transistors.len()).map(|at| delvto(&netlist, at)).collect();
+    let read_job = Job {
+        id: 0,
+        label: format!("{cell} nominal delvto of every transistor"),
+        deck: deck.clone(),
+        seed: None,
+        mismatch_off: false,
+        setup: Vec::new(),
+        analysis: "op".to_string(),
+        point_limit: stimulus::POINT_LIMIT,
+        crossings: Vec::new(),
+        integrals: Vec::new(),
+        reads,
+        vectors: Vec::new(),
+        vector_points: Vec::new(),
+        fresh_load: true,
+        reads_after: Vec::new(),
+    };
+    let stage = format!("sigma {}", cell.trim_start_matches("sky130_fd_sc_hd__"));
+    let nominal_reads = setting.pool.run(&stage, &[read_job]).remove(0).map_err(|error| anyhow!(error))?.reads;
+    let sigmas = device_sigmas(&netlist, inputs.mismatch, inputs.lut, setting.vdd)?;
+    let mut devices = Vec::new();
+    for ((transistor, (name, sigma, source, law_nominal)), nominal) in netlist.transistors.iter().zip(sigmas).zip(&nominal_reads) {
+        if let Some(expected) = law_nominal {
+            ensure!(
+                (nominal - expected).abs() <= 1e-6 * sigma,
+                "{cell} {name}: delvto reads {nominal:e} V on the deck, where the kit's law gives {expected:e} V"
+            );
+        }
+        devices.push(Device { name, model: transistor.model.clone(), w_um: transistor.w_um, l_um: transistor.l_um, nominal: *nominal, sigma, source });
+    }
+    let nominal_values: Vec<f64> = devices.iter().map(|device| device.nominal).collect();
+    let intended: Vec<(f64, f64)> = devices.iter().map(|device| (device.nominal + k * device.sigma, device.nominal - k * device.sigma)).collect();
+
+    // Jobs of every arc, point and side state
+    let grids = crate::kit::header::read_grids(setting.kit_liberty, cell)?;
+    let mut arcs = Vec::new();
+    let mut planned: Vec<Planned> = Vec::new();
+    let mut jobs: Vec<Job> = Vec::new();
+    for (arc_at, arc) in kind.arcs.iter().enumerate() {
+        let group = group_of(inputs.characterised, arc)?;
+        let (index_1, index_2) = (group.tables[0].1.index_1.clone(), group.tables[0].1.index_2.clone());
+        let kit_grid = characterise::arc_grid(&grids, &kind, arc)?;
+        let around = crate::mc::sample::off_grid(&kit_grid.index_1, &kit_grid.index_2)?;
+        let points: Vec<(usize, usize)> = if inputs.full { (0..index_1.len()).flat_map(|i| (0..index_2.len()).map(move |j| (i, j))).collect() } else { points_around(&index_1, &index_2, around)? };
+        let arc_name = format!("{}->{} {}", arc.related, arc.pin, arc.timing_type);
+        let notes: Vec<&TableNotes> = arc.tables.iter().map(|table| inputs.characterised.notes.iter().find(|notes| notes.arc == arc_name && notes.table == table.liberty()).ok_or_else(|| anyhow!("{cell} {arc_name}: no notes of its {table} table"))).collect::<Result<_>>()?;
+        let mut point_list = Vec::new();
+        for (point_at, (i, j)) in points.iter().enumerate() {
+            let (slew, load) = (index_1[*i], index_2[*j]);
+            point_list.push(PointSigma { slew, load, values: Vec::new() });
+            let mut states: Vec<String> = Vec::new();
+            for table_notes in &notes {
+                let state = slowest_state(table_notes, *i, *j)?;
+                if !states.contains(&state) {
+                    states.push(state);
+                }
+            }
+            let sequences = stimulus::arc_sequences(&kind, arc, slew, load, &conditions)?;
+            for state in states {
+                let sequence = sequences.iter().find(|sequence| sequence.side_state == state).ok_or_else(|| anyhow!("{cell} {arc_name}: no sequence for side state {state:?}"))?.clone();
+                let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF{}, {what}", if state.is_empty() { String::new() } else { format!(", {state}") });
+                let first_job = jobs.len();
+                let mut nominal = stimulus::job(jobs.len() as u64, label("nominal"), &deck, &kind, &sequence, load, &conditions);
+                nominal.setup.extend(alters(&netlist, &nominal_values));
+                jobs.push(nominal);
+                for (device_at, device) in devices.iter().enumerate() {
+                    for (sign, value) in [("+", intended[device_at].0), ("-", intended[device_at].1)] {
+                        let mut values = nominal_values.clone();
+                        values[device_at] = value;
+                        let mut job = stimulus::job(jobs.len() as u64, label(&format!("{} at nominal {sign} {k} sigma", device.name)), &deck, &kind, &sequence, load, &conditions);
+                        job.setup.extend(alters(&netlist, &values));
+                        job.reads_after = vec![delvto(&netlist, device_at)];
+                        jobs.push(job);
+                    }
+                }
+                planned.push(Planned { arc: arc_at, point: point_at, state, sequence, first_job });
+            }
+        }
+        arcs.push((ArcSigma { related: arc.related.into(), pin: arc.pin.into(), timing_type: arc.timing_type, index_1, index_2, full: inputs.full, around, points: point_list }, points, notes));
+    }
+    let answers = setting.pool.run(&stage, &jobs);
+
+    // Spreads, with the nominal held against the characterised table
+    let runs = 1 + 2 * devices.len();
+    let mut errors = Vec::new();
+    for plan in &planned {
+        let (arc_sigma, points, notes) = &mut arcs[plan.arc];
+        let arc = &kind.arcs[plan.arc];
+        let (i, j) = points[plan.point];
+        let group = group_of(inputs.characterised, arc)?;
+        for (table, table_notes) in arc.tables.iter().zip(notes.iter()) {
+            if slowest_state(table_notes, i, j)? != plan.state {
+                continue;
+            }
+            let found = collect_steps(*table, &plan.sequence, &conditions, &devices, &answers[plan.first_job..plan.first_job + runs], &intended).and_then(|(nominal, steps)| {
+                let written = group.tables.iter().find(|(kind, _)| kind == table).map(|(_, table)| table.values[i][j]).ok_or_else(|| anyhow!("no nominal {table} table"))?;
+                ensure!(
+                    (nominal - written).abs() <= NOMINAL_AGREEMENT * written.abs(),
+                    "the nominal run gives {nominal} where the characterised {table} table holds {written}"
+                );
+                let spread = rss::spread(nominal, &steps, k, screen)?;
+                Ok(KindSigma { kind: *table, side_state: plan.state.clone(), nominal, steps, spread })
+            });
+            let point = &mut arc_sigma.points[plan.point];
+            match found {
+                Ok(values) => point.values.push(values),
+                Err(error) => errors.push(format!("{cell} {}->{} {} {table} at slew {} ns, load {} pF: {error:#}", arc.related, arc.pin, arc.timing_type, point.slew, point.load)),
+            }
+        }
+    }
+    if !errors.is_empty() {
+        bail!("{} sensitivity point(s) failed; none is replaced:\n{}", errors.len(), errors.join("\n"));
+    }
+    let mut arcs: Vec<ArcSigma> = arcs.into_iter().map(|(arc, _, _)| arc).collect();
+    for arc in &mut arcs {
+        for point in &mut arc.points {
+            point.values.sort_by_key(|values| values.kind);
+        }
+    }
+    Ok(CellSigma { cell: cell.to_string(), corner: inputs.corner.to_string(), k, screen, devices, arcs })
+}
+
+/// An arc's LVF tables on its grid, early and late of each kind; only a run on every grid point
+/// gives them.
+pub fn sigma_tables(arc: &ArcSigma) -> Result<Vec<SigmaTable>> {
+    ensure!(arc.full, "{}->{} {}: sigma was run only around one point, so it has no table", arc.related, arc.pin, arc.timing_type);
+    let mut found: BTreeMap<(TableKind, SigmaType), Vec<Vec<Option<f64>>>> = BTreeMap::new();
+    for point in &arc.points {
+        let i = arc.index_1.iter().position(|x| *x == point.slew).ok_or_else(|| anyhow!("slew {} is not on the grid", point.slew))?;
+        let j = arc.index_2.iter().position(|y| *y == point.load).ok_or_else(|| anyhow!("load {} is not on the grid", point.load))?;
+        for values in &point.values {
+            for (sigma_type, value) in [(SigmaType::Early, values.spread.early), (SigmaType::Late, values.spread.late)] {
+                let table = found.entry((values.kind, sigma_type)).or_insert_with(|| vec![vec![None; arc.index_2.len()]; arc.index_1.len()]);
+                ensure!(table[i][j].is_none(), "two {} values at slew {}, load {}", values.kind, point.slew, point.load);
+                table[i][j] = Some(value);
+            }
+        }
+    }
+    found
+        .into_iter()
+        .map(|((kind, sigma_type), rows)| {
+            let values = rows
+                .into_iter()
+                .enumerate()
+                .map(|(i, row)| row.into_iter().enumerate().map(|(j, value)| value.ok_or_else(|| anyhow!("{}->{} {kind}: no sigma at slew {}, load {}", arc.related, arc.pin, arc.index_1[i], arc.index_2[j]))).collect::<Result<Vec<f64>>>())
+                .collect::<Result<Vec<_>>>()?;
+            Ok(SigmaTable { kind, sigma_type, table: Table2 { index_1: arc.index_1.clone(), index_2: arc.index_2.clone(), values } })
+        })
+        .collect()
+}
