@@ -162,23 +162,50 @@ pub fn collect_steps(
     Ok((nominal, steps))
 }
 
-/// Run the sensitivity path of one cell.
-pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
-    let setting = inputs.setting;
-    let cell = inputs.characterised.model.name.as_str();
-    let kind = describe(cell)?;
-    let netlist = netlist::read(&setting.extracted, cell)?;
-    let deck = sensitivity_deck(setting, &kind, &netlist)?;
-    let conditions = characterise::conditions(setting.header, setting.vdd, setting.transient);
-    let k = inputs.sigma.k;
-    let screen = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
+/// The deck of a cell's sensitivity runs and what its jobs are made from.
+pub struct Bench<'b> {
+    pub deck: &'b [String],
+    pub kind: &'b CellKind,
+    pub netlist: &'b Netlist,
+    pub conditions: &'b Conditions,
+}
 
-    // Nominal delvto of every transistor, before any alter
-    let reads: Vec<String> = (0..netlist.transistors.len()).map(|at| delvto(&netlist, at)).collect();
+/// Each device's delvto at nominal + k sigma and nominal - k sigma.
+pub fn intended(devices: &[Device], k: f64) -> Vec<(f64, f64)> {
+    devices.iter().map(|device| (device.nominal + k * device.sigma, device.nominal - k * device.sigma)).collect()
+}
+
+/// The runs of one point and side state: nominal, then plus and minus of each device. Every job
+/// sets every delvto, since alters stay in force for the next job on the same deck.
+pub fn point_jobs(bench: &Bench, sequence: &Sequence, load: f64, devices: &[Device], k: f64, first_id: u64, label: &dyn Fn(&str) -> String) -> Vec<Job> {
+    let nominal_values: Vec<f64> = devices.iter().map(|device| device.nominal).collect();
+    let steps = intended(devices, k);
+    let mut jobs = Vec::with_capacity(1 + 2 * devices.len());
+    let mut nominal = stimulus::job(first_id, label("nominal"), bench.deck, bench.kind, sequence, load, bench.conditions);
+    nominal.setup.extend(alters(bench.netlist, &nominal_values));
+    jobs.push(nominal);
+    for (device_at, device) in devices.iter().enumerate() {
+        for (sign, value) in [("+", steps[device_at].0), ("-", steps[device_at].1)] {
+            let mut values = nominal_values.clone();
+            values[device_at] = value;
+            let mut job = stimulus::job(first_id + jobs.len() as u64, label(&format!("{} at nominal {sign} {k} sigma", device.name)), bench.deck, bench.kind, sequence, load, bench.conditions);
+            job.setup.extend(alters(bench.netlist, &values));
+            job.reads_after = vec![delvto(bench.netlist, device_at)];
+            jobs.push(job);
+        }
+    }
+    jobs
+}
+
+/// Each transistor as the sensitivity path steps it: its sigma, and its delvto read on the
+/// deck by a job that loads it afresh, before any alter.
+pub fn devices(pool: &crate::spice::pool::Pool, stage: &str, deck: &[String], netlist: &Netlist, mismatch: &MismatchKit, lut: &Lut, vdd: f64) -> Result<Vec<Device>> {
+    let cell = netlist.cell.as_str();
+    let reads: Vec<String> = (0..netlist.transistors.len()).map(|at| delvto(netlist, at)).collect();
     let read_job = Job {
         id: 0,
         label: format!("{cell} nominal delvto of every transistor"),
-        deck: deck.clone(),
+        deck: deck.to_vec(),
         seed: None,
         mismatch_off: false,
         setup: Vec::new(),
@@ -192,9 +219,9 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         fresh_load: true,
         reads_after: Vec::new(),
     };
-    let stage = format!("sigma {}", cell.trim_start_matches("sky130_fd_sc_hd__"));
-    let nominal_reads = setting.pool.run(&stage, &[read_job]).remove(0).map_err(|error| anyhow!(error))?.reads;
-    let sigmas = device_sigmas(&netlist, inputs.mismatch, inputs.lut, setting.vdd)?;
+    let nominal_reads = pool.run(stage, &[read_job]).remove(0).map_err(|error| anyhow!(error))?.reads;
+    ensure!(nominal_reads.len() == netlist.transistors.len(), "{cell}: {} delvto reads for {} transistors", nominal_reads.len(), netlist.transistors.len());
+    let sigmas = device_sigmas(netlist, mismatch, lut, vdd)?;
     let mut devices = Vec::new();
     for ((transistor, (name, sigma, source, law_nominal)), nominal) in netlist.transistors.iter().zip(sigmas).zip(&nominal_reads) {
         if let Some(expected) = law_nominal {
@@ -205,8 +232,23 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         }
         devices.push(Device { name, model: transistor.model.clone(), w_um: transistor.w_um, l_um: transistor.l_um, nominal: *nominal, sigma, source });
     }
-    let nominal_values: Vec<f64> = devices.iter().map(|device| device.nominal).collect();
-    let intended: Vec<(f64, f64)> = devices.iter().map(|device| (device.nominal + k * device.sigma, device.nominal - k * device.sigma)).collect();
+    Ok(devices)
+}
+
+/// Run the sensitivity path of one cell.
+pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
+    let setting = inputs.setting;
+    let cell = inputs.characterised.model.name.as_str();
+    let kind = describe(cell)?;
+    let netlist = netlist::read(&setting.extracted, cell)?;
+    let deck = sensitivity_deck(setting, &kind, &netlist)?;
+    let conditions = characterise::conditions(setting.header, setting.vdd, setting.transient);
+    let k = inputs.sigma.k;
+    let screen = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
+
+    let stage = format!("sigma {}", cell.trim_start_matches("sky130_fd_sc_hd__"));
+    let devices = devices(setting.pool, &stage, &deck, &netlist, inputs.mismatch, inputs.lut, setting.vdd)?;
+    let intended = intended(&devices, k);
 
     // Jobs of every arc, point and side state
     let grids = crate::kit::header::read_grids(setting.kit_liberty, cell)?;
@@ -237,19 +279,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
                 let sequence = sequences.iter().find(|sequence| sequence.side_state == state).ok_or_else(|| anyhow!("{cell} {arc_name}: no sequence for side state {state:?}"))?.clone();
                 let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF{}, {what}", if state.is_empty() { String::new() } else { format!(", {state}") });
                 let first_job = jobs.len();
-                let mut nominal = stimulus::job(jobs.len() as u64, label("nominal"), &deck, &kind, &sequence, load, &conditions);
-                nominal.setup.extend(alters(&netlist, &nominal_values));
-                jobs.push(nominal);
-                for (device_at, device) in devices.iter().enumerate() {
-                    for (sign, value) in [("+", intended[device_at].0), ("-", intended[device_at].1)] {
-                        let mut values = nominal_values.clone();
-                        values[device_at] = value;
-                        let mut job = stimulus::job(jobs.len() as u64, label(&format!("{} at nominal {sign} {k} sigma", device.name)), &deck, &kind, &sequence, load, &conditions);
-                        job.setup.extend(alters(&netlist, &values));
-                        job.reads_after = vec![delvto(&netlist, device_at)];
-                        jobs.push(job);
-                    }
-                }
+                jobs.extend(point_jobs(&Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions }, &sequence, load, &devices, k, first_job as u64, &label));
                 planned.push(Planned { arc: arc_at, point: point_at, state, sequence, first_job });
             }
         }
