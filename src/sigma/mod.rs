@@ -6,6 +6,7 @@ pub mod order;
 pub mod path;
 pub mod report;
 pub mod rss;
+pub mod study;
 
 use crate::cell::arc::{TableKind, TimingType};
 use serde::{Deserialize, Serialize};
