@@ -90,6 +90,7 @@ pub const RELTOL_RANGE: (f64, f64) = (1e-7, 1e-2);
 /// [sigma]
 /// k = 1.0                 # steps are nominal +- k sigma
 /// noise_ps = 0.015        # noise width of a delay difference at the [transient] setting
+/// transition_noise_ps = 0.02   # and of a transition difference
 /// full = ["sky130_fd_sc_hd__clkbuf_4"]   # every grid point; other cells by points
 /// ```
 ///
@@ -99,6 +100,7 @@ pub const RELTOL_RANGE: (f64, f64) = (1e-7, 1e-2);
 pub struct SigmaConfig {
     pub k: f64,
     pub noise_ps: f64,
+    pub transition_noise_ps: f64,
     pub full: Vec<String>,
 }
 
@@ -299,8 +301,10 @@ fn parse_with_env(
         if !(sigma.k.is_finite() && sigma.k > 0.0 && sigma.k <= 3.0) {
             bail!("{f}: table `sigma`: `k` is {}; it must lie above 0 and at most 3", sigma.k);
         }
-        if !(sigma.noise_ps.is_finite() && sigma.noise_ps >= 0.0) {
-            bail!("{f}: table `sigma`: `noise_ps` is {}; it must be at or above 0", sigma.noise_ps);
+        for (key, value) in [("noise_ps", sigma.noise_ps), ("transition_noise_ps", sigma.transition_noise_ps)] {
+            if !(value.is_finite() && value >= 0.0) {
+                bail!("{f}: table `sigma`: `{key}` is {value}; it must be at or above 0");
+            }
         }
         if let Some(cell) = sigma.full.iter().find(|cell| !raw.cells.contains(cell)) {
             bail!("{f}: table `sigma`: `full` names {cell}, which `cells` does not list");
@@ -809,14 +813,15 @@ reltol = 1e-4
 
     #[test]
     fn sigma_table_at_and_past_its_bounds() {
-        let sigma = "\n[sigma]\nk = 1.0\nnoise_ps = 0.015\nfull = [\"sky130_fd_sc_hd__clkbuf_4\"]\n";
+        let sigma = "\n[sigma]\nk = 1.0\nnoise_ps = 0.015\ntransition_noise_ps = 0.02\nfull = [\"sky130_fd_sc_hd__clkbuf_4\"]\n";
         let c = parse_good(&format!("{GOOD}{sigma}")).unwrap();
-        assert_eq!(c.sigma, Some(SigmaConfig { k: 1.0, noise_ps: 0.015, full: vec!["sky130_fd_sc_hd__clkbuf_4".into()] }));
+        assert_eq!(c.sigma, Some(SigmaConfig { k: 1.0, noise_ps: 0.015, transition_noise_ps: 0.02, full: vec!["sky130_fd_sc_hd__clkbuf_4".into()] }));
         assert!(parse_good(GOOD).unwrap().sigma.is_none());
         assert!(parse_good(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 3.0"))).is_ok());
         error_of(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 3.01")), &["`sigma`", "`k`"]);
         error_of(&format!("{GOOD}{}", sigma.replace("k = 1.0", "k = 0.0")), &["`sigma`", "`k`"]);
         error_of(&format!("{GOOD}{}", sigma.replace("noise_ps = 0.015", "noise_ps = -0.001")), &["`sigma`", "noise_ps"]);
+        error_of(&format!("{GOOD}{}", sigma.replace("transition_noise_ps = 0.02", "transition_noise_ps = nan")), &["`sigma`", "transition_noise_ps"]);
         error_of(&format!("{GOOD}{}", sigma.replace("clkbuf_4", "dlxtn_1")), &["`sigma`", "sky130_fd_sc_hd__dlxtn_1"]);
         error_of(&format!("{GOOD}{}screen = 1\n", sigma), &["screen"]);
     }

@@ -63,7 +63,11 @@ enum Command {
         /// The device layer's report, from build/device/lut.json, instead of the cells'.
         #[arg(long)]
         device: bool,
-        /// Default: reports/tt-first-cells.md, or reports/device.md with --device.
+        /// The sensitivity path's report of a `utsig run --full` on an empty cache, from
+        /// build/sigma and build/lib/CORNER-full.
+        #[arg(long, conflicts_with = "device")]
+        sigma: bool,
+        /// Default: reports/tt-first-cells.md, or reports/device.md with --device, reports/sigma.md with --sigma.
         #[arg(long)]
         out: Option<PathBuf>,
     },
@@ -86,6 +90,11 @@ enum Check {
     /// The device table at its unseen sizes, the read-back draws against the kit's laws, and the
     /// hand calculation.
     DeviceLut,
+    /// Early/late order: joint re-simulation along the late and early directions against the
+    /// prediction, and the sign of the written late - early.
+    Order,
+    /// The committed --full library: this run's sigma points and nominal tables reproduce it.
+    FullPoints,
 }
 
 fn main() {
@@ -104,16 +113,22 @@ fn main() {
             Ok(())
         }),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
-        Command::Report { run, device: false, out } => {
+        Command::Report { run, sigma: true, out, .. } => {
+            let out = out.unwrap_or_else(|| PathBuf::from("reports/sigma.md"));
+            utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| utsig::sigma::report::write(&context, &run, &out))
+        }
+        Command::Report { run, device: false, out, .. } => {
             let out = out.unwrap_or_else(|| PathBuf::from("reports/tt-first-cells.md"));
             utsig::config::load(&cli.config).and_then(|config| utsig::report::write(&config.build, &config.corner, &run, &out))
         }
-        Command::Report { run, device: true, out } => {
+        Command::Report { run, device: true, out, .. } => {
             let out = out.unwrap_or_else(|| PathBuf::from("reports/device.md"));
             utsig::config::load(&cli.config).and_then(|config| utsig::device::report::write(&config, &run, &out))
         }
         Command::Check { check: Check::SideStates } => utsig::check::side_states::command(&cli.config),
         Command::Check { check: Check::DeviceLut } => utsig::check::device_lut::command(&cli.config),
+        Command::Check { check: Check::Order } => utsig::check::order::command(&cli.config, cli.jobs),
+        Command::Check { check: Check::FullPoints } => utsig::check::full_points::command(&cli.config),
         Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),
         Command::Mc { cell, samples, slew, load } => {
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))

@@ -78,9 +78,33 @@ pub fn at(table: &Table2, x: f64, y: f64) -> Result<f64> {
         + tx * ty * v[i1][j1])
 }
 
+/// Where a grid point sits in a written table's indexes, which hold the values as the writer
+/// rounded them: each axis is matched by its written digits.
+pub fn written_position(index_1: &[f64], index_2: &[f64], x: f64, y: f64) -> Result<(usize, usize)> {
+    use crate::write::liberty::liberty_number;
+    let find = |index: &[f64], value: f64, axis: &str| -> Result<usize> {
+        let mut found = index.iter().enumerate().filter(|(_, known)| liberty_number(**known) == liberty_number(value)).map(|(at, _)| at);
+        match (found.next(), found.next()) {
+            (Some(at), None) => Ok(at),
+            (None, _) => bail!("{axis} {value} is not on the written index {index:?}"),
+            (Some(_), Some(_)) => bail!("{axis} {value} is on the written index {index:?} twice"),
+        }
+    };
+    Ok((find(index_1, x, "slew")?, find(index_2, y, "load")?))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_point_is_found_by_its_written_digits() {
+        let written = [0.01, 0.0009847650000, 0.5];
+        assert_eq!(written_position(&written, &[1.0, 2.0], 0.0009847649999999999, 2.0).unwrap(), (1, 1));
+        assert!(written_position(&written, &[1.0, 2.0], 0.000984766, 2.0).is_err());
+        assert!(written_position(&written, &[1.0, 2.0], 0.5, 3.0).is_err());
+        assert!(written_position(&[0.5, 0.5], &[1.0], 0.5, 1.0).is_err());
+    }
 
     /// v(x, y) = 1 + 2x + 3y + 5xy + x^2 on index_1 = [0, 1, 3], index_2 = [0, 2, 7]:
     ///   x = 0: 1, 7, 22;   x = 1: 4, 20, 60;   x = 3: 16, 52, 142.

@@ -2,4 +2,6 @@
 
 pub mod accuracy;
 pub mod device_lut;
+pub mod full_points;
+pub mod order;
 pub mod side_states;

@@ -65,8 +65,10 @@ pub struct CellSigma {
     pub corner: String,
     /// Steps are k sigma
     pub k: f64,
-    /// Devices whose two steps both stay under this are left out (library time unit)
-    pub screen: f64,
+    /// Devices whose two steps both stay under this are left out of a delay's sigma, and under
+    /// the second of a transition's (library time unit)
+    pub screen_delay: f64,
+    pub screen_transition: f64,
     pub devices: Vec<Device>,
     pub arcs: Vec<ArcSigma>,
 }

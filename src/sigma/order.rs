@@ -454,7 +454,8 @@ mod tests {
             cell: "sky130_fd_sc_hd__dfrtp_2".into(),
             corner: "tt".into(),
             k: 1.0,
-            screen: 0.0,
+            screen_delay: 0.0,
+            screen_transition: 0.0,
             devices: (0..count).map(device).collect(),
             arcs: vec![ArcSigma {
                 related: "CLK".into(),

@@ -74,7 +74,7 @@ fn delvto(netlist: &Netlist, at: usize) -> String {
     format!("@{}[delvto]", netlist.instance_path(&netlist.transistors[at]))
 }
 
-fn alters(netlist: &Netlist, values: &[f64]) -> Vec<String> {
+pub fn alters(netlist: &Netlist, values: &[f64]) -> Vec<String> {
     values.iter().enumerate().map(|(at, value)| format!("alter {} = {value:e}", delvto(netlist, at))).collect()
 }
 
@@ -126,7 +126,7 @@ struct Planned {
 }
 
 /// A measured value of a table kind from a run.
-fn value_of(kind: TableKind, sequence: &Sequence, outcome: &Outcome, conditions: &Conditions) -> Result<f64> {
+pub fn value_of(kind: TableKind, sequence: &Sequence, outcome: &Outcome, conditions: &Conditions) -> Result<f64> {
     let measured = stimulus::measured(sequence, &outcome.crossings_s, conditions)?;
     let at = sequence.measured.iter().position(|output| output.edge == kind.edge()).ok_or_else(|| anyhow!("the run measures no {} edge", kind.edge()))?;
     Ok(if kind.is_delay() { measured[at].delay } else { measured[at].transition })
@@ -244,7 +244,8 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
     let deck = sensitivity_deck(setting, &kind, &netlist)?;
     let conditions = characterise::conditions(setting.header, setting.vdd, setting.transient);
     let k = inputs.sigma.k;
-    let screen = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
+    let screen_delay = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
+    let screen_transition = 3.0 * inputs.sigma.transition_noise_ps * 1e-12 / conditions.time_s;
 
     let stage = format!("sigma {}", cell.trim_start_matches("sky130_fd_sc_hd__"));
     let devices = devices(setting.pool, &stage, &deck, &netlist, inputs.mismatch, inputs.lut, setting.vdd)?;
@@ -305,7 +306,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
                     (nominal - written).abs() <= NOMINAL_AGREEMENT * written.abs(),
                     "the nominal run gives {nominal} where the characterised {table} table holds {written}"
                 );
-                let spread = rss::spread(nominal, &steps, k, screen)?;
+                let spread = rss::spread(nominal, &steps, k, if table.is_delay() { screen_delay } else { screen_transition })?;
                 Ok(KindSigma { kind: *table, side_state: plan.state.clone(), nominal, steps, spread })
             });
             let point = &mut arc_sigma.points[plan.point];
@@ -324,7 +325,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
             point.values.sort_by_key(|values| values.kind);
         }
     }
-    Ok(CellSigma { cell: cell.to_string(), corner: inputs.corner.to_string(), k, screen, devices, arcs })
+    Ok(CellSigma { cell: cell.to_string(), corner: inputs.corner.to_string(), k, screen_delay, screen_transition, devices, arcs })
 }
 
 /// An arc's LVF tables on its grid, early and late of each kind; only a run on every grid point

@@ -1,0 +1,177 @@
+//! `utsig check order`: at each arc and kind's most asymmetric point, every device moved together
+//! along the late and along the early direction in one run each, against the prediction from the
+//! devices' slopes and curvatures, and the sign of the written late - early.
+
+use crate::cell::arc::{TableKind, TimingType};
+use crate::cell::characterise::{self, Setting};
+use crate::cell::kinds::describe;
+use crate::cell::model::Table2;
+use crate::cell::netlist;
+use crate::cell::stimulus;
+use crate::run::Context;
+use crate::sigma::order::{self, Move, Plan};
+use crate::sigma::path::{self, Bench};
+use crate::sigma::{CellSigma, Device};
+use crate::spice::job::Job;
+use anyhow::{anyhow, bail, ensure, Context as _, Result};
+use std::path::{Path, PathBuf};
+
+/// The sigma floor of the point choice, in ps: a point is scored by |late - early| / max(sigma, 5 ps).
+pub const FLOOR_PS: f64 = 5.0;
+
+/// One judged arc and kind, for the printout.
+#[derive(Clone, Debug)]
+pub struct Judged {
+    pub plan: Plan,
+    pub simulated: f64,
+    pub written_late: f64,
+    pub written_early: f64,
+    pub library: PathBuf,
+}
+
+/// The early and late tables of one arc and kind in a written library.
+pub type WrittenSigma<'w> = dyn Fn(&str, &str, TimingType, TableKind) -> Result<(Table2, Table2)> + 'w;
+
+/// The written value at a grid point of the sigma stage, read exactly (no interpolation).
+fn at_point(table: &Table2, slew: f64, load: f64, what: &str) -> Result<f64> {
+    let (i, j) = crate::table::written_position(&table.index_1, &table.index_2, slew, load).with_context(|| what.to_string())?;
+    let value = *table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("{what}: the written table has no value at ({i}, {j})"))?;
+    ensure!(value.is_finite(), "{what}: the written value {value} is not finite");
+    Ok(value)
+}
+
+/// Each device's delvto for a joint move: nominal, or nominal + x_i sigma_i where it moves.
+pub fn joint_delvto(devices: &[Device], moves: &[Move]) -> Result<Vec<f64>> {
+    ensure!(moves.len() == devices.len(), "{} moves for {} devices", moves.len(), devices.len());
+    devices.iter().zip(moves).map(|(device, one)| one.delvto(device)).collect()
+}
+
+/// Judge every arc and kind of one cell: `simulate` runs the two joint moves at the plan's point
+/// and gives (late run, early run); `written` reads the library.
+pub fn judge_cell(sigma: &CellSigma, noise: &dyn Fn(TableKind) -> f64, floor: f64, simulate: &mut dyn FnMut(&Plan) -> Result<(f64, f64)>, written: &WrittenSigma, library: &Path) -> Result<Vec<Judged>> {
+    let mut judged = Vec::new();
+    let mut errors = Vec::new();
+    for arc in &sigma.arcs {
+        let timing_type = arc.timing_type.liberty();
+        for kind in order::kinds(arc) {
+            let found = (|| -> Result<Judged> {
+                let plan = order::plan(sigma, arc, kind, noise(kind), floor)?;
+                let (early, late) = written(&arc.related, &arc.pin, arc.timing_type, kind)?;
+                let what = format!("{} {}->{} {timing_type} {kind} sigma", sigma.cell, arc.related, arc.pin);
+                let written_late = at_point(&late, plan.slew, plan.load, &format!("{what} late"))?;
+                let written_early = at_point(&early, plan.slew, plan.load, &format!("{what} early"))?;
+                let (late_run, early_run) = simulate(&plan)?;
+                let simulated = order::simulated(plan.nominal, late_run, early_run)?;
+                order::verdict(&plan, simulated, written_late, written_early)?;
+                Ok(Judged { plan, simulated, written_late, written_early, library: library.to_path_buf() })
+            })();
+            match found {
+                Ok(one) => judged.push(one),
+                Err(error) => errors.push(format!("{} {}->{} {timing_type} {kind}: {error:#}", sigma.cell, arc.related, arc.pin)),
+            }
+        }
+    }
+    if !errors.is_empty() {
+        bail!("{}", errors.join("\n"));
+    }
+    Ok(judged)
+}
+
+fn read_sigma(path: &Path) -> Result<CellSigma> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run` or `utsig sigma`)", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))
+}
+
+/// The library whose LVF a cell's check reads: the run's own where the cell's sigma covers every
+/// grid point, else the committed --full library.
+pub fn library_for(context: &Context, sigma: &CellSigma) -> PathBuf {
+    if sigma.arcs.iter().all(|arc| arc.full) {
+        context.library_path()
+    } else {
+        context.config.root.join("lib").join(format!("{}-full", context.config.corner)).join(crate::write::liberty::library_file_name(context.stem))
+    }
+}
+
+pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
+    let context = Context::open(config_path, jobs)?;
+    let config = context.config.sigma.as_ref().context("utsig.toml has no [sigma] table, which the order check needs")?;
+    let ps = context.header.units.time_s / 1e-12;
+    let noise = |kind: TableKind| if kind.is_delay() { config.noise_ps / ps } else { config.transition_noise_ps / ps };
+    let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
+    let mut failed = Vec::new();
+    println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  {}", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps", "library");
+    for cell in &context.config.cells {
+        let sigma = read_sigma(&context.sigma_path(cell))?;
+        let library = library_for(&context, &sigma);
+        let kind = describe(cell)?;
+        let netlist = netlist::read(&context.extracted(cell), cell)?;
+        let setting = Setting {
+            root: &context.config.root,
+            header: &context.header,
+            kit_liberty: &liberty,
+            kit_lef: &lef,
+            models: &models,
+            section: &context.config.corner,
+            extracted: context.extracted(cell),
+            vdd: context.vdd,
+            temp_c: context.temp_c,
+            transient: context.config.transient,
+            pool: &context.pool,
+        };
+        let deck = path::sensitivity_deck(&setting, &kind, &netlist)?;
+        let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
+        let bench = Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions };
+        let mut simulate = |plan: &Plan| -> Result<(f64, f64)> {
+            let arc = kind.arcs.iter().find(|arc| format!("{}->{} ({})", arc.related, arc.pin, arc.timing_type) == plan.arc).ok_or_else(|| anyhow!("{cell}: no arc {}", plan.arc))?;
+            let sequence = stimulus::arc_sequences(&kind, arc, plan.slew, plan.load, &conditions)?
+                .into_iter()
+                .find(|sequence| sequence.side_state == plan.side_state)
+                .ok_or_else(|| anyhow!("{cell} {}: no side state {:?}", plan.arc, plan.side_state))?;
+            let mut jobs: Vec<Job> = Vec::new();
+            for (side, moves) in [("late", &plan.moves.late), ("early", &plan.moves.early)] {
+                let values = joint_delvto(&sigma.devices, moves)?;
+                let mut job = stimulus::job(jobs.len() as u64, format!("{cell} {} {} at slew {}, load {}, every device along the {side} direction", plan.arc, plan.kind, plan.slew, plan.load), bench.deck, bench.kind, &sequence, plan.load, bench.conditions);
+                job.setup.extend(path::alters(bench.netlist, &values));
+                jobs.push(job);
+            }
+            let answers = context.pool.run(&format!("order {}", cell.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
+            let mut values = Vec::new();
+            for answer in answers {
+                let outcome = answer.map_err(|error| anyhow!(error))?;
+                values.push(path::value_of(plan.kind, &sequence, &outcome, &conditions)?);
+            }
+            Ok((values[0], values[1]))
+        };
+        let tables = crate::kit::header::read_written_sigma_tables(&library).with_context(|| format!("the LVF of {cell}"));
+        let written = |related: &str, pin: &str, timing_type: TimingType, kind: TableKind| -> Result<(Table2, Table2)> {
+            let tables = tables.as_ref().map_err(|error| anyhow!("{error:#}"))?;
+            let (early, late) = crate::kit::header::early_and_late(tables, cell, related, pin, timing_type, kind)?;
+            Ok((early.table(), late.table()))
+        };
+        match judge_cell(&sigma, &noise, FLOOR_PS / ps, &mut simulate, &written, &library) {
+            Ok(judged) => {
+                for one in judged {
+                    println!(
+                        "{:<28} {:<24} {:<16} {:>8} {:>9} {:>10.4} {:>10.4} {:>10.4} {:>14.4}  {}",
+                        cell.trim_start_matches("sky130_fd_sc_hd__"),
+                        one.plan.arc,
+                        one.plan.kind.liberty(),
+                        one.plan.slew,
+                        one.plan.load,
+                        one.plan.prediction.difference() * ps,
+                        one.simulated * ps,
+                        order::bound(one.plan.prediction.difference(), one.plan.noise) * ps,
+                        (one.written_late - one.written_early) * ps,
+                        one.library.strip_prefix(&context.config.root).unwrap_or(&one.library).display()
+                    );
+                }
+            }
+            Err(error) => failed.push(format!("{error:#}")),
+        }
+    }
+    if !failed.is_empty() {
+        bail!("the early/late order check failed:\n{}", failed.join("\n"));
+    }
+    println!("early/late order: every arc and table passes");
+    Ok(())
+}
