@@ -5,9 +5,12 @@
 //! byte by byte while the cell is parsed and never become numbers (the one exception is the
 //! library-level `normalized_driver_waveform`, which defines the input edge shape, not a
 //! characterised result). The same parser reads the tables of a library Utsig wrote, values
-//! included, for the checks of its own output.
+//! and LVF tables included, for the checks of its own output.
 
-use anyhow::{anyhow, bail, Context, Result};
+use crate::cell::arc::{SigmaType, TableKind, TimingType};
+use crate::cell::model::Table2;
+use crate::write::liberty::sigma_group_name;
+use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::io::BufRead;
 use std::path::Path;
@@ -1046,17 +1049,90 @@ pub struct TableValues {
     pub values: Vec<Vec<f64>>,
 }
 
+/// An LVF table of a library Utsig wrote: one side of the sigma of the `kind` table of the same
+/// timing group, on that table's grid. `grid.table` is the Liberty group name
+/// (ocv_sigma_cell_rise ...), values[i][j] is at index_1[i] and index_2[j].
+#[derive(Clone, Debug, PartialEq)]
+pub struct SigmaValues {
+    pub grid: Grid,
+    pub kind: TableKind,
+    pub sigma_type: SigmaType,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl SigmaValues {
+    /// The table for lookup with `crate::table::at`.
+    pub fn table(&self) -> Table2 {
+        Table2 { index_1: self.grid.index_1.clone(), index_2: self.grid.index_2.clone(), values: self.values.clone() }
+    }
+}
+
+/// The nominal and the LVF tables of every cell of a written library, by cell.
+type WrittenTables = (BTreeMap<String, Vec<TableValues>>, BTreeMap<String, Vec<SigmaValues>>);
+
 /// The timing tables of every cell of a Liberty file that Utsig wrote, values included, by cell.
-/// This reads results back for Utsig's own checks. It must never be pointed at the kit's
-/// Liberty, whose values are not ours to use.
+/// LVF tables are not among them (see [`read_written_sigma_tables`]), but a garbled one fails
+/// here too. This reads results back for Utsig's own checks. It must never be pointed at the
+/// kit's Liberty, whose values are not ours to use.
 pub fn read_written_tables(path: &Path) -> Result<BTreeMap<String, Vec<TableValues>>> {
-    let origin = path.display().to_string();
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading Liberty file {origin}"))?;
-    parse_written_tables(&text, &origin)
+    Ok(read_written(path)?.0)
 }
 
 /// [`read_written_tables`] on a text; `origin` names it in errors.
 pub fn parse_written_tables(text: &str, origin: &str) -> Result<BTreeMap<String, Vec<TableValues>>> {
+    Ok(parse_written(text, origin)?.0)
+}
+
+/// The LVF tables (ocv_sigma_cell_rise and its kin) of every cell of a Liberty file that Utsig
+/// wrote, by cell; a cell without LVF has none.
+///
+/// Every LVF table must have its own index_1, index_2 and values, a sigma_type of early or late,
+/// no negative value, and the grid of the nominal table of its kind in the same timing group.
+/// Each kind must come as early and late, once each. Anything else fails naming the cell, the
+/// timing group and the table, and so does an ocv_ table of a kind Utsig does not write.
+pub fn read_written_sigma_tables(path: &Path) -> Result<BTreeMap<String, Vec<SigmaValues>>> {
+    Ok(read_written(path)?.1)
+}
+
+/// [`read_written_sigma_tables`] on a text; `origin` names it in errors.
+pub fn parse_written_sigma_tables(text: &str, origin: &str) -> Result<BTreeMap<String, Vec<SigmaValues>>> {
+    Ok(parse_written(text, origin)?.1)
+}
+
+/// The early and the late LVF table of `kind` on one arc of `cell`, from the tables that
+/// [`read_written_sigma_tables`] gives. A missing cell, arc side or table fails.
+pub fn early_and_late<'t>(
+    sigma: &'t BTreeMap<String, Vec<SigmaValues>>,
+    cell: &str,
+    related_pin: &str,
+    pin: &str,
+    timing_type: TimingType,
+    kind: TableKind,
+) -> Result<(&'t SigmaValues, &'t SigmaValues)> {
+    let at = format!("cell {cell}, pin {pin}, timing(related_pin {related_pin}, timing_type {timing_type})");
+    let tables = sigma.get(cell).ok_or_else(|| anyhow!("the written library has no cell {cell}"))?;
+    let side = |sigma_type: SigmaType| {
+        tables
+            .iter()
+            .find(|t| {
+                t.grid.pin == pin
+                    && t.grid.related_pin == related_pin
+                    && t.grid.timing_type == timing_type.liberty()
+                    && t.kind == kind
+                    && t.sigma_type == sigma_type
+            })
+            .ok_or_else(|| anyhow!("{at}: the written library has no {} table with sigma_type {}", sigma_group_name(kind), sigma_type.liberty()))
+    };
+    Ok((side(SigmaType::Early)?, side(SigmaType::Late)?))
+}
+
+fn read_written(path: &Path) -> Result<WrittenTables> {
+    let origin = path.display().to_string();
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading Liberty file {origin}"))?;
+    parse_written(&text, &origin)
+}
+
+fn parse_written(text: &str, origin: &str) -> Result<WrittenTables> {
     let mut cells: Vec<Group> = Vec::new();
     let library = parse_library(text, origin, |lx, head| {
         let Some(name) = head.args.first() else {
@@ -1070,10 +1146,12 @@ pub fn parse_written_tables(text: &str, origin: &str) -> Result<BTreeMap<String,
         Ok(CellAction::Continue)
     })?;
     let templates = templates_from(&library.items, origin)?;
-    let mut out = BTreeMap::new();
+    let mut nominal = BTreeMap::new();
+    let mut sigma = BTreeMap::new();
     for cell in &cells {
         let name = &cell.args[0];
         let mut tables = Vec::new();
+        let mut sigma_tables = Vec::new();
         for (grid, table, at) in tables_of_cell(cell, &templates, origin).with_context(|| format!("{origin}: cell {name}"))? {
             let (rows, line) = complex(&table.items, "values", origin)?.ok_or_else(|| anyhow!("{origin}: cell {name}, {at} has no values"))?;
             let values = rows
@@ -1087,17 +1165,94 @@ pub fn parse_written_tables(text: &str, origin: &str) -> Result<BTreeMap<String,
                     values.iter().map(Vec::len).collect::<Vec<_>>()
                 );
             }
-            tables.push(TableValues { grid, values });
+            if grid.table.starts_with("ocv_") {
+                let found = sigma_values(grid, table, values, origin).with_context(|| format!("{origin}: cell {name}, {at}"))?;
+                sigma_tables.push(found);
+            } else {
+                tables.push(TableValues { grid, values });
+            }
         }
-        out.insert(name.clone(), tables);
+        check_sigma_tables(&tables, &sigma_tables).with_context(|| format!("{origin}: cell {name}"))?;
+        nominal.insert(name.clone(), tables);
+        sigma.insert(name.clone(), sigma_tables);
     }
-    Ok(out)
+    Ok((nominal, sigma))
+}
+
+/// One LVF table group, its grid and values already read.
+fn sigma_values(grid: Grid, table: &Group, values: Vec<Vec<f64>>, origin: &str) -> Result<SigmaValues> {
+    let kind = grid
+        .table
+        .strip_prefix("ocv_sigma_")
+        .and_then(TableKind::from_liberty)
+        .ok_or_else(|| anyhow!("{} is not one of the LVF tables Utsig writes (ocv_sigma_cell_rise, ocv_sigma_cell_fall, ocv_sigma_rise_transition or ocv_sigma_fall_transition)", grid.table))?;
+    // A written table always carries its own axes; the template's are only its sizes.
+    for axis in ["index_1", "index_2"] {
+        ensure!(complex(&table.items, axis, origin)?.is_some(), "{} has no {axis} of its own", grid.table);
+    }
+    let sigma_type = match simple(&table.items, "sigma_type", origin)? {
+        Some(("early", _)) => SigmaType::Early,
+        Some(("late", _)) => SigmaType::Late,
+        Some((other, line)) => bail!("{origin}:{line}: {} has sigma_type {other:?}, which is neither early nor late", grid.table),
+        None => bail!("{} has no sigma_type", grid.table),
+    };
+    for (i, row) in values.iter().enumerate() {
+        if let Some(j) = row.iter().position(|v| *v < 0.0) {
+            bail!("{} values[{i}][{j}] = {} is a negative sigma", grid.table, row[j]);
+        }
+    }
+    Ok(SigmaValues { grid, kind, sigma_type, values })
+}
+
+/// Each LVF table of a cell once, paired with its other side and on its nominal table's grid.
+fn check_sigma_tables(nominal: &[TableValues], sigma: &[SigmaValues]) -> Result<()> {
+    for (n, table) in sigma.iter().enumerate() {
+        let g = &table.grid;
+        let at = format!(
+            "pin {}, timing(related_pin {}, timing_type {}), table {} (sigma_type {})",
+            g.pin,
+            g.related_pin,
+            g.timing_type,
+            g.table,
+            table.sigma_type.liberty()
+        );
+        let same_arc = |other: &Grid| other.pin == g.pin && other.related_pin == g.related_pin && other.timing_type == g.timing_type;
+        ensure!(
+            !sigma[..n].iter().any(|t| same_arc(&t.grid) && t.kind == table.kind && t.sigma_type == table.sigma_type),
+            "{at}: given a second time"
+        );
+        let other_side = match table.sigma_type {
+            SigmaType::Early => SigmaType::Late,
+            SigmaType::Late => SigmaType::Early,
+        };
+        ensure!(
+            sigma.iter().any(|t| same_arc(&t.grid) && t.kind == table.kind && t.sigma_type == other_side),
+            "{at}: there is no {} table with sigma_type {}",
+            g.table,
+            other_side.liberty()
+        );
+        let Some(twin) = nominal.iter().find(|t| same_arc(&t.grid) && t.grid.table == table.kind.liberty()) else {
+            bail!("{at}: the timing group has no {} table for it to go with", table.kind);
+        };
+        ensure!(
+            twin.grid.index_1 == g.index_1 && twin.grid.index_2 == g.index_2,
+            "{at}: its grid (index_1 {:?}, index_2 {:?}) is not the {} table's (index_1 {:?}, index_2 {:?})",
+            g.index_1,
+            g.index_2,
+            table.kind,
+            twin.grid.index_1,
+            twin.grid.index_2
+        );
+    }
+    Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::model::{CellModel, SigmaTable};
     use crate::kit::paths::Kit;
+    use crate::write::liberty::{write_library, LibraryHeader};
     use std::path::PathBuf;
 
     fn case(name: &str) -> PathBuf {
@@ -1363,15 +1518,8 @@ mod tests {
         assert_eq!(grids.len(), 7);
     }
 
-    #[test]
-    fn written_tables_read_back_with_their_values() {
-        use crate::cell::model::CellModel;
-        use crate::write::liberty::{write_library, LibraryHeader};
-        let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write");
-        let cells: Vec<CellModel> = ["buf_1", "dfrtp_1"]
-            .iter()
-            .map(|name| serde_json::from_str(&std::fs::read_to_string(cases.join(format!("{name}.json"))).unwrap()).unwrap())
-            .collect();
+    /// The two cells of tests/cases/write and the library the writer makes of them.
+    fn written(cells: Vec<CellModel>) -> (Vec<CellModel>, String) {
         let header = LibraryHeader {
             name: "utsig_sky130_fd_sc_hd__tt_025C_1v80".into(),
             time_unit: "1ns".into(),
@@ -1388,6 +1536,20 @@ mod tests {
             comment: "header.rs read-back test".into(),
         };
         let text = write_library(&header, &cells).unwrap();
+        (cells, text)
+    }
+
+    fn write_cases() -> Vec<CellModel> {
+        let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write");
+        ["buf_1", "dfrtp_1"]
+            .iter()
+            .map(|name| serde_json::from_str(&std::fs::read_to_string(cases.join(format!("{name}.json"))).unwrap()).unwrap())
+            .collect()
+    }
+
+    #[test]
+    fn written_tables_read_back_with_their_values() {
+        let (cells, text) = written(write_cases());
         let read = parse_written_tables(&text, "written").unwrap();
         let mut compared = 0;
         for cell in &cells {
@@ -1423,6 +1585,146 @@ mod tests {
         let garbled = text.replacen("0.09012", "0.0g012", 1);
         assert!(format!("{:#}", parse_written_tables(&garbled, "garbled").unwrap_err()).contains("is not a number"));
         assert!(read_written_tables(Path::new("/nonexistent/utsig.lib")).is_err());
+    }
+
+    // LVF tables
+
+    fn small_lvf() -> String {
+        std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/lvf_small.lib")).unwrap()
+    }
+
+    /// The small LVF library with `old` (which must be in it) replaced once by `new`.
+    fn small_lvf_with(old: &str, new: &str) -> String {
+        let text = small_lvf();
+        assert!(text.contains(old), "{old:?} is not in lvf_small.lib");
+        text.replacen(old, new, 1)
+    }
+
+    fn sigma_error(text: &str) -> String {
+        format!("{:#}", parse_written_sigma_tables(text, "garbled").expect_err("a garbled LVF table must fail"))
+    }
+
+    #[test]
+    fn lvf_tables_are_read_with_their_arc_and_side() {
+        let text = small_lvf();
+        let sigma = parse_written_sigma_tables(&text, "small").unwrap();
+        let (early, late) = early_and_late(&sigma, "small_buf", "A", "X", TimingType::Combinational, TableKind::CellRise).unwrap();
+        for (table, side, values) in [
+            (early, SigmaType::Early, [[0.001, 0.008], [0.004, 0.012]]),
+            (late, SigmaType::Late, [[0.0015, 0.01], [0.005, 0.015]]),
+        ] {
+            assert_eq!((table.grid.pin.as_str(), table.grid.related_pin.as_str(), table.grid.timing_type.as_str()), ("X", "A", "combinational"));
+            assert_eq!(table.grid.table, "ocv_sigma_cell_rise");
+            assert_eq!((table.kind, table.sigma_type), (TableKind::CellRise, side));
+            assert_eq!(table.grid.index_1, [0.01, 0.5]);
+            assert_eq!(table.grid.index_2, [0.001, 0.1]);
+            assert_eq!(table.values, values.map(|row| row.to_vec()));
+        }
+        let middle = crate::table::at(&late.table(), 0.255, 0.0505).unwrap();
+        assert!((middle - 0.007875).abs() < 1e-15, "{middle}");
+
+        // The nominal reader leaves LVF tables out.
+        let nominal = parse_written_tables(&text, "small").unwrap();
+        let names: Vec<&str> = nominal["small_buf"].iter().map(|t| t.grid.table.as_str()).collect();
+        assert_eq!(names, ["cell_rise"]);
+    }
+
+    #[test]
+    fn a_missing_lvf_table_fails_the_lookup() {
+        let sigma = parse_written_sigma_tables(&small_lvf(), "small").unwrap();
+        let lookup = |cell: &str, related: &str, timing_type: TimingType, kind: TableKind| {
+            format!("{:#}", early_and_late(&sigma, cell, related, "X", timing_type, kind).unwrap_err())
+        };
+        assert!(lookup("big_buf", "A", TimingType::Combinational, TableKind::CellRise).contains("no cell big_buf"));
+        let error = lookup("small_buf", "A", TimingType::Combinational, TableKind::CellFall);
+        assert!(error.contains("cell small_buf, pin X, timing(related_pin A, timing_type combinational): the written library has no ocv_sigma_cell_fall table with sigma_type early"), "{error}");
+        assert!(lookup("small_buf", "B", TimingType::Combinational, TableKind::CellRise).contains("related_pin B"));
+        assert!(lookup("small_buf", "A", TimingType::RisingEdge, TableKind::CellRise).contains("no ocv_sigma_cell_rise"));
+
+        // A cell without LVF reads as one with no sigma table, and its lookup fails.
+        let text = small_lvf();
+        let start = text.find("                ocv_sigma_cell_rise").unwrap();
+        let end = text.rfind("            }\n        }\n    }\n}").unwrap();
+        let plain = format!("{}{}", &text[..start], &text[end..]);
+        let sigma = parse_written_sigma_tables(&plain, "plain").unwrap();
+        assert!(sigma["small_buf"].is_empty());
+        let error = format!("{:#}", early_and_late(&sigma, "small_buf", "A", "X", TimingType::Combinational, TableKind::CellRise).unwrap_err());
+        assert!(error.contains("no ocv_sigma_cell_rise table with sigma_type early"), "{error}");
+    }
+
+    #[test]
+    fn garbled_lvf_tables_fail() {
+        let early = "sigma_type : \"early\";";
+        let late = "sigma_type : \"late\";";
+        let cases = [
+            (small_lvf_with(early, ""), "table ocv_sigma_cell_rise at line 27: ocv_sigma_cell_rise has no sigma_type"),
+            (small_lvf_with(early, "sigma_type : \"early_and_late\";"), "has sigma_type \"early_and_late\", which is neither early nor late"),
+            (small_lvf_with(late, "sigma_type : \"Late\";"), "has sigma_type \"Late\", which is neither early nor late"),
+            (small_lvf_with("\"0.001, 0.008\"", "\"0.001\""), "values have rows of [1, 2] numbers, where the indexes want 2 rows of 2"),
+            (small_lvf_with("\"0.005, 0.015\"", "\"0.005, 0.015, 0.02\""), "values have rows of [2, 3] numbers"),
+            (small_lvf_with("0.012", "0.0l2"), "values is not a number: \"0.0l2\""),
+            (small_lvf_with("0.012", "-0.012"), "ocv_sigma_cell_rise values[1][1] = -0.012 is a negative sigma"),
+            (small_lvf_with(&format!("{early}\n                    index_1(\"0.01, 0.5\");"), early), "ocv_sigma_cell_rise has no index_1 of its own"),
+            (small_lvf_with(&format!("{late}\n                    index_1(\"0.01, 0.5\");\n                    index_2(\"0.001, 0.1\");"), &format!("{late}\n                    index_1(\"0.01, 0.5\");")), "ocv_sigma_cell_rise has no index_2 of its own"),
+            (small_lvf_with(late, early), "table ocv_sigma_cell_rise (sigma_type early): there is no ocv_sigma_cell_rise table with sigma_type late"),
+            (small_lvf_with(early, late), "(sigma_type late): there is no ocv_sigma_cell_rise table with sigma_type early"),
+            (small_lvf_with(&format!("{late}\n                    index_1(\"0.01, 0.5\");"), &format!("{late}\n                    index_1(\"0.01, 0.6\");")), "(sigma_type late): its grid (index_1 [0.01, 0.6], index_2 [0.001, 0.1]) is not the cell_rise table's (index_1 [0.01, 0.5]"),
+            (small_lvf_with("cell_rise (\"utsig", "cell_fall (\"utsig"), "table ocv_sigma_cell_rise (sigma_type early): the timing group has no cell_rise table for it to go with"),
+            (small_lvf_with("ocv_sigma_cell_rise", "ocv_sigma_cell_rose"), "ocv_sigma_cell_rose is not one of the LVF tables Utsig writes"),
+            (small_lvf_with("ocv_sigma_cell_rise", "ocv_std_dev_cell_rise"), "ocv_std_dev_cell_rise is not one of the LVF tables Utsig writes"),
+        ];
+        for (text, expected) in cases {
+            let error = sigma_error(&text);
+            assert!(error.contains(expected), "{error}\ndoes not hold\n{expected}");
+            assert!(error.contains("cell small_buf"), "{error}");
+            assert!(parse_written_tables(&text, "garbled").is_err(), "the nominal reader must fail too: {expected}");
+        }
+
+        // A table given twice.
+        let text = small_lvf();
+        let start = text.find("                ocv_sigma_cell_rise").unwrap();
+        let end = text[start..].find("                }\n").unwrap() + start + "                }\n".len();
+        let twice = format!("{}{}", &text[..end], &text[start..]);
+        let error = sigma_error(&twice);
+        assert!(error.contains("table ocv_sigma_cell_rise (sigma_type early): given a second time"), "{error}");
+    }
+
+    #[test]
+    fn written_lvf_tables_read_back() {
+        let mut cells = write_cases();
+        for group in cells.iter_mut().flat_map(|cell| &mut cell.pins).flat_map(|pin| &mut pin.timing) {
+            for (kind, table) in group.tables.clone() {
+                for (sigma_type, share) in [(SigmaType::Early, 0.02), (SigmaType::Late, 0.07)] {
+                    let values = table.values.iter().map(|row| row.iter().map(|v| v * share).collect()).collect();
+                    group.sigma_tables.push(SigmaTable { kind, sigma_type, table: Table2 { values, ..table.clone() } });
+                }
+            }
+        }
+        let (cells, text) = written(cells);
+        let sigma = parse_written_sigma_tables(&text, "written").unwrap();
+        let mut compared = 0;
+        for cell in &cells {
+            for pin in &cell.pins {
+                for group in &pin.timing {
+                    for (kind, _) in &group.tables {
+                        let (early, late) = early_and_late(&sigma, &cell.name, &group.related_pin, &pin.name, group.timing_type, *kind).unwrap();
+                        for read in [early, late] {
+                            let model = group.sigma_tables.iter().find(|s| s.kind == *kind && s.sigma_type == read.sigma_type).unwrap();
+                            close(&read.grid.index_1, &model.table.index_1, 1e-12);
+                            close(&read.grid.index_2, &model.table.index_2, 1e-12);
+                            for (row, own) in read.values.iter().zip(&model.table.values) {
+                                for (value, model) in row.iter().zip(own) {
+                                    assert!((value - model).abs() <= 5e-10 * model.abs(), "{} {kind} {:?}: {value} against {model}", cell.name, read.sigma_type);
+                                    compared += 1;
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        assert_eq!(compared, 2 * (4 * 12 + 4 * 56 + 2 * 30));
+        assert_eq!(sigma.values().map(Vec::len).sum::<usize>(), 2 * 10);
     }
 
     #[test]

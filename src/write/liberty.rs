@@ -8,9 +8,12 @@
 //!
 //! Everything is checked before a line is written; a bad model fails with an error that names
 //! the cell, the pin, the timing() group and the table.
+//!
+//! LVF tables follow a timing group's nominal tables, each kind as early then late, on the
+//! nominal table's template and grid.
 
-use crate::cell::arc::TableKind;
-use crate::cell::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
+use crate::cell::arc::{SigmaType, TableKind};
+use crate::cell::model::{CellModel, Direction, PgPin, PinModel, SigmaTable, Table2, TimingGroup};
 use crate::kit::header::Thresholds;
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::{BTreeSet, HashSet};
@@ -536,7 +539,49 @@ fn check_timing(cell: &CellModel, at: &str, group: &TimingGroup) -> Result<()> {
     let mut kinds = HashSet::new();
     for (kind, table) in &group.tables {
         ensure!(kinds.insert(*kind), "{at}: two {kind} tables");
-        check_table(&format!("{at}, table {kind}"), *kind, table)?;
+        let what = if kind.is_delay() { "delay" } else { "transition" };
+        check_table(&format!("{at}, table {kind}"), what, table)?;
+    }
+    check_sigma_tables(&at, group)
+}
+
+/// The Liberty group name of an LVF table, e.g. ocv_sigma_cell_rise.
+pub fn sigma_group_name(kind: TableKind) -> String {
+    format!("ocv_sigma_{}", kind.liberty())
+}
+
+fn check_sigma_tables(at: &str, group: &TimingGroup) -> Result<()> {
+    let mut sides = BTreeSet::new();
+    for sigma in &group.sigma_tables {
+        let name = sigma_group_name(sigma.kind);
+        let table_at = format!("{at}, table {name} (sigma_type {})", sigma.sigma_type.liberty());
+        ensure!(sides.insert((sigma.kind, sigma.sigma_type)), "{at}: two {name} tables with sigma_type {}", sigma.sigma_type.liberty());
+        let Some((_, nominal)) = group.tables.iter().find(|(kind, _)| *kind == sigma.kind) else {
+            bail!("{table_at}: the timing group has no {} table for it to go with", sigma.kind);
+        };
+        check_table(&table_at, "sigma", &sigma.table)?;
+        ensure!(
+            sigma.table.index_1 == nominal.index_1 && sigma.table.index_2 == nominal.index_2,
+            "{table_at}: its grid (index_1 {:?}, index_2 {:?}) is not the {} table's (index_1 {:?}, index_2 {:?})",
+            sigma.table.index_1,
+            sigma.table.index_2,
+            sigma.kind,
+            nominal.index_1,
+            nominal.index_2
+        );
+    }
+    for &(kind, side) in &sides {
+        let other = match side {
+            SigmaType::Early => SigmaType::Late,
+            SigmaType::Late => SigmaType::Early,
+        };
+        ensure!(
+            sides.contains(&(kind, other)),
+            "{at}: table {} has sigma_type {} but no {}",
+            sigma_group_name(kind),
+            side.liberty(),
+            other.liberty()
+        );
     }
     Ok(())
 }
@@ -559,7 +604,8 @@ fn check_index(at: &str, name: &str, index: &[f64]) -> Result<()> {
     Ok(())
 }
 
-fn check_table(at: &str, kind: TableKind, table: &Table2) -> Result<()> {
+/// `what` names the values in errors: delay, transition or sigma.
+fn check_table(at: &str, what: &str, table: &Table2) -> Result<()> {
     check_index(at, "index_1", &table.index_1)?;
     check_index(at, "index_2", &table.index_2)?;
     ensure!(
@@ -568,7 +614,6 @@ fn check_table(at: &str, kind: TableKind, table: &Table2) -> Result<()> {
         table.values.len(),
         table.index_1.len()
     );
-    let what = if kind.is_delay() { "delay" } else { "transition" };
     for (i, row) in table.values.iter().enumerate() {
         ensure!(
             row.len() == table.index_2.len(),
@@ -746,7 +791,12 @@ fn write_pin(
         let mut tables: Vec<&(TableKind, Table2)> = group.tables.iter().collect();
         tables.sort_by_key(|(kind, _)| *kind);
         for (kind, table) in tables {
-            write_table(out, *kind, table)?;
+            write_table(out, kind.liberty(), None, table)?;
+        }
+        let mut sigmas: Vec<&SigmaTable> = group.sigma_tables.iter().collect();
+        sigmas.sort_by_key(|sigma| (sigma.kind, sigma.sigma_type));
+        for sigma in sigmas {
+            write_table(out, &sigma_group_name(sigma.kind), Some(sigma.sigma_type), &sigma.table)?;
         }
         writeln!(out, "            }}")?;
     }
@@ -755,15 +805,19 @@ fn write_pin(
 }
 
 /// One table group as the kit writes it: its template, its own index_1 and index_2, and one
-/// quoted values row per index_1 point, rows joined by `, \` and a line break.
-fn write_table(out: &mut String, kind: TableKind, table: &Table2) -> Result<()> {
+/// quoted values row per index_1 point, rows joined by `, \` and a line break. An LVF table
+/// also gets its sigma_type.
+fn write_table(out: &mut String, name: &str, sigma_type: Option<SigmaType>, table: &Table2) -> Result<()> {
     let pad = " ".repeat(20);
     writeln!(
         out,
-        "{}{kind} (\"{}\") {{",
+        "{}{name} (\"{}\") {{",
         &pad[4..],
         template_name(table.index_1.len(), table.index_2.len())
     )?;
+    if let Some(sigma_type) = sigma_type {
+        writeln!(out, "{pad}sigma_type : \"{}\";", sigma_type.liberty())?;
+    }
     writeln!(out, "{pad}index_1(\"{}\");", number_list(&table.index_1))?;
     writeln!(out, "{pad}index_2(\"{}\");", number_list(&table.index_2))?;
     let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", number_list(row))).collect();
@@ -1557,6 +1611,167 @@ mod tests {
         assert_eq!(c[0].pins[1].timing[0].timing_type, TimingType::Combinational);
         assert_eq!(c[1].pins[3].timing[0].timing_sense, TimingSense::NonUnate);
         assert_eq!(c[1].pins[3].timing[1].timing_type, TimingType::Clear);
+    }
+
+    // LVF
+
+    const EARLY_SHARE: f64 = 0.03;
+    const LATE_SHARE: f64 = 0.05;
+
+    fn scaled(table: &Table2, share: f64) -> Table2 {
+        Table2 { values: table.values.iter().map(|row| row.iter().map(|v| v * share).collect()).collect(), ..table.clone() }
+    }
+
+    /// The test cells with made-up sigma tables on every nominal table: early 3% and late 5%
+    /// of the nominal value.
+    fn cells_with_lvf() -> Vec<CellModel> {
+        let mut cells = cells();
+        for group in cells.iter_mut().flat_map(|cell| &mut cell.pins).flat_map(|pin| &mut pin.timing) {
+            for (kind, table) in &group.tables {
+                for (sigma_type, share) in [(SigmaType::Early, EARLY_SHARE), (SigmaType::Late, LATE_SHARE)] {
+                    group.sigma_tables.push(SigmaTable { kind: *kind, sigma_type, table: scaled(table, share) });
+                }
+            }
+        }
+        cells
+    }
+
+    fn buf_sigma(cells: &mut [CellModel], kind: TableKind, sigma_type: SigmaType) -> &mut SigmaTable {
+        cells[0].pins[1].timing[0]
+            .sigma_tables
+            .iter_mut()
+            .find(|sigma| sigma.kind == kind && sigma.sigma_type == sigma_type)
+            .unwrap()
+    }
+
+    #[test]
+    fn lvf_tables_read_back() {
+        let cells = cells_with_lvf();
+        let lib = parse(&write_library(&header(), &cells).unwrap());
+        let mut compared = 0;
+        for model in &cells {
+            let cell = lib.group("cell", &model.name);
+            for mp in model.pins.iter().filter(|pin| pin.direction == Direction::Output) {
+                for (g, mg) in cell.group("pin", &mp.name).all("timing").zip(&mp.timing) {
+                    let (nominal, sigmas) = g.groups.split_at(mg.tables.len());
+                    let expected: Vec<String> = mg
+                        .tables
+                        .iter()
+                        .flat_map(|(kind, _)| ["early", "late"].map(|side| format!("{} {side}", sigma_group_name(*kind))))
+                        .collect();
+                    let found: Vec<String> = sigmas.iter().map(|t| format!("{} {}", t.kind, t.one("sigma_type"))).collect();
+                    assert_eq!(found, expected, "{} {}: LVF tables after the nominal ones", model.name, mg.related_pin);
+                    for sigma in sigmas {
+                        let at = format!("{} {} {} {}", model.name, mg.related_pin, sigma.kind, sigma.one("sigma_type"));
+                        let twin = nominal.iter().find(|t| sigma.kind == format!("ocv_sigma_{}", t.kind)).unwrap();
+                        assert_eq!(sigma.args, twin.args, "{at}: template");
+                        assert_eq!(sigma.one("index_1"), twin.one("index_1"), "{at}");
+                        assert_eq!(sigma.one("index_2"), twin.one("index_2"), "{at}");
+                        let share = if sigma.one("sigma_type") == "early" { EARLY_SHARE } else { LATE_SHARE };
+                        for (row, nominal_row) in sigma.attr("values").iter().zip(twin.attr("values")) {
+                            for (value, nominal) in numbers(row).iter().zip(numbers(nominal_row)) {
+                                assert_close(*value, nominal * share, &at);
+                                compared += 1;
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        let points: usize = cells
+            .iter()
+            .flat_map(|cell| &cell.pins)
+            .flat_map(|pin| &pin.timing)
+            .flat_map(|group| &group.tables)
+            .map(|(_, table)| table.index_1.len() * table.index_2.len())
+            .sum();
+        assert_eq!(compared, 2 * points, "every sigma value, early and late");
+        assert_eq!(points, 4 * 12 + 4 * 56 + 2 * 30);
+    }
+
+    #[test]
+    fn lvf_tables_are_written_in_liberty_order_whatever_the_model_order() {
+        let mut cells = cells_with_lvf();
+        cells[0].pins[1].timing[0].sigma_tables.reverse();
+        let lib = parse(&write_library(&header(), &cells).unwrap());
+        let arc = lib.group("cell", "sky130_fd_sc_hd__buf_1").group("pin", "X").group("timing", "");
+        let kinds: Vec<String> = arc.groups[4..].iter().map(|t| format!("{} {}", t.kind, t.one("sigma_type"))).collect();
+        assert_eq!(
+            kinds,
+            [
+                "ocv_sigma_cell_rise early",
+                "ocv_sigma_cell_rise late",
+                "ocv_sigma_cell_fall early",
+                "ocv_sigma_cell_fall late",
+                "ocv_sigma_rise_transition early",
+                "ocv_sigma_rise_transition late",
+                "ocv_sigma_fall_transition early",
+                "ocv_sigma_fall_transition late",
+            ]
+        );
+    }
+
+    #[test]
+    fn a_sigma_table_off_its_nominal_grid_fails() {
+        let mut c = cells_with_lvf();
+        let index = &mut buf_sigma(&mut c, TableKind::CellRise, SigmaType::Late).table.index_1;
+        index[1] *= 1.0 + f64::EPSILON;
+        fails(&c, &[BUF_ARC, "table ocv_sigma_cell_rise (sigma_type late)", "is not the cell_rise table's"]);
+
+        let mut c = cells_with_lvf();
+        let table = &mut buf_sigma(&mut c, TableKind::FallTransition, SigmaType::Early).table;
+        table.index_2.pop();
+        table.values.iter_mut().for_each(|row| { row.pop(); });
+        fails(&c, &[BUF_ARC, "table ocv_sigma_fall_transition (sigma_type early)", "index_2 [0.0005, 0.01, 0.08]", "is not the fall_transition table's"]);
+    }
+
+    #[test]
+    fn one_side_without_the_other_fails() {
+        for (gone, kept) in [(SigmaType::Late, "early"), (SigmaType::Early, "late")] {
+            let mut c = cells_with_lvf();
+            c[1].pins[3].timing[1].sigma_tables.retain(|sigma| !(sigma.kind == TableKind::CellFall && sigma.sigma_type == gone));
+            fails(&c, &[CLEAR_ARC, &format!("table ocv_sigma_cell_fall has sigma_type {kept} but no {}", gone.liberty())]);
+        }
+    }
+
+    #[test]
+    fn a_sigma_table_without_its_nominal_table_fails() {
+        let mut c = cells_with_lvf();
+        let rise = c[1].pins[3].timing[0].tables[0].1.clone();
+        for sigma_type in [SigmaType::Early, SigmaType::Late] {
+            c[1].pins[3].timing[1].sigma_tables.push(SigmaTable { kind: TableKind::CellRise, sigma_type, table: scaled(&rise, 0.04) });
+        }
+        fails(&c, &[CLEAR_ARC, "table ocv_sigma_cell_rise (sigma_type early): the timing group has no cell_rise table"]);
+    }
+
+    #[test]
+    fn a_duplicate_sigma_table_fails() {
+        let mut c = cells_with_lvf();
+        let twin = buf_sigma(&mut c, TableKind::RiseTransition, SigmaType::Late).clone();
+        c[0].pins[1].timing[0].sigma_tables.push(twin);
+        fails(&c, &[BUF_ARC, "two ocv_sigma_rise_transition tables with sigma_type late"]);
+    }
+
+    #[test]
+    fn negative_or_non_finite_sigma_fails_and_zero_passes() {
+        for (bad, shown) in [(-1e-15, "-0.000000000000001"), (f64::NAN, "NaN"), (f64::INFINITY, "inf")] {
+            let mut c = cells_with_lvf();
+            buf_sigma(&mut c, TableKind::CellFall, SigmaType::Early).table.values[2][1] = bad;
+            fails(&c, &[BUF_ARC, "table ocv_sigma_cell_fall (sigma_type early)", &format!("sigma values[2][1] = {shown} is NaN, infinite or negative")]);
+        }
+        let mut c = cells_with_lvf();
+        buf_sigma(&mut c, TableKind::CellFall, SigmaType::Early).table.values[2][1] = 0.0;
+        write_library(&header(), &c).unwrap();
+    }
+
+    #[test]
+    fn sigma_values_not_matching_the_grid_fail() {
+        let mut c = cells_with_lvf();
+        buf_sigma(&mut c, TableKind::CellRise, SigmaType::Early).table.values[1].push(0.001);
+        fails(&c, &[BUF_ARC, "table ocv_sigma_cell_rise (sigma_type early)", "values row 1 has 5 values for 4 index_2 points"]);
+        let mut c = cells_with_lvf();
+        buf_sigma(&mut c, TableKind::CellRise, SigmaType::Late).table.values.pop();
+        fails(&c, &[BUF_ARC, "table ocv_sigma_cell_rise (sigma_type late)", "2 rows of values for 3 index_1 points"]);
     }
 
     /// OpenSTA (`sta` on PATH) reads the written sample with no Warning or Error line. A
