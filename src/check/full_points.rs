@@ -103,3 +103,69 @@ pub fn command(config_path: &Path) -> Result<()> {
     println!("{} nominal tables of {} equal the run's library", compared.nominal_tables, full_path.strip_prefix(&config.root).unwrap_or(&full_path).display());
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::arc::{TableKind, TimingType};
+    use crate::kit::header::Grid;
+    use crate::sigma::rss::Spread;
+    use crate::sigma::{ArcSigma, KindSigma, PointSigma};
+
+    fn grid(table: &str) -> Grid {
+        Grid { pin: "Q".into(), related_pin: "CLK".into(), timing_type: "rising_edge".into(), table: table.into(), index_1: vec![0.01, 0.0984765], index_2: vec![0.001, 0.1] }
+    }
+
+    fn full(late: f64) -> BTreeMap<String, Vec<SigmaValues>> {
+        let table = |sigma_type, corner| SigmaValues { grid: grid("ocv_sigma_cell_fall"), kind: TableKind::CellFall, sigma_type, values: vec![vec![0.1, 0.2], vec![0.3, corner]] };
+        BTreeMap::from([("sky130_fd_sc_hd__dfrtp_2".to_string(), vec![table(SigmaType::Early, 0.0012345678912), table(SigmaType::Late, late)])])
+    }
+
+    fn by_points(early: f64, late: f64, slew: f64) -> CellSigma {
+        let spread = Spread { late, early, late_parts: Vec::new(), early_parts: Vec::new(), kept: Vec::new(), kept_variance: 1.0 };
+        let point = PointSigma { slew, load: 0.1, values: vec![KindSigma { kind: TableKind::CellFall, side_state: String::new(), nominal: 0.4, steps: Vec::new(), spread }] };
+        CellSigma {
+            cell: "sky130_fd_sc_hd__dfrtp_2".into(),
+            corner: "tt".into(),
+            k: 1.0,
+            screen_delay: 0.0,
+            screen_transition: 0.0,
+            devices: Vec::new(),
+            arcs: vec![ArcSigma { related: "CLK".into(), pin: "Q".into(), timing_type: TimingType::RisingEdge, index_1: vec![0.01, 0.09847649999999999], index_2: vec![0.001, 0.1], full: false, around: (0.05, 0.05), points: vec![point] }],
+        }
+    }
+
+    #[test]
+    fn a_point_reproduces_the_full_library_to_the_written_digits() {
+        // 0.0012345678912 is written 0.001234567891; the slew matches by its written digits
+        let sigma = by_points(0.00123456789104, 0.0023456789012, 0.09847649999999999);
+        assert_eq!(compare_sigma(&sigma, &full(0.0023456789012)).unwrap(), 2);
+    }
+
+    #[test]
+    fn an_entry_one_digit_off_fails_in_either_side() {
+        let error = compare_sigma(&by_points(0.001234567892, 0.0023456789012, 0.0984765), &full(0.0023456789012)).unwrap_err().to_string();
+        assert!(error.contains("cell_fall early") && error.contains("0.001234567892"), "{error}");
+        let error = compare_sigma(&by_points(0.0012345678912, 0.0023456789012, 0.0984765), &full(0.002345678902)).unwrap_err().to_string();
+        assert!(error.contains("cell_fall late"), "{error}");
+    }
+
+    #[test]
+    fn a_point_off_the_full_grid_or_a_missing_cell_fails() {
+        assert!(compare_sigma(&by_points(0.0012345678912, 0.0023456789012, 0.05), &full(0.0023456789012)).unwrap_err().to_string().contains("not on the full library's grid"));
+        assert!(compare_sigma(&by_points(0.0012345678912, 0.0023456789012, 0.0984765), &BTreeMap::new()).is_err());
+    }
+
+    #[test]
+    fn nominal_tables_must_match_value_for_value() {
+        let table = |value: f64| TableValues { grid: grid("cell_fall"), values: vec![vec![0.1, 0.2], vec![0.3, value]] };
+        let cells = ["sky130_fd_sc_hd__dfrtp_2".to_string()];
+        let ours = BTreeMap::from([(cells[0].clone(), vec![table(0.4)])]);
+        assert_eq!(compare_nominal(&ours, &ours.clone(), &cells).unwrap(), 1);
+        let other = BTreeMap::from([(cells[0].clone(), vec![table(0.41)])]);
+        assert!(compare_nominal(&ours, &other, &cells).unwrap_err().to_string().contains("values differ"));
+        assert!(compare_nominal(&ours, &BTreeMap::new(), &cells).is_err());
+        let more = BTreeMap::from([(cells[0].clone(), vec![table(0.4), table(0.4)])]);
+        assert!(compare_nominal(&ours, &more, &cells).is_err());
+    }
+}

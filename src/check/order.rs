@@ -175,3 +175,118 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     println!("early/late order: every arc and table passes");
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::sigma::rss::{spread, Step};
+    use crate::sigma::{ArcSigma, KindSigma, PointSigma};
+
+    const LIBRARY: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/write/lvf_small.lib");
+    const NOISE: f64 = 0.015e-3;
+
+    fn device(at: usize) -> Device {
+        Device { name: format!("X{at}"), model: "sky130_fd_pr__nfet_01v8".into(), w_um: 0.42, l_um: 0.15, nominal: 0.0, sigma: 0.055, source: "kit law".into() }
+    }
+
+    /// Four devices shaped like X28 (+6.46 and -5.80 ps at one sigma), scaled by `scale` at each point.
+    fn cell_sigma() -> CellSigma {
+        let mut points = Vec::new();
+        for (slew, load, scale) in [(0.01, 0.001, 0.3), (0.01, 0.1, 1.0), (0.5, 0.001, 0.35), (0.5, 0.1, 0.38)] {
+            let nominal = 0.474;
+            let steps: Vec<Step> = (0..4).map(|at| Step { device: format!("X{at}"), plus: nominal + scale * 6.46e-3, minus: nominal - scale * 5.80e-3 }).collect();
+            let found = spread(nominal, &steps, 1.0, 0.0).unwrap();
+            points.push(PointSigma { slew, load, values: vec![KindSigma { kind: TableKind::CellRise, side_state: String::new(), nominal, steps, spread: found }] });
+        }
+        CellSigma {
+            cell: "small_buf".into(),
+            corner: "tt".into(),
+            k: 1.0,
+            screen_delay: 0.0,
+            screen_transition: 0.0,
+            devices: (0..4).map(device).collect(),
+            arcs: vec![ArcSigma { related: "A".into(), pin: "X".into(), timing_type: TimingType::Combinational, index_1: vec![0.01, 0.5], index_2: vec![0.001, 0.1], full: true, around: (0.1, 0.01), points }],
+        }
+    }
+
+    /// The joint runs of devices that each follow their own quadratic and do not interact, with
+    /// `error` added to the late run.
+    fn quadratic(sigma: &CellSigma, error: f64) -> impl FnMut(&Plan) -> Result<(f64, f64)> + '_ {
+        move |plan: &Plan| {
+            let point = sigma.arcs[0].points.iter().find(|point| point.slew == plan.slew && point.load == plan.load).unwrap();
+            let values = &point.values[0];
+            let curves = order::curves(values.nominal, &values.steps, sigma.k)?;
+            let run = |moves: &[Move]| values.nominal + curves.iter().zip(moves).map(|(curve, one)| curve.shift(one.sigmas)).sum::<f64>();
+            Ok((run(&plan.moves.late) + error, run(&plan.moves.early)))
+        }
+    }
+
+    fn from_file(text: String) -> impl Fn(&str, &str, TimingType, TableKind) -> Result<(Table2, Table2)> {
+        move |related, pin, timing_type, kind| {
+            let tables = crate::kit::header::parse_written_sigma_tables(&text, "test library")?;
+            let (early, late) = crate::kit::header::early_and_late(&tables, "small_buf", related, pin, timing_type, kind)?;
+            Ok((early.table(), late.table()))
+        }
+    }
+
+    fn judge(text: String, error: f64) -> Result<Vec<Judged>> {
+        let sigma = cell_sigma();
+        let written = from_file(text);
+        let mut simulate = quadratic(&sigma, error);
+        judge_cell(&sigma, &|_| NOISE, 0.005, &mut simulate, &written, Path::new("lvf_small.lib"))
+    }
+
+    fn library() -> String {
+        std::fs::read_to_string(LIBRARY).unwrap()
+    }
+
+    #[test]
+    fn x28_like_devices_pass_at_the_most_asymmetric_point() {
+        let judged = judge(library(), 0.0).unwrap();
+        assert_eq!(judged.len(), 1);
+        // the largest |late - early| / max(sigma, 5 ps) is at scale 1.0, where sigma is above the floor
+        assert_eq!((judged[0].plan.slew, judged[0].plan.load), (0.01, 0.1));
+        assert!((judged[0].simulated - 4.0 * 2.0 * 0.33e-3 * 0.25).abs() < 1e-9, "{}", judged[0].simulated);
+    }
+
+    #[test]
+    fn swapped_tables_fail_on_the_sign() {
+        let swapped = library().replace("\"early\"", "\"swap\"").replace("\"late\"", "\"early\"").replace("\"swap\"", "\"late\"");
+        let error = format!("{:#}", judge(swapped, 0.0).unwrap_err());
+        assert!(error.contains("small_buf A->X combinational cell_rise"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_sigma_table_fails() {
+        let text = library();
+        let late_start = text.find("                ocv_sigma_cell_rise (\"utsig_delay_2x2\") {\n                    sigma_type : \"late\"").unwrap();
+        let late_end = late_start + text[late_start..].find("                }\n").unwrap() + "                }\n".len();
+        let missing = format!("{}{}", &text[..late_start], &text[late_end..]);
+        assert!(judge(missing, 0.0).is_err());
+        let garbled = text.replace("values(\"0.0015, 0.01\"", "values(\"0.0015, O.01\"");
+        let error = format!("{:#}", judge(garbled, 0.0).unwrap_err());
+        assert!(error.contains("small_buf"), "{error}");
+        assert!(judge(text.replace("sigma_type : \"early\";", ""), 0.0).is_err());
+    }
+
+    #[test]
+    fn a_re_simulation_past_the_bound_fails_on_either_side() {
+        // P = 0.66 ps at the chosen point; the bound is 0.25 P + 3 sqrt(2) n
+        let predicted = 4.0 * 2.0 * 0.33e-3 * 0.25;
+        let limit = order::bound(predicted, NOISE);
+        for sign in [1.0, -1.0] {
+            assert!(judge(library(), sign * limit * 0.99).is_ok(), "inside, sign {sign}");
+            assert!(judge(library(), sign * limit * 1.01).is_err(), "outside, sign {sign}");
+        }
+    }
+
+    #[test]
+    fn joint_delvto_moves_about_each_nominal() {
+        let mut devices: Vec<Device> = (0..2).map(device).collect();
+        devices[1].nominal = -0.014;
+        let moves = vec![Move { device: "X0".into(), sigmas: 0.5 }, Move { device: "X1".into(), sigmas: -1.0 }];
+        let found = joint_delvto(&devices, &moves).unwrap();
+        assert!((found[0] - 0.0275).abs() < 1e-15 && (found[1] + 0.069).abs() < 1e-15, "{found:?}");
+        assert!(joint_delvto(&devices, &moves[..1]).is_err());
+    }
+}

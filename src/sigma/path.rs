@@ -356,3 +356,143 @@ pub fn sigma_tables(arc: &ArcSigma) -> Result<Vec<SigmaTable>> {
         })
         .collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::characterise::StateTable;
+    use crate::cell::stimulus::tests::kit_like;
+
+    fn device(name: &str) -> Device {
+        Device { name: name.into(), model: "sky130_fd_pr__nfet_01v8".into(), w_um: 0.42, l_um: 0.15, nominal: 0.0, sigma: 0.05, source: "kit law".into() }
+    }
+
+    fn buffer() -> (CellKind, Sequence) {
+        let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let sequence = stimulus::arc_sequences(&kind, &kind.arcs[0], 0.1, 0.01, &kit_like()).unwrap().remove(0);
+        (kind, sequence)
+    }
+
+    /// A run's crossings for a rise delay and a fall delay (ns) after the sequence's two edges.
+    fn outcome(sequence: &Sequence, rise_ns: f64, fall_ns: f64, landed: Option<f64>) -> Outcome {
+        let mut crossings = Vec::new();
+        for (output, delay) in sequence.measured.iter().zip([rise_ns, fall_ns]) {
+            let at = sequence.edges[output.cause].time_s + delay * 1e-9;
+            crossings.extend([at, at - 0.02e-9, at + 0.02e-9]);
+        }
+        Outcome { crossings_s: crossings, integrals: Vec::new(), reads: Vec::new(), vectors: Vec::new(), points: 100, reads_after: landed.into_iter().collect() }
+    }
+
+    #[test]
+    fn steps_come_from_the_runs_in_order() {
+        let (_, sequence) = buffer();
+        let devices = [device("X0"), device("X1")];
+        let intended = intended(&devices, 1.0);
+        let answers = vec![
+            Ok(outcome(&sequence, 0.100, 0.200, None)),
+            Ok(outcome(&sequence, 0.104, 0.200, Some(0.05))),
+            Ok(outcome(&sequence, 0.097, 0.200, Some(-0.05))),
+            Ok(outcome(&sequence, 0.100, 0.201, Some(0.05))),
+            Ok(outcome(&sequence, 0.100, 0.199, Some(-0.05))),
+        ];
+        let (nominal, steps) = collect_steps(TableKind::CellRise, &sequence, &kit_like(), &devices, &answers, &intended).unwrap();
+        assert!((nominal - 0.1).abs() < 1e-12);
+        assert!((steps[0].plus - 0.104).abs() < 1e-12 && (steps[0].minus - 0.097).abs() < 1e-12 && (steps[1].plus - 0.1).abs() < 1e-12, "{steps:?}");
+        let (_, steps) = collect_steps(TableKind::CellFall, &sequence, &kit_like(), &devices, &answers, &intended).unwrap();
+        assert!((steps[1].plus - 0.201).abs() < 1e-12 && (steps[1].minus - 0.199).abs() < 1e-12, "{steps:?}");
+    }
+
+    #[test]
+    fn a_perturbed_run_without_a_crossing_fails_the_point() {
+        let (_, sequence) = buffer();
+        let devices = [device("X0")];
+        let intended = intended(&devices, 1.0);
+        let answers = vec![
+            Ok(outcome(&sequence, 0.100, 0.200, None)),
+            Err("rise of v(x) in X0 at nominal + 1 sigma: no crossing of 0.9 V after 2e-10 s".to_string()),
+            Ok(outcome(&sequence, 0.097, 0.200, Some(-0.05))),
+        ];
+        let error = format!("{:#}", collect_steps(TableKind::CellRise, &sequence, &kit_like(), &devices, &answers, &intended).unwrap_err());
+        assert!(error.contains("X0 at nominal + k sigma") && error.contains("no crossing"), "{error}");
+        // one crossing short
+        let mut short = outcome(&sequence, 0.104, 0.200, Some(0.05));
+        short.crossings_s.pop();
+        let answers = vec![Ok(outcome(&sequence, 0.100, 0.200, None)), Ok(short), Ok(outcome(&sequence, 0.097, 0.200, Some(-0.05)))];
+        assert!(collect_steps(TableKind::CellRise, &sequence, &kit_like(), &devices, &answers, &intended).is_err());
+    }
+
+    #[test]
+    fn an_alter_that_did_not_land_fails_the_point() {
+        let (_, sequence) = buffer();
+        let devices = [device("X0")];
+        let intended = intended(&devices, 1.0);
+        for landed in [Some(0.0), Some(0.05 + 2e-12), None] {
+            let answers = vec![Ok(outcome(&sequence, 0.100, 0.200, None)), Ok(outcome(&sequence, 0.104, 0.200, landed)), Ok(outcome(&sequence, 0.097, 0.200, Some(-0.05)))];
+            let error = format!("{:#}", collect_steps(TableKind::CellRise, &sequence, &kit_like(), &devices, &answers, &intended).unwrap_err());
+            assert!(error.contains("after the alter"), "{error}");
+        }
+        let answers = vec![Ok(outcome(&sequence, 0.100, 0.200, None)), Ok(outcome(&sequence, 0.104, 0.200, Some(0.05 + 5e-13))), Ok(outcome(&sequence, 0.097, 0.200, Some(-0.05)))];
+        assert!(collect_steps(TableKind::CellRise, &sequence, &kit_like(), &devices, &answers, &intended).is_ok());
+    }
+
+    #[test]
+    fn steps_go_about_the_read_nominal() {
+        // pfet_01v8_hvt sits at -14 mV nominal; its steps are nominal +- k sigma, not +- k sigma
+        let mut hvt = device("X0");
+        hvt.nominal = -0.014;
+        hvt.sigma = 0.0177;
+        let found = intended(&[hvt], 2.0);
+        assert!((found[0].0 - 0.0214).abs() < 1e-15 && (found[0].1 + 0.0494).abs() < 1e-15, "{found:?}");
+    }
+
+    #[test]
+    fn the_four_points_around_an_off_grid_point() {
+        let index_1 = [0.01, 0.05, 0.2, 0.5];
+        let index_2 = [0.001, 0.01, 0.1];
+        assert_eq!(points_around(&index_1, &index_2, (0.3, 0.05)).unwrap(), [(2, 1), (2, 2), (3, 1), (3, 2)]);
+        assert_eq!(points_around(&index_1, &index_2, (0.02, 0.002)).unwrap(), [(0, 0), (0, 1), (1, 0), (1, 1)]);
+        assert!(points_around(&index_1, &index_2, (0.05, 0.05)).is_err());
+        assert!(points_around(&index_1, &index_2, (0.6, 0.05)).is_err());
+        assert!(points_around(&[0.1], &index_2, (0.1, 0.05)).is_err());
+    }
+
+    #[test]
+    fn the_slowest_state_in_either_order() {
+        let table = |value: f64| Table2 { index_1: vec![0.1], index_2: vec![0.01, 0.02], values: vec![vec![value, 0.5]] };
+        let mut notes = TableNotes { arc: "RESET_B->Q clear".into(), table: "cell_fall".into(), ..Default::default() };
+        notes.state_tables = vec![StateTable { state: "CLK=0 D=0".into(), table: table(0.3) }, StateTable { state: "CLK=1 D=1".into(), table: table(0.4) }];
+        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "CLK=1 D=1");
+        notes.state_tables.reverse();
+        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "CLK=1 D=1");
+        assert!(slowest_state(&notes, 1, 0).is_err());
+        notes.state_tables.clear();
+        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "");
+    }
+
+    fn arc_with(points: Vec<PointSigma>, full: bool) -> ArcSigma {
+        ArcSigma { related: "A".into(), pin: "X".into(), timing_type: crate::cell::arc::TimingType::Combinational, index_1: vec![0.1, 0.2], index_2: vec![0.01], full, around: (0.15, 0.005), points }
+    }
+
+    fn point(slew: f64, late: f64, early: f64) -> PointSigma {
+        let spread = rss::Spread { late, early, late_parts: vec![late], early_parts: vec![early], kept: vec![true], kept_variance: 1.0 };
+        PointSigma { slew, load: 0.01, values: vec![KindSigma { kind: TableKind::CellRise, side_state: String::new(), nominal: 0.1, steps: Vec::new(), spread }] }
+    }
+
+    #[test]
+    fn lvf_tables_take_each_point_in_its_place() {
+        let tables = sigma_tables(&arc_with(vec![point(0.2, 0.004, 0.003), point(0.1, 0.002, 0.001)], true)).unwrap();
+        assert_eq!(tables.len(), 2);
+        let early = tables.iter().find(|table| table.sigma_type == SigmaType::Early).unwrap();
+        let late = tables.iter().find(|table| table.sigma_type == SigmaType::Late).unwrap();
+        assert_eq!(early.table.values, [[0.001], [0.003]]);
+        assert_eq!(late.table.values, [[0.002], [0.004]]);
+    }
+
+    #[test]
+    fn lvf_tables_need_every_point_of_a_full_run() {
+        assert!(sigma_tables(&arc_with(vec![point(0.1, 0.002, 0.001)], true)).unwrap_err().to_string().contains("no sigma at slew 0.2"));
+        assert!(sigma_tables(&arc_with(vec![point(0.1, 0.002, 0.001), point(0.2, 0.004, 0.003)], false)).is_err());
+        assert!(sigma_tables(&arc_with(vec![point(0.1, 0.002, 0.001), point(0.1, 0.002, 0.001), point(0.2, 0.004, 0.003)], true)).is_err());
+        assert!(sigma_tables(&arc_with(vec![point(0.1, 0.002, 0.001), point(0.3, 0.004, 0.003)], true)).is_err());
+    }
+}
