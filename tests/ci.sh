@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # The test command (README): unit and integration tests, the device layer and its check, the main
-# job on utsig.toml from an empty build folder, its second run (which must run no ngspice), the side-state check of the
-# written library, a Monte Carlo of clkbuf_4, and
+# job on utsig.toml from an empty build folder (nominal tables, then sigma: clkbuf_4 on every grid
+# point, dfrtp_2 around one off-grid point per arc), its second run (which must run no ngspice), the
+# side-state check of the written library, the early/late order check, the check that this run's
+# sigma points reproduce the committed --full library, a Monte Carlo of clkbuf_4, and
 # `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
 # Each stage prints its time; signoff/pending is printed at the end.
 set -euo pipefail
@@ -32,7 +34,7 @@ signoff_run() {
     esac
 }
 
-rm -rf build/cache build/char build/device build/lib build/mc build/runs build/run-summary.json
+rm -rf build/cache build/char build/device build/lib build/mc build/runs build/sigma build/run-summary.json
 stage "build" cargo build --release --locked
 stage "unit and integration tests" cargo test --release --locked
 stage "utsig device (empty cache)" target/release/utsig device
@@ -41,6 +43,8 @@ stage "utsig run (empty cache)" target/release/utsig run
 cp build/run-summary.json build/run-summary.first.json
 stage "utsig run (second, cached)" second_run
 stage "utsig check side-states" target/release/utsig check side-states
+stage "utsig check order" target/release/utsig check order
+stage "utsig check full-points" target/release/utsig check full-points
 stage "utsig mc clkbuf_4, 200 samples" target/release/utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200
 stage "signoff run" signoff_run
 

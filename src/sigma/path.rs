@@ -90,19 +90,25 @@ pub fn points_around(index_1: &[f64], index_2: &[f64], around: (f64, f64)) -> Re
     Ok(vec![(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)])
 }
 
-/// The side state whose value a nominal table holds at grid point (i, j): the slowest.
-fn slowest_state(notes: &TableNotes, i: usize, j: usize) -> Result<String> {
+/// The side state whose value the written nominal table holds at grid point (i, j), the first
+/// where two states tie. The sigma goes with the written table, whichever state that took;
+/// that it took the slowest is `utsig check side-states`'s to judge.
+fn written_state(notes: &TableNotes, written: &Table2, i: usize, j: usize) -> Result<String> {
+    let value = *written.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("{} {}: the written table has no value at ({i}, {j})", notes.arc, notes.table))?;
     if notes.state_tables.is_empty() {
         return Ok(String::new());
     }
-    let mut best: Option<(&str, f64)> = None;
     for state in &notes.state_tables {
-        let value = *state.table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("{} {}: side state {} has no value at ({i}, {j})", notes.arc, notes.table, state.state))?;
-        if best.is_none_or(|(_, found)| value > found) {
-            best = Some((&state.state, value));
+        let own = *state.table.values.get(i).and_then(|row| row.get(j)).ok_or_else(|| anyhow!("{} {}: side state {} has no value at ({i}, {j})", notes.arc, notes.table, state.state))?;
+        if own == value {
+            return Ok(state.state.clone());
         }
     }
-    Ok(best.unwrap().0.to_string())
+    bail!("{} {}: the written value {value} at ({i}, {j}) is no side state's", notes.arc, notes.table)
+}
+
+fn written_table<'g>(group: &'g TimingGroup, kind: TableKind) -> Result<&'g Table2> {
+    group.tables.iter().find(|(found, _)| *found == kind).map(|(_, table)| table).ok_or_else(|| anyhow!("{}: no nominal {kind} table", group.related_pin))
 }
 
 fn group_of<'c>(characterised: &'c Characterised, arc: &ArcSpec) -> Result<&'c TimingGroup> {
@@ -269,8 +275,8 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
             let (slew, load) = (index_1[*i], index_2[*j]);
             point_list.push(PointSigma { slew, load, values: Vec::new() });
             let mut states: Vec<String> = Vec::new();
-            for table_notes in &notes {
-                let state = slowest_state(table_notes, *i, *j)?;
+            for (table, table_notes) in arc.tables.iter().zip(&notes) {
+                let state = written_state(table_notes, written_table(group, *table)?, *i, *j)?;
                 if !states.contains(&state) {
                     states.push(state);
                 }
@@ -297,7 +303,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         let (i, j) = points[plan.point];
         let group = group_of(inputs.characterised, arc)?;
         for (table, table_notes) in arc.tables.iter().zip(notes.iter()) {
-            if slowest_state(table_notes, i, j)? != plan.state {
+            if written_state(table_notes, written_table(group, *table)?, i, j)? != plan.state {
                 continue;
             }
             let found = collect_steps(*table, &plan.sequence, &conditions, &devices, &answers[plan.first_job..plan.first_job + runs], &intended).and_then(|(nominal, steps)| {
@@ -457,16 +463,20 @@ mod tests {
     }
 
     #[test]
-    fn the_slowest_state_in_either_order() {
+    fn the_state_the_written_table_holds_in_either_order() {
         let table = |value: f64| Table2 { index_1: vec![0.1], index_2: vec![0.01, 0.02], values: vec![vec![value, 0.5]] };
         let mut notes = TableNotes { arc: "RESET_B->Q clear".into(), table: "cell_fall".into(), ..Default::default() };
         notes.state_tables = vec![StateTable { state: "CLK=0 D=0".into(), table: table(0.3) }, StateTable { state: "CLK=1 D=1".into(), table: table(0.4) }];
-        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "CLK=1 D=1");
+        assert_eq!(written_state(&notes, &table(0.4), 0, 0).unwrap(), "CLK=1 D=1");
+        assert_eq!(written_state(&notes, &table(0.3), 0, 0).unwrap(), "CLK=0 D=0");
         notes.state_tables.reverse();
-        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "CLK=1 D=1");
-        assert!(slowest_state(&notes, 1, 0).is_err());
+        assert_eq!(written_state(&notes, &table(0.4), 0, 0).unwrap(), "CLK=1 D=1");
+        // a tie goes to the first state listed
+        assert_eq!(written_state(&notes, &table(0.4), 0, 1).unwrap(), "CLK=1 D=1");
+        assert!(written_state(&notes, &table(0.35), 0, 0).unwrap_err().to_string().contains("no side state's"));
+        assert!(written_state(&notes, &table(0.4), 1, 0).is_err());
         notes.state_tables.clear();
-        assert_eq!(slowest_state(&notes, 0, 0).unwrap(), "");
+        assert_eq!(written_state(&notes, &table(0.4), 0, 0).unwrap(), "");
     }
 
     fn arc_with(points: Vec<PointSigma>, full: bool) -> ArcSigma {
