@@ -1,0 +1,414 @@
+//! The sensitivity path of one point against a 200-sample Monte Carlo of the same point.
+
+// The tests of these checks run in the sigma_vs_mc_checks and mc_pool_checks targets.
+#[path = "sigma_vs_mc/checks.rs"]
+#[allow(dead_code)]
+mod checks;
+#[path = "mc_pool/checks.rs"]
+#[allow(dead_code)]
+mod pool_checks;
+
+use anyhow::{bail, ensure, Context as _, Result};
+use checks::{fixed, Cost};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::time::Instant;
+use utsig::cell::arc::{Edge, TableKind};
+use utsig::cell::characterise::Setting;
+use utsig::cell::stimulus;
+use utsig::config::SigmaConfig;
+use utsig::device::lut::Lut;
+use utsig::kit::mismatch::MismatchKit;
+use utsig::mc::sample::{self, Point};
+use utsig::run::Context;
+use utsig::sigma::path::{self, Bench};
+use utsig::sigma::rss::{self, Spread};
+use utsig::spice::pool::{Counts, Pool};
+
+const CELLS: [&str; 2] = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"];
+const SAMPLES: u64 = 200;
+const JOBS: usize = 2;
+const DEFAULT_CORES: &str = "6,7";
+const REPORT: &str = "reports/bench-sigma-vs-mc.md";
+
+/// Where the bench's workers run: pinned to a core list, or wherever the kernel puts them.
+struct Placement {
+    cores: Option<Vec<usize>>,
+    words: String,
+}
+
+/// Counters read at the start of a path.
+struct Meter {
+    started: Instant,
+    own_s: f64,
+    children_s: f64,
+    cores: Option<(f64, f64)>,
+}
+
+/// What a path's run took beside its pool's counts.
+struct Spent {
+    wall_s: f64,
+    process_cpu_s: f64,
+    /// CPU time of other processes on the pinned cores meanwhile, and time stolen by the host
+    others_s: Option<f64>,
+    steal_s: Option<f64>,
+}
+
+struct EdgeResult {
+    edge: Edge,
+    nominal: f64,
+    spread: Spread,
+    monte_carlo_nominal: f64,
+    monte_carlo: checks::MonteCarloSigma,
+}
+
+struct CellResult {
+    cell: String,
+    arc: String,
+    slew: f64,
+    load: f64,
+    transistors: usize,
+    sensitivity: Cost,
+    sensitivity_spent: Spent,
+    monte_carlo: Cost,
+    monte_carlo_spent: Spent,
+    edges: Vec<EdgeResult>,
+}
+
+fn main() {
+    if let Err(error) = bench() {
+        eprintln!("sigma_vs_mc: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn bench() -> Result<()> {
+    let (list, arguments) = options()?;
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let machine_cores = text_of(Command::new("nproc").arg("--all"))?;
+    let commit = git(root, &["rev-parse", "--short", "HEAD"])?;
+    let tree = if git(root, &["status", "--porcelain", "--untracked-files=no"])?.is_empty() { "clean" } else { "with changes" };
+    let started = date()?;
+
+    // Workers inherit the bench's affinity, so the bench pins itself before any pool starts.
+    let placement = place(&list)?;
+    println!("sigma_vs_mc: commit {commit} ({tree} tree), {}", placement.words);
+
+    // The workers must be utsig itself, not this bench.
+    let mut context = Context::open(&root.join("utsig.toml"), Some(JOBS))?;
+    context.pool.executable = PathBuf::from(env!("CARGO_BIN_EXE_utsig"));
+    let sigma = context.config.sigma.clone().context("utsig.toml has no [sigma] table, which the sensitivity path needs")?;
+    context.ensure_extracted(&CELLS.map(String::from))?;
+
+    // Device table, from the cache where it can
+    let table = context.device_stage(false).context("the device layer")?;
+    context.pool.slots = Pool::slots(JOBS);
+    let section = format!("{}_mm", context.config.corner);
+    context.kit.check_mismatch_section(&context.config.corner)?;
+    let mismatch = MismatchKit::read(&context.kit, &section)?;
+
+    let mut results = Vec::new();
+    for cell in CELLS {
+        let found = one_cell(&context, cell, &table.lut, &mismatch, &sigma, &placement).with_context(|| cell.to_string())?;
+        print_cell(&found)?;
+        results.push(found);
+    }
+
+    let command = std::iter::once("cargo bench --bench sigma_vs_mc".to_string()).chain((!arguments.is_empty()).then(|| format!("-- {}", arguments.join(" ")))).collect::<Vec<_>>().join(" ");
+    let run = [
+        ("commit", format!("{commit} ({tree} tree)")),
+        ("command", format!("`{command}`")),
+        ("started", started),
+        ("ended", date()?),
+        ("machine", format!("{machine_cores} cores")),
+        ("workers", format!("{JOBS} per path, {}", placement.words)),
+        ("transient", format!("largest step {} ps, reltol {}", context.config.transient.max_step_ps, context.config.transient.reltol)),
+        ("sensitivity", format!("k = {}, screen of three noise widths of {} ps", sigma.k, sigma.noise_ps)),
+        ("Monte Carlo", format!("{SAMPLES} samples, seeds {} to {}", context.config.seed_base, context.config.seed_base + SAMPLES - 1)),
+    ];
+    let text = report(&run, &results, context.header.units.time_s)?;
+    let path = root.join(REPORT);
+    std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    println!("wrote {}", path.display());
+    Ok(())
+}
+
+fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, sigma: &SigmaConfig, placement: &Placement) -> Result<CellResult> {
+    let point = sample::point(context, cell, None, None)?;
+    let Point { kind, netlist, conditions, slew, load, .. } = &point;
+    let arc = &kind.arcs[0];
+    let arc_name = format!("{}->{} {}", arc.related, arc.pin, arc.timing_type);
+    let short = cell.trim_start_matches("sky130_fd_sc_hd__");
+    let folder = context.config.build.join("bench").join("sigma_vs_mc").join(short);
+    println!("{cell} {arc_name} at slew {slew} ns, load {load} pF, {} transistors", netlist.transistors.len());
+
+    let mut sequences = stimulus::arc_sequences(kind, arc, *slew, *load, conditions)?;
+    ensure!(sequences.len() == 1, "{arc_name} has {} side states at the point; the Monte Carlo takes one", sequences.len());
+    let sequence = sequences.remove(0);
+
+    // Sensitivity path
+    let pool = fresh_pool(context, folder.join("sensitivity"));
+    let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
+    let setting = Setting {
+        root: &context.config.root,
+        header: &context.header,
+        kit_liberty: &liberty,
+        kit_lef: &lef,
+        models: &models,
+        section: &context.config.corner,
+        extracted: context.extracted(cell),
+        vdd: context.vdd,
+        temp_c: context.temp_c,
+        transient: context.config.transient,
+        pool: &pool,
+    };
+    let deck = path::sensitivity_deck(&setting, kind, netlist)?;
+    let stage = format!("bench sigma {short}");
+    let meter = Meter::start(placement)?;
+    let devices = path::devices(&pool, &stage, &deck, netlist, mismatch, lut, context.vdd)?;
+    let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF, {what}");
+    let jobs = path::point_jobs(&Bench { deck: &deck, kind, netlist, conditions }, &sequence, *load, &devices, sigma.k, 0, &label);
+    let answers = pool.run(&stage, &jobs);
+    let counts = pool.counts.clone();
+    drop(pool);
+    let sensitivity_spent = meter.stop(placement)?;
+    let sensitivity = cost(&counts, 1 + jobs.len() as u64, &sensitivity_spent);
+
+    let screen = 3.0 * sigma.noise_ps * 1e-12 / conditions.time_s;
+    let intended = path::intended(&devices, sigma.k);
+    let mut spreads = Vec::new();
+    for output in &sequence.measured {
+        let table = TableKind::of(output.edge, true);
+        let (nominal, steps) = path::collect_steps(table, &sequence, conditions, &devices, &answers, &intended).with_context(|| format!("{arc_name} {table}"))?;
+        spreads.push((output.edge, nominal, rss::spread(nominal, &steps, sigma.k, screen)?));
+    }
+
+    // Monte Carlo
+    let pool = fresh_pool(context, folder.join("mc"));
+    let meter = Meter::start(placement)?;
+    let found = sample::samples(&pool, kind, arc, &point.draws, &point.sampled_deck, conditions, context.config.seed_base, SAMPLES, *slew, *load)?;
+    let counts = pool.counts.clone();
+    drop(pool);
+    let monte_carlo_spent = meter.stop(placement)?;
+    let monte_carlo = cost(&counts, 1 + SAMPLES, &monte_carlo_spent);
+
+    let mut edges = Vec::new();
+    for (edge, nominal, spread) in spreads {
+        let at = found.edges.iter().position(|found| *found == edge).with_context(|| format!("the Monte Carlo measured no {edge} edge"))?;
+        let monte_carlo = checks::monte_carlo_sigma(&checks::edge_delays(&found, at, SAMPLES)?)?;
+        edges.push(EdgeResult { edge, nominal, spread, monte_carlo_nominal: found.nominal_delays[at], monte_carlo });
+    }
+    Ok(CellResult {
+        cell: short.to_string(),
+        arc: arc_name,
+        slew: *slew,
+        load: *load,
+        transistors: devices.len(),
+        sensitivity,
+        sensitivity_spent,
+        monte_carlo,
+        monte_carlo_spent,
+        edges,
+    })
+}
+
+/// A pool of its own with no cache, so every job is simulated.
+fn fresh_pool(context: &Context, folder: PathBuf) -> Pool {
+    let mut pool = Pool::new(JOBS, folder, context.pool.executable.clone(), None, context.pool.key_context.clone());
+    pool.show_progress = true;
+    pool
+}
+
+fn cost(counts: &Counts, jobs: u64, spent: &Spent) -> Cost {
+    Cost {
+        runs: counts.runs(),
+        jobs,
+        cache_hits: counts.cache_hits(),
+        failures: counts.failures.load(std::sync::atomic::Ordering::SeqCst),
+        model_loads: counts.model_loads(),
+        cpu_s: counts.cpu_s(),
+        cpu_unknown: counts.cpu_unknown(),
+        process_cpu_s: spent.process_cpu_s,
+        wall_s: spent.wall_s,
+    }
+}
+
+impl Meter {
+    fn start(placement: &Placement) -> Result<Meter> {
+        let (own_s, children_s) = checks::process_times(&std::fs::read_to_string("/proc/self/stat")?)?;
+        let cores = match &placement.cores {
+            Some(cores) => Some(pool_checks::core_times(&std::fs::read_to_string("/proc/stat")?, cores)?),
+            None => None,
+        };
+        Ok(Meter { started: Instant::now(), own_s, children_s, cores })
+    }
+
+    /// Call after the path's pool is dropped, which ends and reaps its workers.
+    fn stop(self, placement: &Placement) -> Result<Spent> {
+        let wall_s = self.started.elapsed().as_secs_f64();
+        let (own_s, children_s) = checks::process_times(&std::fs::read_to_string("/proc/self/stat")?)?;
+        let process_cpu_s = children_s - self.children_s;
+        let (others_s, steal_s) = match (&placement.cores, self.cores) {
+            (Some(cores), Some((busy, steal))) => {
+                let (busy_after, steal_after) = pool_checks::core_times(&std::fs::read_to_string("/proc/stat")?, cores)?;
+                let ours = process_cpu_s + own_s - self.own_s;
+                (Some((busy_after - busy - ours).max(0.0)), Some(steal_after - steal))
+            }
+            _ => (None, None),
+        };
+        Ok(Spent { wall_s, process_cpu_s, others_s, steal_s })
+    }
+}
+
+/// Pin this process, all its threads, to `list` with taskset and read the affinity back.
+fn place(list: &str) -> Result<Placement> {
+    let wanted = pool_checks::core_numbers(list, JOBS)?;
+    let pinned = Command::new("taskset").args(["-a", "-c", "-p", list, &std::process::id().to_string()]).output();
+    let allowed = checks::allowed_cores(&std::fs::read_to_string("/proc/self/status")?)?;
+    match pinned {
+        Ok(output) if output.status.success() && allowed == wanted => Ok(Placement { cores: Some(wanted), words: format!("pinned to cores {list} by taskset") }),
+        Ok(output) => {
+            let why = String::from_utf8_lossy(&output.stderr).trim().to_string();
+            eprintln!("sigma_vs_mc: cannot pin to cores {list} ({why}); the workers run unpinned on {allowed:?}");
+            Ok(Placement { cores: None, words: format!("unpinned, since taskset could not pin to cores {list}") })
+        }
+        Err(error) => {
+            eprintln!("sigma_vs_mc: cannot run taskset ({error}); the workers run unpinned");
+            Ok(Placement { cores: None, words: "unpinned, since taskset could not be run".to_string() })
+        }
+    }
+}
+
+fn print_cell(found: &CellResult) -> Result<()> {
+    let [runs, cpu, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
+    for (path, cost) in [("sensitivity", &found.sensitivity), ("Monte Carlo", &found.monte_carlo)] {
+        println!("{} {path}: {} runs, {} model loads, {:.2} CPU s, {:.2} wall s, {:.3} CPU s a run", found.cell, cost.runs, cost.model_loads, cost.cpu_s, cost.wall_s, cost.cpu_per_run()?);
+    }
+    println!("{} Monte Carlo over sensitivity: runs {runs:.2}, CPU {cpu:.2}, wall {wall:.2}", found.cell);
+    Ok(())
+}
+
+fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result<String> {
+    let ps = time_s / 1e-12;
+    let mut lines = vec![
+        "# Sensitivity path against Monte Carlo".to_string(),
+        String::new(),
+        "The benchmark in `benches/sigma_vs_mc.rs` prices the two ways we have of finding the local sigma of a delay, at the point of each cell that `utsig mc` samples (the middle of the third slew and load cell of the kit's grid). The sensitivity path reads each transistor's nominal delvto in one job on the tt deck, then runs the nominal and each of the N transistors at nominal plus and minus k sigma, 1 + 2N transients. The Monte Carlo runs the nominal and 200 samples on the tt_mm deck. Every transient measures both output edges of the arc, so one set of runs gives rise and fall.".to_string(),
+        String::new(),
+        "Each path runs through a pool of its own with no cache, so every job is simulated and every worker loads its models. Worker CPU is what the workers counted on their jobs, model loads included. Process CPU is the whole life of the worker processes as the kernel counted it, so it also holds start-up and the time between jobs. The bench fails when a job ran twice or not at all, came from a cache, failed, or has no CPU time.".to_string(),
+        String::new(),
+        "```".to_string(),
+        "cargo bench --bench sigma_vs_mc      # -- --cores LIST pins elsewhere (default 6,7)".to_string(),
+        "```".to_string(),
+        String::new(),
+        "## Run".to_string(),
+        String::new(),
+        "| | |".to_string(),
+        "|---|---|".to_string(),
+    ];
+    lines.extend(run.iter().map(|(name, value)| format!("| {name} | {value} |")));
+
+    // Cost
+    lines.extend(["", "## Cost", "", "| cell | path | ngspice runs | model loads | worker CPU s | process CPU s | wall s | CPU s per run |", "|---|---|---:|---:|---:|---:|---:|---:|"].map(String::from));
+    for found in results {
+        lines.push(checks::cost_row(&found.cell, "sensitivity", &found.sensitivity)?);
+        lines.push(checks::cost_row(&found.cell, "Monte Carlo", &found.monte_carlo)?);
+    }
+    let spent: Vec<&Spent> = results.iter().flat_map(|found| [&found.sensitivity_spent, &found.monte_carlo_spent]).collect();
+    let others = spent.iter().map(|spent| spent.others_s).collect::<Option<Vec<f64>>>();
+    let steal = spent.iter().map(|spent| spent.steal_s).collect::<Option<Vec<f64>>>();
+    lines.push(String::new());
+    match (others, steal) {
+        (Some(others), Some(steal)) => lines.push(format!(
+            "While a path ran, other processes took at most {} CPU s on the pinned cores, and the host stole at most {} s.",
+            fixed(others.iter().cloned().fold(0.0, f64::max), 2)?,
+            fixed(steal.iter().cloned().fold(0.0, f64::max), 2)?
+        )),
+        _ => lines.push("The workers were not pinned, so the time other processes took on their cores is not known.".to_string()),
+    }
+
+    // Ratios
+    lines.extend(["", "## Monte Carlo over the sensitivity path", "", "| cell | transistors | runs | worker CPU | wall |", "|---|---:|---:|---:|---:|"].map(String::from));
+    let mut cpu_ratios = Vec::new();
+    for found in results {
+        let [runs, cpu, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
+        lines.push(format!("| {} | {} | {} | {} | {} |", found.cell, found.transistors, fixed(runs, 2)?, fixed(cpu, 2)?, fixed(wall, 2)?));
+        cpu_ratios.push(format!("{} times on {}", fixed(cpu, 1)?, found.cell));
+    }
+    lines.push(String::new());
+    lines.push(format!(
+        "The worker CPU ratio is the figure that matters, since a run's CPU does not depend on how many workers share the jobs. The Monte Carlo took {} the CPU of the sensitivity path.",
+        cpu_ratios.join(" and ")
+    ));
+
+    // Sigma
+    lines.extend([
+        "",
+        "## Sigma at the point",
+        "",
+        "A plain side-by-side, not a gate. The sensitivity nominal comes from the tt deck with every delvto set to the value it already had, the Monte Carlo nominal from the tt_mm deck with the kit's mismatch switch off. Devices kept are those whose larger step passes the screen.",
+        "",
+        "| cell | arc | slew ns | load pF | edge | sensitivity nominal ns | early ps | late ps | devices kept | Monte Carlo nominal ns | mean ns | sigma ps | 95% interval ps |",
+        "|---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    .map(String::from));
+    for found in results {
+        for edge in &found.edges {
+            let kept = edge.spread.kept.iter().filter(|kept| **kept).count();
+            let sampled = &edge.monte_carlo;
+            lines.push(format!(
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {kept}/{} | {} | {} | {} | {} to {} |",
+                found.cell,
+                found.arc,
+                found.slew,
+                found.load,
+                edge.edge,
+                fixed(edge.nominal, 5)?,
+                fixed(edge.spread.early * ps, 3)?,
+                fixed(edge.spread.late * ps, 3)?,
+                edge.spread.kept.len(),
+                fixed(edge.monte_carlo_nominal, 5)?,
+                fixed(sampled.mean, 5)?,
+                fixed(sampled.sigma * ps, 3)?,
+                fixed(sampled.low * ps, 3)?,
+                fixed(sampled.high * ps, 3)?
+            ));
+        }
+    }
+    if results.is_empty() {
+        bail!("no cell was run");
+    }
+    Ok(lines.join("\n") + "\n")
+}
+
+/// `--cores LIST` for taskset; cargo bench adds `--bench`, which is skipped.
+fn options() -> Result<(String, Vec<String>)> {
+    let mut cores = DEFAULT_CORES.to_string();
+    let mut given = Vec::new();
+    let mut arguments = std::env::args().skip(1);
+    while let Some(argument) = arguments.next() {
+        match argument.as_str() {
+            "--bench" => {}
+            "--cores" => {
+                cores = arguments.next().context("--cores needs a list such as 6,7")?;
+                given.extend(["--cores".to_string(), cores.clone()]);
+            }
+            other => bail!("unknown argument {other} (only --cores LIST)"),
+        }
+    }
+    Ok((cores, given))
+}
+
+fn text_of(command: &mut Command) -> Result<String> {
+    let output = command.output().with_context(|| format!("cannot run {:?}", command.get_program()))?;
+    ensure!(output.status.success(), "{:?} failed ({})", command.get_program(), output.status);
+    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
+}
+
+fn git(root: &Path, arguments: &[&str]) -> Result<String> {
+    text_of(Command::new("git").args(arguments).current_dir(root))
+}
+
+fn date() -> Result<String> {
+    text_of(Command::new("date").args(["-u", "+%Y-%m-%d %H:%M UTC"]))
+}
