@@ -68,6 +68,8 @@ struct CellResult {
     slew: f64,
     load: f64,
     transistors: usize,
+    /// Worker CPU of the sensitivity path's first job: a fresh load of the deck and an operating point
+    read_cpu_s: f64,
     sensitivity: Cost,
     sensitivity_spent: Spent,
     monte_carlo: Cost,
@@ -166,6 +168,7 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     let stage = format!("bench sigma {short}");
     let meter = Meter::start(placement)?;
     let devices = path::devices(&pool, &stage, &deck, netlist, mismatch, lut, context.vdd)?;
+    let read_cpu_s = pool.counts.cpu_s();
     let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF, {what}");
     let jobs = path::point_jobs(&Bench { deck: &deck, kind, netlist, conditions }, &sequence, *load, &devices, sigma.k, 0, &label);
     let answers = pool.run(&stage, &jobs);
@@ -204,6 +207,7 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
         slew: *slew,
         load: *load,
         transistors: devices.len(),
+        read_cpu_s,
         sensitivity,
         sensitivity_spent,
         monte_carlo,
@@ -309,37 +313,28 @@ fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result
     lines.extend(run.iter().map(|(name, value)| format!("| {name} | {value} |")));
 
     // Cost
-    lines.extend(["", "## Cost", "", "| cell | path | ngspice runs | model loads | worker CPU s | process CPU s | wall s | CPU s per run |", "|---|---|---:|---:|---:|---:|---:|---:|"].map(String::from));
+    lines.extend(["", "## Cost", "", "| cell | path | ngspice runs | model loads | worker CPU s | process CPU s | wall s | CPU s per run | others s | steal s |", "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"].map(String::from));
     for found in results {
-        lines.push(checks::cost_row(&found.cell, "sensitivity", &found.sensitivity)?);
-        lines.push(checks::cost_row(&found.cell, "Monte Carlo", &found.monte_carlo)?);
+        for (path, cost, spent) in [("sensitivity", &found.sensitivity, &found.sensitivity_spent), ("Monte Carlo", &found.monte_carlo, &found.monte_carlo_spent)] {
+            let shared = match (spent.others_s, spent.steal_s) {
+                (Some(others), Some(steal)) => format!(" {} | {} |", fixed(others, 2)?, fixed(steal, 2)?),
+                _ => " unpinned | unpinned |".to_string(),
+            };
+            lines.push(checks::cost_row(&found.cell, path, cost)? + &shared);
+        }
     }
-    let spent: Vec<&Spent> = results.iter().flat_map(|found| [&found.sensitivity_spent, &found.monte_carlo_spent]).collect();
-    let others = spent.iter().map(|spent| spent.others_s).collect::<Option<Vec<f64>>>();
-    let steal = spent.iter().map(|spent| spent.steal_s).collect::<Option<Vec<f64>>>();
     lines.push(String::new());
-    match (others, steal) {
-        (Some(others), Some(steal)) => lines.push(format!(
-            "While a path ran, other processes took at most {} CPU s on the pinned cores, and the host stole at most {} s.",
-            fixed(others.iter().cloned().fold(0.0, f64::max), 2)?,
-            fixed(steal.iter().cloned().fold(0.0, f64::max), 2)?
-        )),
-        _ => lines.push("The workers were not pinned, so the time other processes took on their cores is not known.".to_string()),
-    }
+    lines.push("Others is the CPU time that other processes took on the pinned cores while the path ran, and steal the time the host took from them. Both stretch the wall time and leave the CPU seconds much as they are.".to_string());
 
     // Ratios
-    lines.extend(["", "## Monte Carlo over the sensitivity path", "", "| cell | transistors | runs | worker CPU | wall |", "|---|---:|---:|---:|---:|"].map(String::from));
-    let mut cpu_ratios = Vec::new();
+    lines.extend(["", "## Monte Carlo over the sensitivity path", "", "| cell | transistors | runs | worker CPU | wall | sensitivity read job CPU s |", "|---|---:|---:|---:|---:|---:|"].map(String::from));
     for found in results {
         let [runs, cpu, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
-        lines.push(format!("| {} | {} | {} | {} | {} |", found.cell, found.transistors, fixed(runs, 2)?, fixed(cpu, 2)?, fixed(wall, 2)?));
-        cpu_ratios.push(format!("{} times on {}", fixed(cpu, 1)?, found.cell));
+        ensure!(found.read_cpu_s > 0.0 && found.read_cpu_s < found.sensitivity.cpu_s, "{}: the read job took {} of {} CPU s", found.cell, found.read_cpu_s, found.sensitivity.cpu_s);
+        lines.push(format!("| {} | {} | {} | {} | {} | {} |", found.cell, found.transistors, fixed(runs, 2)?, fixed(cpu, 2)?, fixed(wall, 2)?, fixed(found.read_cpu_s, 2)?));
     }
     lines.push(String::new());
-    lines.push(format!(
-        "The worker CPU ratio is the figure that matters, since a run's CPU does not depend on how many workers share the jobs. The Monte Carlo took {} the CPU of the sensitivity path.",
-        cpu_ratios.join(" and ")
-    ));
+    lines.push("The worker CPU ratio is the figure that matters, because a run's CPU does not depend on how many workers share the jobs. Each path loads its deck once on each worker, and the read job is one such load with an operating point. At a single point the loads weigh most on the path with fewer runs.".to_string());
 
     // Sigma
     lines.extend([
