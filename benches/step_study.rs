@@ -35,6 +35,9 @@ type Key = (String, String, u64, u64, TableKind);
 
 struct Measured {
     values: BTreeMap<Key, Runs>,
+    /// Runs that failed, and the first failure's message
+    failed: usize,
+    first_failure: Option<String>,
     cpu_s: BTreeMap<String, f64>,
     runs: BTreeMap<String, u64>,
 }
@@ -52,7 +55,7 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
     let mismatch = MismatchKit::read(&context.kit, &section)?;
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
     let k = context.config.sigma.as_ref().context("utsig.toml has no [sigma] table")?.k;
-    let mut found = Measured { values: BTreeMap::new(), cpu_s: BTreeMap::new(), runs: BTreeMap::new() };
+    let mut found = Measured { values: BTreeMap::new(), failed: 0, first_failure: None, cpu_s: BTreeMap::new(), runs: BTreeMap::new() };
     for cell in CELLS {
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;
@@ -93,6 +96,12 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
         }
         let (runs_before, cpu_before) = (context.pool.counts.runs(), context.pool.counts.cpu_s());
         let answers = context.pool.run(&stage, &jobs);
+        for answer in &answers {
+            if let Err(error) = answer {
+                found.failed += 1;
+                found.first_failure.get_or_insert_with(|| error.lines().take(2).collect::<Vec<_>>().join(" "));
+            }
+        }
         let ran = context.pool.counts.runs() - runs_before;
         if context.pool.counts.cpu_unknown() > 0 {
             return Err(anyhow!("{} runs came back without their CPU time", context.pool.counts.cpu_unknown()));
@@ -102,6 +111,9 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
         let intended = path::intended(&devices, k);
         let count = 1 + 2 * devices.len();
         for (arc_name, tables, slew, load, sequence, first) in planned {
+            if answers[first..first + count].iter().any(Result::is_err) {
+                continue;
+            }
             for table in tables {
                 let (nominal, steps) = path::collect_steps(*table, &sequence, &conditions, &devices, &answers[first..first + count], &intended)
                     .with_context(|| format!("{cell} {arc_name} {table} at slew {slew}, load {load}"))?;
@@ -121,9 +133,13 @@ struct Row {
     noise_transition_ps: f64,
     worst_share: f64,
     worst_at: String,
+    failed: usize,
 }
 
 fn compare(setting: &Measured, reference: &Measured, transient: Transient, k: f64, ps: f64) -> Result<Row> {
+    if reference.failed > 0 {
+        return Err(anyhow!("{} runs of the reference failed: {}", reference.failed, reference.first_failure.clone().unwrap_or_default()));
+    }
     let pairs = |delay: bool| -> Vec<(&Runs, &Runs)> { setting.values.iter().filter(|(key, _)| key.4.is_delay() == delay).map(|(key, runs)| (runs, &reference.values[key])).collect() };
     let noise_delay = study::noise_width(&pairs(true))?;
     let noise_transition = study::noise_width(&pairs(false))?;
@@ -140,7 +156,7 @@ fn compare(setting: &Measured, reference: &Measured, transient: Transient, k: f6
         }
     }
     let cpu_per_run = setting.cpu_s.iter().map(|(cell, cpu)| (cell.clone(), cpu / setting.runs[cell].max(1) as f64)).collect();
-    Ok(Row { transient, cpu_per_run, nominal_pct, nominal_ps, noise_delay_ps: noise_delay * ps, noise_transition_ps: noise_transition * ps, worst_share, worst_at })
+    Ok(Row { transient, cpu_per_run, nominal_pct, nominal_ps, noise_delay_ps: noise_delay * ps, noise_transition_ps: noise_transition * ps, worst_share, worst_at, failed: setting.failed })
 }
 
 fn commit(root: &Path) -> Result<String> {
@@ -160,13 +176,15 @@ fn run() -> Result<()> {
     println!("reference: {} ps, reltol {:e}", REFERENCE.max_step_ps, REFERENCE.reltol);
     let reference = measure(&context, REFERENCE)?;
     let mut rows = Vec::new();
+    let mut failures = Vec::new();
     for transient in SETTINGS {
         println!("setting: {} ps, reltol {:e}", transient.max_step_ps, transient.reltol);
         let found = measure(&context, transient)?;
+        failures.push(found.first_failure.clone());
         rows.push(compare(&found, &reference, transient, k, ps)?);
     }
     let reference_cpu: BTreeMap<String, f64> = reference.cpu_s.iter().map(|(cell, cpu)| (cell.clone(), cpu / reference.runs[cell].max(1) as f64)).collect();
-    let passing = rows.iter().filter(|row| row.worst_share < NOISE_RULE_SHARE).min_by(|a, b| a.cpu_per_run.values().sum::<f64>().total_cmp(&b.cpu_per_run.values().sum::<f64>()));
+    let passing = rows.iter().filter(|row| row.failed == 0 && row.worst_share < NOISE_RULE_SHARE).min_by(|a, b| a.cpu_per_run.values().sum::<f64>().total_cmp(&b.cpu_per_run.values().sum::<f64>()));
 
     let mut text = String::new();
     text.push_str("# Step study\n\n");
@@ -174,20 +192,21 @@ fn run() -> Result<()> {
         "Every run at the four corners of each arc's kit grid (clkbuf_4 A->X; dfrtp_2 CLK->Q and RESET_B->Q, the first side state) is repeated at each setting of the largest time step and reltol: the nominal and each of the cells' transistors at nominal + {k} and - {k} sigma, as the sensitivity path runs them. Each setting is compared with the reference, a {} ps step at reltol {:e}.\n\n",
         REFERENCE.max_step_ps, REFERENCE.reltol
     ));
-    text.push_str("The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.\n\n");
-    text.push_str("| step ps | reltol | CPU s a run, clkbuf_4 | CPU s a run, dfrtp_2 | nominal, worst % | nominal, worst ps | noise width, delay ps | noise width, transition ps | sigma share, worst % | where |\n");
-    text.push_str("|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n");
+    text.push_str("A setting passes only if every one of its runs completes, since a failed run is never replaced. The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.\n\n");
+    text.push_str("| step ps | reltol | CPU s a run, clkbuf_4 | CPU s a run, dfrtp_2 | failed runs | nominal, worst % | nominal, worst ps | noise width, delay ps | noise width, transition ps | sigma share, worst % | where |\n");
+    text.push_str("|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n");
     text.push_str(&format!(
-        "| {} | {:e} | {:.3} | {:.3} | reference | | | | | |\n",
+        "| {} | {:e} | {:.3} | {:.3} | 0 | reference | | | | | |\n",
         REFERENCE.max_step_ps, REFERENCE.reltol, reference_cpu[CELLS[0]], reference_cpu[CELLS[1]]
     ));
     for row in &rows {
         text.push_str(&format!(
-            "| {} | {:e} | {:.3} | {:.3} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {} |\n",
+            "| {} | {:e} | {:.3} | {:.3} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {} |\n",
             row.transient.max_step_ps,
             row.transient.reltol,
             row.cpu_per_run[CELLS[0]],
             row.cpu_per_run[CELLS[1]],
+            row.failed,
             row.nominal_pct,
             row.nominal_ps,
             row.noise_delay_ps,
@@ -197,6 +216,11 @@ fn run() -> Result<()> {
         ));
     }
     text.push('\n');
+    for (row, found) in rows.iter().zip(&failures) {
+        if let Some(message) = found {
+            text.push_str(&format!("At {} ps and reltol {:e}, {} runs failed; the first: {message}\n\n", row.transient.max_step_ps, row.transient.reltol, row.failed));
+        }
+    }
     match passing {
         Some(row) => text.push_str(&format!(
             "The fastest setting that meets the rule is a {} ps step at reltol {:e}, with noise widths of {:.4} ps (delay) and {:.4} ps (transition).\n\n",

@@ -67,12 +67,16 @@ fn cells_with_lvf() -> Vec<CellModel> {
 /// Runs tests/cases/sta/lvf_pocv.tcl on the library in one POCV mode; the whole output. A failed
 /// run, or any Warning or Error line, fails.
 fn run_sta(library: &Path, mode: &str) -> String {
+    run_sta_on(library, "buffered_flop.v", mode)
+}
+
+fn run_sta_on(library: &Path, netlist: &str, mode: &str) -> String {
     let cases = Path::new(ROOT).join("tests/cases/sta");
     let output = Command::new("sta")
         .args(["-no_init", "-exit"])
         .arg(cases.join("lvf_pocv.tcl"))
         .env("UTSIG_LIBERTY", library)
-        .env("UTSIG_NETLIST", cases.join("buffered_flop.v"))
+        .env("UTSIG_NETLIST", cases.join(netlist))
         .env("UTSIG_POCV_MODE", mode)
         .output()
         .unwrap_or_else(|e| panic!("cannot run sta (OpenSTA) from PATH: {e}; this test needs it"));
@@ -202,4 +206,28 @@ fn opensta_carries_the_written_sigma_along_the_path() {
         assert!((arrival - expected).abs() <= 4.0 * PRINTED, "{side} arrival {arrival}, expected {expected}\n{normal}");
     }
     std::fs::remove_dir_all(&folder).unwrap();
+}
+
+/// The stages of a path that carry sigma in a committed library, each equal to its arc's sigma.
+fn committed_stages(library: &str, side: &str, label: &str) -> Vec<String> {
+    let library = Path::new(ROOT).join(library);
+    let normal = run_sta_on(&library, "buffered_dfrtp_2.v", "normal");
+    let (stages, _) = path(&section(&normal, &format!("path {side}")));
+    for stage in &stages {
+        let instance = stage.pin.split('/').next().unwrap();
+        let arcs = dcalc(&section(&normal, &format!("dcalc {side} {instance}")), label);
+        let &(_, _, sigma) = arcs.iter().find(|(edge, _, _)| *edge == stage.edge).unwrap_or_else(|| panic!("{side}: no {} arc of {instance}\n{normal}", stage.edge));
+        assert!(stage.sigma > 0.0 && (stage.sigma - sigma).abs() <= PRINTED, "{side} {}: sigma row {}, {label} {sigma}\n{normal}", stage.pin, stage.sigma);
+    }
+    stages.into_iter().map(|stage| stage.pin).collect()
+}
+
+#[test]
+fn opensta_reads_the_committed_libraries_with_pocv() {
+    for (side, label) in [("max", "sigma(late)"), ("min", "sigma(early)")] {
+        // The --full library: both stages carry sigma
+        assert_eq!(committed_stages("lib/tt-full/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib", side, label), ["clock_buffer/X", "flop/Q"], "{side}");
+        // CI's library: dfrtp_2 has no LVF there
+        assert_eq!(committed_stages("lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib", side, label), ["clock_buffer/X"], "{side}");
+    }
 }

@@ -660,6 +660,50 @@ mod tests {
         std::fs::remove_dir_all(&folder).ok();
     }
 
+    /// Largest step and reltol come from the configuration alone, and a job made under another
+    /// setting has another cache key.
+    #[test]
+    fn another_transient_setting_misses_the_cache() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let config = crate::config::load(&root.join("utsig.toml")).unwrap();
+        let header = crate::kit::header::read_header(&root.join("tests/cases/kit/good_header.lib")).unwrap();
+        let folder = std::env::temp_dir().join(format!("utsig-transient-test-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let pool = test_pool(&folder);
+        let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let extracted = root.join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice");
+        let netlist = netlist::read(&extracted, kind.name).unwrap();
+        let key = |transient: Transient| {
+            let setting = Setting {
+                root,
+                header: &header,
+                kit_liberty: Path::new("unused"),
+                kit_lef: Path::new("unused"),
+                models: Path::new("/models/sky130.lib.spice"),
+                section: "tt",
+                extracted: extracted.clone(),
+                vdd: 1.8,
+                temp_c: 25.0,
+                transient,
+                pool: &pool,
+            };
+            let deck = arc_deck(&setting, &kind, &netlist, Road::Reader).unwrap();
+            let conditions = conditions(&header, 1.8, transient);
+            let sequence = stimulus::arc_sequences(&kind, &kind.arcs[0], 0.1, 0.01, &conditions).unwrap().remove(0);
+            let job = stimulus::job(0, "test".into(), &deck, &kind, &sequence, 0.01, &conditions);
+            (pool.key(&job).hash(), deck, job.analysis)
+        };
+        let (base, deck, analysis) = key(config.transient);
+        assert!(deck.iter().any(|line| line.contains(&format!("reltol={:e}", config.transient.reltol))), "the deck does not carry utsig.toml's reltol");
+        assert!(analysis.starts_with(&format!("tran {:e} ", config.transient.max_step_ps * 1e-12)), "{analysis}");
+        let step = Transient { max_step_ps: config.transient.max_step_ps * 2.0, ..config.transient };
+        let reltol = Transient { reltol: config.transient.reltol * 10.0, ..config.transient };
+        assert_ne!(key(step).0, base);
+        assert_ne!(key(reltol).0, base);
+        assert_eq!(key(config.transient).0, base);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
     /// A netlist extracted again with one capacitor changed gives another deck text by both roads,
     /// so the result cache, keyed by the deck's text, cannot serve the old results.
     #[test]

@@ -107,6 +107,17 @@ fn written_state(notes: &TableNotes, written: &Table2, i: usize, j: usize) -> Re
     bail!("{} {}: the written value {value} at ({i}, {j}) is no side state's", notes.arc, notes.table)
 }
 
+/// A table with one side state names none; its state is then the arc's only sequence's.
+fn only_or(state: String, sequences: &[Sequence]) -> Result<String> {
+    if !state.is_empty() {
+        return Ok(state);
+    }
+    match sequences {
+        [only] => Ok(only.side_state.clone()),
+        _ => bail!("a table with one side state on an arc of {} sequences", sequences.len()),
+    }
+}
+
 fn written_table<'g>(group: &'g TimingGroup, kind: TableKind) -> Result<&'g Table2> {
     group.tables.iter().find(|(found, _)| *found == kind).map(|(_, table)| table).ok_or_else(|| anyhow!("{}: no nominal {kind} table", group.related_pin))
 }
@@ -274,14 +285,14 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         for (point_at, (i, j)) in points.iter().enumerate() {
             let (slew, load) = (index_1[*i], index_2[*j]);
             point_list.push(PointSigma { slew, load, values: Vec::new() });
+            let sequences = stimulus::arc_sequences(&kind, arc, slew, load, &conditions)?;
             let mut states: Vec<String> = Vec::new();
             for (table, table_notes) in arc.tables.iter().zip(&notes) {
-                let state = written_state(table_notes, written_table(group, *table)?, *i, *j)?;
+                let state = only_or(written_state(table_notes, written_table(group, *table)?, *i, *j)?, &sequences)?;
                 if !states.contains(&state) {
                     states.push(state);
                 }
             }
-            let sequences = stimulus::arc_sequences(&kind, arc, slew, load, &conditions)?;
             for state in states {
                 let sequence = sequences.iter().find(|sequence| sequence.side_state == state).ok_or_else(|| anyhow!("{cell} {arc_name}: no sequence for side state {state:?}"))?.clone();
                 let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF{}, {what}", if state.is_empty() { String::new() } else { format!(", {state}") });
@@ -303,7 +314,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         let (i, j) = points[plan.point];
         let group = group_of(inputs.characterised, arc)?;
         for (table, table_notes) in arc.tables.iter().zip(notes.iter()) {
-            if written_state(table_notes, written_table(group, *table)?, i, j)? != plan.state {
+            if only_or(written_state(table_notes, written_table(group, *table)?, i, j)?, std::slice::from_ref(&plan.sequence))? != plan.state {
                 continue;
             }
             let found = collect_steps(*table, &plan.sequence, &conditions, &devices, &answers[plan.first_job..plan.first_job + runs], &intended).and_then(|(nominal, steps)| {
@@ -477,6 +488,16 @@ mod tests {
         assert!(written_state(&notes, &table(0.4), 1, 0).is_err());
         notes.state_tables.clear();
         assert_eq!(written_state(&notes, &table(0.4), 0, 0).unwrap(), "");
+    }
+
+    #[test]
+    fn a_single_state_table_takes_the_arcs_only_sequence() {
+        let kind = describe("sky130_fd_sc_hd__dfrtp_2").unwrap();
+        let clock = stimulus::arc_sequences(&kind, &kind.arcs[0], 0.1, 0.01, &kit_like()).unwrap();
+        assert_eq!(only_or(String::new(), &clock).unwrap(), "RESET_B=1");
+        let clear = stimulus::arc_sequences(&kind, &kind.arcs[1], 0.1, 0.01, &kit_like()).unwrap();
+        assert!(only_or(String::new(), &clear).is_err());
+        assert_eq!(only_or("CLK=1 D=0".into(), &clear).unwrap(), "CLK=1 D=0");
     }
 
     fn arc_with(points: Vec<PointSigma>, full: bool) -> ArcSigma {
