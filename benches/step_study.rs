@@ -169,7 +169,8 @@ fn commit(root: &Path) -> Result<String> {
 fn run() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let jobs = std::env::var("UTSIG_STUDY_JOBS").ok().map(|text| text.parse::<usize>()).transpose()?.unwrap_or(DEFAULT_JOBS);
-    let mut context = Context::open(&root.join("utsig.toml"), Some(jobs))?;
+    let config = std::env::var("UTSIG_STUDY_CONFIG").unwrap_or_else(|_| "utsig.toml".to_string());
+    let mut context = Context::open(&root.join(config), Some(jobs))?;
     context.pool.executable = Path::new(env!("CARGO_BIN_EXE_utsig")).to_path_buf();
     let k = context.config.sigma.as_ref().context("utsig.toml has no [sigma] table")?.k;
     let ps = context.header.units.time_s / 1e-12;
@@ -177,7 +178,11 @@ fn run() -> Result<()> {
     let reference = measure(&context, REFERENCE)?;
     let mut rows = Vec::new();
     let mut failures = Vec::new();
-    for transient in SETTINGS {
+    // UTSIG_STUDY_STEPS=5:1e-4,2:1e-4 keeps only those settings
+    let kept: Option<Vec<(f64, f64)>> = std::env::var("UTSIG_STUDY_STEPS").ok().map(|text| {
+        text.split(',').filter_map(|pair| pair.split_once(':')).filter_map(|(step, reltol)| Some((step.parse().ok()?, reltol.parse().ok()?))).collect()
+    });
+    for transient in SETTINGS.into_iter().filter(|transient| kept.as_ref().is_none_or(|kept| kept.contains(&(transient.max_step_ps, transient.reltol)))) {
         println!("setting: {} ps, reltol {:e}", transient.max_step_ps, transient.reltol);
         let found = measure(&context, transient)?;
         failures.push(found.first_failure.clone());

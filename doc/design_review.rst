@@ -45,7 +45,11 @@ lands with.
      - An order check at the point where abs(late - early)/max(sigma, 5 ps) is largest in the
        sigma stage's output. The joint re-simulation must match the prediction from each device's
        slope and curvature, and the written late - early must have its sign.
-     - Open, lands with ``utsig check order`` and its fault (spec:fault-early-late-swapped).
+     - ``utsig check order`` (src/check/order.rs), a CI stage, with the arithmetic in
+       src/sigma/order.rs. ``four_equal_x28_devices_pass_and_fail_when_swapped`` and the other tests
+       there, ``x28_like_devices_pass_at_the_most_asymmetric_point``,
+       ``swapped_tables_fail_on_the_sign`` and ``a_missing_or_garbled_sigma_table_fails``
+       (src/check/order.rs). Fault early_late_swapped.
    * - DR4
      - special_nfet_01v8 exists only in its bins (W 0.36 to 0.42 um, L 0.15 to 0.18 um). At W 1 um
        ngspice stops with "could not find a valid modelname" and the whole sweep fails.
@@ -69,8 +73,11 @@ lands with.
        draw against a second simulation and that a seed repeats;
        ``draws_repeat_by_seed_and_nominal_reads_match_the_kit`` (tests/device_draws.rs) repeats a
        seed on all four devices, and ``utsig check device-lut`` holds every nominal read to the kit
-       expression (pfet_01v8_hvt 0.64/0.15 reads -12.5 mV). Open: the perturbation
-       (spec:sensitivity-sigma).
+       expression (pfet_01v8_hvt 0.64/0.15 reads -12.5 mV). The sensitivity path reads every
+       delvto on a freshly loaded deck before any alter, holds each read to the kit's law, steps to
+       nominal +- k sigma, and reads the stepped value back after the alter
+       (``steps_go_about_the_read_nominal`` and ``an_alter_that_did_not_land_fails_the_point`` in
+       src/sigma/path.rs; every sensitivity run of CI checks its landing to 1e-12 V).
    * - DR6
      - One Pelgrom line cannot represent nfet_01v8. Its sigma(delvto) is 55.4, 32.2 and 20.4 mV at
        W 0.42, 0.65 and 1.0 um, and a fitted line is 19% low at one end and 26% high at the other.
@@ -81,7 +88,9 @@ lands with.
        working in its comment. ``utsig check device-lut`` holds each device's read-back draws,
        pooled over its sizes, to the parsed law within three standard errors, and reports/device.md
        lists the law against the read-back sigma at every size the cells use, with the line's
-       errors at the unseen sizes beside the table's.
+       errors at the unseen sizes beside the table's. The sensitivity path takes sigma_i from the
+       kit's law at each transistor's own size (``device_sigmas`` in src/sigma/path.rs), never
+       from the line.
    * - DR7
      - clock_inverter_long can slip past every check. sdfxtp_1 CLK->Q rise moves 8.3% at 0.5 fF
        but 1.1% at 163 fF, and a reference built through the same patched reader agrees with the

@@ -27,6 +27,22 @@ pub struct Judged {
     pub written_late: f64,
     pub written_early: f64,
     pub library: PathBuf,
+    /// The re-simulation's miss of the bound, where signoff/pending lists it
+    pub listed_miss: Option<String>,
+}
+
+/// The pending-list prefix of a re-simulation that misses the bound on a correct arc. The sign of
+/// the written late - early is never listed.
+pub const LISTED_PREFIX: &str = "miss:order-bound:";
+
+/// The item of a listed miss: cell/related->pin/timing_type/table.
+pub fn miss_item(cell: &str, related: &str, pin: &str, timing_type: TimingType, kind: TableKind) -> String {
+    format!("{cell}/{related}->{pin}/{timing_type}/{kind}")
+}
+
+/// The items of signoff/pending's listed order-bound misses.
+pub fn listed_misses(pending: &str) -> Vec<String> {
+    pending.lines().filter_map(|line| line.split_whitespace().next()).filter_map(|key| key.strip_prefix(LISTED_PREFIX)).map(str::to_string).collect()
 }
 
 /// The early and late tables of one arc and kind in a written library.
@@ -47,8 +63,18 @@ pub fn joint_delvto(devices: &[Device], moves: &[Move]) -> Result<Vec<f64>> {
 }
 
 /// Judge every arc and kind of one cell: `simulate` runs the two joint moves at the plan's point
-/// and gives (late run, early run); `written` reads the library.
-pub fn judge_cell(sigma: &CellSigma, noise: &dyn Fn(TableKind) -> f64, floor: f64, simulate: &mut dyn FnMut(&Plan) -> Result<(f64, f64)>, written: &WrittenSigma, library: &Path) -> Result<Vec<Judged>> {
+/// and gives (late run, early run); `written` reads the library. A bound miss named in `listed`
+/// passes as a listed miss, and a listed item that does not miss fails.
+#[allow(clippy::too_many_arguments)]
+pub fn judge_cell(
+    sigma: &CellSigma,
+    noise: &dyn Fn(TableKind) -> f64,
+    floor: f64,
+    simulate: &mut dyn FnMut(&Plan) -> Result<(f64, f64)>,
+    written: &WrittenSigma,
+    library: &Path,
+    listed: &[String],
+) -> (Vec<Judged>, Vec<String>) {
     let mut judged = Vec::new();
     let mut errors = Vec::new();
     for arc in &sigma.arcs {
@@ -62,8 +88,21 @@ pub fn judge_cell(sigma: &CellSigma, noise: &dyn Fn(TableKind) -> f64, floor: f6
                 let written_early = at_point(&early, plan.slew, plan.load, &format!("{what} early"))?;
                 let (late_run, early_run) = simulate(&plan)?;
                 let simulated = order::simulated(plan.nominal, late_run, early_run)?;
-                order::verdict(&plan, simulated, written_late, written_early)?;
-                Ok(Judged { plan, simulated, written_late, written_early, library: library.to_path_buf() })
+                order::judgeable(&plan, simulated, written_late, written_early)?;
+                let item = miss_item(&sigma.cell, &arc.related, &arc.pin, arc.timing_type, kind);
+                let is_listed = listed.contains(&item);
+                let bound = order::bound_miss(&plan, simulated);
+                let sign = order::sign_miss(&plan, written_late, written_early);
+                let mut failures: Vec<String> = sign.into_iter().collect();
+                match (&bound, is_listed) {
+                    (Some(miss), false) => failures.push(miss.clone()),
+                    (None, true) => failures.push(format!("{LISTED_PREFIX}{item} stands in signoff/pending, but the re-simulation is within the bound; remove the row")),
+                    _ => {}
+                }
+                if !failures.is_empty() {
+                    bail!("{}: {}", plan.place(), failures.join("; "));
+                }
+                Ok(Judged { plan, simulated, written_late, written_early, library: library.to_path_buf(), listed_miss: bound })
             })();
             match found {
                 Ok(one) => judged.push(one),
@@ -71,10 +110,7 @@ pub fn judge_cell(sigma: &CellSigma, noise: &dyn Fn(TableKind) -> f64, floor: f6
             }
         }
     }
-    if !errors.is_empty() {
-        bail!("{}", errors.join("\n"));
-    }
-    Ok(judged)
+    (judged, errors)
 }
 
 fn read_sigma(path: &Path) -> Result<CellSigma> {
@@ -98,7 +134,11 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     let ps = context.header.units.time_s / 1e-12;
     let noise = |kind: TableKind| if kind.is_delay() { config.noise_ps / ps } else { config.transition_noise_ps / ps };
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
+    let pending_path = context.config.root.join("signoff/pending");
+    let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("cannot read {}", pending_path.display()))?;
+    let listed = listed_misses(&pending);
     let mut failed = Vec::new();
+    let mut items = Vec::new();
     println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  {}", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps", "library");
     for cell in &context.config.cells {
         let sigma = read_sigma(&context.sigma_path(cell))?;
@@ -148,11 +188,14 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
             let (early, late) = crate::kit::header::early_and_late(tables, cell, related, pin, timing_type, kind)?;
             Ok((early.table(), late.table()))
         };
-        match judge_cell(&sigma, &noise, FLOOR_PS / ps, &mut simulate, &written, &library) {
-            Ok(judged) => {
-                for one in judged {
+        for arc in &sigma.arcs {
+            items.extend(order::kinds(arc).into_iter().map(|kind| miss_item(cell, &arc.related, &arc.pin, arc.timing_type, kind)));
+        }
+        let (judged, errors) = judge_cell(&sigma, &noise, FLOOR_PS / ps, &mut simulate, &written, &library, &listed);
+        failed.extend(errors);
+        for one in judged {
                     println!(
-                        "{:<28} {:<24} {:<16} {:>8} {:>9} {:>10.4} {:>10.4} {:>10.4} {:>14.4}  {}",
+                        "{:<28} {:<24} {:<16} {:>8} {:>9} {:>10.4} {:>10.4} {:>10.4} {:>14.4}  {}{}",
                         cell.trim_start_matches("sky130_fd_sc_hd__"),
                         one.plan.arc,
                         one.plan.kind.liberty(),
@@ -162,12 +205,13 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
                         one.simulated * ps,
                         order::bound(one.plan.prediction.difference(), one.plan.noise) * ps,
                         (one.written_late - one.written_early) * ps,
-                        one.library.strip_prefix(&context.config.root).unwrap_or(&one.library).display()
+                        one.library.strip_prefix(&context.config.root).unwrap_or(&one.library).display(),
+                        if one.listed_miss.is_some() { "  (listed miss of the bound)" } else { "" }
                     );
-                }
-            }
-            Err(error) => failed.push(format!("{error:#}")),
         }
+    }
+    for item in listed.iter().filter(|item| !items.contains(item)) {
+        failed.push(format!("{LISTED_PREFIX}{item} stands in signoff/pending, but names no arc and table of the sigma stage"));
     }
     if !failed.is_empty() {
         bail!("the early/late order check failed:\n{}", failed.join("\n"));
@@ -230,10 +274,19 @@ mod tests {
     }
 
     fn judge(text: String, error: f64) -> Result<Vec<Judged>> {
+        judge_listed(text, error, &[])
+    }
+
+    fn judge_listed(text: String, error: f64, listed: &[String]) -> Result<Vec<Judged>> {
         let sigma = cell_sigma();
         let written = from_file(text);
         let mut simulate = quadratic(&sigma, error);
-        judge_cell(&sigma, &|_| NOISE, 0.005, &mut simulate, &written, Path::new("lvf_small.lib"))
+        let (judged, errors) = judge_cell(&sigma, &|_| NOISE, 0.005, &mut simulate, &written, Path::new("lvf_small.lib"), listed);
+        if errors.is_empty() {
+            Ok(judged)
+        } else {
+            bail!("{}", errors.join("\n"))
+        }
     }
 
     fn library() -> String {
@@ -278,6 +331,32 @@ mod tests {
             assert!(judge(library(), sign * limit * 0.99).is_ok(), "inside, sign {sign}");
             assert!(judge(library(), sign * limit * 1.01).is_err(), "outside, sign {sign}");
         }
+    }
+
+    #[test]
+    fn a_listed_bound_miss_passes_but_never_a_sign_miss() {
+        let item = miss_item("small_buf", "A", "X", TimingType::Combinational, TableKind::CellRise);
+        assert_eq!(item, "small_buf/A->X/combinational/cell_rise");
+        let listed = vec![item];
+        let limit = order::bound(4.0 * 2.0 * 0.33e-3 * 0.25, NOISE);
+        // past the bound and listed: passes, marked
+        let judged = judge_listed(library(), limit * 1.5, &listed).unwrap();
+        assert!(judged[0].listed_miss.is_some());
+        // listed but within the bound: the row must go
+        let error = format!("{:#}", judge_listed(library(), 0.0, &listed).unwrap_err());
+        assert!(error.contains("remove the row"), "{error}");
+        // a listed bound miss does not cover a swap
+        let swapped = library().replace("\"early\"", "\"swap\"").replace("\"late\"", "\"early\"").replace("\"swap\"", "\"late\"");
+        let error = format!("{:#}", judge_listed(swapped, limit * 1.5, &listed).unwrap_err());
+        assert!(error.contains("does not have the sign"), "{error}");
+        // another arc's row covers nothing here
+        assert!(judge_listed(library(), limit * 1.5, &["small_buf/A->X/combinational/cell_fall".to_string()]).is_err());
+    }
+
+    #[test]
+    fn listed_rows_are_read_from_the_pending_list() {
+        let pending = "# comment\nmiss:order-bound:c/A->X/combinational/cell_fall  misses: S 0.2 against P 0.6\nmiss:device-hand:d  misses\n";
+        assert_eq!(listed_misses(pending), ["c/A->X/combinational/cell_fall"]);
     }
 
     #[test]

@@ -91,7 +91,7 @@ pub struct Plan {
 }
 
 impl Plan {
-    fn place(&self) -> String {
+    pub fn place(&self) -> String {
         format!("{} {} {} at slew {}, load {}", self.cell, self.arc, self.kind, self.slew, self.load)
     }
 }
@@ -315,6 +315,18 @@ pub fn bound(predicted: f64, noise: f64) -> f64 {
 /// Passes when S is within the bound of P and the written late - early has the sign of P.
 pub fn verdict(plan: &Plan, simulated: f64, written_late: f64, written_early: f64) -> Result<()> {
     let place = plan.place();
+    judgeable(plan, simulated, written_late, written_early)?;
+    let failures: Vec<String> = [bound_miss(plan, simulated), sign_miss(plan, written_late, written_early)].into_iter().flatten().collect();
+    if !failures.is_empty() {
+        bail!("{place}: {}", failures.join("; "));
+    }
+    Ok(())
+}
+
+/// Fails where the order cannot be judged: a noise width, prediction, re-simulation or written
+/// value that is not a number, or a prediction under three noise widths.
+pub fn judgeable(plan: &Plan, simulated: f64, written_late: f64, written_early: f64) -> Result<()> {
+    let place = plan.place();
     check_noise(plan.noise).with_context(|| place.clone())?;
     let predicted = plan.prediction.difference();
     ensure!(predicted.is_finite(), "{place}: predicted late - early {predicted} is not finite");
@@ -327,25 +339,25 @@ pub fn verdict(plan: &Plan, simulated: f64, written_late: f64, written_early: f6
         written_late.is_finite() && written_early.is_finite() && written_late >= 0.0 && written_early >= 0.0,
         "{place}: written late {written_late} or early {written_early} is not a finite sigma"
     );
-
-    let mut failures = Vec::new();
-    let limit = bound(predicted, plan.noise);
-    if (simulated - predicted).abs() > limit {
-        failures.push(format!(
-            "re-simulated late - early S = {simulated:.6} is {:.6} from the predicted P = {predicted:.6}, over the bound {limit:.6}",
-            (simulated - predicted).abs()
-        ));
-    }
-    let written = written_late - written_early;
-    if written * predicted <= 0.0 {
-        failures.push(format!(
-            "written late - early {written:.6} (late {written_late:.6}, early {written_early:.6}) does not have the sign of the predicted P = {predicted:.6}"
-        ));
-    }
-    if !failures.is_empty() {
-        bail!("{place}: {}", failures.join("; "));
-    }
     Ok(())
+}
+
+/// The re-simulation's miss of the prediction past the bound, if any.
+pub fn bound_miss(plan: &Plan, simulated: f64) -> Option<String> {
+    let predicted = plan.prediction.difference();
+    let limit = bound(predicted, plan.noise);
+    ((simulated - predicted).abs() > limit).then(|| {
+        format!("re-simulated late - early S = {simulated:.6} is {:.6} from the predicted P = {predicted:.6}, over the bound {limit:.6}", (simulated - predicted).abs())
+    })
+}
+
+/// The written late - early against the prediction's sign, if it has not that sign.
+pub fn sign_miss(plan: &Plan, written_late: f64, written_early: f64) -> Option<String> {
+    let predicted = plan.prediction.difference();
+    let written = written_late - written_early;
+    (written * predicted <= 0.0).then(|| {
+        format!("written late - early {written:.6} (late {written_late:.6}, early {written_early:.6}) does not have the sign of the predicted P = {predicted:.6}")
+    })
 }
 
 fn least_prediction(noise: f64) -> f64 {

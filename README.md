@@ -22,10 +22,13 @@ architecture; its reviews and what covers each finding are in doc/design_review.
 | sky130_fd_sc_hd__clkbuf_4: A->X combinational positive_unate | nominal delay and transition tables at tt, pin capacitance |
 | sky130_fd_sc_hd__dfrtp_2: CLK->Q rising_edge non_unate, RESET_B->Q clear positive_unate | nominal tables at tt, pin capacitance, ff group with clear; constraints not yet |
 | slew limits | max_transition on every pin, default_max_transition, max_capacitance lowered to where our own transition table reaches max_transition |
-| the other five cells, sensitivity sigma, LVF, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
+| sensitivity sigma and LVF of clkbuf_4 and dfrtp_2 | built (src/sigma): ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late; reports/sigma.md |
+| the other five cells, the Monte Carlo gate on sigma, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
-is lib/tt/, and reports/tt-first-cells.md gives its kit-table errors and run figures.
+is lib/tt/, and reports/tt-first-cells.md gives its kit-table errors and run figures. It carries
+LVF for clkbuf_4 only. `utsig run --full` writes build/lib/tt-full/ with the LVF of both cells;
+its committed copy is lib/tt-full/.
 
 ## Commands
 
@@ -90,14 +93,59 @@ that no longer misses. `utsig report --device --run "..."` writes reports/device
 on four sizes through two workers and shows that draws repeat by seed and that ngspice's nominal
 reads equal the kit expressions.
 
+## Sensitivity path and LVF
+
+The sigma stage of `utsig run` (and `utsig sigma CELL`) steps each transistor's delvto to its
+nominal plus and minus k sigma (k = 1), one run each, at the grid points of every arc, beside
+one nominal run. The late sigma of a delay or a transition is the root-sum-square of each
+device's larger push-out over k, and the early sigma the same of its larger pull-in. The
+nominal delvto is read on a freshly loaded deck before any alter (pfet_01v8_hvt sits near
+-14 mV), every run sets every delvto, and each stepped value is read back after its alter. The
+threshold sigma is the kit's delvto law at the transistor's size for nfet_01v8, pfet_01v8 and
+pfet_01v8_hvt, and the device table's threshold equivalent at 1.8 V for special_nfet_01v8,
+whose mismatch sits in its model card. Where several side states are possible, the state the
+written nominal table holds is run. A failed run fails its point; nothing stands in for it.
+
+A device whose two steps both move a value by less than three noise widths is left out of it.
+The noise widths and the transient setting ([transient] in utsig.toml, one largest step and
+reltol for nominal, sensitivity and Monte Carlo runs) come from the step study, `cargo bench
+--bench step_study`, whose table is reports/step-study.md. The stage prints, per arc and table,
+the screen and the least variance it keeps.
+
+In CI, clkbuf_4 is run on every grid point and gets LVF in build/lib/tt/. dfrtp_2 is run only at
+the four grid points around one off-grid point per arc (the point `utsig mc` uses), so it gets no
+LVF there (the library comment says so), and `utsig check full-points` holds those points, and
+every nominal table, to the committed lib/tt-full/. `utsig run --full` runs every cell on every
+grid point; `utsig report --sigma --run "..."` then writes reports/sigma.md.
+
+`utsig check order` judges the early/late order of each arc and table at its most asymmetric
+point (largest |late - early|/max(sigma, 5 ps) among the sigma stage's points, leaving out
+predictions under three noise widths). Every device is moved together along the late direction
+and along the early direction, each by k times its share late_i/sigma_late (early_i/sigma_early),
+one run each. The re-simulated difference S = (D_late - D0) + (D_early - D0) must lie within
+0.25|P| + 3 sqrt(2) noise widths of the prediction P from each device's slope and curvature, and
+the written late - early must have the sign of P. A correct arc whose re-simulation misses that
+bound stands in signoff/pending as `miss:order-bound:CELL/ARC/TIMING_TYPE/TABLE` with its
+figures; the sign is never listed. The library read is the run's own where the cell has LVF
+there, else lib/tt-full/.
+
+OpenSTA 3.1.0 reads the LVF with no warning. With `set sta_pocv_mode normal`, set before any
+timing (changing it after a report crashes sta 3.1.0), `report_checks -fields {variation}` shows a
+sigma row for each stage: the late table on max paths, the early one on min paths
+(tests/lvf_sta.rs).
+
+`cargo bench --bench sigma_vs_mc` compares the sensitivity path's runs and CPU seconds at one
+point with a 200-sample Monte Carlo of the same point; reports/bench-sigma-vs-mc.md gives its run.
+
 Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Monte Carlo of the
 cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig check
 side-states` (every written table of an arc with several side states is, point by point, the
 slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report --run "..."` (the
 short report from build/), `utsig worker` (internal).
 
-Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, and the
-[device] table: cells, samples, vgs, widths, lengths, unseen). `jobs` and
+Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, the
+[device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps,
+reltol; and the [sigma] table: k, noise_ps, transition_noise_ps, full). `jobs` and
 `--jobs` take 0 (one worker per core) up to 4 times the cores. A cell that Utsig has no
 description of is refused before anything runs.
 
@@ -116,7 +164,8 @@ The test command, which .ci/run calls after installing what it uses:
 
 It runs the unit and integration tests, `utsig device` from an empty cache and `utsig check
 device-lut`, `utsig run` from an empty cache and again (which must
-run no ngspice), `utsig check side-states`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
+run no ngspice), `utsig check side-states`, `utsig check order`, `utsig check full-points`, a
+200-sample Monte Carlo of clkbuf_4, and `signoff
 run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
 signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
 
@@ -150,7 +199,7 @@ cells, and abc is not meant to see two cells of one name.
 |---|---|
 | setup, hold, recovery, removal and min_pulse_width of dfrtp_2 | with our library alone, a path that ends at D or RESET_B has no check |
 | internal_power, leakage_power | power is not characterised; take power from the kit's library |
-| LVF (ocv_sigma_*) | not yet |
+| LVF (ocv_sigma_*) of dfrtp_2 in build/lib/tt/ | only in lib/tt-full/ (from `utsig run --full`); CI runs dfrtp_2's sigma by points |
 
 The library comment names the last commit that changed src, decks, Cargo.toml, Cargo.lock or
 utsig.toml ("-dirty" when they differ from it). Commit source changes first, then regenerate
@@ -173,12 +222,15 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
     src/cell/    kinds.rs (cell descriptions), stimulus.rs, characterise.rs, grid.rs (added points),
                  netlist.rs (the characteriser's reader), arc.rs and model.rs (Liberty's names)
     src/mc/      sample.rs (seeded samples and read-back draws), stats.rs
+    src/sigma/   rss.rs (early and late from one-sided steps, the screen), path.rs (the runs),
+                 order.rs (the order check's arithmetic), study.rs (step study figures), report.rs
     src/write/   liberty.rs
     decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending
     lib/         committed Liberty sample    reports/  short reports, each naming its run
-    src/check/   side_states.rs, device_lut.rs (own checks), accuracy.rs (the accuracy checks and
-                 their commands, and the listed misses)
-    benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck
+    src/check/   side_states.rs, device_lut.rs, order.rs, full_points.rs (own checks), accuracy.rs
+                 (the accuracy checks and their commands, and the listed misses)
+    benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck,
+                 step_study.rs (largest step and reltol), sigma_vs_mc.rs
     doc/         design_review.rst (every failing case of the reviews, its fix and its cover)
     tests/       integration tests, cases/ (inputs Utsig wrote), fixtures/ (files from elsewhere),
                  faults/ (planted-fault patches for signoff's faults check)
