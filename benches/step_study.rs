@@ -29,6 +29,9 @@ const SETTINGS: [Transient; 8] = [
     Transient { max_step_ps: 50.0, reltol: 1e-3 },
 ];
 const DEFAULT_JOBS: usize = 4;
+/// Runs whose CPU time gives a setting's cost: the first of a cell's sensitivity runs, on one
+/// worker without the cache, after a first pass that loads the deck.
+const COST_RUNS: usize = 11;
 
 /// One value at one grid corner: (cell, arc, slew, load, kind).
 type Key = (String, String, u64, u64, TableKind);
@@ -94,7 +97,6 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
                 planned.push((arc_name, arc.tables, slew, load, sequence, first));
             }
         }
-        let (runs_before, cpu_before) = (context.pool.counts.runs(), context.pool.counts.cpu_s());
         let answers = context.pool.run(&stage, &jobs);
         for answer in &answers {
             if let Err(error) = answer {
@@ -102,11 +104,8 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
                 found.first_failure.get_or_insert_with(|| error.lines().take(2).collect::<Vec<_>>().join(" "));
             }
         }
-        let ran = context.pool.counts.runs() - runs_before;
-        if context.pool.counts.cpu_unknown() > 0 {
-            return Err(anyhow!("{} runs came back without their CPU time", context.pool.counts.cpu_unknown()));
-        }
-        found.cpu_s.insert(cell.to_string(), context.pool.counts.cpu_s() - cpu_before);
+        let (cpu_s, ran) = cost(context, &stage, &jobs[..COST_RUNS.min(jobs.len())])?;
+        found.cpu_s.insert(cell.to_string(), cpu_s);
         found.runs.insert(cell.to_string(), ran);
         let intended = path::intended(&devices, k);
         let count = 1 + 2 * devices.len();
@@ -122,6 +121,18 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
         }
     }
     Ok(found)
+}
+
+/// CPU seconds and runs of `jobs` on one worker with no cache, the deck already loaded.
+fn cost(context: &Context, stage: &str, jobs: &[utsig::spice::job::Job]) -> Result<(f64, u64)> {
+    let pool = utsig::spice::pool::Pool::new(1, context.config.build.join("runs-cost"), context.pool.executable.clone(), None, context.pool.key_context.clone());
+    pool.run(&format!("{stage} (load)"), &jobs[..1]);
+    let before = pool.counts.cpu_s();
+    pool.run(&format!("{stage} (cost)"), jobs);
+    if pool.counts.cpu_unknown() > 0 {
+        return Err(anyhow!("{} runs came back without their CPU time", pool.counts.cpu_unknown()));
+    }
+    Ok((pool.counts.cpu_s() - before, jobs.len() as u64))
 }
 
 struct Row {
@@ -197,6 +208,7 @@ fn run() -> Result<()> {
         "Every run at the four corners of each arc's kit grid (clkbuf_4 A->X; dfrtp_2 CLK->Q and RESET_B->Q, the first side state) is repeated at each setting of the largest time step and reltol: the nominal and each of the cells' transistors at nominal + {k} and - {k} sigma, as the sensitivity path runs them. Each setting is compared with the reference, a {} ps step at reltol {:e}.\n\n",
         REFERENCE.max_step_ps, REFERENCE.reltol
     ));
+    text.push_str(&format!("The CPU time of a run is that of the first {COST_RUNS} sensitivity runs of each cell (the nominal and five devices at the first grid corner) on one worker with the deck loaded and no cache.\n\n"));
     text.push_str("A setting passes only if every one of its runs completes, since a failed run is never replaced. The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.\n\n");
     text.push_str("| step ps | reltol | CPU s a run, clkbuf_4 | CPU s a run, dfrtp_2 | failed runs | nominal, worst % | nominal, worst ps | noise width, delay ps | noise width, transition ps | sigma share, worst % | where |\n");
     text.push_str("|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n");

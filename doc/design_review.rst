@@ -214,8 +214,15 @@ lands with.
        while the noise of a delay difference grows from 0.015 to 0.1 ps.
      - serious
      - One measured step setting for all runs, the fastest whose noise adds under 1% to
-       max(sigma, 5 ps) and whose tables pass signoff's arcs.
-     - Open, lands with the sensitivity path (spec:sensitivity-sigma).
+       max(sigma, 5 ps) and whose tables pass signoff's arcs. The step study (``cargo bench
+       --bench step_study``, reports/step-study.md) repeats the sensitivity runs at the corners
+       of every arc's grid against a 1 ps reference. At 5 ps a screened sigma moves by 1.9% of
+       max(sigma, 5 ps) (dfrtp_2 CLK->Q rise_transition at the smallest corner), at 2 ps by
+       0.7%, and from 10 ps up runs fail (SV5). The setting is 2 ps at reltol 1e-4, with noise
+       widths of 0.0039 ps (delay) and 0.0056 ps (transition).
+     - Setting read from utsig.toml's [transient] table only (``transient_settings_at_and_past_their_bounds``);
+       ``another_transient_setting_misses_the_cache`` (src/cell/characterise.rs). signoff's arcs
+       on the library CI writes at that setting.
    * - RV4
      - No pin has max_transition, so OpenSTA reports no slew violation for a 3 ns input
        transition where the kit's library does.
@@ -227,6 +234,46 @@ lands with.
        max-slew violation, 1.0 and 1.5 ns are not, and Q at the written max_capacitance keeps
        within max_transition. dfrtp_2 Q's max_capacitance is now 0.2833 pF. Fault
        max_capacitance_not_lowered.
+   * - RV6
+     - X28 (+6.46, -5.80 ps at one sigma) and three devices at half its slope: the written
+       late - early is 1.68 times the joint-move re-simulation (four equal devices: 2.0), so
+       "within half" fails correct flop arcs.
+     - serious
+     - The joint move is predicted from each device's slope and curvature, the re-simulation is
+       held to that prediction two-sided (0.25 |P| plus three noise widths), and the written
+       late - early must have the prediction's sign. A device's share is late_i/sigma_late.
+     - ``x28_and_three_at_half_its_slope_pass_at_1_68_times``,
+       ``four_equal_x28_devices_pass_and_fail_when_swapped`` and
+       ``resimulation_either_side_of_the_bound`` (src/sigma/order.rs). On real arcs the bound is
+       missed where devices interact (SV2).
+   * - RV7
+     - The LVF and Monte Carlo CI lines hold only at a 50 ps step, while the noise rule picks a
+       step near 5 ps; the cost was counted per slew and edge pair, seven times too low.
+     - serious
+     - The noise rule against max(sigma, 5 ps), a screen of devices under three noise widths
+       printed per arc with the variance it keeps, CI minutes counted again at the chosen step,
+       cost per (slew, load) point.
+     - ``the_screen_just_either_side_of_a_step`` (src/sigma/rss.rs); the sigma stage prints the
+       screen and the least kept variance per arc and table; reports/sigma.md gives runs and CPU
+       seconds per arc-point; the CI stage times at 2 ps are in the closing note of issue 8.
+   * - RV8
+     - dfrtp_2 in CI has sigma at 4 of 49 grid points, but LVF must sit on the nominal grid, so
+       45 entries would have no run behind them.
+     - serious
+     - A cell done by points gets no LVF in CI's library (its comment says so); the --full
+       library is committed as lib/tt-full/ and CI reproduces its entries at the computed points
+       to the written digits, and its nominal tables value by value.
+     - ``utsig check full-points`` (src/check/full_points.rs), a CI stage, with
+       ``an_entry_one_digit_off_fails_in_either_side`` and the other tests there;
+       ``lvf_tables_need_every_point_of_a_full_run`` (src/sigma/path.rs).
+   * - RV9
+     - Under early_late_swapped the order check's point, chosen from the written file, moves to
+       the least asymmetric point, where noise can decide the sign.
+     - minor
+     - The point is chosen from the sigma stage's output by |late - early|/max(sigma, 5 ps),
+       leaving out predictions under three noise widths; none left is a failure.
+     - ``the_most_asymmetric_point_in_both_orders``, ``points_under_three_noise_widths_are_left_out``
+       and ``plan_picks_its_point_and_fails_when_none_is_left`` (src/sigma/order.rs).
    * - RV10
      - The worker measures the crossings and the cache keeps them under a key with no stamp of the
        program, so a build whose crossing search changed is served the old build's crossings. CI
@@ -391,8 +438,75 @@ These rows come from building the device layer (issue 3) and its runs.
        and ``collect_fails_on_a_current_with_points_missing`` (src/device/sweep.rs), written before
        the fix and failing on the code they found.
 
+Findings of the sensitivity path
+--------------------------------
+
+These rows come from building the sensitivity path and LVF (issue 8) and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - SV1
+     - Under the fault first_side_state the written clear table holds the first side state, so a
+       sigma stage that picked the slowest state on its own found a nominal that the written table
+       does not hold and stopped ``utsig run`` in the fault's copy, before the side-state check
+       could catch the fault.
+     - ordinary
+     - The sigma stage runs the state whose value the written nominal table holds at each point,
+       and holds its nominal run to that value (1e-9 of it). Whether that state is the slowest is
+       ``utsig check side-states``'s to judge.
+     - ``the_state_the_written_table_holds_in_either_order`` (src/sigma/path.rs); fault
+       first_side_state.
+   * - SV2
+     - SV2_TEXT
+     - ordinary
+     - SV2_FIX
+     - SV2_COVER
+   * - SV3
+     - OpenSTA 3.1.0 crashes (exit 139) when ``sta_pocv_mode`` is changed after a report, and
+       ``report_dcalc`` prints one number under both "sigma(early)" and "sigma(late)", the early
+       table's with -min and the late one's with -max.
+     - minor
+     - The script sets the mode before any timing, and the test runs sta once per mode and reads
+       report_dcalc with -min and -max.
+     - tests/lvf_sta.rs (``opensta_carries_the_written_sigma_along_the_path`` and
+       ``opensta_reads_the_committed_libraries_with_pocv``).
+   * - SV4
+     - A benchmark that opens a Context in its own process starts its workers from the bench
+       executable, which has no ``worker`` command.
+     - minor
+     - Each bench sets the pool's executable to the utsig binary that cargo built beside it.
+     - benches/step_study.rs and benches/sigma_vs_mc.rs.
+   * - SV5
+     - From a 10 ps largest step up (reltol 1e-4), runs stop at their last time point with
+       "Timestep too small; time = <stop time>, timestep = 1.9e-27" on the input source's branch
+       (clkbuf_4 A->X at slew 0.01 ns, 0.5 fF; dfrtp_2 clear at the smallest slew). Rounding the
+       stop time up to a whole number of steps was tried on a copy at 20 ps and the runs still
+       failed the same way.
+     - serious
+     - None in the decks. A failed run is never replaced, so such a setting is out of the step
+       study's choice; 2 ps is chosen.
+     - reports/step-study.md counts the failed runs of each setting.
+   * - SV6
+     - The written library holds each index value to 10 significant digits, so a grid point of the
+       characterised grid (0.0009847649999999999) is not found in the written index by equality.
+     - minor
+     - Every reader of a written table finds a point by its written digits and fails on none or two.
+     - ``a_point_is_found_by_its_written_digits`` (src/table.rs).
+   * - SV7
+     - The worker stamp of the cache key hashes src/main.rs, which holds the worker's entry, so a
+       change of any command line option makes every cached result miss.
+     - minor
+     - None yet; it costs time and never a wrong result.
+     - Named here.
+
 SR1 evidence: GATE hold of dlclkp_1
------------------------------------
 -----------------------------------
 
 On a clock gate, a GATE that falls just too soon lets GCLK rise and then cuts it. The latch loses

@@ -98,6 +98,7 @@ mod tests {
     use super::*;
 
     #[test]
+    #[allow(clippy::excessive_precision)]
     fn a_point_is_found_by_its_written_digits() {
         let written = [0.01, 0.0009847650000, 0.5];
         assert_eq!(written_position(&written, &[1.0, 2.0], 0.0009847649999999999, 2.0).unwrap(), (1, 1));

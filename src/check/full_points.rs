@@ -121,6 +121,7 @@ mod tests {
         BTreeMap::from([("sky130_fd_sc_hd__dfrtp_2".to_string(), vec![table(SigmaType::Early, 0.0012345678912), table(SigmaType::Late, late)])])
     }
 
+    #[allow(clippy::excessive_precision)]
     fn by_points(early: f64, late: f64, slew: f64) -> CellSigma {
         let spread = Spread { late, early, late_parts: Vec::new(), early_parts: Vec::new(), kept: Vec::new(), kept_variance: 1.0 };
         let point = PointSigma { slew, load: 0.1, values: vec![KindSigma { kind: TableKind::CellFall, side_state: String::new(), nominal: 0.4, steps: Vec::new(), spread }] };
@@ -136,6 +137,7 @@ mod tests {
     }
 
     #[test]
+    #[allow(clippy::excessive_precision)]
     fn a_point_reproduces_the_full_library_to_the_written_digits() {
         // 0.0012345678912 is written 0.001234567891; the slew matches by its written digits
         let sigma = by_points(0.00123456789104, 0.0023456789012, 0.09847649999999999);

@@ -139,7 +139,7 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     let listed = listed_misses(&pending);
     let mut failed = Vec::new();
     let mut items = Vec::new();
-    println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  {}", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps", "library");
+    println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  library", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps");
     for cell in &context.config.cells {
         let sigma = read_sigma(&context.sigma_path(cell))?;
         let library = library_for(&context, &sigma);

@@ -50,7 +50,10 @@ pub fn sensitivity_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist) -
 
 /// Each transistor's sigma: the kit's delvto law, or for special_nfet_01v8, whose mismatch
 /// sits in its model card, the device table's threshold equivalent at vdd.
-pub fn device_sigmas(netlist: &Netlist, mismatch: &MismatchKit, lut: &Lut, vdd: f64) -> Result<Vec<(String, f64, String, Option<f64>)>> {
+/// A transistor's sigma (V), where it comes from, and the kit law's nominal delvto where there is one.
+pub type DeviceSigma = (String, f64, String, Option<f64>);
+
+pub fn device_sigmas(netlist: &Netlist, mismatch: &MismatchKit, lut: &Lut, vdd: f64) -> Result<Vec<DeviceSigma>> {
     let mut found = Vec::new();
     for transistor in &netlist.transistors {
         let (w, l) = (transistor.w_um, transistor.l_um);
@@ -118,7 +121,7 @@ fn only_or(state: String, sequences: &[Sequence]) -> Result<String> {
     }
 }
 
-fn written_table<'g>(group: &'g TimingGroup, kind: TableKind) -> Result<&'g Table2> {
+fn written_table(group: &TimingGroup, kind: TableKind) -> Result<&Table2> {
     group.tables.iter().find(|(found, _)| *found == kind).map(|(_, table)| table).ok_or_else(|| anyhow!("{}: no nominal {kind} table", group.related_pin))
 }
 

@@ -58,6 +58,9 @@ pub fn hand_point(found: &CellSigma) -> Option<(&super::ArcSigma, &super::PointS
     Some((arc, point, point.values.first()?))
 }
 
+/// The library's (early, late) of a value at a point, as written.
+pub type WrittenAt<'w> = dyn Fn(&CellSigma, &super::ArcSigma, &super::PointSigma, &super::KindSigma) -> anyhow::Result<(String, String)> + 'w;
+
 /// A run's stage figures, from build/run-summary.json.
 #[derive(serde::Deserialize)]
 pub struct StageFigures {
@@ -77,7 +80,7 @@ pub fn markdown(
     cells: &[CellSigma],
     stages: &[StageFigures],
     units: &Units,
-    written: &dyn Fn(&CellSigma, &super::ArcSigma, &super::PointSigma, &super::KindSigma) -> anyhow::Result<(String, String)>,
+    written: &WrittenAt,
 ) -> anyhow::Result<String> {
     let ps = units.time_s / 1e-12;
     let mut text = String::from("# Sensitivity sigma and LVF\n\n");
