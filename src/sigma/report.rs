@@ -123,8 +123,8 @@ pub fn markdown(
     }
     text.push('\n');
 
-    text.push_str("## Cost\n\nngspice runs and worker CPU seconds of each cell's sigma stage, over its arc-points (each arc's grid points; a point with two slowest side states counts twice).\n\n");
-    text.push_str("| cell | devices | arc-points | runs | runs per arc-point | CPU s | CPU s per arc-point | wall s |\n|---|---:|---:|---:|---:|---:|---:|---:|\n");
+    text.push_str("## Cost\n\nRuns of each cell's sigma stage over its arc-points (each arc's grid points; a point whose tables take two side states counts twice), and worker CPU seconds per run over the runs that ngspice ran (results served from the cache are left out of the mean).\n\n");
+    text.push_str("| cell | devices | arc-points | jobs | jobs per arc-point | runs | cache hits | CPU s per run | CPU s per arc-point | wall s |\n|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n");
     for found in cells {
         let arc_points: usize = found.arcs.iter().flat_map(|arc| &arc.points).map(|point| {
             let mut states: Vec<&str> = point.values.iter().map(|values| values.side_state.as_str()).collect();
@@ -132,16 +132,20 @@ pub fn markdown(
             states.len()
         }).sum();
         let stage = stages.iter().find(|stage| stage.stage.starts_with(&format!("sigma {}", found.cell))).ok_or_else(|| anyhow::anyhow!("the run summary has no sigma stage of {}", found.cell))?;
-        anyhow::ensure!(stage.cache_hits == 0, "the sigma stage of {} took {} results from the cache, so its cost is not measured; run it on an empty cache", found.cell, stage.cache_hits);
+        anyhow::ensure!(stage.jobs_run > 0, "the sigma stage of {} ran no ngspice, so its cost is not measured; run it on an empty cache", found.cell);
+        let jobs = stage.jobs_run + stage.cache_hits;
+        let per_run = stage.cpu_s / stage.jobs_run as f64;
         text.push_str(&format!(
-            "| {} | {} | {} | {} | {:.1} | {:.0} | {:.2} | {:.0} |\n",
+            "| {} | {} | {} | {} | {:.1} | {} | {} | {:.3} | {:.1} | {:.0} |\n",
             found.cell.trim_start_matches("sky130_fd_sc_hd__"),
             found.devices.len(),
             arc_points,
+            jobs,
+            jobs as f64 / arc_points as f64,
             stage.jobs_run,
-            stage.jobs_run as f64 / arc_points as f64,
-            stage.cpu_s,
-            stage.cpu_s / arc_points as f64,
+            stage.cache_hits,
+            per_run,
+            per_run * jobs as f64 / arc_points as f64,
             stage.seconds
         ));
     }
