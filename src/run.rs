@@ -298,6 +298,8 @@ impl Context {
     /// The main job: every configured cell, then the library; stage times and counts are printed
     /// and written to build/run-summary.json.
     pub fn run(&self, full: bool) -> Result<()> {
+        // The sources the runs are made from, taken before they start
+        let sources = liberty::sources_commit(&self.config.root)?;
         let mut stages = Vec::new();
         let started = Instant::now();
         self.ensure_extracted(&self.config.cells)?;
@@ -337,7 +339,7 @@ impl Context {
             env!("CARGO_PKG_VERSION"),
             self.config.corner,
             if full { " --full" } else { "" },
-            liberty::sources_commit(&self.config.root)?
+            sources
         );
         let path = self.write_library_to(&made_by, &self.library_path_of(full))?;
         stages.push(self.figures("write liberty", started, before));
