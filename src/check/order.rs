@@ -216,7 +216,12 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     if !failed.is_empty() {
         bail!("the early/late order check failed:\n{}", failed.join("\n"));
     }
-    println!("early/late order: every arc and table passes");
+    let listed_count = listed.len();
+    if listed_count == 0 {
+        println!("early/late order: every arc and table passes");
+    } else {
+        println!("early/late order: every arc and table passes, {listed_count} of them with a listed miss of the bound (signoff/pending)");
+    }
     Ok(())
 }
 
