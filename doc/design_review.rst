@@ -464,10 +464,19 @@ These rows come from building the sensitivity path and LVF (issue 8) and its run
      - ``the_state_the_written_table_holds_in_either_order`` (src/sigma/path.rs); fault
        first_side_state.
    * - SV2
-     - SV2_TEXT
+     - The order check's re-simulation misses its bound on three correct arcs at 2 ps: clkbuf_4
+       A->X cell_fall at slew 1.5 ns and 0.5 fF (S = 0.223 ps against P = 0.610 ps, bound
+       0.169 ps), clkbuf_4 fall_transition at 1.075 ns and 51 fF (0.336 against 0.167 ps) and
+       dfrtp_2 clear cell_fall at 0.053 ns and 12.7 fF (0.538 against 0.350 ps). The prediction
+       adds each device's own quadratic and leaves out the devices' interaction, which is largest
+       where two devices set one stage's switching point (the first inverter of clkbuf_4 under a
+       slow input). The sign of the written late - early agrees with P at all ten arcs and tables.
      - ordinary
-     - SV2_FIX
-     - SV2_COVER
+     - None to the bound, which was stated before the runs. The three stand in signoff/pending as
+       ``miss:order-bound:CELL/ARC/TIMING_TYPE/TABLE`` with their figures; the check fails on an
+       unlisted miss, on a listed row that passes, and on any sign miss, listed or not.
+     - ``a_listed_bound_miss_passes_but_never_a_sign_miss`` (src/check/order.rs) and the CI stage
+       ``utsig check order``.
    * - SV3
      - OpenSTA 3.1.0 crashes (exit 139) when ``sta_pocv_mode`` is changed after a report, and
        ``report_dcalc`` prints one number under both "sigma(early)" and "sigma(late)", the early

@@ -209,10 +209,13 @@ fn opensta_carries_the_written_sigma_along_the_path() {
 }
 
 /// The stages of a path that carry sigma in a committed library, each equal to its arc's sigma.
+/// OpenSTA shows a zero sigma row for a stage whose cell has no LVF.
 fn committed_stages(library: &str, side: &str, label: &str) -> Vec<String> {
     let library = Path::new(ROOT).join(library);
     let normal = run_sta_on(&library, "buffered_dfrtp_2.v", "normal");
     let (stages, _) = path(&section(&normal, &format!("path {side}")));
+    // A stage of a cell without LVF shows a zero sigma row
+    let stages: Vec<Stage> = stages.into_iter().filter(|stage| stage.sigma != 0.0).collect();
     for stage in &stages {
         let instance = stage.pin.split('/').next().unwrap();
         let arcs = dcalc(&section(&normal, &format!("dcalc {side} {instance}")), label);
