@@ -151,19 +151,7 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     // Sensitivity path
     let pool = fresh_pool(context, folder.join("sensitivity"));
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
-    let setting = Setting {
-        root: &context.config.root,
-        header: &context.header,
-        kit_liberty: &liberty,
-        kit_lef: &lef,
-        models: &models,
-        section: &context.config.corner,
-        extracted: context.extracted(cell),
-        vdd: context.vdd,
-        temp_c: context.temp_c,
-        transient: context.config.transient,
-        pool: &pool,
-    };
+    let setting = Setting { pool: &pool, ..context.setting(cell, &liberty, &lef, &models) };
     let deck = path::sensitivity_deck(&setting, kind, netlist)?;
     let stage = format!("bench sigma {short}");
     let meter = Meter::start(placement)?;

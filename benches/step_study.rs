@@ -62,19 +62,7 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
     for cell in CELLS {
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;
-        let setting = Setting {
-            root: &context.config.root,
-            header: &context.header,
-            kit_liberty: &liberty,
-            kit_lef: &lef,
-            models: &models,
-            section: &context.config.corner,
-            extracted: context.extracted(cell),
-            vdd: context.vdd,
-            temp_c: context.temp_c,
-            transient,
-            pool: &context.pool,
-        };
+        let setting = Setting { transient, ..context.setting(cell, &liberty, &lef, &models) };
         let deck = path::sensitivity_deck(&setting, &kind, &netlist)?;
         let conditions = characterise::conditions(&context.header, context.vdd, transient);
         let stage = format!("study {} {} ps {:e}", cell.trim_start_matches("sky130_fd_sc_hd__"), transient.max_step_ps, transient.reltol);

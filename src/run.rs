@@ -129,7 +129,8 @@ impl Context {
         self.config.build.join("char").join(&self.config.corner).join(format!("{cell}.json"))
     }
 
-    fn setting<'s>(&'s self, cell: &str, liberty: &'s Path, lef: &'s Path, models: &'s Path) -> Setting<'s> {
+    /// The characteriser's setting of a cell at the corner, on the context's pool.
+    pub fn setting<'s>(&'s self, cell: &str, liberty: &'s Path, lef: &'s Path, models: &'s Path) -> Setting<'s> {
         Setting {
             root: &self.config.root,
             header: &self.header,
@@ -181,19 +182,8 @@ impl Context {
     /// Characterise one cell and write build/char/CORNER/CELL.json.
     pub fn char_cell(&self, cell: &str) -> Result<Characterised> {
         self.ensure_extracted(&[cell.to_string()])?;
-        let setting = Setting {
-            root: &self.config.root,
-            header: &self.header,
-            kit_liberty: &self.kit.liberty(self.stem),
-            kit_lef: &self.kit.lef(),
-            models: &self.kit.combined_lib(),
-            section: &self.config.corner,
-            extracted: self.extracted(cell),
-            vdd: self.vdd,
-            temp_c: self.temp_c,
-            transient: self.config.transient,
-            pool: &self.pool,
-        };
+        let (liberty, lef, models) = (self.kit.liberty(self.stem), self.kit.lef(), self.kit.combined_lib());
+        let setting = self.setting(cell, &liberty, &lef, &models);
         self.check_driver_waveform()?;
         let found = characterise::characterise(&setting, cell)?;
         write_atomically(&self.char_path(cell), &serde_json::to_string_pretty(&found)?)?;

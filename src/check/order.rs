@@ -3,7 +3,7 @@
 //! devices' slopes and curvatures, and the sign of the written late - early.
 
 use crate::cell::arc::{TableKind, TimingType};
-use crate::cell::characterise::{self, Setting};
+use crate::cell::characterise;
 use crate::cell::kinds::describe;
 use crate::cell::model::Table2;
 use crate::cell::netlist;
@@ -145,19 +145,7 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
         let library = library_for(&context, &sigma);
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;
-        let setting = Setting {
-            root: &context.config.root,
-            header: &context.header,
-            kit_liberty: &liberty,
-            kit_lef: &lef,
-            models: &models,
-            section: &context.config.corner,
-            extracted: context.extracted(cell),
-            vdd: context.vdd,
-            temp_c: context.temp_c,
-            transient: context.config.transient,
-            pool: &context.pool,
-        };
+        let setting = context.setting(cell, &liberty, &lef, &models);
         let deck = path::sensitivity_deck(&setting, &kind, &netlist)?;
         let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
         let bench = Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions };

@@ -196,19 +196,7 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
     let lef = context.kit.lef();
     let sampled_section = format!("{}_mm", context.config.corner);
     context.kit.check_mismatch_section(&context.config.corner)?;
-    let setting = Setting {
-        root: &context.config.root,
-        header: &context.header,
-        kit_liberty: &liberty,
-        kit_lef: &lef,
-        models: &models,
-        section: &sampled_section,
-        extracted: extracted.clone(),
-        vdd: context.vdd,
-        temp_c: context.temp_c,
-        transient: context.config.transient,
-        pool: &context.pool,
-    };
+    let setting = Setting { section: &sampled_section, ..context.setting(cell, &liberty, &lef, &models) };
     // Reference decks take the extracted netlist verbatim
     let sampled_deck = characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim)?;
     let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
