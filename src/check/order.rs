@@ -182,20 +182,20 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
         let (judged, errors) = judge_cell(&sigma, &noise, FLOOR_PS / ps, &mut simulate, &written, &library, &listed);
         failed.extend(errors);
         for one in judged {
-                    println!(
-                        "{:<28} {:<24} {:<16} {:>8} {:>9} {:>10.4} {:>10.4} {:>10.4} {:>14.4}  {}{}",
-                        cell.trim_start_matches("sky130_fd_sc_hd__"),
-                        one.plan.arc,
-                        one.plan.kind.liberty(),
-                        one.plan.slew,
-                        one.plan.load,
-                        one.plan.prediction.difference() * ps,
-                        one.simulated * ps,
-                        order::bound(one.plan.prediction.difference(), one.plan.noise) * ps,
-                        (one.written_late - one.written_early) * ps,
-                        one.library.strip_prefix(&context.config.root).unwrap_or(&one.library).display(),
-                        if one.listed_miss.is_some() { "  (listed miss of the bound)" } else { "" }
-                    );
+            println!(
+                "{:<28} {:<24} {:<16} {:>8} {:>9} {:>10.4} {:>10.4} {:>10.4} {:>14.4}  {}{}",
+                cell.trim_start_matches("sky130_fd_sc_hd__"),
+                one.plan.arc,
+                one.plan.kind.liberty(),
+                one.plan.slew,
+                one.plan.load,
+                one.plan.prediction.difference() * ps,
+                one.simulated * ps,
+                order::bound(one.plan.prediction.difference(), one.plan.noise) * ps,
+                (one.written_late - one.written_early) * ps,
+                one.library.strip_prefix(&context.config.root).unwrap_or(&one.library).display(),
+                if one.listed_miss.is_some() { "  (listed miss of the bound)" } else { "" }
+            );
         }
     }
     for item in listed.iter().filter(|item| !items.contains(item)) {
