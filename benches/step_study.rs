@@ -38,8 +38,9 @@ type Key = (String, String, u64, u64, TableKind);
 
 struct Measured {
     values: BTreeMap<Key, Runs>,
-    /// Runs that failed, and the first failure's message
+    /// Runs that failed of those run, and the first failure's message
     failed: usize,
+    attempted: usize,
     first_failure: Option<String>,
     cpu_s: BTreeMap<String, f64>,
     runs: BTreeMap<String, u64>,
@@ -58,7 +59,7 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
     let mismatch = MismatchKit::read(&context.kit, &section)?;
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
     let k = context.config.sigma.as_ref().context("utsig.toml has no [sigma] table")?.k;
-    let mut found = Measured { values: BTreeMap::new(), failed: 0, first_failure: None, cpu_s: BTreeMap::new(), runs: BTreeMap::new() };
+    let mut found = Measured { values: BTreeMap::new(), failed: 0, attempted: 0, first_failure: None, cpu_s: BTreeMap::new(), runs: BTreeMap::new() };
     for cell in CELLS {
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;
@@ -85,7 +86,18 @@ fn measure(context: &Context, transient: Transient) -> Result<Measured> {
                 planned.push((arc_name, arc.tables, slew, load, sequence, first));
             }
         }
+        // The nominal runs first: a setting that fails one is out, and its steps are not run
+        let nominal_jobs: Vec<_> = planned.iter().map(|plan| jobs[plan.5].clone()).collect();
+        let first_pass = context.pool.run(&format!("{stage} (nominal)"), &nominal_jobs);
+        let failures: Vec<&String> = first_pass.iter().filter_map(|answer| answer.as_ref().err()).collect();
+        if !failures.is_empty() {
+            found.failed += failures.len();
+            found.attempted += nominal_jobs.len();
+            found.first_failure.get_or_insert_with(|| failures[0].lines().take(2).collect::<Vec<_>>().join(" "));
+            continue;
+        }
         let answers = context.pool.run(&stage, &jobs);
+        found.attempted += jobs.len();
         for answer in &answers {
             if let Err(error) = answer {
                 found.failed += 1;
@@ -133,11 +145,16 @@ struct Row {
     worst_share: f64,
     worst_at: String,
     failed: usize,
+    attempted: usize,
 }
 
 fn compare(setting: &Measured, reference: &Measured, transient: Transient, k: f64, ps: f64) -> Result<Row> {
     if reference.failed > 0 {
         return Err(anyhow!("{} runs of the reference failed: {}", reference.failed, reference.first_failure.clone().unwrap_or_default()));
+    }
+    if setting.failed > 0 {
+        let cpu_per_run = CELLS.iter().map(|cell| (cell.to_string(), f64::NAN)).collect();
+        return Ok(Row { transient, cpu_per_run, nominal_pct: f64::NAN, nominal_ps: f64::NAN, noise_delay_ps: f64::NAN, noise_transition_ps: f64::NAN, worst_share: f64::NAN, worst_at: String::new(), failed: setting.failed, attempted: setting.attempted });
     }
     let pairs = |delay: bool| -> Vec<(&Runs, &Runs)> { setting.values.iter().filter(|(key, _)| key.4.is_delay() == delay).map(|(key, runs)| (runs, &reference.values[key])).collect() };
     let noise_delay = study::noise_width(&pairs(true))?;
@@ -155,7 +172,16 @@ fn compare(setting: &Measured, reference: &Measured, transient: Transient, k: f6
         }
     }
     let cpu_per_run = setting.cpu_s.iter().map(|(cell, cpu)| (cell.clone(), cpu / setting.runs[cell].max(1) as f64)).collect();
-    Ok(Row { transient, cpu_per_run, nominal_pct, nominal_ps, noise_delay_ps: noise_delay * ps, noise_transition_ps: noise_transition * ps, worst_share, worst_at, failed: setting.failed })
+    Ok(Row { transient, cpu_per_run, nominal_pct, nominal_ps, noise_delay_ps: noise_delay * ps, noise_transition_ps: noise_transition * ps, worst_share, worst_at, failed: setting.failed, attempted: setting.attempted })
+}
+
+/// A figure to `digits` decimals, or "-" for one not measured.
+fn figure(value: f64, digits: usize) -> String {
+    if value.is_nan() {
+        "-".to_string()
+    } else {
+        format!("{value:.digits$}")
+    }
 }
 
 fn commit(root: &Path) -> Result<String> {
@@ -197,33 +223,34 @@ fn run() -> Result<()> {
         REFERENCE.max_step_ps, REFERENCE.reltol
     ));
     text.push_str(&format!("The CPU time of a run is that of the first {COST_RUNS} sensitivity runs of each cell (the nominal and five devices at the first grid corner) on one worker with the deck loaded and no cache.\n\n"));
-    text.push_str("A setting passes only if every one of its runs completes, since a failed run is never replaced. The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.\n\n");
+    text.push_str("A setting passes only if every one of its runs completes, since a failed run is never replaced. Each setting's nominal runs at the corners go first, and a setting that fails one of them is not run further, so its figures are left blank. The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.\n\n");
     text.push_str("| step ps | reltol | CPU s a run, clkbuf_4 | CPU s a run, dfrtp_2 | failed runs | nominal, worst % | nominal, worst ps | noise width, delay ps | noise width, transition ps | sigma share, worst % | where |\n");
     text.push_str("|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|\n");
     text.push_str(&format!(
-        "| {} | {:e} | {:.3} | {:.3} | 0 | reference | | | | | |\n",
-        REFERENCE.max_step_ps, REFERENCE.reltol, reference_cpu[CELLS[0]], reference_cpu[CELLS[1]]
+        "| {} | {:e} | {:.3} | {:.3} | 0 of {} | reference | | | | | |\n",
+        REFERENCE.max_step_ps, REFERENCE.reltol, reference_cpu[CELLS[0]], reference_cpu[CELLS[1]], reference.attempted
     ));
     for row in &rows {
         text.push_str(&format!(
-            "| {} | {:e} | {:.3} | {:.3} | {} | {:.4} | {:.4} | {:.4} | {:.4} | {:.3} | {} |\n",
+            "| {} | {:e} | {} | {} | {} of {} | {} | {} | {} | {} | {} | {} |\n",
             row.transient.max_step_ps,
             row.transient.reltol,
-            row.cpu_per_run[CELLS[0]],
-            row.cpu_per_run[CELLS[1]],
+            figure(row.cpu_per_run[CELLS[0]], 3),
+            figure(row.cpu_per_run[CELLS[1]], 3),
             row.failed,
-            row.nominal_pct,
-            row.nominal_ps,
-            row.noise_delay_ps,
-            row.noise_transition_ps,
-            100.0 * row.worst_share,
+            row.attempted,
+            figure(row.nominal_pct, 4),
+            figure(row.nominal_ps, 4),
+            figure(row.noise_delay_ps, 4),
+            figure(row.noise_transition_ps, 4),
+            figure(100.0 * row.worst_share, 3),
             row.worst_at
         ));
     }
     text.push('\n');
     for (row, found) in rows.iter().zip(&failures) {
         if let Some(message) = found {
-            text.push_str(&format!("At {} ps and reltol {:e}, {} runs failed; the first: {message}\n\n", row.transient.max_step_ps, row.transient.reltol, row.failed));
+            text.push_str(&format!("At {} ps and reltol {:e}, {} of {} runs failed; the first: {message}\n\n", row.transient.max_step_ps, row.transient.reltol, row.failed, row.attempted));
         }
     }
     match passing {
