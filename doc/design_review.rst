@@ -255,7 +255,9 @@ lands with.
        cost per (slew, load) point.
      - ``the_screen_just_either_side_of_a_step`` (src/sigma/rss.rs); the sigma stage prints the
        screen and the least kept variance per arc and table; reports/sigma.md gives runs and CPU
-       seconds per arc-point; the CI stage times at 2 ps are in the closing note of issue 8.
+       seconds per arc-point. CI at 221cc70 on 2 cores, at 2 ps: ``utsig run`` 1453 s (nominal
+       tables 644 s, clkbuf_4's full sigma 452 s, dfrtp_2's sigma by points 354 s), ``utsig check
+       order`` 22 s, ``signoff run`` with its seven faults 415 s, 2334 s in all.
    * - RV8
      - dfrtp_2 in CI has sigma at 4 of 49 grid points, but LVF must sit on the nominal grid, so
        45 entries would have no run behind them.
