@@ -12,24 +12,24 @@ cargo bench --bench sigma_vs_mc      # -- --cores LIST pins elsewhere (default 6
 
 | | |
 |---|---|
-| commit | 3c8b6ee (clean tree) |
+| commit | 8f05b70 (clean tree) |
 | command | `cargo bench --bench sigma_vs_mc` |
-| started | 2026-12-20 07:45 UTC |
-| ended | 2026-12-20 07:47 UTC |
+| started | 2026-12-20 10:20 UTC |
+| ended | 2026-12-20 10:23 UTC |
 | machine | 8 cores |
 | workers | 2 per path, pinned to cores 6,7 by taskset |
-| transient | largest step 5 ps, reltol 0.0001 |
-| sensitivity | k = 1, screen of three noise widths of 0.015 ps |
+| transient | largest step 2 ps, reltol 0.0001 |
+| sensitivity | k = 1, screen of three noise widths of 0.0039 ps |
 | Monte Carlo | 200 samples, seeds 20261219 to 20261418 |
 
 ## Cost
 
 | cell | path | ngspice runs | model loads | worker CPU s | process CPU s | wall s | CPU s per run | others s | steal s |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| clkbuf_4 | sensitivity | 22 | 2 | 23.31 | 23.36 | 21.19 | 1.060 | 14.86 | 0.16 |
-| clkbuf_4 | Monte Carlo | 201 | 2 | 49.94 | 50.08 | 26.35 | 0.248 | 2.06 | 0.20 |
-| dfrtp_2 | sensitivity | 62 | 2 | 59.60 | 59.69 | 35.51 | 0.961 | 7.78 | 0.10 |
-| dfrtp_2 | Monte Carlo | 201 | 2 | 158.49 | 158.60 | 80.99 | 0.789 | 2.25 | 0.20 |
+| clkbuf_4 | sensitivity | 22 | 2 | 15.43 | 15.47 | 12.01 | 0.701 | 0.00 | 0.00 |
+| clkbuf_4 | Monte Carlo | 201 | 2 | 55.23 | 55.35 | 27.93 | 0.275 | 0.03 | 0.02 |
+| dfrtp_2 | sensitivity | 62 | 2 | 72.88 | 72.94 | 39.99 | 1.175 | 0.00 | 0.00 |
+| dfrtp_2 | Monte Carlo | 201 | 2 | 213.80 | 213.93 | 107.24 | 1.064 | 0.06 | 0.04 |
 
 Others is the CPU time that other processes took on the pinned cores while the path ran, and steal the time the host took from them. Both stretch the wall time and leave the CPU seconds much as they are.
 
@@ -37,8 +37,8 @@ Others is the CPU time that other processes took on the pinned cores while the p
 
 | cell | transistors | runs | worker CPU | wall | sensitivity read job CPU s |
 |---|---:|---:|---:|---:|---:|
-| clkbuf_4 | 10 | 9.14 | 2.14 | 1.24 | 9.43 |
-| dfrtp_2 | 30 | 3.24 | 2.66 | 2.28 | 10.14 |
+| clkbuf_4 | 10 | 9.14 | 3.58 | 2.33 | 5.84 |
+| dfrtp_2 | 30 | 3.24 | 2.93 | 2.68 | 5.99 |
 
 The worker CPU ratio is the figure that matters, because a run's CPU does not depend on how many workers share the jobs. Each path loads its deck once on each worker, and the read job is one such load with an operating point. At a single point the loads weigh most on the path with fewer runs.
 
@@ -48,7 +48,7 @@ A plain side-by-side, not a gate. The sensitivity nominal comes from the tt deck
 
 | cell | arc | slew ns | load pF | edge | sensitivity nominal ns | early ps | late ps | devices kept | Monte Carlo nominal ns | mean ns | sigma ps | 95% interval ps |
 |---|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---|
-| clkbuf_4 | A->X combinational | 0.08780345 | 0.01056963 | rise | 0.14268 | 7.455 | 8.231 | 9/10 | 0.14268 | 0.14282 | 7.615 | 6.935 to 8.445 |
-| clkbuf_4 | A->X combinational | 0.08780345 | 0.01056963 | fall | 0.17086 | 3.669 | 3.639 | 10/10 | 0.17086 | 0.17060 | 3.336 | 3.038 to 3.699 |
-| dfrtp_2 | CLK->Q rising_edge | 0.08780345 | 0.00850653 | rise | 0.39292 | 13.476 | 14.863 | 16/30 | 0.39292 | 0.39315 | 13.834 | 12.598 to 15.340 |
-| dfrtp_2 | CLK->Q rising_edge | 0.08780345 | 0.00850653 | fall | 0.44948 | 10.421 | 11.105 | 18/30 | 0.44948 | 0.44974 | 11.154 | 10.157 to 12.369 |
+| clkbuf_4 | A->X combinational | 0.08780345 | 0.01056963 | rise | 0.14261 | 7.463 | 8.243 | 9/10 | 0.14261 | 0.14275 | 7.627 | 6.945 to 8.457 |
+| clkbuf_4 | A->X combinational | 0.08780345 | 0.01056963 | fall | 0.17094 | 3.659 | 3.647 | 10/10 | 0.17094 | 0.17068 | 3.336 | 3.038 to 3.700 |
+| dfrtp_2 | CLK->Q rising_edge | 0.08780345 | 0.00850653 | rise | 0.39281 | 13.494 | 14.875 | 19/30 | 0.39281 | 0.39303 | 13.847 | 12.610 to 15.355 |
+| dfrtp_2 | CLK->Q rising_edge | 0.08780345 | 0.00850653 | fall | 0.44941 | 10.446 | 11.120 | 20/30 | 0.44941 | 0.44968 | 11.167 | 10.169 to 12.383 |
