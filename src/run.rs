@@ -231,8 +231,7 @@ impl Context {
             let mut model = self.read_char(cell)?.model;
             let sigma_path = self.sigma_path(cell);
             if self.config.sigma.is_some() && sigma_path.exists() {
-                let text = std::fs::read_to_string(&sigma_path).with_context(|| format!("cannot read {}", sigma_path.display()))?;
-                let found: crate::sigma::CellSigma = serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", sigma_path.display()))?;
+                let found = crate::sigma::CellSigma::read(&sigma_path)?;
                 for arc in found.arcs.iter().filter(|arc| arc.full) {
                     let tables = crate::sigma::path::sigma_tables(arc).with_context(|| format!("{cell}: LVF from {}", sigma_path.display()))?;
                     let group = model

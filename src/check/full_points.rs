@@ -92,8 +92,7 @@ pub fn command(config_path: &Path) -> Result<()> {
     let mut compared = Compared::default();
     for cell in &config.cells {
         let path = config.build.join("sigma").join(&config.corner).join(format!("{cell}.json"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig run`)", path.display()))?;
-        let sigma: CellSigma = serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))?;
+        let sigma = CellSigma::read(&path)?;
         let entries = compare_sigma(&sigma, &full_sigma)?;
         let points: usize = sigma.arcs.iter().map(|arc| arc.points.len()).sum();
         println!("{cell}: {entries} sigma entries at {points} points of this run equal the full library's to the written digits");

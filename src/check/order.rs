@@ -113,11 +113,6 @@ pub fn judge_cell(
     (judged, errors)
 }
 
-fn read_sigma(path: &Path) -> Result<CellSigma> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run` or `utsig sigma`)", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))
-}
-
 /// The library whose LVF a cell's check reads: the run's own where the cell's sigma covers every
 /// grid point, else the committed --full library.
 pub fn library_for(context: &Context, sigma: &CellSigma) -> PathBuf {
@@ -141,7 +136,7 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     let mut items = Vec::new();
     println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  library", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps");
     for cell in &context.config.cells {
-        let sigma = read_sigma(&context.sigma_path(cell))?;
+        let sigma = CellSigma::read(&context.sigma_path(cell))?;
         let library = library_for(&context, &sigma);
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;

@@ -72,3 +72,12 @@ pub struct CellSigma {
     pub devices: Vec<Device>,
     pub arcs: Vec<ArcSigma>,
 }
+
+impl CellSigma {
+    /// A cell's sigma as the sigma stage wrote it.
+    pub fn read(path: &std::path::Path) -> anyhow::Result<CellSigma> {
+        use anyhow::Context as _;
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run` or `utsig sigma`)", path.display()))?;
+        serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))
+    }
+}

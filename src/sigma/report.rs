@@ -183,8 +183,7 @@ pub fn write(context: &crate::run::Context, run: &str, out: &std::path::Path) ->
     let mut cells = Vec::new();
     for cell in &context.config.cells {
         let path = context.sigma_path(cell);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let found: CellSigma = serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))?;
+        let found = CellSigma::read(&path)?;
         anyhow::ensure!(found.arcs.iter().all(|arc| arc.full), "{}: its sigma was run by points; the report needs `utsig run --full`", cell);
         cells.push(found);
     }
