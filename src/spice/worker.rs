@@ -128,25 +128,11 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
     }
     let session = &mut state.session;
     // Draws are read before any alter
-    let mut reads = Vec::with_capacity(job.reads.len());
-    for name in &job.reads {
-        let values = session.vector(name).with_context(|| format!("reading {name} for {}", job.label))?;
-        match values.as_slice() {
-            [value] if value.is_finite() => reads.push(*value),
-            _ => bail!("{name} read {} values for {}, not one finite value", values.len(), job.label),
-        }
-    }
+    let reads = read_values(session, &job.reads, &format!("for {}", job.label))?;
     for command in &job.setup {
         session.command(command).with_context(|| format!("setting up {}", job.label))?;
     }
-    let mut reads_after = Vec::with_capacity(job.reads_after.len());
-    for name in &job.reads_after {
-        let values = session.vector(name).with_context(|| format!("reading {name} after the setup of {}", job.label))?;
-        match values.as_slice() {
-            [value] if value.is_finite() => reads_after.push(*value),
-            _ => bail!("{name} read {} values after the setup of {}, not one finite value", values.len(), job.label),
-        }
-    }
+    let reads_after = read_values(session, &job.reads_after, &format!("after the setup of {}", job.label))?;
     let limits = RunLimits { points: job.point_limit, rejected: REJECTED_STEP_LIMIT };
     let counts = session.run_background(&job.analysis, limits).with_context(|| format!("running {}", job.label))?;
     session.note(&format!("job {}: {} points, {} steps, {} rejected: {}", job.id, counts.points, counts.steps, counts.rejected, job.label));
@@ -177,6 +163,19 @@ fn run_job(job: &Job, loaded: &mut Option<Loaded>, refused: &mut HashMap<String,
     }
     session.command("destroy all")?;
     Ok(Outcome { crossings_s, integrals, reads, vectors: returned, points: counts.points, reads_after })
+}
+
+/// One finite value of each name; `when` says which read it is in errors.
+fn read_values(session: &Session, names: &[String], when: &str) -> Result<Vec<f64>> {
+    let mut found = Vec::with_capacity(names.len());
+    for name in names {
+        let values = session.vector(name).with_context(|| format!("reading {name} {when}"))?;
+        match values.as_slice() {
+            [value] if value.is_finite() => found.push(*value),
+            _ => bail!("{name} read {} values {when}, not one finite value", values.len()),
+        }
+    }
+    Ok(found)
 }
 
 /// This process's CPU seconds so far, user and system, all threads (ngspice runs in its own);
