@@ -3,8 +3,8 @@ Design review
 
 This table holds every failing case that the reviews of Utsig found, with its severity, the fix or
 the reason for none, and the test or run that covers it. DR rows come from the design review of the
-plan, SR rows are the four cases of its second review, and RV rows come from the review of the
-first cells (clkbuf_4 and dfrtp_2 at tt). RF rows are the other findings of that review, numbered
+plan, SR rows are the four cases of its second review, and RV rows come from the reviews of the
+first cells (clkbuf_4 and dfrtp_2 at tt) and of the sensitivity path. RF rows are the other findings of that review, numbered
 as its items. A row that is open names the pending row (in signoff/pending) or the command it
 lands with.
 
@@ -24,10 +24,14 @@ lands with.
      - The judged estimate is the paired one (the sensitivity surrogate on each sample's read-back
        draws as a control variate) with a bootstrap interval. The plain estimate is printed beside
        it.
-     - Open, lands with ``utsig check sigma`` (spec:sigma-vs-monte-carlo). Today ``utsig mc``
-       prints the plain estimate with its chi-square interval, whose quantiles come from statrs and
-       are tested in src/mc/stats.rs against table values and 60-digit values at 49 and 199 degrees
-       of freedom (``chi_square_quantiles_of_50_and_200_samples``).
+     - Covered. ``utsig check sigma`` (src/check/sigma.rs, a CI stage) judges the paired estimate
+       of src/mc/paired.rs and prints the plain one with its interval beside it.
+       ``paired_holds_where_plain_misses``, ``paired_does_not_follow_a_wrong_surrogate``,
+       ``paired_sigma_of_a_linear_case`` and ``bootstrap_is_repeatable_by_seed``
+       (src/mc/paired.rs); ``sigma_in_ns_as_ps_and_a_model_15_percent_low_fail``
+       (src/check/sigma.rs). The chi-square quantiles come from statrs and are tested in
+       src/mc/stats.rs (``chi_square_quantiles_of_50_and_200_samples``). reports/monte-carlo-gate.md
+       gives both estimates at every point of the --full run.
    * - DR2
      - A check that drops a missed arc swallows planted faults. Under sigma_ns_as_ps every arc
        misses and what is left passes.
@@ -35,9 +39,12 @@ lands with.
      - A committed left-out list (signoff/left_out.toml) that the writers apply in every mode, with
        the same rows in signoff/pending. A check never edits an output and fails on any miss that
        is not listed.
-     - Open, lands with the left-out list and ``utsig check sigma`` (spec:sigma-vs-monte-carlo,
-       spec:fault-sigma-ns-as-ps). tests/pending.rs already fails on any accuracy check in
-       signoff/pending, except one whose command does not exist yet.
+     - Covered. signoff/left_out.toml (src/left_out.rs), applied by the library writer in every
+       mode, with its rows held to signoff/pending both ways (``the_list_and_pending_must_agree_both_ways``,
+       ``apply_takes_out_both_sides_of_the_listed_table_only``, ``garbled_lists_fail``). The gate
+       fails on an unlisted miss and on a listed table that passes
+       (``a_listed_table_is_read_from_the_check_library_and_must_still_miss``). Fault
+       sigma_ns_as_ps: every clkbuf_4 value misses and the gate fails. The list is empty.
    * - DR3
      - The +-3 sigma directional check fails correct arcs (clkbuf_4 A->X rise is 10% off a 2%
        bound) and lets the early/late swap through (on inv_1 at 0.5 ns the two differ by 1.1%).
@@ -102,7 +109,11 @@ lands with.
      - Partly. The Monte Carlo decks include the extracted file and the characteriser's decks hold
        the reader's copy (``Road`` in src/cell/characterise.rs).
        ``seeds_repeat_differ_and_agree_with_a_second_simulation`` shows both give the same nominal
-       crossings. Open: ``utsig check mean`` and the fault (spec:fault-clock-inverter-long).
+       crossings. ``utsig check mean`` (src/check/mean.rs, a CI stage) holds the Monte Carlo mean
+       at each smallest-load point to the written nominal within 3 standard errors plus 2%
+       (``the_bound_just_either_side`` there, with an 8% shift failing). In CI it judges clkbuf_4;
+       dfrtp_2's smallest-load points run in --full. Open: the fault
+       (spec:fault-clock-inverter-long), which comes with sdfxtp_1.
    * - DR8
      - One C/sqrt(n) cannot fit a chain of clkbuf_4 stages that ends in sdlclkp_4. A fitted C is
        10% low in margin at depth 3 and 16% low at depth 6.
@@ -161,7 +172,11 @@ lands with.
      - CI checks one fixed off-grid point for every arc of every cell, and a release needs a
        passing ``utsig run --full`` of its commit. At tt this adds about 5 minutes, and CI stays
        under 60 minutes until ss and ff land, when it is counted again.
-     - Open, lands with ``utsig check sigma`` (spec:sigma-vs-monte-carlo).
+     - Partly. In CI ``utsig check sigma`` judges every arc of both cells: clkbuf_4 at its three
+       points, each dfrtp_2 arc at its inside point, where its sigma points reproduce lib/tt-full/
+       and the written values come from there. Every point of both cells runs in ``utsig run
+       --full`` (reports/monte-carlo-gate.md). Open: tying a release to a passing --full run of
+       its own commit (spec:full-run-digest).
    * - SR3
      - The SDC derate values are undefined (no N, no rule for which cell's C), and the slack check
        reads the same derates back. With C = 0.03, both 1.03/0.97 and 1.09/0.91 pass it.
@@ -176,7 +191,11 @@ lands with.
      - ocv_sigma_rise/fall_transition early and late are checked against the output slew of the
        same Monte Carlo runs, paired. A rise/fall swap is judged where the two edges differ most,
        because elsewhere it moves each value by less than the bound.
-     - Open, lands with ``utsig check transition-sigma`` (spec:transition-sigma-vs-monte-carlo).
+     - Covered. ``utsig check sigma`` judges ocv_sigma_rise/fall_transition early and late
+       against the transition of the same samples. ``transition_tables_swapped_or_one_doubled_fail``
+       (src/check/sigma.rs), on rise and fall transition sigmas of 10 and 22 ps; the gate's
+       transition of one sample against ``meas`` in a second simulation, rise and fall apart by
+       more than 2% (``seeds_repeat_differ_and_agree_with_a_second_simulation``).
    * - RV1
      - ``utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200`` on 2 workers left one worker idle after
        20 s and ran the nominal job last with a third model load. It took 80 to 95 s against 71 to
@@ -234,6 +253,18 @@ lands with.
        max-slew violation, 1.0 and 1.5 ns are not, and Q at the written max_capacitance keeps
        within max_transition. dfrtp_2 Q's max_capacitance is now 0.2833 pF. Fault
        max_capacitance_not_lowered.
+   * - RV5
+     - clkbuf_4 A->X rise with its dominant nfet's sigma_i at 44.9 mV instead of 55 mV: the
+       written late is 18% low, yet a paired estimate drawn from sigma_i agrees with it to 0.5%.
+     - serious
+     - The surrogate's own draws come from a draw-only Monte Carlo of every transistor size
+       (decks/draw_pool.sp, 10^4 draws a size), never from sigma_i, and each transistor's sigma_i
+       is held to its size's pooled draws (three combined standard errors, RV21).
+     - Covered. Fault sigma_i_low (X5 of clkbuf_4 stepped by 0.81 of its sigma): the draw check
+       and the gate on cell_rise both fail. ``the_draw_check_just_either_side_and_a_sigma_19_percent_low``
+       (src/check/sigma.rs), ``paired_does_not_follow_a_wrong_surrogate`` (src/mc/paired.rs),
+       ``draws_are_reads_less_the_nominal_in_job_then_copy_order`` and
+       ``threshold_weights_of_both_kinds`` (src/mc/draws.rs).
    * - RV6
      - X28 (+6.46, -5.80 ps at one sigma) and three devices at half its slope: the written
        late - early is 1.68 times the joint-move re-simulation (four equal devices: 2.0), so
@@ -267,7 +298,9 @@ lands with.
        to the written digits, and its nominal tables value by value.
      - ``utsig check full-points`` (src/check/full_points.rs), a CI stage, with
        ``an_entry_one_digit_off_fails_in_either_side`` and the other tests there;
-       ``lvf_tables_need_every_point_of_a_full_run`` (src/sigma/path.rs).
+       ``lvf_tables_need_every_point_of_a_full_run`` (src/sigma/path.rs). The Monte Carlo gate
+       reads such a cell's written values from lib/tt-full/ in CI (``libraries_of`` in
+       src/check/sigma.rs), at the off-grid point whose four grid points the run reproduces.
    * - RV9
      - Under early_late_swapped the order check's point, chosen from the written file, moves to
        the least asymmetric point, where noise can decide the sign.
@@ -285,6 +318,25 @@ lands with.
      - Covered. ``another_worker_stamp_misses`` (src/cache.rs): build.rs hashes the worker's
        sources into the key, and a key with another stamp misses in a real cache.
 
+   * - RV18
+     - A table left out after a miss has no written value, so its gate can no longer run and it is
+       never judged again.
+     - serious
+     - The writer puts the listed tables in a check-only library beside the shipped one
+       (build/lib/tt-check/, never shipped) and the gate judges them there; it fails on a listed
+       table that passes and on one that no gate point judges.
+     - Partly. ``a_listed_table_is_read_from_the_check_library_and_must_still_miss``
+       (src/check/sigma.rs). The list is empty, so no run has written a check-only library yet.
+       A listed table of a cell run by points would be read from lib/tt-full-check/, which only a
+       --full run writes.
+   * - RV21
+     - The draw check held pooled draws (0.7% standard error) to special_nfet_01v8's sigma_i, itself
+       a 200-sample figure (about 5%), so a correct device would fail two times in three.
+     - minor
+     - Three combined standard errors: the pooled sigma's and, for special_nfet_01v8, the device
+       table's own, from its 95% interval.
+     - ``the_draw_check_just_either_side_and_a_sigma_19_percent_low`` (src/check/sigma.rs) and
+       ``judge_draws`` there; the draw table of reports/monte-carlo-gate.md.
    * - RF4
      - ``jobs = 100000000000`` aborted on a 12 TB allocation (exit 134).
      - minor

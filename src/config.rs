@@ -62,6 +62,8 @@ pub struct Config {
     pub transient: Transient,
     /// The sensitivity path, from the `[sigma]` table (none: no sigma stage).
     pub sigma: Option<SigmaConfig>,
+    /// The Monte Carlo gate, from the `[gate]` table (none: no gate stage).
+    pub gate: Option<GateConfig>,
 }
 
 /// The `[transient]` table: the largest time step and reltol of every arc run, nominal,
@@ -104,6 +106,87 @@ pub struct SigmaConfig {
     pub full: Vec<String>,
 }
 
+/// The `[gate]` table: the Monte Carlo gate on the written sigma, its fixed off-grid points,
+/// and the draw-only Monte Carlo whose pools the surrogate draws from.
+///
+/// ```toml
+/// [gate]
+/// samples = 200               # Monte Carlo samples a point; sample i uses seed seed_base + i
+/// pool_draws = 10000          # draws of each transistor size in the draw-only Monte Carlo
+/// pool_instances = 100        # instances of each size in its deck, so 100 seeded jobs
+/// pool_seed_base = 20271219   # seeds of the draw-only jobs, apart from the samples' own
+/// surrogate_draws = 1000000   # draws of the surrogate's own figure
+/// bootstrap_seed = 20261221
+/// resamples = 1000
+///
+/// [[gate.point]]
+/// cell = "sky130_fd_sc_hd__clkbuf_4"
+/// arc = "A->X combinational"
+/// place = "inside"            # or "last interval", "smallest load"
+/// slew = 0.08780345           # library time unit
+/// load = 0.01056963           # library capacitance unit
+/// ci = true                   # `utsig run` takes it; `utsig run --full` takes every point
+/// ```
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GateConfig {
+    pub samples: u64,
+    pub pool_draws: u64,
+    pub pool_instances: u64,
+    pub pool_seed_base: u64,
+    pub surrogate_draws: u64,
+    pub bootstrap_seed: u64,
+    pub resamples: u64,
+    pub point: Vec<GatePoint>,
+}
+
+/// Where a gate point lies in its table.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Deserialize, serde::Serialize)]
+pub enum Place {
+    /// Off the grid in both axes, inside the table
+    #[serde(rename = "inside")]
+    Inside,
+    /// In the last interval of both axes
+    #[serde(rename = "last interval")]
+    LastInterval,
+    /// At the smallest load, off the grid in slew
+    #[serde(rename = "smallest load")]
+    SmallestLoad,
+}
+
+impl Place {
+    pub const ALL: [Place; 3] = [Place::Inside, Place::LastInterval, Place::SmallestLoad];
+
+    pub fn words(self) -> &'static str {
+        match self {
+            Place::Inside => "inside",
+            Place::LastInterval => "last interval",
+            Place::SmallestLoad => "smallest load",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GatePoint {
+    pub cell: String,
+    /// "related->pin timing_type", e.g. "CLK->Q rising_edge"
+    pub arc: String,
+    pub place: Place,
+    pub slew: f64,
+    pub load: f64,
+    pub ci: bool,
+}
+
+/// Bounds of the `[gate]` counts. 200 samples is the gate's own count; fewer than 50 leave the
+/// semi-deviations too few samples a side, and the upper bounds keep a run's jobs and the
+/// surrogate's draws within memory.
+pub const GATE_SAMPLES_RANGE: (u64, u64) = (50, 5_000);
+pub const POOL_DRAWS_RANGE: (u64, u64) = (1_000, 100_000);
+pub const POOL_INSTANCES_RANGE: (u64, u64) = (1, 500);
+pub const SURROGATE_DRAWS_RANGE: (u64, u64) = (10_000, 10_000_000);
+pub const RESAMPLES_RANGE: (u64, u64) = (100, 100_000);
+
 /// The `[device]` table: the sizes and gate voltages of the device sweep.
 ///
 /// ```toml
@@ -139,6 +222,7 @@ struct ConfigFile {
     device: Option<DeviceConfig>,
     transient: Transient,
     sigma: Option<SigmaConfig>,
+    gate: Option<GateConfig>,
 }
 
 /// The Liberty file stem of a corner: "tt" -> "tt_025C_1v80". Another corner fails, naming the
@@ -311,6 +395,11 @@ fn parse_with_env(
         }
     }
 
+    // gate
+    if let Some(gate) = &raw.gate {
+        check_gate(gate, raw.seed_base, &raw.cells).map_err(|e| anyhow!("{f}: table `gate`: {e}"))?;
+    }
+
     Ok(Config {
         kit_root,
         pdk_root,
@@ -324,6 +413,7 @@ fn parse_with_env(
         device: raw.device,
         transient,
         sigma: raw.sigma,
+        gate: raw.gate,
     })
 }
 
@@ -370,6 +460,60 @@ fn check_device(device: &DeviceConfig, seed_base: u64) -> anyhow::Result<()> {
         }
         if device.widths.contains(w) || device.lengths.contains(l) {
             bail!("`unseen` point W {w} L {l} um lies on a grid line; the table would have seen it");
+        }
+    }
+    Ok(())
+}
+
+fn in_range(key: &str, value: u64, range: (u64, u64)) -> anyhow::Result<()> {
+    if !(range.0..=range.1).contains(&value) {
+        bail!("`{key}` is {value}; it must lie in {} to {}", range.0, range.1);
+    }
+    Ok(())
+}
+
+/// The seeded jobs of the draw-only Monte Carlo: pool_draws / pool_instances, rounded up.
+pub fn pool_jobs(gate: &GateConfig) -> u64 {
+    gate.pool_draws.div_ceil(gate.pool_instances)
+}
+
+fn check_gate(gate: &GateConfig, seed_base: u64, cells: &[String]) -> anyhow::Result<()> {
+    in_range("samples", gate.samples, GATE_SAMPLES_RANGE)?;
+    in_range("pool_draws", gate.pool_draws, POOL_DRAWS_RANGE)?;
+    in_range("pool_instances", gate.pool_instances, POOL_INSTANCES_RANGE)?;
+    in_range("surrogate_draws", gate.surrogate_draws, SURROGATE_DRAWS_RANGE)?;
+    in_range("resamples", gate.resamples, RESAMPLES_RANGE)?;
+
+    // Seeds ngspice takes, the pool's apart from the samples'
+    crate::mc::stats::sample_seed(seed_base, gate.samples - 1).map_err(|e| anyhow!("`samples`: {e}"))?;
+    let jobs = pool_jobs(gate);
+    crate::mc::stats::sample_seed(gate.pool_seed_base, jobs - 1).map_err(|e| anyhow!("`pool_seed_base`: {e}"))?;
+    let (samples_end, pool_end) = (seed_base + gate.samples, gate.pool_seed_base + jobs);
+    if gate.pool_seed_base < samples_end && seed_base < pool_end {
+        bail!(
+            "`pool_seed_base`: the pool's seeds {}..{} overlap the samples' seeds {seed_base}..{}",
+            gate.pool_seed_base,
+            pool_end - 1,
+            samples_end - 1
+        );
+    }
+
+    // Points
+    if gate.point.is_empty() {
+        bail!("`point` is empty; the gate needs at least one point");
+    }
+    for (at, point) in gate.point.iter().enumerate() {
+        let what = format!("point {at} ({} {}, {})", point.cell, point.arc, point.place.words());
+        if !cells.contains(&point.cell) {
+            bail!("{what}: `cells` does not list {}", point.cell);
+        }
+        for (key, value) in [("slew", point.slew), ("load", point.load)] {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("{what}: `{key}` is {value}; it must be a number above 0");
+            }
+        }
+        if let Some(other) = gate.point[..at].iter().position(|earlier| earlier.cell == point.cell && earlier.arc == point.arc && earlier.place == point.place) {
+            bail!("{what}: point {other} has the same cell, arc and place");
         }
     }
     Ok(())
@@ -863,4 +1007,69 @@ unseen = [[0.53, 0.22]]
         assert!(parse_good(&unknown).is_err());
     }
 
+    const GATE: &str = r#"
+[gate]
+samples = 200
+pool_draws = 10000
+pool_instances = 100
+pool_seed_base = 20271219
+surrogate_draws = 1000000
+bootstrap_seed = 20261221
+resamples = 1000
+
+[[gate.point]]
+cell = "sky130_fd_sc_hd__clkbuf_4"
+arc = "A->X combinational"
+place = "inside"
+slew = 0.08780345
+load = 0.01056963
+ci = true
+"#;
+
+    #[test]
+    fn gate_table_at_and_past_its_bounds() {
+        let config = parse_good(&format!("{GOOD}{GATE}")).unwrap();
+        let gate = config.gate.unwrap();
+        assert_eq!((gate.point.len(), gate.point[0].place, pool_jobs(&gate)), (1, Place::Inside, 100));
+        assert!(parse_good(GOOD).unwrap().gate.is_none());
+
+        let good = |from: &str, to: &str| assert!(parse_good(&format!("{GOOD}{}", GATE.replace(from, to))).is_ok(), "{to}");
+        let bad = |from: &str, to: &str, needle: &str| {
+            let error = format!("{:#}", parse_good(&format!("{GOOD}{}", GATE.replace(from, to))).expect_err(to));
+            assert!(error.contains("table `gate`") && error.contains(needle), "{to}: {error}");
+        };
+        // counts at each end of their range and one past
+        good("samples = 200", "samples = 50");
+        good("samples = 200", "samples = 5000");
+        bad("samples = 200", "samples = 49", "`samples`");
+        bad("samples = 200", "samples = 5001", "`samples`");
+        good("pool_draws = 10000", "pool_draws = 1000");
+        bad("pool_draws = 10000", "pool_draws = 999", "`pool_draws`");
+        bad("pool_instances = 100", "pool_instances = 0", "`pool_instances`");
+        bad("surrogate_draws = 1000000", "surrogate_draws = 9999", "`surrogate_draws`");
+        bad("resamples = 1000", "resamples = 99", "`resamples`");
+        // 10001 draws of 100 instances take 101 jobs
+        let config = parse_good(&format!("{GOOD}{}", GATE.replace("pool_draws = 10000", "pool_draws = 10001"))).unwrap();
+        assert_eq!(pool_jobs(&config.gate.unwrap()), 101);
+
+        // the pool's seeds apart from the samples', touching at either end
+        let samples_end = 20261219 + 200;
+        good("pool_seed_base = 20271219", &format!("pool_seed_base = {samples_end}"));
+        bad("pool_seed_base = 20271219", &format!("pool_seed_base = {}", samples_end - 1), "overlap");
+        good("pool_seed_base = 20271219", &format!("pool_seed_base = {}", 20261219 - 100));
+        bad("pool_seed_base = 20271219", &format!("pool_seed_base = {}", 20261219 - 99), "overlap");
+        bad("pool_seed_base = 20271219", "pool_seed_base = 2147483600", "`pool_seed_base`");
+
+        // points
+        bad("cell = \"sky130_fd_sc_hd__clkbuf_4\"", "cell = \"sky130_fd_sc_hd__dlxtn_1\"", "does not list");
+        bad("slew = 0.08780345", "slew = 0.0", "`slew`");
+        bad("load = 0.01056963", "load = nan", "`load`");
+        let unknown = format!("{:#}", parse_good(&format!("{GOOD}{}", GATE.replace("place = \"inside\"", "place = \"middle\""))).unwrap_err());
+        assert!(unknown.contains("middle") && unknown.contains("smallest load"), "{unknown}");
+        let twice = format!("{GOOD}{GATE}{}", &GATE[GATE.find("[[gate.point]]").unwrap()..]);
+        let error = format!("{:#}", parse_good(&twice).unwrap_err());
+        assert!(error.contains("same cell, arc and place"), "{error}");
+        let none = format!("{GOOD}{}", &GATE[..GATE.find("[[gate.point]]").unwrap()]);
+        assert!(parse_good(&none).is_err());
+    }
 }

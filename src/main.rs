@@ -67,7 +67,12 @@ enum Command {
         /// build/sigma and build/lib/CORNER-full.
         #[arg(long, conflicts_with = "device")]
         sigma: bool,
-        /// Default: reports/tt-first-cells.md, or reports/device.md with --device, reports/sigma.md with --sigma.
+        /// The Monte Carlo gate's report of a `utsig run --full`, from build/gate and the
+        /// libraries it judged.
+        #[arg(long, conflicts_with_all = ["device", "sigma"])]
+        gate: bool,
+        /// Default: reports/tt-first-cells.md, or reports/device.md with --device, reports/sigma.md
+        /// with --sigma, reports/monte-carlo-gate.md with --gate.
         #[arg(long)]
         out: Option<PathBuf>,
     },
@@ -95,6 +100,12 @@ enum Check {
     Order,
     /// The committed --full library: this run's sigma points and nominal tables reproduce it.
     FullPoints,
+    /// The written sigma_early and sigma_late of every delay and transition against the paired
+    /// Monte Carlo estimate at the gate's off-grid points, and each device's draws against the
+    /// sigma the sensitivity path stepped it by.
+    Sigma,
+    /// The Monte Carlo mean against the written nominal at each arc's smallest-load point.
+    Mean,
 }
 
 fn main() {
@@ -113,6 +124,10 @@ fn main() {
             Ok(())
         }),
         Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
+        Command::Report { run, gate: true, out, .. } => {
+            let out = out.unwrap_or_else(|| PathBuf::from("reports/monte-carlo-gate.md"));
+            utsig::config::load(&cli.config).and_then(|config| utsig::mc::report::write(&config, &run, &out))
+        }
         Command::Report { run, sigma: true, out, .. } => {
             let out = out.unwrap_or_else(|| PathBuf::from("reports/sigma.md"));
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| utsig::sigma::report::write(&context, &run, &out))
@@ -129,6 +144,8 @@ fn main() {
         Command::Check { check: Check::DeviceLut } => utsig::check::device_lut::command(&cli.config),
         Command::Check { check: Check::Order } => utsig::check::order::command(&cli.config, cli.jobs),
         Command::Check { check: Check::FullPoints } => utsig::check::full_points::command(&cli.config),
+        Command::Check { check: Check::Sigma } => utsig::check::sigma::command(&cli.config),
+        Command::Check { check: Check::Mean } => utsig::check::mean::command(&cli.config),
         Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),
         Command::Mc { cell, samples, slew, load } => {
             utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))

@@ -226,6 +226,7 @@ impl Context {
     }
 
     pub fn write_library_to(&self, made_by: &str, path: &Path) -> Result<PathBuf> {
+        let left_out = if self.config.sigma.is_some() { crate::left_out::read(&self.left_out_path())? } else { Vec::new() };
         let mut cells = Vec::new();
         for cell in &self.config.cells {
             let mut model = self.read_char(cell)?.model;
@@ -234,6 +235,7 @@ impl Context {
                 let found = crate::sigma::CellSigma::read(&sigma_path)?;
                 for arc in found.arcs.iter().filter(|arc| arc.full) {
                     let tables = crate::sigma::path::sigma_tables(arc).with_context(|| format!("{cell}: LVF from {}", sigma_path.display()))?;
+                    let tables = liberty::lvf_in_library_unit(tables, self.header.units.time_s, &self.header.units.time_unit)?;
                     let group = model
                         .pins
                         .iter_mut()
@@ -246,9 +248,34 @@ impl Context {
             }
             cells.push(model);
         }
+
+        // Left-out tables go to the check-only library alone
+        let check_path = check_library_path(path)?;
+        if left_out.is_empty() {
+            if check_path.exists() {
+                std::fs::remove_file(&check_path).with_context(|| format!("cannot remove the stale {}", check_path.display()))?;
+            }
+        } else {
+            let header = self.library_header(&format!("check-only library of the tables signoff/left_out.toml lists, never shipped; {made_by}"), "_check_only");
+            write_atomically(&check_path, &liberty::write_library(&header, &cells)?)?;
+        }
+        for model in &mut cells {
+            crate::left_out::apply(&left_out, model)?;
+        }
+        let text = liberty::write_library(&self.library_header(made_by, ""), &cells)?;
+        write_atomically(path, &text)?;
+        Ok(path.to_path_buf())
+    }
+
+    /// signoff/left_out.toml
+    pub fn left_out_path(&self) -> PathBuf {
+        self.config.root.join("signoff").join("left_out.toml")
+    }
+
+    fn library_header(&self, comment: &str, suffix: &str) -> LibraryHeader {
         let units = &self.header.units;
-        let header = LibraryHeader {
-            name: format!("utsig_sky130_fd_sc_hd__{}", self.stem),
+        LibraryHeader {
+            name: format!("utsig_sky130_fd_sc_hd__{}{suffix}", self.stem),
             time_unit: units.time_unit.clone(),
             voltage_unit: units.voltage_unit.clone(),
             current_unit: units.current_unit.clone(),
@@ -260,11 +287,8 @@ impl Context {
             process: 1.0,
             voltage: self.vdd,
             temperature: self.temp_c,
-            comment: made_by.to_string(),
-        };
-        let text = liberty::write_library(&header, &cells)?;
-        write_atomically(path, &text)?;
-        Ok(path.to_path_buf())
+            comment: comment.to_string(),
+        }
     }
 
     fn figures(&self, stage: &str, started: Instant, before: (u64, u64, u64, f64)) -> StageFigures {
@@ -333,6 +357,19 @@ impl Context {
         let path = self.write_library_to(&made_by, &self.library_path_of(full))?;
         stages.push(self.figures("write liberty", started, before));
         println!("wrote {}", path.display());
+        if let (Some(gate), Some(sigma)) = (&self.config.gate, &self.config.sigma) {
+            self.kit.check_mismatch_section(&self.config.corner)?;
+            let mismatch = crate::kit::mismatch::MismatchKit::read(&self.kit, &format!("{}_mm", self.config.corner))?;
+            let table = self.device_stage(false).context("the device layer")?;
+            let (before, started) = (self.counts(), Instant::now());
+            crate::mc::gate::run_pool(self, gate, &mismatch).context("the gate's draw pool")?;
+            stages.push(self.figures("gate draw pool", started, before));
+            for cell in &self.config.cells {
+                let (before, started) = (self.counts(), Instant::now());
+                let found = crate::mc::gate::run_cell(self, cell, full, gate, sigma, &mismatch, &table.lut).with_context(|| format!("the gate runs of {cell}"))?;
+                stages.push(self.figures(&format!("gate {cell} ({} points)", found.points.len()), started, before));
+            }
+        }
         let counts = &self.pool.counts;
         println!("{:<40} {:>9} {:>9} {:>11} {:>11} {:>9}", "stage", "seconds", "runs", "cache hits", "model loads", "CPU s");
         for stage in &stages {
@@ -397,6 +434,14 @@ impl Context {
     pub fn monte_carlo(&self, cell: &str, samples: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
         crate::mc::sample::command(self, cell, samples, slew, load)
     }
+}
+
+/// The check-only library beside a shipped one: build/lib/tt-check/... for build/lib/tt/...
+pub fn check_library_path(library: &Path) -> Result<PathBuf> {
+    let folder = library.parent().context("a library with no folder")?;
+    let name = folder.file_name().context("a library folder with no name")?.to_string_lossy();
+    let top = folder.parent().context("a library folder with no parent")?;
+    Ok(top.join(format!("{name}-check")).join(library.file_name().context("a library with no file name")?))
 }
 
 /// Fails naming every cell that has no description, before any of them is extracted or run.

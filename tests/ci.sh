@@ -3,7 +3,9 @@
 # job on utsig.toml from an empty build folder (nominal tables, then sigma: clkbuf_4 on every grid
 # point, dfrtp_2 around one off-grid point per arc), its second run (which must run no ngspice), the
 # side-state check of the written library, the early/late order check, the check that this run's
-# sigma points reproduce the committed --full library, a Monte Carlo of clkbuf_4, and
+# sigma points reproduce the committed --full library, the Monte Carlo gate on the written sigma
+# (its runs are a stage of `utsig run`) and the Monte Carlo mean at the smallest load, a Monte
+# Carlo of clkbuf_4, and
 # `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
 # Each stage prints its time; signoff/pending is printed at the end.
 set -euo pipefail
@@ -45,6 +47,8 @@ stage "utsig run (second, cached)" second_run
 stage "utsig check side-states" target/release/utsig check side-states
 stage "utsig check order" target/release/utsig check order
 stage "utsig check full-points" target/release/utsig check full-points
+stage "utsig check sigma" target/release/utsig check sigma
+stage "utsig check mean" target/release/utsig check mean
 stage "utsig mc clkbuf_4, 200 samples" target/release/utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200
 stage "signoff run" signoff_run
 

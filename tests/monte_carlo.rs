@@ -71,8 +71,9 @@ fn run(bench: &Bench, seed_base: u64, count: u64) -> Samples {
 }
 
 /// The same sample run by the ngspice program: the arc deck of tt_mm with a .control section that
-/// draws the sample, alters the same sources and load, and measures the delays with `meas`.
-fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64) {
+/// draws the sample, alters the same sources and load, and measures the delays with `meas`, and
+/// the output's 20-80% rise and fall times (ns).
+fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64, f64, f64) {
     let kind = describe(CELL).unwrap();
     let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
     let job = stimulus::job(0, "second".into(), &bench.sampled, &kind, sequence, LOAD_PF, &bench.conditions);
@@ -87,6 +88,8 @@ fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64) {
     lines.push(job.analysis.clone());
     lines.push(format!("meas tran xrise when v(x)=0.9 rise=1 td={:e}", rise_at - 1e-10));
     lines.push(format!("meas tran xfall when v(x)=0.9 fall=1 td={:e}", fall_at - 1e-10));
+    lines.push(format!("meas tran trise trig v(x) val=0.36 rise=1 td={:e} targ v(x) val=1.44 rise=1 td={:e}", rise_at - 1e-10, rise_at - 1e-10));
+    lines.push(format!("meas tran tfall trig v(x) val=1.44 fall=1 td={:e} targ v(x) val=0.36 fall=1 td={:e}", fall_at - 1e-10, fall_at - 1e-10));
     lines.push(".endc".into());
     lines.push(".end".into());
     std::fs::create_dir_all(&bench.folder).unwrap();
@@ -99,7 +102,7 @@ fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64) {
         let line = text.lines().find(|line| line.trim_start().starts_with(name) && line.contains('=')).unwrap_or_else(|| panic!("no {name} in:\n{text}"));
         line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse().unwrap()
     };
-    ((value("xrise") - rise_at) / 1e-9, (value("xfall") - fall_at) / 1e-9, value("draw"))
+    ((value("xrise") - rise_at) / 1e-9, (value("xfall") - fall_at) / 1e-9, value("draw"), value("trise") / 1e-9, value("tfall") / 1e-9)
 }
 
 #[test]
@@ -120,7 +123,7 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
 
     // A second simulation of sample 0 (seed 1000): rise and fall delays within 0.5%, and the
     // draw of X5 (an nfet_01v8) equal to what the worker read, less the nominal.
-    let (rise, fall, delvto) = second_simulation(&bench, 1000);
+    let (rise, fall, delvto, rise_time, fall_time) = second_simulation(&bench, 1000);
     let sample = &first.samples[0];
     assert!((rise / sample.delays[0] - 1.0).abs() < 0.005, "rise {rise} ns by meas, {} ns by Utsig", sample.delays[0]);
     assert!((fall / sample.delays[1] - 1.0).abs() < 0.005, "fall {fall} ns by meas, {} ns by Utsig", sample.delays[1]);
@@ -128,9 +131,24 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     // `print` gives 7 significant digits.
     assert!((draw - sample.draws[5]).abs() < 1e-7, "draw {draw} V by print, {} V by Utsig", sample.draws[5]);
 
-    // The two roads to the netlist agree on the nominal delays: the reader loses nothing.
+    // The gate's transitions of the same sample: its 20-80% times over slew_derate_from_library
+    // (1 in the kit), against `meas` within 0.5%, rise not taken for fall
     let kind = describe(CELL).unwrap();
     let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], SLEW_NS, LOAD_PF, &bench.conditions).unwrap()[0];
+    assert_eq!((bench.conditions.slew_lower_pct, bench.conditions.slew_upper_pct, bench.conditions.slew_derate), ([20.0, 20.0], [80.0, 80.0], 1.0));
+    let mut job = stimulus::job(0, "gate sample".into(), &bench.sampled, &kind, sequence, LOAD_PF, &bench.conditions);
+    job.seed = Some(1000);
+    job.reads = bench.draws.reads.clone();
+    let answers = bench.pool.run("gate sample", std::slice::from_ref(&job));
+    let found = utsig::mc::gate::collect_samples(kind.arcs[0].tables, sequence, &bench.conditions, &[job], &answers, &first.nominal_reads).unwrap();
+    let transition = |kind: utsig::cell::arc::TableKind| found.values.iter().find(|(own, _)| *own == kind).unwrap().1[0];
+    let (gate_rise, gate_fall) = (transition(utsig::cell::arc::TableKind::RiseTransition), transition(utsig::cell::arc::TableKind::FallTransition));
+    assert!((rise_time / gate_rise - 1.0).abs() < 0.005, "rise transition {rise_time} ns by meas, {gate_rise} ns by the gate");
+    assert!((fall_time / gate_fall - 1.0).abs() < 0.005, "fall transition {fall_time} ns by meas, {gate_fall} ns by the gate");
+    assert!((gate_rise / gate_fall - 1.0).abs() > 0.02, "rise {gate_rise} and fall {gate_fall} are too close to tell a swap");
+    same_bits(&found.draws[0], &sample.draws, "the gate's draws of seed 1000");
+
+    // The two roads to the netlist agree on the nominal delays: the reader loses nothing.
     let reads = bench.draws.reads.clone();
     let mut jobs = vec![
         stimulus::job(0, "verbatim".into(), &bench.nominal, &kind, sequence, LOAD_PF, &bench.conditions),

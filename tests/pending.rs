@@ -75,7 +75,7 @@ fn wrong_rows(rows: &[(String, String)], exists: &dyn Fn(&str) -> Result<bool, S
         match classify(key) {
             Err(error) => wrong.push(error),
             Ok(KeyKind::SignoffOther) | Ok(KeyKind::Bench) => {}
-            Ok(KeyKind::Miss) => {
+            Ok(KeyKind::Miss) | Ok(KeyKind::LeftOut) => {
                 if !states_a_miss(reason) {
                     wrong.push(format!("{key}: a listed miss states what it measured"));
                 }
@@ -144,7 +144,7 @@ fn rows_that_walked_round_the_old_guard_fail() {
 
 #[test]
 fn an_accuracy_row_stands_only_while_its_command_is_missing() {
-    let good = "spec:sigma-vs-monte-carlo not built yet: `utsig check sigma`, LVF sigma against the paired estimate";
+    let good = "spec:pocv-c-vs-monte-carlo not built yet: `utsig check pocv`, each C against the paired estimate";
     let listed = rows(good).unwrap();
     assert!(wrong_rows(&listed, &never_built).is_empty());
     assert_eq!(wrong_rows(&listed, &always_built).len(), 1);
@@ -152,12 +152,12 @@ fn an_accuracy_row_stands_only_while_its_command_is_missing() {
 
     // Each of these breaks exactly one rule.
     for line in [
-        "spec:sigma-vs-monte-carlo not built: `utsig check sigma`, LVF sigma against Monte Carlo",
-        "spec:sigma-vs-monte-carlo not built yet: LVF sigma against the paired estimate",
-        "spec:sigma-vs-monte-carlo not built yet: `utsig check sigma`, missed dfrtp_2",
-        "spec:sigma-vs-monte-carlo not built yet: `utsig check sigma` gives 12 %",
-        "spec:sigma-vs-monte-carlo not built yet: `utsig check sigma` is off by 0.6ps",
-        "spec:sigma-vs-monte-carlo:dfrtp_2 not built yet: `utsig check sigma` 1.2 ns late",
+        "spec:pocv-c-vs-monte-carlo not built: `utsig check pocv`, C against Monte Carlo",
+        "spec:pocv-c-vs-monte-carlo not built yet: C against the paired estimate",
+        "spec:pocv-c-vs-monte-carlo not built yet: `utsig check pocv`, missed dfrtp_2",
+        "spec:pocv-c-vs-monte-carlo not built yet: `utsig check pocv` gives 12 %",
+        "spec:pocv-c-vs-monte-carlo not built yet: `utsig check pocv` is off by 0.6ps",
+        "spec:pocv-c-vs-monte-carlo:dfrtp_2 not built yet: `utsig check pocv` 1.2 ns late",
     ] {
         let wrong = wrong_rows(&rows(line).unwrap(), &never_built);
         assert_eq!(wrong.len(), 1, "{line}: {wrong:?}");
@@ -189,6 +189,16 @@ fn parts_and_other_checks_pass_as_they_should() {
     let part = rows("spec:device-layer  built, but the fit misses by 4%\n").unwrap();
     assert_eq!(wrong_rows(&part, &never_built).len(), 1);
 
+    // A built check cannot stand, whatever the row says
+    let built = rows("spec:sigma-vs-monte-carlo not built yet: `utsig check sigma`, LVF sigma against the paired estimate\n").unwrap();
+    assert_eq!(wrong_rows(&built, &command_exists).len(), 1);
+
+    // A left-out table states its measured error
+    let left = rows("left-out:sigma:sky130_fd_sc_hd__dfrtp_2/RESET_B->Q/clear/fall_transition  late misses by 11.2% at slew 0.2 ns\n").unwrap();
+    assert!(wrong_rows(&left, &never_built).is_empty());
+    let silent = rows("left-out:sigma:sky130_fd_sc_hd__dfrtp_2/RESET_B->Q/clear/fall_transition  taken out for now\n").unwrap();
+    assert_eq!(wrong_rows(&silent, &never_built).len(), 1);
+
     // A listed miss states what it measured
     let listed = rows("miss:device-hand:sky130_fd_pr__nfet_01v8  misses: sigma(Id) is 1.25 of gm x sigma_Vt\n").unwrap();
     assert!(wrong_rows(&listed, &never_built).is_empty());
@@ -218,6 +228,7 @@ fn miss_wording() {
 #[test]
 fn the_probe_tells_a_command_from_none() {
     assert_eq!(command_exists("mc"), Ok(true));
+    assert_eq!(command_exists("check sigma"), Ok(true));
     assert_eq!(command_exists("check nosuch-check"), Ok(false));
     assert_eq!(command_exists("nosuch"), Ok(false));
 }

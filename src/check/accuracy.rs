@@ -39,7 +39,7 @@ pub const ACCURACY_CHECKS: &[AccuracyCheck] = &[
     // our own
     utsig("device LUT at unseen (W, L) points", "spec:device-lut-at-unseen-points", "check device-lut"),
     utsig("LVF sigma against Monte Carlo", "spec:sigma-vs-monte-carlo", "check sigma"),
-    utsig("transition sigma against Monte Carlo", "spec:transition-sigma-vs-monte-carlo", "check transition-sigma"),
+    utsig("transition sigma against Monte Carlo", "spec:transition-sigma-vs-monte-carlo", "check sigma"),
     utsig("Monte Carlo mean against the Liberty nominal", "spec:mean-vs-nominal", "check mean"),
     utsig("early/late order", "spec:early-late-order", "check order"),
     utsig("AOCV at depths 3 and 6", "spec:aocv-depth-3-and-6", "check aocv"),
@@ -71,6 +71,9 @@ pub const SPEC_PARTS: &[&str] = &[
     "spec:fault-sqrt-n-as-n",
     "spec:fault-clock-inverter-long",
 
+    // release
+    "spec:full-run-digest",
+
     // corners and more cells
     "spec:corner-ss",
     "spec:corner-ff",
@@ -88,6 +91,10 @@ pub const BENCH_BOUNDS: &[&str] = &["bench:mc-pool-wall-ratio"];
 /// nothing misses.
 pub const LISTED_MISSES: &[&str] = &["miss:device-hand:", "miss:order-bound:"];
 
+/// A table left out of the shipped library after a gate missed it (`left-out:sigma:...`), as
+/// signoff/left_out.toml lists it.
+pub const LEFT_OUT_PREFIX: &str = crate::left_out::PENDING_PREFIX;
+
 /// What a pending key stands for.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum KeyKind {
@@ -100,6 +107,8 @@ pub enum KeyKind {
     Bench,
     /// A self-made case that misses (`miss:device-hand:...`).
     Miss,
+    /// A table left out after a gate missed it (`left-out:sigma:CELL/ARC/TIMING_TYPE/TABLE`).
+    LeftOut,
 }
 
 /// Sorts a pending key. signoff's keys are NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME
@@ -115,6 +124,16 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
         return match LISTED_MISSES.iter().find(|prefix| key.starts_with(*prefix)) {
             Some(prefix) if key.len() > prefix.len() && !key[prefix.len()..].contains(':') => Ok(KeyKind::Miss),
             _ => Err(format!("{key}: no such listed miss (known: {})", LISTED_MISSES.join(", "))),
+        };
+    }
+
+    if name == "left-out" {
+        let mut parts = rest.splitn(2, ':');
+        let (gate, item) = (parts.next().unwrap_or_default(), parts.next().unwrap_or_default());
+        return if crate::left_out::GATES.contains(&gate) && item.split('/').count() == 4 && !item.split('/').any(str::is_empty) {
+            Ok(KeyKind::LeftOut)
+        } else {
+            Err(format!("{key}: a left-out table is left-out:GATE:CELL/RELATED->PIN/TIMING_TYPE/TABLE with GATE one of {:?}", crate::left_out::GATES))
         };
     }
 
@@ -188,14 +207,22 @@ mod tests {
     }
 
     #[test]
-    fn keys_and_commands_are_unique() {
+    fn keys_are_unique() {
         for (index, check) in ACCURACY_CHECKS.iter().enumerate() {
             for other in &ACCURACY_CHECKS[index + 1..] {
                 assert!(!covers(check.key, other.key) && !covers(other.key, check.key), "{} and {}", check.key, other.key);
-                if let (Runner::Utsig(a), Runner::Utsig(b)) = (check.runner, other.runner) {
-                    assert_ne!(a, b);
-                }
             }
+        }
+        // `utsig check sigma` judges the delay and the transition sigma in the same runs
+        let sigma: Vec<&str> = ACCURACY_CHECKS.iter().filter(|check| check.runner == Runner::Utsig("check sigma")).map(|check| check.key).collect();
+        assert_eq!(sigma, ["spec:sigma-vs-monte-carlo", "spec:transition-sigma-vs-monte-carlo"]);
+    }
+
+    #[test]
+    fn left_out_keys() {
+        assert_eq!(classify("left-out:sigma:sky130_fd_sc_hd__dfrtp_2/RESET_B->Q/clear/fall_transition"), Ok(KeyKind::LeftOut));
+        for wrong in ["left-out:sigma", "left-out:pocv:c/A->X/combinational/cell_rise", "left-out:sigma:c/A->X/cell_rise", "left-out:sigma:c/A->X//cell_rise"] {
+            assert!(classify(wrong).is_err(), "{wrong}");
         }
     }
 

@@ -3,5 +3,7 @@
 pub mod accuracy;
 pub mod device_lut;
 pub mod full_points;
+pub mod mean;
 pub mod order;
 pub mod side_states;
+pub mod sigma;

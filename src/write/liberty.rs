@@ -545,6 +545,30 @@ fn check_timing(cell: &CellModel, at: &str, group: &TimingGroup) -> Result<()> {
     check_sigma_tables(&at, group)
 }
 
+/// Seconds per unit of a Liberty time_unit: "1ns" is 1e-9, "100ps" 1e-10, "1ps" 1e-12.
+pub fn time_unit_s(unit: &str) -> Result<f64> {
+    let (count, scale) = match unit {
+        _ if unit.ends_with("ns") => (&unit[..unit.len() - 2], 1e-9),
+        _ if unit.ends_with("ps") => (&unit[..unit.len() - 2], 1e-12),
+        _ => bail!("time_unit {unit:?} is neither ns nor ps"),
+    };
+    ensure!(["1", "10", "100"].contains(&count), "time_unit {unit:?} is not 1, 10 or 100 of ns or ps");
+    Ok(count.parse::<f64>()? * scale)
+}
+
+/// LVF tables whose values are in units of `from_s` seconds, in the library's `time_unit`:
+/// value * from_s / time_unit_s(time_unit).
+pub fn lvf_in_library_unit(mut tables: Vec<SigmaTable>, from_s: f64, time_unit: &str) -> Result<Vec<SigmaTable>> {
+    ensure!(from_s.is_finite() && from_s > 0.0, "an LVF table in units of {from_s} s");
+    let factor = from_s / time_unit_s(time_unit)?;
+    for table in &mut tables {
+        for value in table.table.values.iter_mut().flatten() {
+            *value *= factor;
+        }
+    }
+    Ok(tables)
+}
+
 /// The Liberty group name of an LVF table, e.g. ocv_sigma_cell_rise.
 pub fn sigma_group_name(kind: TableKind) -> String {
     format!("ocv_sigma_{}", kind.liberty())
@@ -827,13 +851,13 @@ fn write_table(out: &mut String, name: &str, sigma_type: Option<SigmaType>, tabl
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cell::arc::{TimingSense, TimingType};
 
     const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/write");
 
-    fn header() -> LibraryHeader {
+    pub(crate) fn header() -> LibraryHeader {
         LibraryHeader {
             name: "utsig_sky130_fd_sc_hd__tt_025C_1v80".into(),
             time_unit: "1ns".into(),
@@ -1798,5 +1822,25 @@ mod tests {
         }
         assert!(stdout.lines().any(|l| l.trim() == "utsig lib_cells 2"), "{report}");
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn lvf_goes_into_the_library_time_unit() {
+        assert_eq!(time_unit_s("1ns").unwrap(), 1e-9);
+        assert_eq!(time_unit_s("100ps").unwrap(), 1e-10);
+        assert_eq!(time_unit_s("1ps").unwrap(), 1e-12);
+        for bad in ["1us", "ns", "2ns", "1 ns", ""] {
+            assert!(time_unit_s(bad).is_err(), "{bad}");
+        }
+        let table = |value: f64| SigmaTable { kind: TableKind::CellRise, sigma_type: SigmaType::Late, table: Table2 { index_1: vec![0.1], index_2: vec![0.01], values: vec![vec![value]] } };
+        // ns to ns leaves each value as it is, to the bit
+        let same = lvf_in_library_unit(vec![table(0.0076271)], 1e-9, "1ns").unwrap();
+        assert_eq!(same[0].table.values[0][0], 0.0076271);
+        // 7.6271 ps held in ps is 0.0076271 in a ns library, and 0.0076271 ns is 7.6271 in a ps one
+        let from_ps = lvf_in_library_unit(vec![table(7.6271)], 1e-12, "1ns").unwrap();
+        assert!((from_ps[0].table.values[0][0] - 0.0076271).abs() < 1e-15);
+        let into_ps = lvf_in_library_unit(vec![table(0.0076271)], 1e-9, "1ps").unwrap();
+        assert!((into_ps[0].table.values[0][0] - 7.6271).abs() < 1e-12);
+        assert!(lvf_in_library_unit(vec![table(1.0)], 0.0, "1ns").is_err());
     }
 }

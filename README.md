@@ -23,7 +23,8 @@ architecture; its reviews and what covers each finding are in doc/design_review.
 | sky130_fd_sc_hd__dfrtp_2: CLK->Q rising_edge non_unate, RESET_B->Q clear positive_unate | nominal tables at tt, pin capacitance, ff group with clear; constraints not yet |
 | slew limits | max_transition on every pin, default_max_transition, max_capacitance lowered to where our own transition table reaches max_transition |
 | sensitivity sigma and LVF of clkbuf_4 and dfrtp_2 | built (src/sigma): ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late; reports/sigma.md |
-| the other five cells, the Monte Carlo gate on sigma, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
+| Monte Carlo gate on the written sigma, delay and transition, and the Monte Carlo mean against the written nominal | built (src/mc, src/check/sigma.rs, src/check/mean.rs): `utsig check sigma`, `utsig check mean`; reports/monte-carlo-gate.md |
+| the other five cells, POCV, AOCV, SDC, corners ss and ff, the --full digest | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
 is lib/tt/, and reports/tt-first-cells.md gives its kit-table errors and run figures. It carries
@@ -134,6 +135,50 @@ timing (changing it after a report crashes sta 3.1.0), `report_checks -fields {v
 sigma row for each stage: the late table on max paths, the early one on min paths
 (tests/lvf_sta.rs).
 
+## Monte Carlo gate
+
+The written sigma is judged against Monte Carlo at fixed off-grid points of every arc, listed in
+utsig.toml's [gate] table: one inside the table, one in the last interval of both axes and one
+at the smallest load. A point runs 200 samples (seeds seed_base + i) on the corner's _mm section,
+each one deck that includes the extracted netlist verbatim, and reads back every transistor's
+draws (delvto less its nominal, or special_nfet_01v8's vth0, voff and toxe). Delay and transition
+come from the same runs. Where an arc has several side states, the nominal of each at the point
+picks the slowest for each table, as the characteriser does at a grid point. The sensitivity
+path's steps are run at the point itself in that state.
+
+With 200 samples a plain sigma has a 95% interval of about +-10%, as wide as the bound, so the
+judged figure is a paired estimate. The steps define a piecewise-linear surrogate in each
+transistor's threshold; the estimate is the surrogate's own sigma_late (or sigma_early, sigma)
+over 10^6 draws plus the Monte Carlo's figure less the surrogate's, both over the same 200
+read-back draws, with a bootstrap 95% interval. The surrogate's own draws come from a draw-only
+Monte Carlo of every transistor size the cells use (decks/draw_pool.sp: 100 instances a size,
+100 seeded jobs, 10^4 draws a size, no transient), never from the sigma the path stepped by, so a
+wrong sigma_i shows. special_nfet_01v8's three draws enter as the delvto that moves Id as they
+do together, by the device table's slopes at 1.8 V. sigma_late and sigma_early are the upper and
+lower semi-deviations about the mean, each scaled to equal sigma for a normal law.
+
+`utsig run` runs the gate's samples, steps and draw pool after writing the library (all through
+the cache) and writes build/gate/CORNER/. `utsig check sigma` then reads every written value from
+the written Liberty by its own interpolation and holds sigma_early and sigma_late of each delay
+and transition to the paired estimate within 10% or 0.5 ps, whichever is larger. It also holds
+each transistor's sigma to its size's pooled draws within three combined standard errors (the
+pooled sigma's own, and the device table's for special_nfet_01v8, whose sigma is itself a
+200-sample figure). `utsig check mean` holds the Monte Carlo mean at each smallest-load point to
+the written nominal within 3 standard errors of the mean plus 2%, which a reader fault such as a
+clock inverter read at twice its length (8% on sdfxtp_1's CLK->Q at 0.5 fF) cannot meet.
+
+A table that misses is left out, never the check eased: signoff/left_out.toml names it with its
+measured error and run, the writers take its LVF out of every shipped library, and the same row
+stands in signoff/pending as `left-out:sigma:CELL/RELATED->PIN/TIMING_TYPE/TABLE`. The writer puts
+the listed tables in a check-only library beside the shipped one (build/lib/tt-check/, never
+shipped), where the gate judges them on every run: it fails on a miss that is not listed and on a
+listed table that now passes. The list is empty today.
+
+In CI, `utsig run` takes the points marked `ci`: clkbuf_4 at all three, and each dfrtp_2 arc
+inside its table, where the sigma stage's four grid points around it reproduce the committed
+lib/tt-full/; the written values there are read from lib/tt-full/. `utsig run --full` takes every
+point, and `utsig report --gate --run "..."` writes reports/monte-carlo-gate.md from it.
+
 `cargo bench --bench sigma_vs_mc` compares the sensitivity path's runs and CPU seconds at one
 point with a 200-sample Monte Carlo of the same point; reports/bench-sigma-vs-mc.md gives its run.
 
@@ -145,7 +190,9 @@ short report from build/), `utsig worker` (internal).
 
 Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, the
 [device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps,
-reltol; and the [sigma] table: k, noise_ps, transition_noise_ps, full). `jobs` and
+reltol; the [sigma] table: k, noise_ps, transition_noise_ps, full; and the [gate] table: samples,
+pool_draws, pool_instances, pool_seed_base, surrogate_draws, bootstrap_seed, resamples and its
+points, each with cell, arc, place, slew, load and ci). `jobs` and
 `--jobs` take 0 (one worker per core) up to 4 times the cores. A cell that Utsig has no
 description of is refused before anything runs.
 
@@ -164,8 +211,8 @@ The test command, which .ci/run calls after installing what it uses:
 
 It runs the unit and integration tests, `utsig device` from an empty cache and `utsig check
 device-lut`, `utsig run` from an empty cache and again (which must
-run no ngspice), `utsig check side-states`, `utsig check order`, `utsig check full-points`, a
-200-sample Monte Carlo of clkbuf_4, and `signoff
+run no ngspice), `utsig check side-states`, `utsig check order`, `utsig check full-points`,
+`utsig check sigma`, `utsig check mean`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
 run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
 signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
 
@@ -221,13 +268,17 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
     src/device/  sweep.rs, stats.rs (paired estimate), lut.rs, fit.rs, table.rs, report.rs
     src/cell/    kinds.rs (cell descriptions), stimulus.rs, characterise.rs, grid.rs (added points),
                  netlist.rs (the characteriser's reader), arc.rs and model.rs (Liberty's names)
-    src/mc/      sample.rs (seeded samples and read-back draws), stats.rs
+    src/mc/      sample.rs (seeded samples and read-back draws), stats.rs, gate.rs (the gate's runs),
+                 draws.rs (draw-only Monte Carlo), paired.rs (paired estimate), report.rs
     src/sigma/   rss.rs (early and late from one-sided steps, the screen), path.rs (the runs),
                  order.rs (the order check's arithmetic), study.rs (step study figures), report.rs
     src/write/   liberty.rs
-    decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending
+    src/left_out.rs  signoff/left_out.toml, the tables a gate left out
+    decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending,
+                                                       left_out.toml
     lib/         committed Liberty sample    reports/  short reports, each naming its run
-    src/check/   side_states.rs, device_lut.rs, order.rs, full_points.rs (own checks), accuracy.rs
+    src/check/   side_states.rs, device_lut.rs, order.rs, full_points.rs, sigma.rs, mean.rs (own
+                 checks), accuracy.rs
                  (the accuracy checks and their commands, and the listed misses)
     benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck,
                  step_study.rs (largest step and reltol), sigma_vs_mc.rs
