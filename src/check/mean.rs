@@ -102,6 +102,7 @@ pub fn command(config_path: &Path) -> Result<()> {
     let ps = 1e-12 / context.header.units.time_s;
     let folder = gate::folder(&context.config.build, &context.config.corner);
     let mut judged = Vec::new();
+    let mut unjudged: Vec<String> = Vec::new();
     let mut library_path = None;
     for cell in &context.config.cells {
         let found = CellGate::read(&folder.join(format!("{cell}.json")))?;
@@ -109,10 +110,15 @@ pub fn command(config_path: &Path) -> Result<()> {
         ensure!(library_path.as_ref().is_none_or(|known| *known == path), "the gate files come from different runs: some from `utsig run --full`, some from `utsig run`");
         let tables = header::read_written_tables(&path).with_context(|| format!("the run's library {}", path.display()))?;
         let own = judge_cell(&found, &tables)?;
-        ensure!(!own.is_empty(), "{cell}: the run has no smallest-load point, so the mean is not judged (run with a ci point at the smallest load, or `utsig run --full`)");
+        // CI takes one point of a cell run by points, inside its table
+        if own.is_empty() {
+            ensure!(!found.full, "{cell}: the --full run has no smallest-load point");
+            unjudged.push(cell.clone());
+        }
         judged.extend(own);
         library_path = Some(path);
     }
+    ensure!(!judged.is_empty(), "no cell of this run has a smallest-load point, so no mean is judged");
     println!("{:<10} {:<20} {:>9} {:>8} {:<16} {:>11} {:>11} {:>11} {:>9} {:>9} {:>9}  verdict", "cell", "arc", "slew", "load", "table", "written ps", "mean ps", "mm off ps", "error ps", "error %", "bound ps");
     for one in &judged {
         println!(
@@ -141,6 +147,9 @@ pub fn command(config_path: &Path) -> Result<()> {
         bail!("the Monte Carlo mean misses the written nominal:\n{}", misses.join("\n"));
     }
     println!("Monte Carlo mean: {} tables at the smallest load within 3 standard errors plus 2% of the written nominal", judged.len());
+    if !unjudged.is_empty() {
+        println!("not judged in this run: {}, whose one gate point in `utsig run` lies inside its tables; `utsig run --full` judges its smallest-load points", unjudged.join(", "));
+    }
     Ok(())
 }
 
