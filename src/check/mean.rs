@@ -66,13 +66,7 @@ pub fn judge_cell(cell: &CellGate, tables: &BTreeMap<String, Vec<TableValues>>) 
             let (_, values, _) = point.samples_of(kind)?;
             let (mean, sigma) = crate::mc::stats::mean_sigma(values)?;
             let written = written_nominal(tables, &cell.cell, point, kind.liberty())?;
-            let monte_carlo_nominal = point
-                .nominal
-                .iter()
-                .find(|state| state.side_state == kind_gate.side_state)
-                .and_then(|state| state.values.iter().find(|(own, _)| *own == kind))
-                .map(|(_, value)| *value)
-                .ok_or_else(|| anyhow!("{} {}: no nominal {kind}", cell.cell, point.arc()))?;
+            let monte_carlo_nominal = point.nominal_of(kind).with_context(|| cell.cell.clone())?;
             let limit = bound(sigma, values.len(), written);
             let error = mean - written;
             found.push(MeanJudged {

@@ -318,13 +318,7 @@ pub fn judge_cell(cell: &CellGate, gate: &GateConfig, rows: &[Row], libraries: (
                     pass,
                 });
             }
-            let monte_carlo_nominal = point
-                .nominal
-                .iter()
-                .find(|state| state.side_state == gate_kind.side_state)
-                .and_then(|state| state.values.iter().find(|(own, _)| *own == kind))
-                .map(|(_, value)| *value)
-                .ok_or_else(|| anyhow!("{} {arc}: no nominal {kind} in side state {:?}", cell.cell, gate_kind.side_state))?;
+            let monte_carlo_nominal = point.nominal_of(kind).with_context(|| cell.cell.clone())?;
             points.push(PointKind { cell: cell.cell.clone(), arc: arc.clone(), place: point.place, slew: point.slew, load: point.load, kind, side_state: gate_kind.side_state.clone(), monte_carlo_nominal, steps_nominal: gate_kind.sensitivity.nominal, paired: estimate });
         }
     }

@@ -67,6 +67,17 @@ impl PointGate {
         format!("{}->{} {}", self.related, self.pin, self.timing_type)
     }
 
+    /// The Monte Carlo deck's own nominal of a kind (mismatch off), in the state the kind takes.
+    pub fn nominal_of(&self, kind: TableKind) -> Result<f64> {
+        let gate = self.kinds.iter().find(|gate| gate.kind == kind).ok_or_else(|| anyhow!("{} at slew {}, load {}: no {kind} runs", self.arc(), self.slew, self.load))?;
+        self.nominal
+            .iter()
+            .find(|state| state.side_state == gate.side_state)
+            .and_then(|state| state.values.iter().find(|(own, _)| *own == kind))
+            .map(|(_, value)| *value)
+            .ok_or_else(|| anyhow!("{}: no nominal {kind} in side state {:?}", self.arc(), gate.side_state))
+    }
+
     /// The samples of a kind: its values and the draws of the same runs.
     pub fn samples_of(&self, kind: TableKind) -> Result<KindSamples<'_>> {
         let gate = self.kinds.iter().find(|gate| gate.kind == kind).ok_or_else(|| anyhow!("{} at slew {}, load {}: no {kind} runs", self.arc(), self.slew, self.load))?;

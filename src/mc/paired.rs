@@ -1,6 +1,6 @@
 //! Paired Monte Carlo estimate of sigma, sigma_late and sigma_early against a piecewise-linear surrogate.
 
-use crate::device::stats::SplitMix64;
+use crate::device::stats::{percentile, SplitMix64};
 use crate::mc::stats::{mean_sigma, sigma_interval_95};
 use anyhow::{bail, ensure, Context as _, Result};
 use serde::{Deserialize, Serialize};
@@ -438,14 +438,6 @@ fn bounds(resampled: &[Moments]) -> (Moments, Moments) {
         })
     };
     (at(0.025), at(0.975))
-}
-
-/// Percentile of sorted values, linear between order statistics.
-fn percentile(sorted: &[f64], p: f64) -> f64 {
-    let position = (sorted.len() - 1) as f64 * p;
-    let below = position.floor() as usize;
-    let above = (below + 1).min(sorted.len() - 1);
-    sorted[below] + (position - below as f64) * (sorted[above] - sorted[below])
 }
 
 #[cfg(test)]
