@@ -1,7 +1,7 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit c93e2e99d21f8b7745296f7f2ef73b4795711649";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit 9b17956e3dc5ac7aadcb985eb1bbe6f2c7509895";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";
