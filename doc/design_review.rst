@@ -569,6 +569,39 @@ These rows come from building the sensitivity path and LVF (issue 8) and its run
      - None yet; it costs time and never a wrong result.
      - Named here.
 
+Findings of the Monte Carlo gate
+--------------------------------
+
+These rows come from building the Monte Carlo gate (issue 9) and its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - MG1
+     - In CI, ``utsig check mean`` judges clkbuf_4 alone. dfrtp_2's one gate point per arc lies
+       inside its tables, where the sigma stage's four grid points are, so CI runs no
+       smallest-load point of a flip-flop.
+     - minor
+     - None in CI. Two more dfrtp_2 points cost about 780 CPU-s (6.5 minutes on 2 cores) at 2 ps,
+       which CI at this step does not hold. The check names the cell as not judged in that run,
+       and ``utsig run --full`` judges every smallest-load point.
+     - ``only_the_smallest_load_is_judged_and_a_missing_table_fails`` (src/check/mean.rs);
+       reports/monte-carlo-gate.md, whose --full run holds dfrtp_2's means within 0.08%.
+   * - MG2
+     - The 0.5 ps floor of the bound decides every transition sigma under 5 ps. clkbuf_4's
+       rise_transition early at the smallest load is written 0.801 ps against a paired 0.945 ps,
+       15% low, and passes.
+     - minor
+     - None: the bound is the specification's. The report prints each error in % of the estimate
+       beside the bound, so such a case stays in view.
+     - The error histograms of reports/monte-carlo-gate.md.
+
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
 

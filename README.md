@@ -176,7 +176,8 @@ listed table that now passes. The list is empty today.
 
 In CI, `utsig run` takes the points marked `ci`: clkbuf_4 at all three, and each dfrtp_2 arc
 inside its table, where the sigma stage's four grid points around it reproduce the committed
-lib/tt-full/; the written values there are read from lib/tt-full/. `utsig run --full` takes every
+lib/tt-full/; the written values there are read from lib/tt-full/. CI's mean check therefore
+judges clkbuf_4 alone and names dfrtp_2 as not judged in that run. `utsig run --full` takes every
 point, and `utsig report --gate --run "..."` writes reports/monte-carlo-gate.md from it.
 
 `cargo bench --bench sigma_vs_mc` compares the sensitivity path's runs and CPU seconds at one
