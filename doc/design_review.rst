@@ -592,10 +592,11 @@ These rows come from building the Monte Carlo gate (issue 9) and its runs.
        which CI at this step does not hold. The check names the cell as not judged in that run,
        and ``utsig run --full`` judges every smallest-load point.
      - ``only_the_smallest_load_is_judged_and_a_missing_table_fails`` (src/check/mean.rs);
-       reports/monte-carlo-gate.md, whose --full run holds dfrtp_2's means within 0.08%.
+       reports/monte-carlo-gate.md, whose --full run holds dfrtp_2's means within 0.4% of the written
+       nominal.
    * - MG2
      - The 0.5 ps floor of the bound decides every transition sigma under 5 ps. clkbuf_4's
-       rise_transition early at the smallest load is written 0.801 ps against a paired 0.945 ps,
+       rise_transition early at the smallest load is written 0.801 ps against a paired 0.945 ps
        15% low, and passes.
      - minor
      - None: the bound is the specification's. The report prints each error in % of the estimate
