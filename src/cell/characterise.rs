@@ -83,6 +83,37 @@ pub enum Road {
     Verbatim,
 }
 
+/// `to` as seen from the folder `from`, both taken from the current folder where relative:
+/// the folders below their common part of `from` become `..`. Neither needs to exist.
+pub fn relative_path(from: &Path, to: &Path) -> Result<PathBuf> {
+    use std::path::Component;
+    let parts = |path: &Path| -> Result<Vec<std::ffi::OsString>> {
+        let absolute = std::path::absolute(path).with_context(|| format!("cannot make {} absolute", path.display()))?;
+        let mut found = Vec::new();
+        for part in absolute.components() {
+            match part {
+                Component::RootDir | Component::CurDir => {}
+                Component::ParentDir => {
+                    found.pop();
+                }
+                Component::Normal(name) => found.push(name.to_os_string()),
+                Component::Prefix(_) => bail!("{} starts with a drive prefix", path.display()),
+            }
+        }
+        Ok(found)
+    };
+    let (from, to) = (parts(from)?, parts(to)?);
+    let common = from.iter().zip(&to).take_while(|(a, b)| a == b).count();
+    let mut found = PathBuf::new();
+    for _ in common..from.len() {
+        found.push("..");
+    }
+    for part in &to[common..] {
+        found.push(part);
+    }
+    Ok(found)
+}
+
 /// The arc bench deck of a cell: decks/arc_delay.sp filled for its ports, inputs and outputs.
 pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Road) -> Result<Vec<String>> {
     let mut values = BTreeMap::new();
@@ -94,10 +125,13 @@ pub fn arc_deck(setting: &Setting, kind: &CellKind, netlist: &Netlist, road: Roa
         match road {
             Road::Reader => netlist.subckt_lines().join("\n"),
             // The file's SHA-256 stands in the deck, so that the result cache (keyed by the deck's
-            // text) sees a netlist extracted again.
+            // text) sees a netlist extracted again. The file is named from the workers' run
+            // folders (siblings under the pool's), so a copy of the project elsewhere, such as
+            // signoff's fault copies, has the same decks and is served from the cache.
             Road::Verbatim => {
                 let text = std::fs::read(&setting.extracted).with_context(|| format!("cannot read {}", setting.extracted.display()))?;
-                format!("* {} sha256 {}\n.include {}", setting.extracted.display(), crate::spice::job::hex(&sha2::Sha256::digest(&text)), setting.extracted.display())
+                let named = relative_path(&setting.pool.runs_dir.join("w00"), &setting.extracted)?;
+                format!("* {} sha256 {}\n.include {}", named.display(), crate::spice::job::hex(&sha2::Sha256::digest(&text)), named.display())
             }
         },
     );
@@ -741,5 +775,14 @@ mod tests {
         assert!(verbatim.iter().any(|line| line.starts_with(".include ")));
         assert!(reader.iter().any(|line| line.starts_with(".subckt sky130_fd_sc_hd__clkbuf_4 ")));
         std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn a_path_as_seen_from_a_run_folder() {
+        assert_eq!(relative_path(Path::new("/p/build/runs/w00"), Path::new("/p/build/extracted/c.spice")).unwrap(), Path::new("../../extracted/c.spice"));
+        assert_eq!(relative_path(Path::new("/p/build/runs/w00"), Path::new("/p/build/runs/w00/x.sp")).unwrap(), Path::new("x.sp"));
+        assert_eq!(relative_path(Path::new("/tmp/a/./b/../c"), Path::new("/work/d.spice")).unwrap(), Path::new("../../../work/d.spice"));
+        // two copies of a project give the same name
+        assert_eq!(relative_path(Path::new("/var/tmp/copy/x/build/runs/w00"), Path::new("/var/tmp/copy/x/build/extracted/c.spice")).unwrap(), relative_path(Path::new("/work/main/build/runs/w00"), Path::new("/work/main/build/extracted/c.spice")).unwrap());
     }
 }
