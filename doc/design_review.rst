@@ -603,6 +603,17 @@ These rows come from building the Monte Carlo gate (issue 9) and its runs.
        beside the bound, so such a case stays in view.
      - The error histograms of reports/monte-carlo-gate.md.
 
+   * - MG3
+     - Every reference deck named the extracted netlist by its absolute path, so in signoff's
+       copies of the project every gate run missed the cache. In a CI run on 2 cores the
+       first_side_state fault's build ran 1100 gate runs again (6.7 minutes), and CI passed 60
+       minutes.
+     - serious
+     - A reference deck names the netlist from the workers' run folders (``../../extracted/``), so
+       a copy has the same decks and keys. The netlist's SHA-256 stays in the deck.
+     - ``a_path_as_seen_from_a_run_folder`` (src/cell/characterise.rs); tests/monte_carlo.rs loads
+       such a deck; the fault builds' times in CI's signoff log.
+
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
 

@@ -1,7 +1,7 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit 9b17956e3dc5ac7aadcb985eb1bbe6f2c7509895";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit 48d7c19535730ab907a1df1d6c9e1b1d1e6a76bf";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";

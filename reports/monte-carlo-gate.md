@@ -6,7 +6,7 @@ The judged figure is the paired estimate. Its surrogate is piecewise linear in t
 
 A written value passes when it is within 10% of the paired estimate or 0.5 ps of it, whichever is larger. A miss fails the gate unless signoff/left_out.toml lists its table. A listed table that passes fails as well, so that it is taken off the list.
 
-Run: `utsig run --full --jobs 6` at commit 9b17956 on this machine (8 cores, pinned to cores 2 to 7), 2026-12-20. Every ngspice result came from build/cache, whose entries the same worker code made earlier that day: the nominal tables and sensitivity steps by `utsig run --full --jobs 6`, the gate's draw pool, samples and steps by `utsig run --jobs 6` and `utsig run --full --jobs 6`. The gate files came from `utsig run --full`, which takes every configured point.
+Run: `utsig run --full --jobs 8` at commit 48d7c19 on this machine (8 cores), 2026-12-20, with the nominal tables, the sensitivity steps and the draw pool from build/cache (made the same day by the same worker code) and the gate's samples and steps run afresh. Its 60 paired estimates equal, to the printed digits, those of an earlier run at 9b17956 whose decks named the extracted netlist by its absolute path. The gate files came from `utsig run --full`, which takes every configured point.
 
 Of the 60 written sigmas at 9 points, 60 are within the bound. 10 of 10 tables pass the mean check, and 8 of 8 transistor sizes pass the draw check.
 
