@@ -62,7 +62,8 @@ fn bench() -> Result<()> {
     let samples = &jobs[1..];
 
     // Plain deck
-    let folder = context.config.build.join("bench");
+    // Beside the workers' run folders, where the sampled deck's .include of the netlist is named from
+    let folder = context.config.build.join("runs").join("bench");
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     std::fs::write(folder.join(".spiceinit"), utsig::spice::worker::SPICEINIT)?;
     let plain = write_deck(&folder, "mc_loop", plain_deck(root, samples, true)?)?;

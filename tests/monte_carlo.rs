@@ -92,11 +92,13 @@ fn second_simulation(bench: &Bench, seed: u64) -> (f64, f64, f64, f64, f64) {
     lines.push(format!("meas tran tfall trig v(x) val=1.44 fall=1 td={:e} targ v(x) val=0.36 fall=1 td={:e}", fall_at - 1e-10, fall_at - 1e-10));
     lines.push(".endc".into());
     lines.push(".end".into());
-    std::fs::create_dir_all(&bench.folder).unwrap();
-    std::fs::write(bench.folder.join(".spiceinit"), utsig::spice::worker::SPICEINIT).unwrap();
-    let deck = bench.folder.join("second.sp");
+    // Beside the workers' run folders, where the deck's .include of the netlist is named from
+    let folder = bench.folder.join("second");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join(".spiceinit"), utsig::spice::worker::SPICEINIT).unwrap();
+    let deck = folder.join("second.sp");
     std::fs::write(&deck, lines.join("\n") + "\n").unwrap();
-    let output = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&bench.folder).output().expect("the ngspice program");
+    let output = std::process::Command::new("ngspice").arg("-b").arg(&deck).current_dir(&folder).output().expect("the ngspice program");
     let text = String::from_utf8_lossy(&output.stdout).to_string();
     let value = |name: &str| -> f64 {
         let line = text.lines().find(|line| line.trim_start().starts_with(name) && line.contains('=')).unwrap_or_else(|| panic!("no {name} in:\n{text}"));
