@@ -256,7 +256,7 @@ impl Context {
                 std::fs::remove_file(&check_path).with_context(|| format!("cannot remove the stale {}", check_path.display()))?;
             }
         } else {
-            let header = self.library_header(&format!("check-only library of the tables signoff/left_out.toml lists, never shipped; {made_by}"), "_check_only");
+            let header = self.library_header(&format!("check-only library, never shipped, that keeps the tables signoff/left_out.toml lists; {made_by}"), "_check_only");
             write_atomically(&check_path, &liberty::write_library(&header, &cells)?)?;
         }
         for model in &mut cells {
