@@ -300,7 +300,8 @@ lands with.
        ``an_entry_one_digit_off_fails_in_either_side`` and the other tests there;
        ``lvf_tables_need_every_point_of_a_full_run`` (src/sigma/path.rs). The Monte Carlo gate
        reads such a cell's written values from lib/tt-full/ in CI (``libraries_of`` in
-       src/check/sigma.rs), at the off-grid point whose four grid points the run reproduces.
+       src/check/sigma.rs), at the off-grid point in whose grid cell the run reproduces one corner
+       (``the_fixed_point_of_an_off_grid_point`` in src/sigma/path.rs).
    * - RV9
      - Under early_late_swapped the order check's point, chosen from the written file, moves to
        the least asymmetric point, where noise can decide the sign.
@@ -530,7 +531,9 @@ These rows come from building the sensitivity path and LVF (issue 8) and its run
        ``miss:order-bound:CELL/ARC/TIMING_TYPE/TABLE`` with their figures; the check fails on an
        unlisted miss, on a listed row that passes, and on any sign miss, listed or not.
      - ``a_listed_bound_miss_passes_but_never_a_sign_miss`` (src/check/order.rs) and the CI stage
-       ``utsig check order``.
+       ``utsig check order``. Since CI runs dfrtp_2 at one grid point per arc (MG4), its clear
+       cell_fall misses there (0.0531 ns, 4.3 fF: 0.482 against 0.313 ps), as the pending row
+       says.
    * - SV3
      - OpenSTA 3.1.0 crashes (exit 139) when ``sta_pocv_mode`` is changed after a report, and
        ``report_dcalc`` prints one number under both "sigma(early)" and "sigma(late)", the early
@@ -585,7 +588,7 @@ These rows come from building the Monte Carlo gate (issue 9) and its runs.
      - covered by
    * - MG1
      - In CI, ``utsig check mean`` judges clkbuf_4 alone. dfrtp_2's one gate point per arc lies
-       inside its tables, where the sigma stage's four grid points are, so CI runs no
+       inside its tables, in the grid cell of the sigma stage's fixed grid point, so CI runs no
        smallest-load point of a flip-flop.
      - minor
      - None in CI. Two more dfrtp_2 points cost about 780 CPU-s (6.5 minutes on 2 cores) at 2 ps,
@@ -613,6 +616,20 @@ These rows come from building the Monte Carlo gate (issue 9) and its runs.
        a copy has the same decks and keys. The netlist's SHA-256 stays in the deck.
      - ``a_path_as_seen_from_a_run_folder`` (src/cell/characterise.rs); tests/monte_carlo.rs loads
        such a deck; the fault builds' times in CI's signoff log.
+
+   * - MG4
+     - CI on a clean clone at 844d3ff took 3782 s on 2 cores, past the 60 minutes: ``utsig run``
+       2392 s (the gate's runs 840 s of it) and ``signoff run`` 858 s.
+     - serious
+     - The plan's CI design for cells run by points: dfrtp_2's sigma runs at one fixed grid point
+       per arc (2N+1 runs), the corner of the gate point's grid cell at its lower slew and load,
+       and the gate's surrogate takes its steps from that corner, which leaves the paired
+       estimate consistent and only widens its interval. At that corner every dfrtp_2 table is
+       judgeable by the order check; at the corner of the upper load clear's fall_transition was
+       not.
+     - ``the_fixed_point_of_an_off_grid_point`` (src/sigma/path.rs),
+       ``fixed_steps_come_from_the_one_grid_point_of_the_same_transistors`` (src/mc/gate.rs);
+       the stage times CI prints.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------

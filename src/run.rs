@@ -345,7 +345,7 @@ impl Context {
         } else if by_points.is_empty() {
             "LVF of every cell".to_string()
         } else {
-            format!("no LVF for {}, whose sigma was run only at the grid points around one off-grid point per arc (its full LVF is in the --full library)", by_points.join(", "))
+            format!("no LVF for {}, whose sigma was run only at one fixed grid point per arc (its full LVF is in the --full library)", by_points.join(", "))
         };
         let made_by = format!(
             "Utsig {} nominal tables at the {} corner by `utsig run{}`, {lvf}, sources of commit {}",

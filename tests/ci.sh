@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The test command (README): unit and integration tests, the device layer and its check, the main
 # job on utsig.toml from an empty build folder (nominal tables, then sigma: clkbuf_4 on every grid
-# point, dfrtp_2 around one off-grid point per arc), its second run (which must run no ngspice), the
+# point, dfrtp_2 at one fixed grid point per arc), its second run (which must run no ngspice), the
 # side-state check of the written library, the early/late order check, the check that this run's
 # sigma points reproduce the committed --full library, the Monte Carlo gate on the written sigma
 # (its runs are a stage of `utsig run`) and the Monte Carlo mean at the smallest load, a Monte

@@ -169,7 +169,7 @@ mod tests {
     fn cell(centre: f64, place: Place) -> CellGate {
         let values: Vec<f64> = (0..200).map(|at| centre + if at % 2 == 0 { -1e-3 } else { 1e-3 }).collect();
         let spread = Spread { late: 0.0, early: 0.0, late_parts: Vec::new(), early_parts: Vec::new(), kept: Vec::new(), kept_variance: 1.0 };
-        let kind = KindGate { kind: TableKind::CellRise, side_state: String::new(), sensitivity: KindSigma { kind: TableKind::CellRise, side_state: String::new(), nominal: centre, steps: Vec::new(), spread } };
+        let kind = KindGate { kind: TableKind::CellRise, side_state: String::new(), steps_at: (0.1, 0.0005), sensitivity: KindSigma { kind: TableKind::CellRise, side_state: String::new(), nominal: centre, steps: Vec::new(), spread } };
         let point = PointGate {
             related: "A".into(),
             pin: "X".into(),

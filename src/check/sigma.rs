@@ -535,7 +535,7 @@ mod tests {
             values.push((kind, draws.iter().map(|draw| value(centre, &own, draw) + 0.05 * PS * normal(&mut generator)).collect()));
             let steps: Vec<Step> = own.iter().enumerate().map(|(at, (up, down))| Step { device: format!("X{at}"), plus: centre + up * SIGMA_V, minus: centre - down * SIGMA_V }).collect();
             let spread = rss::spread(centre, &steps, 1.0, 0.0).unwrap();
-            kinds.push(KindGate { kind, side_state: String::new(), sensitivity: KindSigma { kind, side_state: String::new(), nominal: centre, steps, spread } });
+            kinds.push(KindGate { kind, side_state: String::new(), steps_at: (0.0575, 0.045), sensitivity: KindSigma { kind, side_state: String::new(), nominal: centre, steps, spread } });
             nominal.push((kind, centre));
         }
         let point = PointGate {

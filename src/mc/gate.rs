@@ -41,11 +41,14 @@ pub struct StateSamples {
     pub values: Vec<(TableKind, Vec<f64>)>,
 }
 
-/// One table kind at a point: the state it takes and the steps at the point in that state.
+/// One table kind at a point: the state it takes and the sensitivity steps of its surrogate,
+/// taken at `steps_at` (slew, load): the point itself, or the fixed grid point of a cell run by
+/// points.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct KindGate {
     pub kind: TableKind,
     pub side_state: String,
+    pub steps_at: (f64, f64),
     pub sensitivity: KindSigma,
 }
 
@@ -194,6 +197,11 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
     let stage = format!("gate {}", cell.trim_start_matches("sky130_fd_sc_hd__"));
     let pool = &context.pool;
     let devices = path::devices(pool, &stage, &bench.sensitivity_deck, &bench.netlist, mismatch, lut, context.vdd)?;
+
+    // A cell run by points takes its surrogate from the sigma stage's fixed grid point, a corner of
+    // the gate point's grid cell, in a run that is not --full. The paired estimate stays
+    // consistent with any slopes; its interval only widens.
+    let fixed = if !full && !context.sigma_full(cell, false) { Some(fixed_steps(&crate::sigma::CellSigma::read(&context.sigma_path(cell))?, &devices)?) } else { None };
     let intended = path::intended(&devices, sigma.k);
     let arc_of = |point: &GatePoint| bench.kind.arcs.iter().find(|arc| arc_name(arc) == point.arc).ok_or_else(|| anyhow!("{cell}: no arc {}", point.arc));
     let label = |point: &GatePoint, state: &str, what: &str| format!("{cell} {} at slew {}, load {}{}, {what}", point.arc, point.slew, point.load, if state.is_empty() { String::new() } else { format!(", {state}") });
@@ -261,8 +269,10 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
                 jobs.push(job);
             }
             let first_step = jobs.len();
-            let name = |what: &str| label(point, &sequence.side_state, what);
-            jobs.extend(path::point_jobs(&sensitivity, sequence, point.load, &devices, sigma.k, first_step as u64, &name));
+            if fixed.is_none() {
+                let name = |what: &str| label(point, &sequence.side_state, what);
+                jobs.extend(path::point_jobs(&sensitivity, sequence, point.load, &devices, sigma.k, first_step as u64, &name));
+            }
             planned.push(Planned { point: point_at, state, first_sample, first_step });
         }
         chosen.push(kinds);
@@ -290,15 +300,21 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
         let result = (|| -> Result<(StateSamples, Vec<KindGate>)> {
             let range = plan.first_sample..plan.first_sample + gate.samples as usize;
             let samples = collect_samples(arc.tables, sequence, &bench.conditions, &jobs[range.clone()], &answers[range], reference)?;
-            let step_answers = &answers[plan.first_step..plan.first_step + runs];
             let mut kinds = Vec::new();
             for (kind, state) in &chosen[plan.point] {
                 if *state != sequence.side_state {
                     continue;
                 }
+                if let Some(fixed) = &fixed {
+                    let (at, found) = fixed.iter().find(|(arc_name, _, _)| *arc_name == point.arc).map(|(_, at, values)| (*at, values)).ok_or_else(|| anyhow!("the sigma stage has no point of {}", point.arc))?;
+                    let sensitivity = found.iter().find(|values| values.kind == *kind).cloned().ok_or_else(|| anyhow!("the sigma stage's point of {} has no {kind}", point.arc))?;
+                    kinds.push(KindGate { kind: *kind, side_state: state.clone(), steps_at: at, sensitivity });
+                    continue;
+                }
+                let step_answers = &answers[plan.first_step..plan.first_step + runs];
                 let (value, steps) = path::collect_steps(*kind, sequence, &bench.conditions, &devices, step_answers, &intended).with_context(|| format!("the steps of {kind}"))?;
                 let spread = rss::spread(value, &steps, sigma.k, if kind.is_delay() { screen_delay } else { screen_transition })?;
-                kinds.push(KindGate { kind: *kind, side_state: state.clone(), sensitivity: KindSigma { kind: *kind, side_state: state.clone(), nominal: value, steps, spread } });
+                kinds.push(KindGate { kind: *kind, side_state: state.clone(), steps_at: (point.slew, point.load), sensitivity: KindSigma { kind: *kind, side_state: state.clone(), nominal: value, steps, spread } });
             }
             Ok((samples, kinds))
         })();
@@ -319,6 +335,25 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
     let made = CellGate { cell: cell.to_string(), corner: context.config.corner.clone(), full, k: sigma.k, devices, draw_names: bench.draws.names.clone(), points: found };
     write_atomically(&folder(&context.config.build, &context.config.corner).join(format!("{cell}.json")), &serde_json::to_string(&made)?)?;
     Ok(made)
+}
+
+/// An arc's name, its fixed grid point (slew, load) and each kind's steps there.
+pub type FixedSteps = (String, (f64, f64), Vec<KindSigma>);
+
+/// The steps of each arc of a cell run by points at its one fixed grid point. The sigma stage
+/// must have stepped the same transistors by the same sigma.
+pub fn fixed_steps(found: &crate::sigma::CellSigma, devices: &[Device]) -> Result<Vec<FixedSteps>> {
+    ensure!(found.devices == devices, "{}: the sigma stage stepped other transistors or sigmas than the gate's", found.cell);
+    found
+        .arcs
+        .iter()
+        .map(|arc| {
+            let name = format!("{}->{} {}", arc.related, arc.pin, arc.timing_type);
+            ensure!(!arc.full && arc.points.len() == 1, "{} {name}: the sigma stage ran {} points, not one fixed grid point", found.cell, arc.points.len());
+            let point = &arc.points[0];
+            Ok((name, (point.slew, point.load), point.values.clone()))
+        })
+        .collect()
 }
 
 /// A state's samples from their runs: each kind's value and each draw (read less `reference`, the
@@ -500,5 +535,27 @@ mod tests {
         assert!(CellGate::read(&path).is_err());
         assert!(CellGate::read(&folder.join("none.json")).unwrap_err().to_string().contains("run `utsig run`"));
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn by_points(points: usize, sigma: f64) -> crate::sigma::CellSigma {
+        use crate::sigma::{rss, ArcSigma, CellSigma, PointSigma};
+        let spread = rss::spread(0.3, &[], 1.0, 0.0).unwrap();
+        let point = |slew: f64| PointSigma { slew, load: 0.012694, values: vec![KindSigma { kind: TableKind::CellFall, side_state: "CLK=0 D=0".into(), nominal: 0.3, steps: Vec::new(), spread: spread.clone() }] };
+        let device = Device { name: "X0".into(), model: "sky130_fd_pr__nfet_01v8".into(), w_um: 0.42, l_um: 0.15, nominal: 0.0, sigma, source: "kit law".into() };
+        let arc = ArcSigma { related: "RESET_B".into(), pin: "Q".into(), timing_type: TimingType::Clear, index_1: vec![0.0531329, 0.122474], index_2: vec![0.012694], full: false, around: (0.0878, 0.0085), points: (0..points).map(|at| point(0.0531329 + 0.01 * at as f64)).collect() };
+        CellSigma { cell: "sky130_fd_sc_hd__dfrtp_2".into(), corner: "tt".into(), k: 1.0, screen_delay: 0.0, screen_transition: 0.0, devices: vec![device], arcs: vec![arc] }
+    }
+
+    #[test]
+    fn fixed_steps_come_from_the_one_grid_point_of_the_same_transistors() {
+        let found = by_points(1, 0.055);
+        let steps = fixed_steps(&found, &found.devices).unwrap();
+        assert_eq!(steps[0].0, "RESET_B->Q clear");
+        assert_eq!(steps[0].1, (0.0531329, 0.012694));
+        assert_eq!(steps[0].2[0].kind, TableKind::CellFall);
+        // other sigmas than the gate's, or more than one point, fail
+        let other = by_points(1, 0.044);
+        assert!(fixed_steps(&other, &found.devices).unwrap_err().to_string().contains("other transistors or sigmas"));
+        assert!(fixed_steps(&by_points(4, 0.055), &found.devices).unwrap_err().to_string().contains("4 points"));
     }
 }

@@ -51,9 +51,10 @@ pub struct ArcSigma {
     /// The nominal tables' grid
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
-    /// Whether every grid point was run (else only the points around `around`)
+    /// Whether every grid point was run (else only the fixed grid point at a corner of the grid
+    /// cell around `around`)
     pub full: bool,
-    /// The fixed off-grid point whose surrounding grid points a run by points covers
+    /// The arc's gate point, off the grid, whose grid cell holds the fixed grid point
     pub around: (f64, f64),
     pub points: Vec<PointSigma>,
 }

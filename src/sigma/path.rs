@@ -34,7 +34,7 @@ pub struct Inputs<'a> {
     pub lut: &'a Lut,
     pub sigma: &'a SigmaConfig,
     pub corner: &'a str,
-    /// Every grid point, else the points around one off-grid point per arc
+    /// Every grid point, else one fixed grid point per arc
     pub full: bool,
 }
 
@@ -81,16 +81,16 @@ pub fn alters(netlist: &Netlist, values: &[f64]) -> Vec<String> {
     values.iter().enumerate().map(|(at, value)| format!("alter {} = {value:e}", delvto(netlist, at))).collect()
 }
 
-/// The grid points of an arc that a run covers: all, or the four around `around`.
-pub fn points_around(index_1: &[f64], index_2: &[f64], around: (f64, f64)) -> Result<Vec<(usize, usize)>> {
+/// The fixed grid point of an arc run by points: the corner of the grid cell around `around` at
+/// the cell's lower slew and lower load. The gate point `around` sits in that cell.
+pub fn fixed_point(index_1: &[f64], index_2: &[f64], around: (f64, f64)) -> Result<(usize, usize)> {
     let cell_of = |index: &[f64], value: f64, axis: &str| -> Result<usize> {
         ensure!(index.len() >= 2, "the {axis} index has {} values, so no cell", index.len());
         (0..index.len() - 1)
             .find(|at| index[*at] < value && value < index[at + 1])
             .ok_or_else(|| anyhow!("{value} lies on or outside the {axis} index {index:?}, so it is not an off-grid point"))
     };
-    let (i, j) = (cell_of(index_1, around.0, "slew")?, cell_of(index_2, around.1, "load")?);
-    Ok(vec![(i, j), (i, j + 1), (i + 1, j), (i + 1, j + 1)])
+    Ok((cell_of(index_1, around.0, "slew")?, cell_of(index_2, around.1, "load")?))
 }
 
 /// The side state whose value the written nominal table holds at grid point (i, j), the first
@@ -281,7 +281,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
         let (index_1, index_2) = (group.tables[0].1.index_1.clone(), group.tables[0].1.index_2.clone());
         let kit_grid = characterise::arc_grid(&grids, &kind, arc)?;
         let around = crate::mc::sample::off_grid(&kit_grid.index_1, &kit_grid.index_2)?;
-        let points: Vec<(usize, usize)> = if inputs.full { (0..index_1.len()).flat_map(|i| (0..index_2.len()).map(move |j| (i, j))).collect() } else { points_around(&index_1, &index_2, around)? };
+        let points: Vec<(usize, usize)> = if inputs.full { (0..index_1.len()).flat_map(|i| (0..index_2.len()).map(move |j| (i, j))).collect() } else { vec![fixed_point(&index_1, &index_2, around)?] };
         let arc_name = format!("{}->{} {}", arc.related, arc.pin, arc.timing_type);
         let notes: Vec<&TableNotes> = arc.tables.iter().map(|table| inputs.characterised.notes.iter().find(|notes| notes.arc == arc_name && notes.table == table.liberty()).ok_or_else(|| anyhow!("{cell} {arc_name}: no notes of its {table} table"))).collect::<Result<_>>()?;
         let mut point_list = Vec::new();
@@ -466,14 +466,17 @@ mod tests {
     }
 
     #[test]
-    fn the_four_points_around_an_off_grid_point() {
+    fn the_fixed_point_of_an_off_grid_point() {
         let index_1 = [0.01, 0.05, 0.2, 0.5];
         let index_2 = [0.001, 0.01, 0.1];
-        assert_eq!(points_around(&index_1, &index_2, (0.3, 0.05)).unwrap(), [(2, 1), (2, 2), (3, 1), (3, 2)]);
-        assert_eq!(points_around(&index_1, &index_2, (0.02, 0.002)).unwrap(), [(0, 0), (0, 1), (1, 0), (1, 1)]);
-        assert!(points_around(&index_1, &index_2, (0.05, 0.05)).is_err());
-        assert!(points_around(&index_1, &index_2, (0.6, 0.05)).is_err());
-        assert!(points_around(&[0.1], &index_2, (0.1, 0.05)).is_err());
+        assert_eq!(fixed_point(&index_1, &index_2, (0.3, 0.05)).unwrap(), (2, 1));
+        assert_eq!(fixed_point(&index_1, &index_2, (0.02, 0.002)).unwrap(), (0, 0));
+        // just inside the last interval of both axes, and on or past the grid
+        assert_eq!(fixed_point(&index_1, &index_2, (0.4999, 0.0999)).unwrap(), (2, 1));
+        assert!(fixed_point(&index_1, &index_2, (0.05, 0.05)).is_err());
+        assert!(fixed_point(&index_1, &index_2, (0.3, 0.1)).is_err());
+        assert!(fixed_point(&index_1, &index_2, (0.6, 0.05)).is_err());
+        assert!(fixed_point(&[0.1], &index_2, (0.1, 0.05)).is_err());
     }
 
     #[test]

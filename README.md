@@ -114,9 +114,10 @@ reltol for nominal, sensitivity and Monte Carlo runs) come from the step study, 
 the screen and the least variance it keeps.
 
 In CI, clkbuf_4 is run on every grid point and gets LVF in build/lib/tt/. dfrtp_2 is run only at
-the four grid points around one off-grid point per arc (the point `utsig mc` uses), so it gets no
-LVF there (the library comment says so), and `utsig check full-points` holds those points, and
-every nominal table, to the committed lib/tt-full/. `utsig run --full` runs every cell on every
+one fixed grid point per arc, the corner of the grid cell around its inside gate point (the point
+`utsig mc` uses) at the cell's lower slew and lower load, so it gets no LVF there (the library
+comment says so), and `utsig check full-points` holds that point, and every nominal table, to the
+committed lib/tt-full/. `utsig run --full` runs every cell on every
 grid point; `utsig report --sigma --run "..."` then writes reports/sigma.md.
 
 `utsig check order` judges the early/late order of each arc and table at its most asymmetric
@@ -175,8 +176,9 @@ shipped), where the gate judges them on every run: it fails on a miss that is no
 listed table that now passes. The list is empty today.
 
 In CI, `utsig run` takes the points marked `ci`: clkbuf_4 at all three, and each dfrtp_2 arc
-inside its table, where the sigma stage's four grid points around it reproduce the committed
-lib/tt-full/; the written values there are read from lib/tt-full/. CI's mean check therefore
+inside its table, in the grid cell whose corner the sigma stage reproduces against the committed
+lib/tt-full/; the written values there are read from lib/tt-full/, and the surrogate takes the
+steps of that corner, which leaves the estimate consistent and only widens its interval. CI's mean check therefore
 judges clkbuf_4 alone and names dfrtp_2 as not judged in that run. `utsig run --full` takes every
 point, and `utsig report --gate --run "..."` writes reports/monte-carlo-gate.md from it.
 
