@@ -1,7 +1,7 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run`, no LVF for sky130_fd_sc_hd__dfrtp_2, whose sigma was run only at the grid points around one off-grid point per arc (its full LVF is in the --full library), sources of commit df9f445392efc3c7e09e69baaab83532262a521b";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run`, no LVF for sky130_fd_sc_hd__dfrtp_2, whose sigma was run only at one fixed grid point per arc (its full LVF is in the --full library), sources of commit e11ee9bf7e99c94dae03bc46c0b2d919dc11ec98";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";
