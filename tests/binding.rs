@@ -87,8 +87,8 @@ fn binding_on_tiny_decks() {
     session.load_circuit(&inverter_deck()).unwrap();
     let counts = session.run_background("tran 5p 4n", OPEN).unwrap();
     assert!(counts.rejected > 0, "the inverter rejected no step: {counts:?}");
-    // Every point but the one at t = 0 is an accepted step.
-    assert_eq!(counts.steps, counts.points - 1 + counts.rejected, "ngspice's steps were not counted: {counts:?}");
+    // Every point, the one at t = 0 too, is an accepted time point.
+    assert_eq!(counts.steps, counts.points + counts.rejected, "ngspice's steps were not counted: {counts:?}");
     let exact = RunLimits { points: counts.points, rejected: counts.rejected };
     assert_eq!(session.run_background("tran 5p 4n", exact).unwrap(), counts);
     let error = session.run_background("tran 5p 4n", RunLimits { points: counts.points - 1, ..exact }).expect_err("a run past its point limit must fail").to_string();

@@ -89,7 +89,7 @@ pub const BENCH_BOUNDS: &[&str] = &["bench:mc-pool-wall-ratio"];
 /// prefix names what missed (`miss:device-hand:sky130_fd_pr__nfet_01v8`). The check that runs
 /// the case reads the row, and fails on a miss that is not listed and on a row under which
 /// nothing misses.
-pub const LISTED_MISSES: &[&str] = &["miss:device-hand:", "miss:order-bound:"];
+pub const LISTED_MISSES: &[&str] = &["miss:device-hand:", "miss:order-bound:", "miss:step-probe:"];
 
 /// A table left out of the shipped library after a gate missed it (`left-out:sigma:...`), as
 /// signoff/left_out.toml lists it.

@@ -76,10 +76,6 @@ pub type SendData = unsafe extern "C" fn(*mut VecValuesAll, c_int, c_int, *mut c
 pub type SendInitData = unsafe extern "C" fn(*mut VecInfoAll, c_int, *mut c_void) -> c_int;
 /// BGThreadRunning: (true when the background thread is NOT running, library id, user data).
 pub type BgThreadRunning = unsafe extern "C" fn(NgBool, c_int, *mut c_void) -> c_int;
-/// GetSyncData: (time, delta to use next, old delta, redo step, library id, place in dctran.c,
-/// user data); returning 1 from place 1 asks ngspice to redo a converged step.
-pub type GetSyncData = unsafe extern "C" fn(c_double, *mut c_double, c_double, c_int, c_int, c_int, *mut c_void) -> c_int;
-
 pub type NgSpiceInit = unsafe extern "C" fn(
     Option<SendChar>,
     Option<SendStat>,
@@ -89,8 +85,6 @@ pub type NgSpiceInit = unsafe extern "C" fn(
     Option<BgThreadRunning>,
     *mut c_void,
 ) -> c_int;
-/// ngSpice_Init_Sync(external voltage, external current, sync, library id, user data).
-pub type NgSpiceInitSync = unsafe extern "C" fn(*mut c_void, *mut c_void, Option<GetSyncData>, *mut c_int, *mut c_void) -> c_int;
 pub type NgSpiceCommand = unsafe extern "C" fn(*mut c_char) -> c_int;
 pub type NgSpiceCirc = unsafe extern "C" fn(*mut *mut c_char) -> c_int;
 pub type NgGetVecInfo = unsafe extern "C" fn(*mut c_char) -> *mut VectorInfo;

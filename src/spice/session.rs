@@ -45,9 +45,6 @@ struct Shared {
     bg_changed: Condvar,
     points: AtomicU64,
     point_limit: AtomicU64,
-    steps: AtomicU64,
-    rejected: AtomicU64,
-    rejected_limit: AtomicU64,
     over_limit: AtomicBool,
     plots: AtomicU64,
 }
@@ -68,9 +65,6 @@ fn shared() -> &'static Shared {
         bg_changed: Condvar::new(),
         points: AtomicU64::new(0),
         point_limit: AtomicU64::new(u64::MAX),
-        steps: AtomicU64::new(0),
-        rejected: AtomicU64::new(0),
-        rejected_limit: AtomicU64::new(u64::MAX),
         over_limit: AtomicBool::new(false),
         plots: AtomicU64::new(0),
     })
@@ -145,25 +139,6 @@ unsafe extern "C" fn send_data(_values: *mut VecValuesAll, _count: c_int, _id: c
     0
 }
 
-/// Called by dctran.c at the start of every time step (place 0) and after every attempt at it
-/// (place 1), with `redo` set when the attempt was rejected (no convergence, or too large a
-/// truncation error). Attempts are counted at place 1.
-unsafe extern "C" fn get_sync_data(_time: f64, _delta: *mut f64, _old_delta: f64, redo: c_int, _id: c_int, place: c_int, _user: *mut c_void) -> c_int {
-    if place != 1 {
-        return 0;
-    }
-    let state = shared();
-    state.steps.fetch_add(1, Ordering::SeqCst);
-    if redo != 0 {
-        let rejected = state.rejected.fetch_add(1, Ordering::SeqCst) + 1;
-        if rejected > state.rejected_limit.load(Ordering::SeqCst) && !state.over_limit.swap(true, Ordering::SeqCst) {
-            let _guard = state.bg.lock().unwrap();
-            state.bg_changed.notify_all();
-        }
-    }
-    0
-}
-
 unsafe extern "C" fn send_init_data(_info: *mut VecInfoAll, _id: c_int, _user: *mut c_void) -> c_int {
     shared().plots.fetch_add(1, Ordering::SeqCst);
     0
@@ -213,8 +188,10 @@ pub fn parse_version(lines: &[String]) -> Option<String> {
 pub struct RunLimits {
     /// Accepted time points (SendData calls).
     pub points: u64,
-    /// Time steps tried and rejected. ngspice spends up to 100 Newton iterations on each, so
-    /// this bounds the work that never becomes a point.
+    /// Time steps tried and rejected, read from ngspice's `rusage` once the run has ended. Each
+    /// rejection cuts the step, and ngspice ends a run whose step falls below its minimum, so
+    /// the rejections between two accepted points are bounded and the point limit bounds them
+    /// all while the run goes on.
     pub rejected: u64,
 }
 
@@ -222,9 +199,30 @@ pub struct RunLimits {
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct RunCounts {
     pub points: u64,
-    /// Time steps tried, accepted or rejected.
+    /// Time steps accepted and rejected, from `rusage`; zero for an analysis other than tran.
     pub steps: u64,
     pub rejected: u64,
+}
+
+/// ngspice's time-point counts of the loaded circuit.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Timepoints {
+    pub accepted: u64,
+    pub rejected: u64,
+}
+
+/// The counts in `rusage accept rejected`'s lines "Accepted timepoints = N" and "Rejected
+/// timepoints = N"; each must appear exactly once.
+pub fn parse_timepoints(lines: &[String]) -> Result<Timepoints> {
+    let count = |name: &str| -> Result<u64> {
+        let found: Vec<&String> = lines.iter().filter(|line| line.trim_start().starts_with(name)).collect();
+        let [line] = found.as_slice() else {
+            bail!("`rusage` printed {} lines of {name:?}, where one was wanted: {lines:?}", found.len());
+        };
+        let value = line.split_once('=').map(|(_, value)| value.trim()).unwrap_or_default();
+        value.parse().map_err(|_| anyhow!("`rusage` printed {line:?}, whose count does not parse"))
+    };
+    Ok(Timepoints { accepted: count("Accepted timepoints")?, rejected: count("Rejected timepoints")? })
 }
 
 /// A loaded libngspice with its entry points.
@@ -264,7 +262,6 @@ impl Session {
         // SAFETY: each symbol is declared with its sharedspice.h signature.
         let session = unsafe {
             let init: NgSpiceInit = *library.get(b"ngSpice_Init\0").context("libngspice has no ngSpice_Init")?;
-            let init_sync: NgSpiceInitSync = *library.get(b"ngSpice_Init_Sync\0").context("libngspice has no ngSpice_Init_Sync")?;
             let session = Session {
                 command_fn: *library.get(b"ngSpice_Command\0").context("libngspice has no ngSpice_Command")?,
                 circ_fn: *library.get(b"ngSpice_Circ\0").context("libngspice has no ngSpice_Circ")?,
@@ -285,8 +282,8 @@ impl Session {
                 Some(bg_thread_running),
                 std::ptr::null_mut(),
             );
-            // Only the step count is wanted: the callback leaves every step as ngspice chose it.
-            init_sync(std::ptr::null_mut(), std::ptr::null_mut(), Some(get_sync_data), std::ptr::null_mut(), std::ptr::null_mut());
+            // No ngSpice_Init_Sync: once a sync callback is registered, ngspice's step control
+            // takes another path, and runs from a 10 ps step up ended in "Timestep too small".
             session
         };
         let mut session = session;
@@ -411,13 +408,13 @@ impl Session {
     /// Run `command` in ngspice's background thread and wait for its end event. The run is halted
     /// and fails past either limit of `limits`, or at its first unlisted warning.
     pub fn run_background(&mut self, command: &str, limits: RunLimits) -> Result<RunCounts> {
+        let transient = command.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case("tran"));
+        // ngspice's counts add up over the runs of a loaded circuit
+        let before = if transient { self.timepoints()? } else { Timepoints::default() };
         self.begin()?;
         let state = shared();
         state.points.store(0, Ordering::SeqCst);
-        state.steps.store(0, Ordering::SeqCst);
-        state.rejected.store(0, Ordering::SeqCst);
         state.point_limit.store(limits.points, Ordering::SeqCst);
-        state.rejected_limit.store(limits.rejected, Ordering::SeqCst);
         state.over_limit.store(false, Ordering::SeqCst);
         let ended_before = state.bg.lock().unwrap().ended;
         let text = CString::new(format!("bg_{command}")).map_err(|_| anyhow!("command has a NUL byte: {command:?}"))?;
@@ -464,34 +461,42 @@ impl Session {
             None => {}
         }
 
-        let counts = RunCounts {
-            points: state.points.load(Ordering::SeqCst),
-            steps: state.steps.load(Ordering::SeqCst),
-            rejected: state.rejected.load(Ordering::SeqCst),
-        };
+        let points = state.points.load(Ordering::SeqCst);
         state.point_limit.store(u64::MAX, Ordering::SeqCst);
-        state.rejected_limit.store(u64::MAX, Ordering::SeqCst);
         self.finish(&format!("`{command}`"))?;
-        if counts.points > limits.points {
-            bail!("`{command}` was halted after {} points, past its limit of {}", counts.points, limits.points);
-        }
-        if counts.rejected > limits.rejected {
-            bail!("`{command}` was halted after {} rejected time steps ({} points), past its limit of {}", counts.rejected, counts.points, limits.rejected);
+        if points > limits.points {
+            bail!("`{command}` was halted after {points} points, past its limit of {}", limits.points);
         }
         if halted {
             bail!("`{command}` was halted; last output:\n{}", self.recent());
         }
-        if counts.points == 0 {
+        if points == 0 {
             bail!("`{command}` computed no point; last output:\n{}", self.recent());
         }
-        // Every point of a transient but the one at t = 0 is an accepted step. Fewer steps mean
-        // the step callback did not run, so the rejected steps went uncounted. A DC sweep has no
-        // time steps; its points alone are limited.
-        let transient = command.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case("tran"));
-        if transient && counts.steps + 1 < counts.points {
-            bail!("`{command}` sent {} points but ngspice reported only {} time steps, so its rejected steps were not counted", counts.points, counts.steps);
+        if !transient {
+            return Ok(RunCounts { points, steps: 0, rejected: 0 });
         }
-        Ok(counts)
+
+        // Rejected steps, judged once the run is over
+        let after = self.timepoints()?;
+        let (accepted, rejected) = (after.accepted.checked_sub(before.accepted), after.rejected.checked_sub(before.rejected));
+        let (Some(accepted), Some(rejected)) = (accepted, rejected) else {
+            bail!("`{command}`: ngspice's time-point counts went down over the run ({before:?} before, {after:?} after)");
+        };
+        // Every accepted time point is sent as a point, the one at t = 0 too.
+        if accepted != points {
+            bail!("`{command}` sent {points} points but ngspice counted {accepted} accepted time points, so its rejected steps cannot be trusted");
+        }
+        if rejected > limits.rejected {
+            bail!("`{command}` had {rejected} rejected time steps ({points} points), past its limit of {}", limits.rejected);
+        }
+        Ok(RunCounts { points, steps: accepted + rejected, rejected })
+    }
+
+    /// ngspice's accepted and rejected time points of the loaded circuit, summed over its runs.
+    fn timepoints(&mut self) -> Result<Timepoints> {
+        let lines = self.command_output("rusage accept rejected")?;
+        parse_timepoints(&lines)
     }
 
     /// Write a line of our own into the ngspice log, marked "utsig".
@@ -566,6 +571,18 @@ impl Drop for Session {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn timepoints_from_rusage() {
+        let lines: Vec<String> = ["Accepted timepoints = 518", "Rejected timepoints = 3"].iter().map(|line| line.to_string()).collect();
+        assert_eq!(parse_timepoints(&lines).unwrap(), Timepoints { accepted: 518, rejected: 3 });
+        let missing = vec![lines[0].clone()];
+        assert!(parse_timepoints(&missing).is_err());
+        let garbled = vec![lines[0].clone(), "Rejected timepoints = three".to_string()];
+        assert!(parse_timepoints(&garbled).is_err());
+        let twice = vec![lines[0].clone(), lines[1].clone(), lines[1].clone()];
+        assert!(parse_timepoints(&twice).is_err());
+    }
 
     #[test]
     fn version_from_the_banner() {
