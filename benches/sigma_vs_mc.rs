@@ -124,7 +124,7 @@ fn bench() -> Result<()> {
         ("ended", date()?),
         ("machine", format!("{machine_cores} cores")),
         ("workers", format!("{JOBS} per path, {}", placement.words)),
-        ("transient", format!("largest step {} ps, reltol {}", context.config.transient.max_step_ps, context.config.transient.reltol)),
+        ("transient", format!("sensitivity: largest step {} ps, reltol {}; Monte Carlo: {} ps, {}", context.config.transient.sensitivity.max_step_ps, context.config.transient.sensitivity.reltol, context.config.transient.monte_carlo.max_step_ps, context.config.transient.monte_carlo.reltol)),
         ("sensitivity", format!("k = {}, screen of three noise widths of {} ps", sigma.k, sigma.noise_ps)),
         ("Monte Carlo", format!("{SAMPLES} samples, seeds {} to {}", context.config.seed_base, context.config.seed_base + SAMPLES - 1)),
     ];

@@ -58,27 +58,48 @@ pub struct Config {
     pub root: PathBuf,
     /// The device layer's sweep, from the `[device]` table (none when the file has no such table).
     pub device: Option<DeviceConfig>,
-    /// The transient settings of every arc run.
-    pub transient: Transient,
+    /// The transient setting of each purpose.
+    pub transient: Transients,
     /// The sensitivity path, from the `[sigma]` table (none: no sigma stage).
     pub sigma: Option<SigmaConfig>,
     /// The Monte Carlo gate, from the `[gate]` table (none: no gate stage).
     pub gate: Option<GateConfig>,
 }
 
-/// The `[transient]` table: the largest time step and reltol of every arc run, nominal,
-/// sensitivity and Monte Carlo alike.
-///
-/// ```toml
-/// [transient]
-/// max_step_ps = 5
-/// reltol = 1e-4
-/// ```
+/// The largest time step and reltol of a transient.
 #[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Transient {
     pub max_step_ps: f64,
     pub reltol: f64,
+}
+
+/// The `[transient]` table: one setting for each purpose, chosen by the step study.
+///
+/// ```toml
+/// [transient.nominal]       # nominal tables and pin capacitance
+/// max_step_ps = 20
+/// reltol = 1e-4
+/// [transient.sensitivity]   # the sensitivity steps, the order check's joint runs
+/// max_step_ps = 2
+/// reltol = 1e-4
+/// [transient.monte_carlo]   # Monte Carlo samples and their nominal
+/// max_step_ps = 20
+/// reltol = 1e-4
+/// ```
+#[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Transients {
+    pub nominal: Transient,
+    pub sensitivity: Transient,
+    pub monte_carlo: Transient,
+}
+
+impl Transients {
+    /// Each purpose's name and setting.
+    pub fn each(&self) -> [(&'static str, Transient); 3] {
+        [("nominal", self.nominal), ("sensitivity", self.sensitivity), ("monte_carlo", self.monte_carlo)]
+    }
 }
 
 /// Bounds of the `[transient]` keys.
@@ -91,7 +112,7 @@ pub const RELTOL_RANGE: (f64, f64) = (1e-7, 1e-2);
 /// ```toml
 /// [sigma]
 /// k = 1.0                 # steps are nominal +- k sigma
-/// noise_ps = 0.015        # noise width of a delay difference at the [transient] setting
+/// noise_ps = 0.015        # noise width of a delay difference at the sensitivity setting
 /// transition_noise_ps = 0.02   # and of a transition difference
 /// full = ["sky130_fd_sc_hd__clkbuf_4"]   # every grid point; other cells by points
 /// ```
@@ -220,7 +241,7 @@ struct ConfigFile {
     jobs: Option<usize>,
     build: Option<String>,
     device: Option<DeviceConfig>,
-    transient: Transient,
+    transient: Transients,
     sigma: Option<SigmaConfig>,
     gate: Option<GateConfig>,
 }
@@ -373,11 +394,13 @@ fn parse_with_env(
 
     // transient
     let transient = raw.transient;
-    if !(transient.max_step_ps >= MAX_STEP_PS_RANGE.0 && transient.max_step_ps <= MAX_STEP_PS_RANGE.1) {
-        bail!("{f}: table `transient`: `max_step_ps` is {}; it must lie in {} to {} ps", transient.max_step_ps, MAX_STEP_PS_RANGE.0, MAX_STEP_PS_RANGE.1);
-    }
-    if !(transient.reltol >= RELTOL_RANGE.0 && transient.reltol <= RELTOL_RANGE.1) {
-        bail!("{f}: table `transient`: `reltol` is {}; it must lie in {:e} to {:e}", transient.reltol, RELTOL_RANGE.0, RELTOL_RANGE.1);
+    for (purpose, setting) in transient.each() {
+        if !(setting.max_step_ps >= MAX_STEP_PS_RANGE.0 && setting.max_step_ps <= MAX_STEP_PS_RANGE.1) {
+            bail!("{f}: table `transient.{purpose}`: `max_step_ps` is {}; it must lie in {} to {} ps", setting.max_step_ps, MAX_STEP_PS_RANGE.0, MAX_STEP_PS_RANGE.1);
+        }
+        if !(setting.reltol >= RELTOL_RANGE.0 && setting.reltol <= RELTOL_RANGE.1) {
+            bail!("{f}: table `transient.{purpose}`: `reltol` is {}; it must lie in {:e} to {:e}", setting.reltol, RELTOL_RANGE.0, RELTOL_RANGE.1);
+        }
     }
 
     // sigma
@@ -611,9 +634,15 @@ seed_base = 20261219
 jobs = 3
 build = "out/b"
 
-[transient]
+[transient.nominal]
 max_step_ps = 5
 reltol = 1e-4
+[transient.sensitivity]
+max_step_ps = 2
+reltol = 1e-4
+[transient.monte_carlo]
+max_step_ps = 20
+reltol = 1e-3
 "#;
 
     fn parse_good(text: &str) -> anyhow::Result<Config> {
@@ -944,15 +973,23 @@ reltol = 1e-4
     #[test]
     fn transient_settings_at_and_past_their_bounds() {
         let c = parse_good(GOOD).unwrap();
-        assert_eq!(c.transient, Transient { max_step_ps: 5.0, reltol: 1e-4 });
+        assert_eq!(c.transient.nominal, Transient { max_step_ps: 5.0, reltol: 1e-4 });
+        assert_eq!(c.transient.sensitivity, Transient { max_step_ps: 2.0, reltol: 1e-4 });
+        assert_eq!(c.transient.monte_carlo, Transient { max_step_ps: 20.0, reltol: 1e-3 });
         for (from, to) in [("max_step_ps = 5", "max_step_ps = 200"), ("max_step_ps = 5", "max_step_ps = 0.1"), ("reltol = 1e-4", "reltol = 1e-2"), ("reltol = 1e-4", "reltol = 1e-7")] {
-            assert!(parse_good(&GOOD.replace(from, to)).is_ok(), "{to}");
+            assert!(parse_good(&GOOD.replacen(from, to, 1)).is_ok(), "{to}");
         }
-        for (from, to) in [("max_step_ps = 5", "max_step_ps = 200.5"), ("max_step_ps = 5", "max_step_ps = 0.09"), ("reltol = 1e-4", "reltol = 0.011"), ("reltol = 1e-4", "reltol = nan")] {
-            error_of(&GOOD.replace(from, to), &["`transient`"]);
+        for (from, to, purpose) in [
+            ("max_step_ps = 5", "max_step_ps = 200.5", "nominal"),
+            ("max_step_ps = 2", "max_step_ps = 0.09", "sensitivity"),
+            ("reltol = 1e-3", "reltol = 0.011", "monte_carlo"),
+            ("reltol = 1e-4", "reltol = nan", "nominal"),
+        ] {
+            error_of(&GOOD.replacen(from, to, 1), &[&format!("`transient.{purpose}`")]);
         }
         error_of(&GOOD.replace("max_step_ps = 5\n", ""), &["max_step_ps"]);
-        error_of(&GOOD.replace("[transient]", "[transients]"), &["transient"]);
+        error_of(&GOOD.replace("[transient.monte_carlo]\nmax_step_ps = 20\nreltol = 1e-3\n", ""), &["monte_carlo"]);
+        error_of(&GOOD.replace("[transient.nominal]", "[transient.nominals]"), &["transient"]);
     }
 
     #[test]

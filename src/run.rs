@@ -141,7 +141,7 @@ impl Context {
             extracted: self.extracted(cell),
             vdd: self.vdd,
             temp_c: self.temp_c,
-            transient: self.config.transient,
+            transient: self.config.transient.nominal,
             pool: &self.pool,
         }
     }
@@ -166,8 +166,8 @@ impl Context {
         self.kit.check_mismatch_section(&self.config.corner)?;
         let mismatch = crate::kit::mismatch::MismatchKit::read(&self.kit, &section)?;
         let (liberty, lef, models) = (self.kit.liberty(self.stem), self.kit.lef(), self.kit.combined_lib());
-        let setting = self.setting(cell, &liberty, &lef, &models);
-        let inputs = crate::sigma::path::Inputs { setting: &setting, characterised: &characterised, mismatch: &mismatch, lut: &table.lut, sigma, corner: &self.config.corner, full: self.sigma_full(cell, full) };
+        let setting = Setting { transient: self.config.transient.sensitivity, ..self.setting(cell, &liberty, &lef, &models) };
+        let inputs = crate::sigma::path::Inputs { setting: &setting, nominal: self.config.transient.nominal, characterised: &characterised, mismatch: &mismatch, lut: &table.lut, sigma, corner: &self.config.corner, full: self.sigma_full(cell, full) };
         let found = crate::sigma::path::sensitivity(&inputs).with_context(|| format!("the sensitivity path of {cell}"))?;
         write_atomically(&self.sigma_path(cell), &serde_json::to_string_pretty(&found)?)?;
         Ok(found)
@@ -467,6 +467,7 @@ mod tests {
     use super::*;
 
     const CLKBUF: &str = "sky130_fd_sc_hd__clkbuf_4";
+    const TRANSIENT: &str = "[transient.nominal]\nmax_step_ps = 5\nreltol = 1e-4\n[transient.sensitivity]\nmax_step_ps = 5\nreltol = 1e-4\n[transient.monte_carlo]\nmax_step_ps = 5\nreltol = 1e-4\n";
 
     fn fixture() -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice")
@@ -478,7 +479,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(&folder).unwrap();
         let list: Vec<String> = cells.iter().map(|cell| format!("{cell:?}")).collect();
-        let text = format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [{}]\nseed_base = 20261219\njobs = 2\n[transient]\nmax_step_ps = 5\nreltol = 1e-4\n", list.join(", "));
+        let text = format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [{}]\nseed_base = 20261219\njobs = 2\n{}", list.join(", "), TRANSIENT);
         std::fs::write(folder.join("utsig.toml"), text).unwrap();
         folder
     }

@@ -77,5 +77,5 @@ fn garbled_capacitor_value_fails_at_load() {
 
 /// The project's transient setting, from utsig.toml.
 fn project_transient() -> utsig::config::Transient {
-    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient
+    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient.nominal
 }

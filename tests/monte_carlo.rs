@@ -221,5 +221,5 @@ fn samples_come_back_from_the_cache_whole_and_distinct() {
 
 /// The project's transient setting, from utsig.toml.
 fn project_transient() -> utsig::config::Transient {
-    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient
+    utsig::config::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("utsig.toml")).expect("utsig.toml").transient.monte_carlo
 }

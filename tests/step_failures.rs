@@ -81,9 +81,14 @@ fn clkbuf_4_corner_runs_at_10_and_20_ps() {
     for step in [2.0, 10.0, 20.0] {
         let transient = Transient { max_step_ps: step, reltol: 1e-4 };
         let make = |deck: &[String], conditions: &stimulus::Conditions| {
-            let sequence = &stimulus::arc_sequences(&kind, &kind.arcs[0], 0.01, 0.0005, conditions).unwrap()[0];
-            assert!((sequence.stop_s - 4.28667e-9).abs() < 1e-14, "the failing point's stop time moved: {}", sequence.stop_s);
-            stimulus::job(0, format!("clkbuf_4 at 0.01 ns, 0.0005 pF, {step} ps"), deck, &kind, sequence, 0.0005, conditions)
+            // The sequence as it was when these runs failed: 2 ns + 20 ns/pF after each ramp
+            let mut sequence = stimulus::arc_sequences(&kind, &kind.arcs[0], 0.01, 0.0005, conditions).unwrap().remove(0);
+            let ramp = conditions.ramp_s(0.01, Edge::Rise);
+            let window = ramp + 2.0e-9 + 20.0e-9 * 0.0005;
+            sequence.edges[1].time_s = sequence.edges[0].time_s + window + ramp;
+            sequence.stop_s = sequence.edges[1].time_s + window;
+            assert!((sequence.stop_s - 4.28667e-9).abs() < 1e-14, "not the failing run's stop time: {}", sequence.stop_s);
+            stimulus::job(0, format!("clkbuf_4 at 0.01 ns, 0.0005 pF, {step} ps"), deck, &kind, &sequence, 0.0005, conditions)
         };
         let outcome = run_one(cell, &format!("clkbuf-{step}"), transient, &make).0.unwrap_or_else(|error| panic!("{step} ps: {error}"));
         delays.insert(step as u64, outcome.crossings_s[0]);

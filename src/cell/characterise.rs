@@ -697,7 +697,7 @@ mod tests {
     /// Largest step and reltol come from the configuration alone, and a job made under another
     /// setting has another cache key.
     #[test]
-    fn another_transient_setting_misses_the_cache() {
+    fn another_transient_setting_of_any_purpose_misses_the_cache() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let config = crate::config::load(&root.join("utsig.toml")).unwrap();
         let header = crate::kit::header::read_header(&root.join("tests/cases/kit/good_header.lib")).unwrap();
@@ -727,14 +727,16 @@ mod tests {
             let job = stimulus::job(0, "test".into(), &deck, &kind, &sequence, 0.01, &conditions);
             (pool.key(&job).hash(), deck, job.analysis)
         };
-        let (base, deck, analysis) = key(config.transient);
-        assert!(deck.iter().any(|line| line.contains(&format!("reltol={:e}", config.transient.reltol))), "the deck does not carry utsig.toml's reltol");
-        assert!(analysis.starts_with(&format!("tran {:e} ", config.transient.max_step_ps * 1e-12)), "{analysis}");
-        let step = Transient { max_step_ps: config.transient.max_step_ps * 2.0, ..config.transient };
-        let reltol = Transient { reltol: config.transient.reltol * 10.0, ..config.transient };
-        assert_ne!(key(step).0, base);
-        assert_ne!(key(reltol).0, base);
-        assert_eq!(key(config.transient).0, base);
+        for (purpose, transient) in config.transient.each() {
+            let (base, deck, analysis) = key(transient);
+            assert!(deck.iter().any(|line| line.contains(&format!("reltol={:e}", transient.reltol))), "the deck does not carry the {purpose} reltol");
+            assert!(analysis.starts_with(&format!("tran {:e} ", transient.max_step_ps * 1e-12)), "{purpose}: {analysis}");
+            let step = Transient { max_step_ps: transient.max_step_ps * 2.0, ..transient };
+            let reltol = Transient { reltol: transient.reltol * 10.0, ..transient };
+            assert_ne!(key(step).0, base, "{purpose}");
+            assert_ne!(key(reltol).0, base, "{purpose}");
+            assert_eq!(key(transient).0, base, "{purpose}");
+        }
         std::fs::remove_dir_all(&folder).ok();
     }
 

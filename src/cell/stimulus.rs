@@ -17,8 +17,15 @@ use std::collections::BTreeMap;
 /// The 20-80% slew of edges that lead up to a measurement, in ns.
 pub const QUICK_SLEW_NS: f64 = 0.05;
 /// Time allowed after an edge: its ramp, plus this, plus [`SETTLE_NS_PER_PF`] per pF of load.
-pub const SETTLE_NS: f64 = 2.0;
+pub const SETTLE_NS: f64 = 0.5;
 pub const SETTLE_NS_PER_PF: f64 = 20.0;
+/// Time after a quick edge that moves no output (a reset released on a cleared flip-flop, a clock
+/// falling), before the next edge's ramp begins.
+pub const PREPARE_NS: f64 = 0.3;
+/// A run cut short by [`trimmed`] ends this share of its last measured edge's delay after that
+/// edge's last crossing, plus [`TRIM_NS`]. Mismatch moves a delay by a few percent.
+pub const TRIM_SHARE: f64 = 0.5;
+pub const TRIM_NS: f64 = 0.1;
 /// A run fails past this many points (a limit by count).
 pub const POINT_LIMIT: u64 = 200_000;
 
@@ -110,9 +117,10 @@ pub fn arc_sequences(kind: &CellKind, arc: &ArcSpec, slew_ns: f64, load: f64, co
             // Cleared first (RESET_B low at t = 0), so Q starts at 0; D = 1 is then taken, and D = 0.
             let (clk, d, reset) = ("CLK", "D", "RESET_B");
             let released = 0.3e-9;
-            let first = released + 1.0e-9 + ramp(Edge::Rise);
+            let first = released + PREPARE_NS * 1e-9 + ramp(Edge::Rise);
             let clock_low = first + window;
-            let data_low = clock_low + 0.3e-9 + quick_ramp;
+            let data_low = clock_low + PREPARE_NS * 1e-9 + quick_ramp;
+            // D leads the clock by far more than its setup time, so the push-out is nil
             let second = data_low + 1.7e-9 + ramp(Edge::Rise);
             vec![Sequence {
                 side_state: "RESET_B=1".into(),
@@ -135,16 +143,19 @@ pub fn arc_sequences(kind: &CellKind, arc: &ArcSpec, slew_ns: f64, load: f64, co
             let mut found = Vec::new();
             for clock_high in [false, true] {
                 for data_high in [false, true] {
+                    // Q rises with its load at `loaded`, and the side state's edges move no output
                     let released = 0.3e-9;
-                    let loaded = released + 1.0e-9;
+                    let loaded = released + PREPARE_NS * 1e-9 + quick_ramp;
+                    let clock_low = loaded + conditions.window_s(QUICK_SLEW_NS, load);
+                    let data_low = clock_low + PREPARE_NS * 1e-9 + quick_ramp;
                     let mut edges = vec![edge(reset, released, true, QUICK_SLEW_NS), edge(clk, loaded, true, QUICK_SLEW_NS)];
                     if !clock_high {
-                        edges.push(edge(clk, loaded + 1.5e-9, false, QUICK_SLEW_NS));
+                        edges.push(edge(clk, clock_low, false, QUICK_SLEW_NS));
                     }
                     if !data_high {
-                        edges.push(edge(d, loaded + 2.0e-9, false, QUICK_SLEW_NS));
+                        edges.push(edge(d, data_low, false, QUICK_SLEW_NS));
                     }
-                    let cleared = loaded + 3.0e-9 + ramp(Edge::Fall);
+                    let cleared = data_low + PREPARE_NS * 1e-9 + quick_ramp + ramp(Edge::Fall);
                     edges.push(edge(reset, cleared, false, slew_ns));
                     let cause = edges.len() - 1;
                     found.push(Sequence {
@@ -160,6 +171,27 @@ pub fn arc_sequences(kind: &CellKind, arc: &ArcSpec, slew_ns: f64, load: f64, co
         }
     })
     .and_then(|sequences| check(kind, sequences))
+}
+
+/// The sequence cut to end after a nominal run of it: for each measured edge, its last crossing
+/// (of `crossings_s`, three per edge as [`job`] asks for them) plus [`TRIM_SHARE`] of the time
+/// from its cause, plus [`TRIM_NS`]; the latest of these, and never later than the sequence ends.
+pub fn trimmed(sequence: &Sequence, crossings_s: &[f64]) -> Result<Sequence> {
+    if crossings_s.len() != 3 * sequence.measured.len() || sequence.measured.is_empty() {
+        bail!("{} crossings for {} measured edges", crossings_s.len(), sequence.measured.len());
+    }
+    let mut stop_s = f64::MIN;
+    for (output, crossings) in sequence.measured.iter().zip(crossings_s.chunks(3)) {
+        let cause = sequence.edges[output.cause].time_s;
+        let last = crossings.iter().copied().fold(f64::MIN, f64::max);
+        if !crossings.iter().all(|at| at.is_finite()) || last <= cause {
+            bail!("{} {}: crossings {crossings:?} do not follow their cause at {cause:e} s", output.pin, output.edge);
+        }
+        stop_s = stop_s.max(last + TRIM_SHARE * (last - cause) + TRIM_NS * 1e-9);
+    }
+    let mut found = sequence.clone();
+    found.stop_s = stop_s.min(sequence.stop_s);
+    Ok(found)
 }
 
 /// The sequence that measures an input pin's capacitance: the pin rises then falls at the quick
@@ -358,6 +390,34 @@ pub(crate) mod tests {
         assert!(measured(sequence, &crossings[..5], &conditions).is_err());
         let early = [rise - 1e-12, rise + 70e-12, rise + 95e-12, fall + 100e-12, fall + 120e-12, fall + 90e-12];
         assert!(measured(sequence, &early, &conditions).is_err());
+    }
+
+    #[test]
+    fn a_run_trimmed_after_its_last_crossing() {
+        let conditions = kit_like();
+        let kind = describe("sky130_fd_sc_hd__clkbuf_4").unwrap();
+        let sequence = &arc_sequences(&kind, &kind.arcs[0], 0.06, 0.005, &conditions).unwrap()[0];
+        let (rise, fall) = (sequence.edges[0].time_s, sequence.edges[1].time_s);
+        // Fall: 50% at +100 ps, 20% last at +120 ps, so it ends 120 + 60 + 100 ps after the fall
+        let crossings = [rise + 80e-12, rise + 70e-12, rise + 95e-12, fall + 100e-12, fall + 120e-12, fall + 90e-12];
+        let found = trimmed(sequence, &crossings).unwrap();
+        assert!((found.stop_s - (fall + 280e-12)).abs() < 1e-18, "{}", found.stop_s);
+        assert_eq!((found.edges.clone(), found.measured.clone()), (sequence.edges.clone(), sequence.measured.clone()));
+
+        // The rise edge decides when its own margin ends later: 700 + 350 + 100 ps after the rise
+        assert!((fall - rise - 0.8e-9).abs() < 1e-18);
+        let slow_rise = [rise + 600e-12, rise + 500e-12, rise + 700e-12, fall + 100e-12, fall + 120e-12, fall + 90e-12];
+        let found = trimmed(sequence, &slow_rise).unwrap();
+        assert!((found.stop_s - (rise + 1150e-12)).abs() < 1e-18, "{}", found.stop_s);
+
+        // Never later than the sequence, and bad crossings fail
+        let late = [rise + 80e-12, rise + 70e-12, rise + 95e-12, fall + 100e-12, fall + 120e-12, sequence.stop_s];
+        assert_eq!(trimmed(sequence, &late).unwrap().stop_s, sequence.stop_s);
+        assert!(trimmed(sequence, &crossings[..5]).is_err());
+        let before = [rise - 1e-12, rise - 2e-12, rise - 3e-12, fall + 100e-12, fall + 120e-12, fall + 90e-12];
+        assert!(trimmed(sequence, &before).is_err());
+        let nan = [rise + 80e-12, f64::NAN, rise + 95e-12, fall + 100e-12, fall + 120e-12, fall + 90e-12];
+        assert!(trimmed(sequence, &nan).is_err());
     }
 
     #[test]

@@ -3,7 +3,7 @@
 //! devices' slopes and curvatures, and the sign of the written late - early.
 
 use crate::cell::arc::{TableKind, TimingType};
-use crate::cell::characterise;
+use crate::cell::characterise::{self, Setting};
 use crate::cell::kinds::describe;
 use crate::cell::model::Table2;
 use crate::cell::netlist;
@@ -140,9 +140,9 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
         let library = library_for(&context, &sigma);
         let kind = describe(cell)?;
         let netlist = netlist::read(&context.extracted(cell), cell)?;
-        let setting = context.setting(cell, &liberty, &lef, &models);
+        let setting = Setting { transient: context.config.transient.sensitivity, ..context.setting(cell, &liberty, &lef, &models) };
         let deck = path::sensitivity_deck(&setting, &kind, &netlist)?;
-        let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
+        let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient.sensitivity);
         let bench = Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions };
         let mut simulate = |plan: &Plan| -> Result<(f64, f64)> {
             let arc = kind.arcs.iter().find(|arc| format!("{}->{} ({})", arc.related, arc.pin, arc.timing_type) == plan.arc).ok_or_else(|| anyhow!("{cell}: no arc {}", plan.arc))?;

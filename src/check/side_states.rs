@@ -153,7 +153,7 @@ pub fn command(config_path: &Path) -> Result<()> {
     let stem = config::liberty_stem(&config.corner)?;
     let (vdd, _) = config::corner_voltage_temp(&config.corner)?;
     let header = header::read_header(&kit.liberty(stem))?;
-    let compared = check_build(&config.build, &config.corner, stem, &config.cells, &conditions(&header, vdd, config.transient))?;
+    let compared = check_build(&config.build, &config.corner, stem, &config.cells, &conditions(&header, vdd, config.transient.nominal))?;
     println!(
         "side states: {} written values of {} tables are the slowest of their side states",
         compared.values, compared.tables

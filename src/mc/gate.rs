@@ -168,7 +168,9 @@ struct Benches {
     draws: Draws,
     sampled_deck: Vec<String>,
     sensitivity_deck: Vec<String>,
+    /// The samples' and their nominal's setting, and the steps'
     conditions: Conditions,
+    step_conditions: Conditions,
 }
 
 fn benches(context: &Context, cell: &str, mismatch: &MismatchKit) -> Result<Benches> {
@@ -176,14 +178,16 @@ fn benches(context: &Context, cell: &str, mismatch: &MismatchKit) -> Result<Benc
     let netlist = netlist::read(&context.extracted(cell), cell)?;
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
     let sampled_section = format!("{}_mm", context.config.corner);
-    let setting = context.setting(cell, &liberty, &lef, &models);
-    let sampled = Setting { section: &sampled_section, ..context.setting(cell, &liberty, &lef, &models) };
+    let transient = context.config.transient;
+    let setting = Setting { transient: transient.sensitivity, ..context.setting(cell, &liberty, &lef, &models) };
+    let sampled = Setting { section: &sampled_section, transient: transient.monte_carlo, ..context.setting(cell, &liberty, &lef, &models) };
     // Reference decks take the extracted netlist verbatim
     let sampled_deck = characterise::arc_deck(&sampled, &kind, &netlist, Road::Verbatim)?;
     let sensitivity_deck = path::sensitivity_deck(&setting, &kind, &netlist)?;
-    let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
+    let conditions = characterise::conditions(&context.header, context.vdd, transient.monte_carlo);
+    let step_conditions = characterise::conditions(&context.header, context.vdd, transient.sensitivity);
     let draws = draw_reads(&netlist, mismatch)?;
-    Ok(Benches { kind, netlist, draws, sampled_deck, sensitivity_deck, conditions })
+    Ok(Benches { kind, netlist, draws, sampled_deck, sensitivity_deck, conditions, step_conditions })
 }
 
 fn value_or_error(answer: &Result<Outcome, String>) -> Result<&Outcome> {
@@ -243,11 +247,12 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
         state: usize,
         first_sample: usize,
         first_step: usize,
+        sequence: Sequence,
     }
     let mut planned = Vec::new();
     let mut jobs: Vec<Job> = Vec::new();
     let mut chosen: Vec<Vec<(TableKind, String)>> = Vec::new();
-    let sensitivity = Bench { deck: &bench.sensitivity_deck, kind: &bench.kind, netlist: &bench.netlist, conditions: &bench.conditions };
+    let sensitivity = Bench { deck: &bench.sensitivity_deck, kind: &bench.kind, netlist: &bench.netlist, conditions: &bench.step_conditions };
     for (point_at, point) in points.iter().enumerate() {
         let arc = arc_of(point)?;
         let kinds = slowest_states(&nominal[point_at], arc.tables).with_context(|| format!("{cell} {} at slew {}, load {}", point.arc, point.slew, point.load))?;
@@ -259,7 +264,8 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
             }
         }
         for state in states {
-            let sequence = &sequences[point_at][state];
+            // Samples and steps end once the nominal's last crossing is well past
+            let sequence = &stimulus::trimmed(&sequences[point_at][state], &nominal_outcomes[point_at][state].crossings_s)?;
             let first_sample = jobs.len();
             for index in 0..gate.samples {
                 let seed = stats::sample_seed(context.config.seed_base, index)?;
@@ -273,7 +279,7 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
                 let name = |what: &str| label(point, &sequence.side_state, what);
                 jobs.extend(path::point_jobs(&sensitivity, sequence, point.load, &devices, sigma.k, first_step as u64, &name));
             }
-            planned.push(Planned { point: point_at, state, first_sample, first_step });
+            planned.push(Planned { point: point_at, state, first_sample, first_step, sequence: sequence.clone() });
         }
         chosen.push(kinds);
     }
@@ -294,7 +300,7 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
     let mut errors = Vec::new();
     for plan in &planned {
         let point = points[plan.point];
-        let sequence = &sequences[plan.point][plan.state];
+        let sequence = &plan.sequence;
         let arc = arc_of(point)?;
         let reference = &nominal_outcomes[plan.point][plan.state].reads;
         let result = (|| -> Result<(StateSamples, Vec<KindGate>)> {
@@ -312,7 +318,7 @@ pub fn run_cell(context: &Context, cell: &str, full: bool, gate: &GateConfig, si
                     continue;
                 }
                 let step_answers = &answers[plan.first_step..plan.first_step + runs];
-                let (value, steps) = path::collect_steps(*kind, sequence, &bench.conditions, &devices, step_answers, &intended).with_context(|| format!("the steps of {kind}"))?;
+                let (value, steps) = path::collect_steps(*kind, sequence, &bench.step_conditions, &devices, step_answers, &intended).with_context(|| format!("the steps of {kind}"))?;
                 let spread = rss::spread(value, &steps, sigma.k, if kind.is_delay() { screen_delay } else { screen_transition })?;
                 kinds.push(KindGate { kind: *kind, side_state: state.clone(), steps_at: (point.slew, point.load), sensitivity: KindSigma { kind: *kind, side_state: state.clone(), nominal: value, steps, spread } });
             }

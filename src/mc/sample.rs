@@ -199,7 +199,7 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
     let setting = Setting { section: &sampled_section, ..context.setting(cell, &liberty, &lef, &models) };
     // Reference decks take the extracted netlist verbatim
     let sampled_deck = characterise::arc_deck(&setting, &kind, &netlist, Road::Verbatim)?;
-    let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient);
+    let conditions = characterise::conditions(&context.header, context.vdd, context.config.transient.monte_carlo);
     let mismatch = MismatchKit::read(&context.kit, &sampled_section)?;
     let draws = draw_reads(&netlist, &mismatch)?;
     Ok(Point { kind, netlist, draws, sampled_deck, conditions, slew, load })

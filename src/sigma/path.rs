@@ -27,7 +27,10 @@ pub const ALTER_LANDING_V: f64 = 1e-12;
 
 /// What the sensitivity runs of one cell need.
 pub struct Inputs<'a> {
+    /// At the sensitivity setting
     pub setting: &'a Setting<'a>,
+    /// The nominal tables' setting, at which one run a point reproduces the written table
+    pub nominal: crate::config::Transient,
     pub characterised: &'a Characterised,
     /// The corner's mismatch laws (the _mm section)
     pub mismatch: &'a MismatchKit,
@@ -143,6 +146,8 @@ struct Planned {
     state: String,
     sequence: Sequence,
     first_job: usize,
+    /// The run of the written table's own job, at the nominal setting and full length
+    check_job: usize,
 }
 
 /// A measured value of a table kind from a run.
@@ -263,6 +268,8 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
     let netlist = netlist::read(&setting.extracted, cell)?;
     let deck = sensitivity_deck(setting, &kind, &netlist)?;
     let conditions = characterise::conditions(setting.header, setting.vdd, setting.transient);
+    let check_deck = sensitivity_deck(&Setting { transient: inputs.nominal, extracted: setting.extracted.clone(), ..*setting }, &kind, &netlist)?;
+    let check_conditions = characterise::conditions(setting.header, setting.vdd, inputs.nominal);
     let k = inputs.sigma.k;
     let screen_delay = 3.0 * inputs.sigma.noise_ps * 1e-12 / conditions.time_s;
     let screen_transition = 3.0 * inputs.sigma.transition_noise_ps * 1e-12 / conditions.time_s;
@@ -275,7 +282,7 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
     let grids = crate::kit::header::read_grids(setting.kit_liberty, cell)?;
     let mut arcs = Vec::new();
     let mut planned: Vec<Planned> = Vec::new();
-    let mut jobs: Vec<Job> = Vec::new();
+    let mut check_jobs: Vec<Job> = Vec::new();
     for (arc_at, arc) in kind.arcs.iter().enumerate() {
         let group = group_of(inputs.characterised, arc)?;
         let (index_1, index_2) = (group.tables[0].1.index_1.clone(), group.tables[0].1.index_2.clone());
@@ -299,18 +306,43 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
             for state in states {
                 let sequence = sequences.iter().find(|sequence| sequence.side_state == state).ok_or_else(|| anyhow!("{cell} {arc_name}: no sequence for side state {state:?}"))?.clone();
                 let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF{}, {what}", if state.is_empty() { String::new() } else { format!(", {state}") });
-                let first_job = jobs.len();
-                jobs.extend(point_jobs(&Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions }, &sequence, load, &devices, k, first_job as u64, &label));
-                planned.push(Planned { arc: arc_at, point: point_at, state, sequence, first_job });
+                let check_job = check_jobs.len();
+                let mut check = stimulus::job(check_job as u64, label("nominal, as the table ran it"), &check_deck, &kind, &sequence, load, &check_conditions);
+                check.setup.extend(alters(&netlist, &devices.iter().map(|device| device.nominal).collect::<Vec<f64>>()));
+                check_jobs.push(check);
+                planned.push(Planned { arc: arc_at, point: point_at, state, sequence, first_job: 0, check_job });
             }
         }
         arcs.push((ArcSigma { related: arc.related.into(), pin: arc.pin.into(), timing_type: arc.timing_type, index_1, index_2, full: inputs.full, around, points: point_list }, points, notes));
     }
+    let checks = setting.pool.run(&stage, &check_jobs);
+
+    // The steps, each run ending once the table's run is well past its last crossing
+    let mut jobs: Vec<Job> = Vec::new();
+    let mut errors = Vec::new();
+    for plan in &mut planned {
+        let trimmed = checks[plan.check_job].as_ref().map_err(|error| anyhow!("{error}")).and_then(|outcome| stimulus::trimmed(&plan.sequence, &outcome.crossings_s));
+        let arc = &kind.arcs[plan.arc];
+        let (slew, load) = (arcs[plan.arc].0.points[plan.point].slew, arcs[plan.arc].0.points[plan.point].load);
+        let sequence = match trimmed {
+            Ok(sequence) => sequence,
+            Err(error) => {
+                errors.push(format!("{cell} {}->{} {} at slew {slew} ns, load {load} pF: the nominal run as the table ran it: {error:#}", arc.related, arc.pin, arc.timing_type));
+                continue;
+            }
+        };
+        let label = |what: &str| format!("{cell} {}->{} {} at slew {slew} ns, load {load} pF{}, {what}", arc.related, arc.pin, arc.timing_type, if plan.state.is_empty() { String::new() } else { format!(", {}", plan.state) });
+        plan.first_job = jobs.len();
+        jobs.extend(point_jobs(&Bench { deck: &deck, kind: &kind, netlist: &netlist, conditions: &conditions }, &sequence, load, &devices, k, plan.first_job as u64, &label));
+        plan.sequence = sequence;
+    }
+    if !errors.is_empty() {
+        bail!("{} sensitivity point(s) failed; none is replaced:\n{}", errors.len(), errors.join("\n"));
+    }
     let answers = setting.pool.run(&stage, &jobs);
 
-    // Spreads, with the nominal held against the characterised table
+    // Spreads, with the table's own run held against the written value
     let runs = 1 + 2 * devices.len();
-    let mut errors = Vec::new();
     for plan in &planned {
         let (arc_sigma, points, notes) = &mut arcs[plan.arc];
         let arc = &kind.arcs[plan.arc];
@@ -322,9 +354,10 @@ pub fn sensitivity(inputs: &Inputs) -> Result<CellSigma> {
             }
             let found = collect_steps(*table, &plan.sequence, &conditions, &devices, &answers[plan.first_job..plan.first_job + runs], &intended).and_then(|(nominal, steps)| {
                 let written = group.tables.iter().find(|(kind, _)| kind == table).map(|(_, table)| table.values[i][j]).ok_or_else(|| anyhow!("no nominal {table} table"))?;
+                let check = checks[plan.check_job].as_ref().map_err(|error| anyhow!("{error}")).and_then(|outcome| value_of(*table, &plan.sequence, outcome, &check_conditions)).context("the nominal run as the table ran it")?;
                 ensure!(
-                    (nominal - written).abs() <= NOMINAL_AGREEMENT * written.abs(),
-                    "the nominal run gives {nominal} where the characterised {table} table holds {written}"
+                    (check - written).abs() <= NOMINAL_AGREEMENT * written.abs(),
+                    "the nominal run at the tables' setting gives {check} where the characterised {table} table holds {written}"
                 );
                 let spread = rss::spread(nominal, &steps, k, if table.is_delay() { screen_delay } else { screen_transition })?;
                 Ok(KindSigma { kind: *table, side_state: plan.state.clone(), nominal, steps, spread })

@@ -6,6 +6,12 @@ seed_base = 20261219             # Monte Carlo seeds are seed_base + sample inde
 jobs = 2                         # worker processes; 0 means the machine's cores
 build = "build"                  # the output folder, relative to the root
 
-[transient]
+[transient.nominal]
+max_step_ps = 5
+reltol = 1e-4
+[transient.sensitivity]
+max_step_ps = 5
+reltol = 1e-4
+[transient.monte_carlo]
 max_step_ps = 5
 reltol = 1e-4

@@ -4,6 +4,12 @@ corners = "tt"
 cells = ["sky130_fd_sc_hd__clkbuf_4"]
 seed_base = 20261219
 
-[transient]
+[transient.nominal]
+max_step_ps = 5
+reltol = 1e-4
+[transient.sensitivity]
+max_step_ps = 5
+reltol = 1e-4
+[transient.monte_carlo]
 max_step_ps = 5
 reltol = 1e-4

@@ -98,7 +98,9 @@ reads equal the kit expressions.
 
 The sigma stage of `utsig run` (and `utsig sigma CELL`) steps each transistor's delvto to its
 nominal plus and minus k sigma (k = 1), one run each, at the grid points of every arc, beside
-one nominal run. The late sigma of a delay or a transition is the root-sum-square of each
+one nominal run at the same setting. A further run, the written table's own job at the nominal
+tables' setting, must reproduce the written value; its crossings also set where the stepped runs
+stop (half the last edge's delay past its last crossing, plus 0.1 ns). The late sigma of a delay or a transition is the root-sum-square of each
 device's larger push-out over k, and the early sigma the same of its larger pull-in. The
 nominal delvto is read on a freshly loaded deck before any alter (pfet_01v8_hvt sits near
 -14 mV), every run sets every delvto, and each stepped value is read back after its alter. The
@@ -108,9 +110,9 @@ whose mismatch sits in its model card. Where several side states are possible, t
 written nominal table holds is run. A failed run fails its point; nothing stands in for it.
 
 A device whose two steps both move a value by less than three noise widths is left out of it.
-The noise widths and the transient setting ([transient] in utsig.toml, one largest step and
-reltol for nominal, sensitivity and Monte Carlo runs) come from the step study, `cargo bench
---bench step_study`, whose table is reports/step-study.md. The stage prints, per arc and table,
+The noise widths and the transient settings ([transient] in utsig.toml, a largest step and
+reltol for each purpose: nominal tables, sensitivity steps, Monte Carlo) come from the step study,
+`cargo bench --bench step_study`, whose tables are in reports/step-study.md. The stage prints, per arc and table,
 the screen and the least variance it keeps.
 
 In CI, clkbuf_4 is run on every grid point and gets LVF in build/lib/tt/. dfrtp_2 is run only at
@@ -192,8 +194,8 @@ slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report
 short report from build/), `utsig worker` (internal).
 
 Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, the
-[device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps,
-reltol; the [sigma] table: k, noise_ps, transition_noise_ps, full; and the [gate] table: samples,
+[device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps
+and reltol under nominal, sensitivity and monte_carlo; the [sigma] table: k, noise_ps, transition_noise_ps, full; and the [gate] table: samples,
 pool_draws, pool_instances, pool_seed_base, surrogate_draws, bootstrap_seed, resamples and its
 points, each with cell, arc, place, slew, load and ci). `jobs` and
 `--jobs` take 0 (one worker per core) up to 4 times the cores. A cell that Utsig has no
