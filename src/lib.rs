@@ -8,6 +8,7 @@ pub mod cache;
 pub mod cell;
 pub mod check;
 pub mod config;
+pub mod digest;
 pub mod left_out;
 pub mod device;
 pub mod kit;
