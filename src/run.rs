@@ -21,6 +21,7 @@ use std::time::Instant;
 
 pub struct Context {
     pub config: Config,
+    pub config_path: PathBuf,
     pub kit: Kit,
     pub header: Header,
     pub pool: Pool,
@@ -75,7 +76,7 @@ impl Context {
         let key_context = KeyContext { ngspice_version: NGSPICE_VERSION.to_string(), model_files: stamps };
         let mut pool = Pool::new(workers, config.build.join("runs"), executable, Some(cache.clone()), key_context);
         pool.show_progress = true;
-        Ok(Context { config, kit, header, pool, cache, stem, vdd, temp_c })
+        Ok(Context { config, config_path: config_path.to_path_buf(), kit, header, pool, cache, stem, vdd, temp_c })
     }
 
     /// build/extracted/CELL.spice, written by `signoff extract`.
@@ -322,6 +323,20 @@ impl Context {
             self.device_stage(false).context("the device layer")?;
             stages.push(self.figures("device", started, before));
         }
+
+        // The --full report's inputs and commit, taken once every netlist is in place. An earlier
+        // run's report is removed first, so that a run that fails leaves none beside its library.
+        let started_from = if full {
+            let stale = self.library_path_of(true).with_file_name(crate::digest::REPORT);
+            if stale.exists() {
+                std::fs::remove_file(&stale).with_context(|| format!("cannot remove the earlier {}", stale.display()))?;
+            }
+            let inputs = crate::digest::file_inputs(&self.config_path, &self.config).context("the digest of the --full library's inputs")?;
+            let commit = crate::digest::commit_of(&self.config.root, &inputs)?;
+            Some((inputs, commit))
+        } else {
+            None
+        };
         for cell in &self.config.cells {
             let (before, started) = (self.counts(), Instant::now());
             self.char_cell(cell).with_context(|| format!("characterising {cell}"))?;
@@ -370,6 +385,10 @@ impl Context {
                 stages.push(self.figures(&format!("gate {cell} ({} points)", found.points.len()), started, before));
             }
         }
+        if let Some((inputs, commit)) = started_from {
+            let path = self.write_full_report(inputs, &commit)?;
+            println!("wrote {}", path.display());
+        }
         let counts = &self.pool.counts;
         println!("{:<40} {:>9} {:>9} {:>11} {:>11} {:>9}", "stage", "seconds", "runs", "cache hits", "model loads", "CPU s");
         for stage in &stages {
@@ -382,6 +401,27 @@ impl Context {
         }
         write_atomically(&self.config.build.join("run-summary.json"), &serde_json::to_string_pretty(&stages)?)?;
         Ok(())
+    }
+
+    /// build/lib/CORNER-full/full-run.md: the commit and the digest of the inputs the run
+    /// started from. An input that changed while the run went on fails it, since the library
+    /// may then come from either version.
+    fn write_full_report(&self, started: Vec<crate::digest::Input>, commit: &crate::digest::Commit) -> Result<PathBuf> {
+        use crate::digest;
+        let now = digest::file_inputs(&self.config_path, &self.config).context("the digest of the --full library's inputs")?;
+        let changed = digest::changes(&started, &now);
+        if !changed.is_empty() {
+            bail!("inputs of the --full library changed during the run, so no report is written:\n  {}", changed.join("\n  "));
+        }
+        let ngspice = digest::loaded_ngspice()?;
+        let mut inputs = now;
+        inputs.extend(digest::ngspice_inputs(&ngspice)?);
+        let inputs = digest::sorted(inputs)?;
+        let library = self.library_path_of(true);
+        let name = library.file_name().context("a library with no file name")?.to_string_lossy().into_owned();
+        let path = library.with_file_name(digest::REPORT);
+        write_atomically(&path, &digest::report_text(&self.config.corner, &name, commit, &ngspice, &inputs))?;
+        Ok(path)
     }
 
     /// build/device/lut.json.
