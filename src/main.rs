@@ -100,6 +100,9 @@ enum Check {
     Order,
     /// The committed --full library: this run's sigma points and nominal tables reproduce it.
     FullPoints,
+    /// The digest of every input that decides the committed --full library against its report
+    /// (lib/CORNER-full/full-run.md), with the `release:` row of signoff/pending.
+    FullDigest,
     /// The written sigma_early and sigma_late of every delay and transition against the paired
     /// Monte Carlo estimate at the gate's off-grid points, and each device's draws against the
     /// sigma the sensitivity path stepped it by.
@@ -144,6 +147,7 @@ fn main() {
         Command::Check { check: Check::DeviceLut } => utsig::check::device_lut::command(&cli.config),
         Command::Check { check: Check::Order } => utsig::check::order::command(&cli.config, cli.jobs),
         Command::Check { check: Check::FullPoints } => utsig::check::full_points::command(&cli.config),
+        Command::Check { check: Check::FullDigest } => utsig::check::full_digest::command(&cli.config),
         Command::Check { check: Check::Sigma } => utsig::check::sigma::command(&cli.config),
         Command::Check { check: Check::Mean } => utsig::check::mean::command(&cli.config),
         Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),

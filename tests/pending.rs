@@ -3,6 +3,7 @@
 use std::path::Path;
 use std::process::Command;
 use utsig::check::accuracy::{classify, KeyKind, Runner};
+use utsig::check::full_digest::named_commits;
 
 const NOT_BUILT: &str = "not built yet:";
 
@@ -75,6 +76,11 @@ fn wrong_rows(rows: &[(String, String)], exists: &dyn Fn(&str) -> Result<bool, S
         match classify(key) {
             Err(error) => wrong.push(error),
             Ok(KeyKind::SignoffOther) | Ok(KeyKind::Bench) => {}
+            Ok(KeyKind::Release) => {
+                if named_commits(reason).is_empty() {
+                    wrong.push(format!("{key}: a release row names the commit of the last --full run"));
+                }
+            }
             Ok(KeyKind::Miss) | Ok(KeyKind::LeftOut) => {
                 if !states_a_miss(reason) {
                     wrong.push(format!("{key}: a listed miss states what it measured"));
@@ -204,6 +210,15 @@ fn parts_and_other_checks_pass_as_they_should() {
     assert!(wrong_rows(&listed, &never_built).is_empty());
     let silent = rows("miss:device-hand:sky130_fd_pr__nfet_01v8  the hand formula is first order\n").unwrap();
     assert_eq!(wrong_rows(&silent, &never_built).len(), 1);
+}
+
+#[test]
+fn a_release_row_names_a_commit() {
+    let named = rows("release:tt-full  lib/tt-full/ was written by `utsig run --full` at 48d7c19, before the digest existed\n").unwrap();
+    assert!(wrong_rows(&named, &never_built).is_empty());
+    for line in ["release:tt-full  written by an earlier run of the full library", "release:tt-full:x  written at 48d7c19 by the full run", "release  written at 48d7c19 by the full run"] {
+        assert_eq!(wrong_rows(&rows(line).unwrap(), &never_built).len(), 1, "{line}");
+    }
 }
 
 #[test]

@@ -71,9 +71,6 @@ pub const SPEC_PARTS: &[&str] = &[
     "spec:fault-sqrt-n-as-n",
     "spec:fault-clock-inverter-long",
 
-    // release
-    "spec:full-run-digest",
-
     // corners and more cells
     "spec:corner-ss",
     "spec:corner-ff",
@@ -95,6 +92,10 @@ pub const LISTED_MISSES: &[&str] = &["miss:device-hand:", "miss:order-bound:"];
 /// signoff/left_out.toml lists it.
 pub const LEFT_OUT_PREFIX: &str = crate::left_out::PENDING_PREFIX;
 
+/// The row that lets the --full library stand while its inputs differ from its report's
+/// (`release:tt-full`); `utsig check full-digest` judges it.
+pub const RELEASE_PREFIX: &str = crate::check::full_digest::RELEASE_PREFIX;
+
 /// What a pending key stands for.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum KeyKind {
@@ -109,6 +110,8 @@ pub enum KeyKind {
     Miss,
     /// A table left out after a gate missed it (`left-out:sigma:CELL/ARC/TIMING_TYPE/TABLE`).
     LeftOut,
+    /// A --full library older than its inputs, named by the commit of its run (`release:tt-full`).
+    Release,
 }
 
 /// Sorts a pending key. signoff's keys are NAME:CHECK or NAME:CHECK:ITEM with * allowed in NAME
@@ -137,6 +140,10 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
         };
     }
 
+    if name == "release" {
+        return if rest.contains(':') { Err(format!("{key}: a release row is release:ITEM, for example {RELEASE_PREFIX}tt-full")) } else { Ok(KeyKind::Release) };
+    }
+
     if name == "bench" {
         return if BENCH_BOUNDS.contains(&key) { Ok(KeyKind::Bench) } else { Err(format!("{key}: no such benchmark bound")) };
     }
@@ -146,7 +153,7 @@ pub fn classify(key: &str) -> Result<KeyKind, String> {
     } else if glob_matches(name, "utsig") {
         format!("utsig:{rest}")
     } else {
-        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec, bench or miss"));
+        return Err(format!("{key}: {name} is neither utsig, the name signoff runs under, nor spec, bench, miss, left-out or release"));
     };
 
     if let Some(check) = ACCURACY_CHECKS.iter().find(|check| covers(&full, check.key)) {
@@ -224,6 +231,15 @@ mod tests {
         for wrong in ["left-out:sigma", "left-out:pocv:c/A->X/combinational/cell_rise", "left-out:sigma:c/A->X/cell_rise", "left-out:sigma:c/A->X//cell_rise"] {
             assert!(classify(wrong).is_err(), "{wrong}");
         }
+    }
+
+    #[test]
+    fn release_keys() {
+        assert_eq!(classify("release:tt-full"), Ok(KeyKind::Release));
+        for wrong in ["release", "release:", "release:tt-full:x", "releases:tt-full", "spec:release"] {
+            assert!(classify(wrong).is_err(), "{wrong}");
+        }
+        assert!(!SPEC_PARTS.iter().any(|part| part.contains("digest")));
     }
 
     #[test]

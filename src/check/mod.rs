@@ -2,6 +2,7 @@
 
 pub mod accuracy;
 pub mod device_lut;
+pub mod full_digest;
 pub mod full_points;
 pub mod mean;
 pub mod order;
