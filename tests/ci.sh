@@ -3,10 +3,12 @@
 # job on utsig.toml from an empty build folder (nominal tables, then sigma: clkbuf_4 on every grid
 # point, dfrtp_2 at one fixed grid point per arc), its second run (which must run no ngspice), the
 # side-state check of the written library, the early/late order check, the check that this run's
-# sigma points reproduce the committed --full library, the Monte Carlo gate on the written sigma
-# (its runs are a stage of `utsig run`) and the Monte Carlo mean at the smallest load, a Monte
-# Carlo of clkbuf_4, and
-# `signoff run signoff/utsig.toml`, which must end SIGNOFF OPEN (only pending rows open) or PASS.
+# sigma points reproduce the committed --full library, the digest of the inputs that decide the
+# --full library against its committed report lib/tt-full/full-run.md (while they differ,
+# signoff/pending must hold a release: row naming the report's commit, and only then), the Monte
+# Carlo gate on the written sigma (its runs are a stage of `utsig run`) and the Monte Carlo mean at
+# the smallest load, a Monte Carlo of clkbuf_4, and `signoff run signoff/utsig.toml`, which must
+# end SIGNOFF OPEN (only pending rows open) or PASS.
 # Each stage prints its time; signoff/pending is printed at the end.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -47,6 +49,7 @@ stage "utsig run (second, cached)" second_run
 stage "utsig check side-states" target/release/utsig check side-states
 stage "utsig check order" target/release/utsig check order
 stage "utsig check full-points" target/release/utsig check full-points
+stage "utsig check full-digest" target/release/utsig check full-digest
 stage "utsig check sigma" target/release/utsig check sigma
 stage "utsig check mean" target/release/utsig check mean
 stage "utsig mc clkbuf_4, 200 samples" target/release/utsig mc sky130_fd_sc_hd__clkbuf_4 --samples 200
