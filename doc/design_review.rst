@@ -330,6 +330,38 @@ lands with.
        (src/check/sigma.rs). The list is empty, so no run has written a check-only library yet.
        A listed table of a cell run by points would be read from lib/tt-full-check/, which only a
        --full run writes.
+   * - RV20
+     - A landing that moves sigma only away from CI's fixed points (a side-state rule near
+       dfrtp_2 clear's state boundary, a screen threshold that matters only at 1.5 ns) leaves
+       lib/tt-full stale while CI stays green.
+     - serious
+     - ``utsig run --full`` writes lib/tt-full/full-run.md beside its library, with the commit and
+       the SHA-256 of every input that decides the library (stage sources, deck templates,
+       utsig.toml, signoff/left_out.toml, extracted netlists, the kit's model files, Liberty and
+       LEF, the loaded libngspice and its version). ``utsig check full-digest`` in CI computes the
+       digest again. It fails when the digest differs and signoff/pending holds no ``release:``
+       row naming the report's commit, when such a row stands while the digest matches, and on a
+       missing or garbled report.
+     - Partly. ``a_changed_input_and_no_row_fail``,
+       ``a_changed_input_passes_under_a_row_naming_the_commit``,
+       ``a_row_while_the_digest_matches_fails``, ``a_row_naming_another_commit_or_none_fails``,
+       ``two_release_rows_fail``, ``a_missing_report_fails_even_under_a_row`` and
+       ``a_garbled_report_fails_even_under_a_row`` (src/check/full_digest.rs);
+       ``one_byte_of_one_input_changes_the_digest_and_is_named``,
+       ``a_missing_extracted_netlist_is_named`` and ``every_source_file_is_classified``
+       (src/digest.rs); ``a_release_row_names_a_commit`` (tests/pending.rs). lib/tt-full/ was
+       written at 48d7c19, before the report existed, so the CI stage fails until the next --full
+       run commits one; ``release:tt-full`` stands in signoff/pending until then.
+   * - RV20a
+     - Reproduce to the written digits assumes the --full machine and CI run the same ngspice
+       build.
+     - minor
+     - The digest holds the SHA-256 of the libngspice file the process loaded (read from
+       /proc/self/maps) and the version it reports, so another build on CI shows as a changed
+       ``ngspice:library`` row and needs a --full run on that build or a ``release:`` row.
+     - ``the_loaded_libngspice_is_named`` (tests/ngspice_build.rs),
+       ``the_loaded_library_is_read_from_the_maps`` and
+       ``one_byte_of_one_input_changes_the_digest_and_is_named`` (src/digest.rs).
    * - RV21
      - The draw check held pooled draws (0.7% standard error) to special_nfet_01v8's sigma_i, itself
        a 200-sample figure (about 5%), so a correct device would fail two times in three.

@@ -24,7 +24,8 @@ architecture; its reviews and what covers each finding are in doc/design_review.
 | slew limits | max_transition on every pin, default_max_transition, max_capacitance lowered to where our own transition table reaches max_transition |
 | sensitivity sigma and LVF of clkbuf_4 and dfrtp_2 | built (src/sigma): ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late; reports/sigma.md |
 | Monte Carlo gate on the written sigma, delay and transition, and the Monte Carlo mean against the written nominal | built (src/mc, src/check/sigma.rs, src/check/mean.rs): `utsig check sigma`, `utsig check mean`; reports/monte-carlo-gate.md |
-| the other five cells, POCV, AOCV, SDC, corners ss and ff, the --full digest | not yet: each is a row of signoff/pending |
+| the --full library's report and the digest of its inputs | built (src/digest.rs, src/check/full_digest.rs): `utsig check full-digest` |
+| the other five cells, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
 is lib/tt/, and reports/tt-first-cells.md gives its kit-table errors and run figures. It carries
@@ -119,6 +120,23 @@ one fixed grid point per arc, the corner of the grid cell around its inside gate
 comment says so), and `utsig check full-points` holds that point, and every nominal table, to the
 committed lib/tt-full/. `utsig run --full` runs every cell on every
 grid point; `utsig report --sigma --run "..."` then writes reports/sigma.md.
+
+Beside its library, `utsig run --full` writes full-run.md, and the two are committed together to
+lib/tt-full/. The report names the commit the run was made from, with any input that differed
+from it, and the SHA-256 of every input that decides the library: the stage sources with
+build.rs, Cargo.toml and Cargo.lock, the deck templates, utsig.toml and signoff/left_out.toml, the
+extracted netlists of the library's cells and of the device layer's, the kit's model files of the
+tt and tt_mm sections with its Liberty and LEF, and the libngspice file the run loaded with the
+version it reported. The digest is the SHA-256 of those rows in name order, written as sha256sum
+writes them. src/digest.rs lists which sources count and which are left out (the checks and the
+reports), and a unit test fails on a source file that is in neither list. An input that changes
+while the run goes on fails the run. `utsig check full-digest` computes the digest again from the
+checkout. While it differs from the report's, lib/tt-full/ may no longer be what the code writes,
+so signoff/pending must hold one `release:` row whose reason names the report's commit (for
+example `release:tt-full ... at 48d7c19 ...`). The check fails when the digest differs and no such
+row stands, when the row names another commit, and when a row stands while the digest matches. A
+missing or garbled report always fails. Note that the kit and ngspice rows hold only when the
+--full machine and CI have the same kit and the same ngspice build.
 
 `utsig check order` judges the early/late order of each arc and table at its most asymmetric
 point (largest |late - early|/max(sigma, 5 ps) among the sigma stage's points, leaving out
@@ -215,7 +233,7 @@ The test command, which .ci/run calls after installing what it uses:
 It runs the unit and integration tests, `utsig device` from an empty cache and `utsig check
 device-lut`, `utsig run` from an empty cache and again (which must
 run no ngspice), `utsig check side-states`, `utsig check order`, `utsig check full-points`,
-`utsig check sigma`, `utsig check mean`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
+`utsig check full-digest`, `utsig check sigma`, `utsig check mean`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
 run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
 signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
 
@@ -227,8 +245,9 @@ ngspice (logic, liberty, arcs, reference), and plants each [[fault]] of signoff/
 copy of the project, where a test or check must catch it. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: what fails is only what
 signoff/pending lists (the five cells not characterised yet); that file also lists every part,
-check and fault of the specification not built yet, the benchmark bound not met and the
-listed misses of our own cases, and no release is made while it holds a row. tests/pending.rs fails if an accuracy check stands there,
+check and fault of the specification not built yet, the benchmark bound not met, the
+listed misses of our own cases and the `release:` row of a --full library older than its
+inputs, and no release is made while it holds a row. tests/pending.rs fails if an accuracy check stands there,
 except one of ours whose command does not exist yet (src/check/accuracy.rs lists them).
 
 ## Reading the library in a flow
@@ -277,11 +296,12 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
                  order.rs (the order check's arithmetic), study.rs (step study figures), report.rs
     src/write/   liberty.rs
     src/left_out.rs  signoff/left_out.toml, the tables a gate left out
+    src/digest.rs    the --full library's inputs, their digest and its report full-run.md
     decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending,
                                                        left_out.toml
     lib/         committed Liberty sample    reports/  short reports, each naming its run
-    src/check/   side_states.rs, device_lut.rs, order.rs, full_points.rs, sigma.rs, mean.rs (own
-                 checks), accuracy.rs
+    src/check/   side_states.rs, device_lut.rs, order.rs, full_points.rs, full_digest.rs, sigma.rs,
+                 mean.rs (own checks), accuracy.rs
                  (the accuracy checks and their commands, and the listed misses)
     benches/     mc_pool.rs (Monte Carlo pool against a plain ngspice loop) and its deck,
                  step_study.rs (largest step and reltol), sigma_vs_mc.rs
