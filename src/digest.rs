@@ -452,7 +452,7 @@ pub mod tests {
             copy(&relative, &folder.join(&relative));
         }
         copy("tests/fixtures/extracted/sky130_fd_sc_hd__clkbuf_4.spice", &folder.join("build/extracted").join(format!("{CLKBUF}.spice")));
-        std::fs::write(folder.join("utsig.toml"), format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [\"{CLKBUF}\"]\nseed_base = 20261219\njobs = 2\n[transient]\nmax_step_ps = 2\nreltol = 1e-4\n# clkbuf_4 alone\n")).unwrap();
+        std::fs::write(folder.join("utsig.toml"), format!("kit = \"$PDK_ROOT/sky130A\"\ncorner = \"tt\"\ncells = [\"{CLKBUF}\"]\nseed_base = 20261219\njobs = 2\n[transient.nominal]\nmax_step_ps = 2\nreltol = 1e-4\n[transient.sensitivity]\nmax_step_ps = 2\nreltol = 1e-4\n[transient.monte_carlo]\nmax_step_ps = 2\nreltol = 1e-4\n# clkbuf_4 alone\n")).unwrap();
         std::fs::create_dir_all(folder.join("ngspice")).unwrap();
         let library = folder.join("ngspice/libngspice.so.0");
         std::fs::write(&library, b"a made-up ngspice build\n").unwrap();
