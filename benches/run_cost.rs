@@ -22,7 +22,7 @@ const CELL: &str = "sky130_fd_sc_hd__clkbuf_4";
 const POINTS: [(&str, f64, f64); 2] = [("gate point", 0.08780345, 0.01056963), ("grid corner", 0.01, 0.0005)];
 /// Largest time step (ps) and the runs of each variant and mode at it, more where a run takes
 /// few CPU ticks
-const STEPS: [(f64, usize); 2] = [(2.0, 20), (20.0, 60)];
+const STEPS: [(f64, usize); 2] = [(2.0, 20), (20.0, 120)];
 /// A shortened run stops this long after the last crossing it measures.
 const CUT_MARGIN_S: f64 = 50e-12;
 const REPORT: &str = "reports/run-cost.md";
@@ -48,6 +48,7 @@ struct Variant {
     jobs: Vec<Job>,
     /// The parts of a run (see `bounds`), from the first run
     bounds: [f64; 4],
+    stop_s: f64,
     next_id: u64,
     /// CPU of the worker's first job, which loads the deck, and of the read job before it
     load_cpu_s: f64,
@@ -95,7 +96,7 @@ fn main() {
 
 fn bench() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    // UTSIG_COST_STEPS=2:20,20:60 sets the steps and their runs
+    // UTSIG_COST_STEPS=2:20,20:120 sets the steps and their runs
     let steps: Vec<(f64, usize)> = match std::env::var("UTSIG_COST_STEPS") {
         Ok(text) => text
             .split(',')
@@ -262,7 +263,8 @@ fn one_case(context: &Context, transient: Transient, slew: f64, load: f64, misma
 }
 
 fn variant(name: &'static str, deck: &'static str, pool: Pool, jobs: Vec<Job>) -> Variant {
-    Variant { name, deck, pool, jobs, bounds: [f64::NAN; 4], next_id: 1, load_cpu_s: f64::NAN, loads: 0 }
+    let stop_s = jobs[0].analysis.split_whitespace().nth(2).and_then(|word| word.parse().ok()).unwrap_or(f64::NAN);
+    Variant { name, deck, pool, jobs, bounds: [f64::NAN; 4], stop_s, next_id: 1, load_cpu_s: f64::NAN, loads: 0 }
 }
 
 impl Variant {
@@ -272,8 +274,11 @@ impl Variant {
         job.id = self.next_id;
         self.next_id += 1;
         job.label = format!("{} ({mode:?})", job.label);
+        // ngspice bounds the step by a fiftieth of a run, so a shortened run is given the whole
+        // run's largest step to keep its time points.
         let step = conditions.transient.max_step_ps * 1e-12;
-        let stop = |at: f64| format!("tran {step:e} {at:.6e}");
+        let largest = step.min(self.stop_s / 50.0);
+        let stop = |at: f64| format!("tran {step:e} {at:.6e} 0 {largest:e}");
         match mode {
             Mode::Whole => job.vectors = vec!["time".to_string()],
             Mode::Cut => job.analysis = stop(self.bounds[3]),
@@ -364,12 +369,12 @@ fn report(run: &[(&str, String)], cases: &[Case]) -> Result<String> {
         "| Monte Carlo sample | tt_mm, netlist by `.include` | `setseed`, `mc_source`, draws read, then `stimulus::job` |".to_string(),
         "| Monte Carlo nominal | same | mismatch switch off and `reset`, then `stimulus::job` |".to_string(),
         String::new(),
-        "Every job is run in five modes. The whole run stops where the stimulus stops it. Three shortened runs stop 50 ps after the rise's last crossing, at the start of the fall's ramp, and 50 ps after the fall's last crossing. The setup run does the job's commands and an operating point in place of the transient. The differences between the modes split the CPU of a run into its parts, and the tail is what a run spends after its last measured crossing, with the output settled. A shortened run must give the whole run's crossings, and the largest shift seen is listed.".to_string(),
+        "Every job is run in five modes. The whole run stops where the stimulus stops it. Three shortened runs stop 50 ps after the rise's last crossing, at the start of the fall's ramp, and 50 ps after the fall's last crossing. The setup run does the job's commands and an operating point in place of the transient. The shortened runs are given the whole run's largest step, because ngspice would otherwise take a fiftieth of the shorter run. The differences between the modes split the CPU of a run into its parts, and the tail is what a run spends after its last measured crossing, with the output settled. A shortened run should give the whole run's crossings, and the largest shift seen is listed.".to_string(),
         String::new(),
         "CPU is what the worker counted on the job, in ticks of 10 ms, so the figures are means over the repeats. Rejected steps come from the worker's log. The first run CPU is everything a worker did before the repeats, with its deck load, and on the sensitivity nominal's worker it also holds the job that reads every nominal delvto.".to_string(),
         String::new(),
         "```".to_string(),
-        "taskset -c 6,7 cargo bench --bench run_cost   # UTSIG_COST_STEPS=2:20,20:60 (step ps:runs)".to_string(),
+        "taskset -c 6,7 cargo bench --bench run_cost   # UTSIG_COST_STEPS=2:20,20:120 (step ps:runs)".to_string(),
         "```".to_string(),
         String::new(),
         "## Run".to_string(),
@@ -442,24 +447,24 @@ fn report(run: &[(&str, String)], cases: &[Case]) -> Result<String> {
 
         lines.extend([
             String::new(),
-            "Accepted points by part of the whole run, rejected steps of the run cut after the fall, and the largest shift of a crossing in a shortened run:".to_string(),
+            "Accepted points by part of the whole run, rejected steps of the run cut after the fall, and the largest shift of a crossing in each shortened run against the whole run:".to_string(),
             String::new(),
-            "| variant | before the rise | rise | between | fall | tail | tail share of points | rejected, cut run | crossing shift fs |".to_string(),
-            "|---|---:|---:|---:|---:|---:|---:|---:|---:|".to_string(),
+            "| variant | before the rise | rise | between | fall | tail | tail share of points | rejected, cut run | shift fs, cut after the fall | before the fall | after the rise |".to_string(),
+            "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|".to_string(),
         ]);
         for row in &case.rows {
             let whole = &row.tallies[&Mode::Whole];
             let runs = whole.cpu_s.len().max(1) as f64;
             let parts: Vec<String> = whole.phases.iter().map(|count| format!("{:.0}", *count as f64 / runs)).collect();
             let total: u64 = whole.phases.iter().sum();
-            let shift = [Mode::Cut, Mode::BeforeFall, Mode::Rise].iter().map(|mode| row.tallies[mode].shift_s).fold(0.0, f64::max);
+            let shifts: Vec<String> = [Mode::Cut, Mode::BeforeFall, Mode::Rise].iter().map(|mode| format!("{:.3}", row.tallies[mode].shift_s * 1e15)).collect();
             lines.push(format!(
-                "| {} | {} | {:.0}% | {:.1} | {:.3} |",
+                "| {} | {} | {:.0}% | {:.1} | {} |",
                 row.variant,
                 parts.join(" | "),
                 100.0 * whole.phases[4] as f64 / total.max(1) as f64,
                 mean_u64(&row.rejected[&Mode::Cut]),
-                shift * 1e15
+                shifts.join(" | ")
             ));
         }
     }
