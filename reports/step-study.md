@@ -1,35 +1,100 @@
 # Step study
 
-Every run at the four corners of each arc's kit grid (clkbuf_4 A->X; dfrtp_2 CLK->Q and RESET_B->Q, the first side state) is repeated at each setting of the largest time step and reltol: the nominal and each of the cells' transistors at nominal + 1 and - 1 sigma, as the sensitivity path runs them. Each setting is compared with the reference, a 1 ps step at reltol 1e-4.
+We pick the largest time step and reltol of the arc runs separately for each purpose: nominal tables, sensitivity steps and Monte Carlo samples. Each candidate setting repeats the same runs as a reference at 1 ps at reltol 1e-4, and a setting passes a purpose's rule only if every one of its runs completes, because a failed run is never replaced. Of the settings that pass, the one with the least CPU time a run is chosen.
 
-The CPU time of a run is that of the first 11 sensitivity runs of each cell (the nominal and five devices at the first grid corner) on one worker with the deck loaded and no cache.
+| purpose | runs compared | rule |
+|---|---|---|
+| nominal tables | the characteriser's own jobs (arc deck of the tt section, netlist through the reader) at the four corners of each arc's kit grid, in every side state | every delay and transition within max(0.5% of the reference, 0.25 ps) of the reference |
+| Monte Carlo | 200 samples (seeds seed_base + 0 to 199) on the tt_mm deck at each gate point marked `ci`, in each side state that is the slowest of some table at the reference | every delay's and transition's sample sigma moves by under 1% of max(sigma, 5 ps) |
+| sensitivity steps | the nominal and every transistor at nominal + 1 and - 1 sigma, at the four corners of each arc's grid, first side state | the sigma share stays under 1% |
 
-A setting passes only if every one of its runs completes, since a failed run is never replaced. Each setting's nominal runs at the corners go first, and a setting that fails one of them is not run further, so its figures are left blank. The noise width is the root mean square, over every device and both steps, of how far D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner. The rule is a share under 1%.
+The noise width is the root mean square, over every device and both steps, of how far a setting's D(step) - D0 lies from the reference's. The sigma share is how far the setting's sigma (with devices under three noise widths screened out) lies from the reference's unscreened sigma, as a share of max(sigma, 5 ps), the worst over late and early, every value and corner.
 
-| step ps | reltol | CPU s a run, clkbuf_4 | CPU s a run, dfrtp_2 | failed runs | nominal, worst % | nominal, worst ps | noise width, delay ps | noise width, transition ps | sigma share, worst % | where |
-|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| 1 | 1e-4 | 0.354 | 2.004 | 0 of 572 | reference | | | | | |
-| 2 | 1e-4 | 0.160 | 0.943 | 0 of 572 | 0.6316 | 0.1380 | 0.0039 | 0.0056 | 0.700 | clkbuf_4 A->X combinational rise_transition at 0.01, 0.0005 |
-| 5 | 1e-4 | 0.088 | 0.472 | 0 of 572 | 1.2863 | 0.3921 | 0.0066 | 0.0152 | 1.899 | dfrtp_2 CLK->Q rising_edge rise_transition at 0.01, 0.0005 |
-| 10 | 1e-4 | - | - | 2 of 12 | - | - | - | - | - |  |
-| 20 | 1e-4 | - | - | 6 of 12 | - | - | - | - | - |  |
-| 50 | 1e-4 | - | - | 8 of 12 | - | - | - | - | - |  |
-| 10 | 1e-3 | - | - | 2 of 12 | - | - | - | - | - |  |
-| 20 | 1e-3 | - | - | 6 of 12 | - | - | - | - | - |  |
-| 50 | 1e-3 | - | - | 8 of 12 | - | - | - | - | - |  |
+The CPU time of a run is measured on one worker with no cache, after a first run that loads the deck: for nominal tables every table job above, for steps the first 2 step jobs at each corner, and for Monte Carlo the first 4 samples of each gate point and state. A sample includes the new draw (`mc_source`) that precedes its transient. The figure used in the choice is the sum of one run of each cell.
 
-At 10 ps and reltol 1e-4, 2 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 10 ps, reltol 1e-4, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 10 ps, reltol 1e-4, nominal: `tran 1e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 1.87768e-27: trouble with node "va#branch"
+## Cost
 
-At 20 ps and reltol 1e-4, 6 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 20 ps, reltol 1e-4, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 20 ps, reltol 1e-4, nominal: `tran 2e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 3.75537e-27: trouble with node "va#branch"
+CPU seconds a run, with the ratio to the 2 ps setting in parentheses.
 
-At 50 ps and reltol 1e-4, 8 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 50 ps, reltol 1e-4, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 50 ps, reltol 1e-4, nominal: `tran 5e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 9.38842e-27: trouble with node "va#branch"
+| step ps | reltol | failed runs | clkbuf_4, table job | clkbuf_4, step job | clkbuf_4, sample | dfrtp_2, table job | dfrtp_2, step job | dfrtp_2, sample |
+|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| 1 | 1e-4 | 0 of 1596 | 2.272 (2.32) | 2.162 (2.16) | 1.321 (2.10) | 2.942 (1.31) | 3.903 (1.77) | 1.864 (1.39) |
+| 2 | 1e-4 | 0 of 1596 | 0.980 (1.00) | 1.002 (1.00) | 0.629 (1.00) | 2.241 (1.00) | 2.211 (1.00) | 1.338 (1.00) |
+| 5 | 1e-4 | 0 of 1596 | 0.438 (0.45) | 0.386 (0.39) | 0.286 (0.45) | 0.691 (0.31) | 0.886 (0.40) | 0.542 (0.41) |
+| 10 | 1e-4 | 0 of 1596 | 0.190 (0.19) | 0.152 (0.15) | 0.142 (0.23) | 0.491 (0.22) | 0.586 (0.27) | 0.509 (0.38) |
+| 20 | 1e-4 | 0 of 1596 | 0.120 (0.12) | 0.101 (0.10) | 0.087 (0.14) | 0.344 (0.15) | 0.452 (0.20) | 0.340 (0.25) |
 
-At 10 ps and reltol 1e-3, 2 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 10 ps, reltol 1e-3, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 10 ps, reltol 1e-3, nominal: `tran 1e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 1.87768e-27: trouble with node "va#branch"
+## Nominal tables
 
-At 20 ps and reltol 1e-3, 6 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 20 ps, reltol 1e-3, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 20 ps, reltol 1e-3, nominal: `tran 2e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 3.75537e-27: trouble with node "va#branch"
+The excess is the worst |value - reference| less its allowance, so a setting passes at or under zero.
 
-At 50 ps and reltol 1e-3, 8 of 12 runs failed; the first: sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 50 ps, reltol 1e-3, nominal: running sky130_fd_sc_hd__clkbuf_4 A->X combinational at slew 0.01, load 0.0005, step 50 ps, reltol 1e-3, nominal: `tran 5e-11 4.286667e-9`: ngspice printed a warning that is not on the harmless list: doAnalyses: TRAN:  Timestep too small; time = 4.28667e-09, timestep = 9.38842e-27: trouble with node "va#branch"
+| step ps | reltol | worst move ps | worst excess ps | where | verdict |
+|---:|---:|---:|---:|---|---|
+| 1 | 1e-4 | reference | | | |
+| 2 | 1e-4 | 0.1380 | -0.1120 | clkbuf_4 A->X combinational rise_transition at slew 0.01, load 0.0005 | passes |
+| 5 | 1e-4 | 0.3921 | 0.1421 | dfrtp_2 CLK->Q rising_edge rise_transition at slew 1.5, load 0.0005, RESET_B=1 | fails |
+| 10 | 1e-4 | 0.4405 | 0.1582 | clkbuf_4 A->X combinational fall_transition at slew 1.5, load 0.0005 | fails |
+| 20 | 1e-4 | 0.6092 | 0.3142 | clkbuf_4 A->X combinational rise_transition at slew 1.5, load 0.0005 | fails |
 
-The fastest setting that meets the rule is a 2 ps step at reltol 1e-4, with noise widths of 0.0039 ps (delay) and 0.0056 ps (transition).
+The 64 values compared at each setting are delay and transition of every measured edge.
 
-Run: `cargo bench --bench step_study` at commit ef617df on 5 workers, 2026-12-20.
+## Monte Carlo
+
+The share is |sigma - reference sigma| / max(reference sigma, 5 ps), the worst over every value, and passes under 1%.
+
+| step ps | reltol | worst share % | where | verdict |
+|---:|---:|---:|---|---|
+| 2 | 1e-4 | 0.073 | clkbuf_4 A->X combinational rise_transition at the smallest load point, no side state | passes |
+| 5 | 1e-4 | 0.373 | clkbuf_4 A->X combinational rise_transition at the smallest load point, no side state | passes |
+| 10 | 1e-4 | 0.996 | clkbuf_4 A->X combinational rise_transition at the inside point, no side state | passes |
+| 20 | 1e-4 | 1.092 | clkbuf_4 A->X combinational rise_transition at the inside point, no side state | fails |
+
+The sample sigma of each value in ps, at each setting:
+
+| value | 1 ps, 1e-4 | 2 ps, 1e-4 | 5 ps, 1e-4 | 10 ps, 1e-4 | 20 ps, 1e-4 |
+|---|---:|---:|---:|---:|---:|
+| clkbuf_4 A->X combinational cell_fall at the inside point, no side state | 3.336 | 3.336 | 3.336 | 3.335 | 3.335 |
+| clkbuf_4 A->X combinational cell_fall at the last interval point, no side state | 22.849 | 22.849 | 22.849 | 22.850 | 22.849 |
+| clkbuf_4 A->X combinational cell_fall at the smallest load point, no side state | 2.920 | 2.921 | 2.920 | 2.919 | 2.918 |
+| clkbuf_4 A->X combinational cell_rise at the inside point, no side state | 7.630 | 7.627 | 7.615 | 7.632 | 7.634 |
+| clkbuf_4 A->X combinational cell_rise at the last interval point, no side state | 65.272 | 65.272 | 65.271 | 65.266 | 65.276 |
+| clkbuf_4 A->X combinational cell_rise at the smallest load point, no side state | 7.006 | 7.002 | 6.994 | 6.996 | 6.992 |
+| clkbuf_4 A->X combinational fall_transition at the inside point, no side state | 0.759 | 0.758 | 0.759 | 0.765 | 0.759 |
+| clkbuf_4 A->X combinational fall_transition at the last interval point, no side state | 20.710 | 20.710 | 20.709 | 20.707 | 20.690 |
+| clkbuf_4 A->X combinational fall_transition at the smallest load point, no side state | 0.395 | 0.394 | 0.399 | 0.399 | 0.401 |
+| clkbuf_4 A->X combinational rise_transition at the inside point, no side state | 0.957 | 0.959 | 0.961 | 1.007 | 1.011 |
+| clkbuf_4 A->X combinational rise_transition at the last interval point, no side state | 8.834 | 8.834 | 8.834 | 8.834 | 8.833 |
+| clkbuf_4 A->X combinational rise_transition at the smallest load point, no side state | 0.951 | 0.948 | 0.970 | 0.966 | 0.968 |
+| dfrtp_2 CLK->Q rising_edge cell_fall at the inside point, RESET_B=1 | 11.169 | 11.167 | 11.154 | 11.181 | 11.180 |
+| dfrtp_2 CLK->Q rising_edge cell_rise at the inside point, RESET_B=1 | 13.850 | 13.847 | 13.834 | 13.865 | 13.870 |
+| dfrtp_2 CLK->Q rising_edge fall_transition at the inside point, RESET_B=1 | 1.229 | 1.228 | 1.223 | 1.232 | 1.238 |
+| dfrtp_2 CLK->Q rising_edge rise_transition at the inside point, RESET_B=1 | 1.291 | 1.290 | 1.292 | 1.301 | 1.322 |
+| dfrtp_2 RESET_B->Q clear cell_fall at the inside point, CLK=0 D=0 | 8.106 | 8.105 | 8.105 | 8.105 | 8.110 |
+| dfrtp_2 RESET_B->Q clear fall_transition at the inside point, CLK=0 D=0 | 1.533 | 1.531 | 1.522 | 1.510 | 1.514 |
+
+## Sensitivity steps
+
+| step ps | reltol | noise width, delay ps | noise width, transition ps | sigma share, worst % | where | verdict |
+|---:|---:|---:|---:|---:|---|---|
+| 2 | 1e-4 | 0.0039 | 0.0056 | 0.700 | clkbuf_4 A->X combinational rise_transition at slew 0.01, load 0.0005 | passes |
+| 5 | 1e-4 | 0.0066 | 0.0152 | 1.899 | dfrtp_2 CLK->Q rising_edge rise_transition at slew 0.01, load 0.0005 | fails |
+| 10 | 1e-4 | 0.0170 | 0.0275 | 4.523 | clkbuf_4 A->X combinational rise_transition at slew 1.5, load 0.0005 | fails |
+| 20 | 1e-4 | 0.0227 | 0.0244 | 3.154 | clkbuf_4 A->X combinational rise_transition at slew 1.5, load 0.0005 | fails |
+
+## Choice
+
+| purpose | chosen | CPU s a run, both cells | ratio to 2 ps | deciding figure |
+|---|---|---:|---:|---|
+| nominal tables | 2 ps at reltol 1e-4 | 3.221 | 1.00 | worst excess -0.1120 ps (clkbuf_4 A->X combinational rise_transition at slew 0.01, load 0.0005) |
+| sensitivity steps | 2 ps at reltol 1e-4 | 3.214 | 1.00 | worst sigma share 0.700% (clkbuf_4 A->X combinational rise_transition at slew 0.01, load 0.0005) |
+| Monte Carlo | 10 ps at reltol 1e-4 | 0.651 | 0.33 | worst sigma share 0.996% (clkbuf_4 A->X combinational rise_transition at the inside point, no side state) |
+
+For nominal tables, the settings that fail and are faster or were not costed are 5 ps at reltol 1e-4, 10 ps at reltol 1e-4, 20 ps at reltol 1e-4.
+For sensitivity steps, the settings that fail and are faster or were not costed are 5 ps at reltol 1e-4, 10 ps at reltol 1e-4, 20 ps at reltol 1e-4.
+For Monte Carlo, the settings that fail and are faster or were not costed are 20 ps at reltol 1e-4.
+
+Nominal tables and Monte Carlo take different settings, since one rule passes where the other misses. One setting for both would be 2 ps at reltol 1e-4, the fastest that passes both rules.
+
+This run left out the candidates 50 ps at reltol 1e-4, 20 ps at reltol 1e-3, 50 ps at reltol 1e-3.
+
+Run: `UTSIG_STUDY_STEPS=2:1e-4,5:1e-4,10:1e-4,20:1e-4 cargo bench --bench step_study` at commit 95ac392 on 4 workers, 2026-12-20, 50 minutes wall time.
