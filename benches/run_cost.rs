@@ -117,7 +117,7 @@ fn bench() -> Result<()> {
     let mut context = Context::open(&root.join("utsig.toml"), Some(1))?;
     context.pool.executable = PathBuf::from(env!("CARGO_BIN_EXE_utsig"));
     context.ensure_extracted(&[CELL.to_string()])?;
-    let reltol = context.config.transient.reltol;
+    let reltol = context.config.transient.sensitivity.reltol;
     let table = utsig::device::table::read(&context.device_table_path())?;
     let mismatch = MismatchKit::read(&context.kit, &format!("{}_mm", context.config.corner))?;
     let k = context.config.sigma.as_ref().context("utsig.toml has no [sigma] table")?.k;
