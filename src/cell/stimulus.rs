@@ -421,6 +421,22 @@ pub(crate) mod tests {
     }
 
     #[test]
+    fn clear_waits_for_q_to_settle_at_its_load() {
+        // Q rises with the load at the loading clock edge; at 0.322 pF a fixed 3 ns left it short
+        // of the rail and the clear delay 97 ps fast.
+        let conditions = kit_like();
+        let kind = describe("sky130_fd_sc_hd__dfrtp_2").unwrap();
+        for load in [0.0005, 0.322276] {
+            for sequence in arc_sequences(&kind, &kind.arcs[1], 0.01, load, &conditions).unwrap() {
+                let loaded = sequence.edges.iter().find(|edge| edge.pin == "CLK" && edge.high).unwrap().time_s;
+                let cleared = sequence.edges.last().unwrap();
+                let ramp_start = cleared.time_s - 0.5 * conditions.ramp_s(cleared.slew_ns, Edge::Fall);
+                assert!(ramp_start - loaded >= conditions.window_s(QUICK_SLEW_NS, load), "{} at {load} pF: the clear ramp starts {:e} s after Q is loaded", sequence.side_state, ramp_start - loaded);
+            }
+        }
+    }
+
+    #[test]
     fn clear_has_four_side_states() {
         let conditions = kit_like();
         let kind = describe("sky130_fd_sc_hd__dfrtp_2").unwrap();
