@@ -8,21 +8,24 @@ mod checks;
 #[allow(dead_code)]
 mod pool_checks;
 
-use anyhow::{bail, ensure, Context as _, Result};
-use checks::{fixed, Cost};
+use anyhow::{anyhow, bail, ensure, Context as _, Result};
+use checks::{fixed, Cost, JobCount};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 use utsig::cell::arc::{Edge, TableKind};
 use utsig::cell::characterise::Setting;
-use utsig::cell::stimulus;
+use utsig::cell::stimulus::{self, Conditions, Sequence};
 use utsig::config::SigmaConfig;
 use utsig::device::lut::Lut;
 use utsig::kit::mismatch::MismatchKit;
-use utsig::mc::sample::{self, Point};
+use utsig::mc::sample::{self, Point, Sample, Samples};
 use utsig::run::Context;
 use utsig::sigma::path::{self, Bench};
 use utsig::sigma::rss::{self, Spread};
+use utsig::spice::job::{Job, Outcome};
 use utsig::spice::pool::{Counts, Pool};
 
 const CELLS: [&str; 2] = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"];
@@ -62,14 +65,28 @@ struct EdgeResult {
     monte_carlo: checks::MonteCarloSigma,
 }
 
+/// A job on which its worker loaded the deck
+struct Load {
+    path: &'static str,
+    worker: usize,
+    job: String,
+    cpu_s: f64,
+}
+
+/// One job's answer and what its worker's pool counted over it
+struct Ran {
+    answer: Result<Outcome, String>,
+    count: JobCount,
+    worker: usize,
+}
+
 struct CellResult {
     cell: String,
     arc: String,
     slew: f64,
     load: f64,
     transistors: usize,
-    /// Worker CPU of the sensitivity path's first job: a fresh load of the deck and an operating point
-    read_cpu_s: f64,
+    loads: Vec<Load>,
     sensitivity: Cost,
     sensitivity_spent: Spent,
     monte_carlo: Cost,
@@ -141,7 +158,6 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     let arc = &kind.arcs[0];
     let arc_name = format!("{}->{} {}", arc.related, arc.pin, arc.timing_type);
     let short = cell.trim_start_matches("sky130_fd_sc_hd__");
-    let folder = context.config.build.join("bench").join("sigma_vs_mc").join(short);
     println!("{cell} {arc_name} at slew {slew} ns, load {load} pF, {} transistors", netlist.transistors.len());
 
     let mut sequences = stimulus::arc_sequences(kind, arc, *slew, *load, conditions)?;
@@ -149,21 +165,26 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     let sequence = sequences.remove(0);
 
     // Sensitivity path
-    let pool = fresh_pool(context, folder.join("sensitivity"));
+    let crew = workers(context, "sensitivity")?;
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
-    let setting = Setting { pool: &pool, ..context.setting(cell, &liberty, &lef, &models) };
+    let setting = Setting { pool: &crew[0], ..context.setting(cell, &liberty, &lef, &models) };
     let deck = path::sensitivity_deck(&setting, kind, netlist)?;
     let stage = format!("bench sigma {short}");
     let meter = Meter::start(placement)?;
-    let devices = path::devices(&pool, &stage, &deck, netlist, mismatch, lut, context.vdd)?;
-    let read_cpu_s = pool.counts.cpu_s();
+    let before = snapshot(&crew[0].counts);
+    let devices = path::devices(&crew[0], &stage, &deck, netlist, mismatch, lut, context.vdd)?;
+    let read = snapshot(&crew[0].counts).since(&before)?;
     let label = |what: &str| format!("{cell} {arc_name} at slew {slew} ns, load {load} pF, {what}");
     let jobs = path::point_jobs(&Bench { deck: &deck, kind, netlist, conditions }, &sequence, *load, &devices, sigma.k, 0, &label);
-    let answers = pool.run(&stage, &jobs);
-    let counts = pool.counts.clone();
-    drop(pool);
+    let ran = run_all(&crew, &stage, &jobs)?;
+    drop(crew);
     let sensitivity_spent = meter.stop(placement)?;
-    let sensitivity = cost(&counts, 1 + jobs.len() as u64, &sensitivity_spent);
+    let counts: Vec<JobCount> = std::iter::once(read).chain(ran.iter().map(|one| one.count)).collect();
+    let sensitivity = checks::tally(&counts, sensitivity_spent.process_cpu_s, sensitivity_spent.wall_s).context("the sensitivity path")?;
+    let mut loads = vec![Load { path: "sensitivity", worker: 1, job: "read of every delvto (op)".to_string(), cpu_s: read.cpu_s }];
+    ensure!(read.loads == 1, "the read job counts {} deck loads, where its fresh load makes one", read.loads);
+    loads.extend(loads_of("sensitivity", &ran, &jobs));
+    let answers = answered(ran, &jobs)?;
 
     let screen = 3.0 * sigma.noise_ps * 1e-12 / conditions.time_s;
     let intended = path::intended(&devices, sigma.k);
@@ -175,13 +196,20 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     }
 
     // Monte Carlo
-    let pool = fresh_pool(context, folder.join("mc"));
+    let crew = workers(context, "monte-carlo")?;
+    for named in point.sampled_deck.iter().flat_map(|line| line.lines()).filter_map(|line| line.strip_prefix(".include ")) {
+        let seen = crew[0].runs_dir.join("w00").join(named.trim());
+        ensure!(seen.is_file(), "the Monte Carlo deck includes {named}, which is not there as seen from {}", crew[0].runs_dir.join("w00").display());
+    }
+    let (sampled, jobs) = sample::jobs(kind, arc, &point.draws, &point.sampled_deck, conditions, context.config.seed_base, SAMPLES, *slew, *load)?;
     let meter = Meter::start(placement)?;
-    let found = sample::samples(&pool, kind, arc, &point.draws, &point.sampled_deck, conditions, context.config.seed_base, SAMPLES, *slew, *load)?;
-    let counts = pool.counts.clone();
-    drop(pool);
+    let ran = run_all(&crew, &format!("bench mc {short}"), &jobs)?;
+    drop(crew);
     let monte_carlo_spent = meter.stop(placement)?;
-    let monte_carlo = cost(&counts, 1 + SAMPLES, &monte_carlo_spent);
+    let counts: Vec<JobCount> = ran.iter().map(|one| one.count).collect();
+    let monte_carlo = checks::tally(&counts, monte_carlo_spent.process_cpu_s, monte_carlo_spent.wall_s).context("the Monte Carlo")?;
+    loads.extend(loads_of("Monte Carlo", &ran, &jobs));
+    let found = gathered(&point, &arc_name, &sampled, &jobs, answered(ran, &jobs)?)?;
 
     let mut edges = Vec::new();
     for (edge, nominal, spread) in spreads {
@@ -195,7 +223,7 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
         slew: *slew,
         load: *load,
         transistors: devices.len(),
-        read_cpu_s,
+        loads,
         sensitivity,
         sensitivity_spent,
         monte_carlo,
@@ -204,25 +232,112 @@ fn one_cell(context: &Context, cell: &str, lut: &Lut, mismatch: &MismatchKit, si
     })
 }
 
-/// A pool of its own with no cache, so every job is simulated.
-fn fresh_pool(context: &Context, folder: PathBuf) -> Pool {
-    let mut pool = Pool::new(JOBS, folder, context.pool.executable.clone(), None, context.pool.key_context.clone());
-    pool.show_progress = true;
-    pool
+/// One pool of a single slot for each worker, with no cache, so every job is simulated and each
+/// job's counts are its own. The run folders must sit at the depth of build/runs/w00, because the
+/// Monte Carlo deck includes the extracted netlist by a path relative to that folder.
+fn workers(context: &Context, name: &str) -> Result<Vec<Pool>> {
+    let mut pools = Vec::new();
+    for worker in 1..=JOBS {
+        let folder = context.config.build.join(format!("runs-sigma-vs-mc-{name}-{worker}"));
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
+        }
+        std::fs::create_dir_all(folder.join("w00")).with_context(|| format!("cannot make {}", folder.display()))?;
+        pools.push(Pool::new(1, folder, context.pool.executable.clone(), None, context.pool.key_context.clone()));
+    }
+    Ok(pools)
 }
 
-fn cost(counts: &Counts, jobs: u64, spent: &Spent) -> Cost {
-    Cost {
+/// Every job, each worker taking the next as it finishes one, as the pool does with a single
+/// deck. Each job goes to its worker's pool alone so that we can read what it cost and whether
+/// it loaded the deck.
+fn run_all(crew: &[Pool], stage: &str, jobs: &[Job]) -> Result<Vec<Ran>> {
+    let next = AtomicUsize::new(0);
+    let done = AtomicUsize::new(0);
+    let found: Vec<Mutex<Option<Ran>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    std::thread::scope(|scope| {
+        let (next, done, found) = (&next, &done, &found);
+        let threads: Vec<_> = crew
+            .iter()
+            .enumerate()
+            .map(|(at, pool)| {
+                scope.spawn(move || -> Result<()> {
+                    loop {
+                        let index = next.fetch_add(1, Ordering::SeqCst);
+                        let Some(job) = jobs.get(index) else { return Ok(()) };
+                        let before = snapshot(&pool.counts);
+                        let answer = pool.run(stage, std::slice::from_ref(job)).remove(0);
+                        let count = snapshot(&pool.counts).since(&before)?;
+                        *found[index].lock().unwrap() = Some(Ran { answer, count, worker: at + 1 });
+                        let now = done.fetch_add(1, Ordering::SeqCst) + 1;
+                        if now % 20 == 0 || now == jobs.len() {
+                            eprintln!("{stage}: {now}/{} jobs done", jobs.len());
+                        }
+                    }
+                })
+            })
+            .collect();
+        threads.into_iter().try_for_each(|thread| thread.join().map_err(|_| anyhow!("a worker's thread panicked"))?)
+    })?;
+    found.into_iter().zip(jobs).map(|(ran, job)| ran.into_inner().unwrap().with_context(|| format!("{}: never ran", job.label))).collect()
+}
+
+fn snapshot(counts: &Counts) -> JobCount {
+    JobCount {
         runs: counts.runs(),
-        jobs,
         cache_hits: counts.cache_hits(),
-        failures: counts.failures.load(std::sync::atomic::Ordering::SeqCst),
-        model_loads: counts.model_loads(),
+        failures: counts.failures.load(Ordering::SeqCst),
+        loads: counts.model_loads(),
         cpu_s: counts.cpu_s(),
         cpu_unknown: counts.cpu_unknown(),
-        process_cpu_s: spent.process_cpu_s,
-        wall_s: spent.wall_s,
     }
+}
+
+fn loads_of(path: &'static str, ran: &[Ran], jobs: &[Job]) -> Vec<Load> {
+    ran.iter()
+        .zip(jobs)
+        .filter(|(one, _)| one.count.loads > 0)
+        .map(|(one, job)| {
+            let what = match job.seed {
+                Some(seed) => format!("sample of seed {seed}"),
+                None => job.label.rsplit_once(", ").map_or(job.label.as_str(), |(_, what)| what).to_string(),
+            };
+            Load { path, worker: one.worker, job: what, cpu_s: one.count.cpu_s }
+        })
+        .collect()
+}
+
+/// The answers in the jobs' order; the first failed job fails the bench with its own message.
+fn answered(ran: Vec<Ran>, jobs: &[Job]) -> Result<Vec<Result<Outcome, String>>> {
+    if let Some((one, job)) = ran.iter().zip(jobs).find(|(one, _)| one.answer.is_err()) {
+        bail!("{} failed on worker {}: {}", job.label, one.worker, one.answer.as_ref().unwrap_err());
+    }
+    Ok(ran.into_iter().map(|one| one.answer).collect())
+}
+
+/// The Monte Carlo's delays from its answers, as `sample::samples` reads them.
+fn gathered(point: &Point, arc: &str, sequence: &Sequence, jobs: &[Job], answers: Vec<Result<Outcome, String>>) -> Result<Samples> {
+    let conditions: &Conditions = &point.conditions;
+    let delays = |outcome: &Outcome| -> Result<Vec<f64>> { Ok(stimulus::measured(sequence, &outcome.crossings_s, conditions)?.iter().map(|found| found.delay).collect()) };
+    let mut answers = answers.into_iter().map(|answer| answer.map_err(|error| anyhow!(error)));
+    let nominal = answers.next().context("no nominal job")??;
+    let mut samples = Vec::new();
+    for (answer, job) in answers.zip(&jobs[1..]) {
+        let outcome = answer?;
+        let draws = outcome.reads.iter().zip(&nominal.reads).map(|(value, nominal)| value - nominal).collect();
+        samples.push(Sample { seed: job.seed.with_context(|| format!("{} has no seed", job.label))?, delays: delays(&outcome).with_context(|| job.label.clone())?, draws });
+    }
+    Ok(Samples {
+        cell: point.kind.name.to_string(),
+        arc: arc.to_string(),
+        slew: point.slew,
+        load: point.load,
+        edges: sequence.measured.iter().map(|output| output.edge).collect(),
+        nominal_delays: delays(&nominal).context("the nominal run")?,
+        draw_names: point.draws.names.clone(),
+        nominal_reads: nominal.reads,
+        samples,
+    })
 }
 
 impl Meter {
@@ -272,12 +387,31 @@ fn place(list: &str) -> Result<Placement> {
 }
 
 fn print_cell(found: &CellResult) -> Result<()> {
-    let [runs, cpu, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
+    let [runs, cpu, per_run, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
     for (path, cost) in [("sensitivity", &found.sensitivity), ("Monte Carlo", &found.monte_carlo)] {
-        println!("{} {path}: {} runs, {} model loads, {:.2} CPU s, {:.2} wall s, {:.3} CPU s a run", found.cell, cost.runs, cost.model_loads, cost.cpu_s, cost.wall_s, cost.cpu_per_run()?);
+        println!(
+            "{} {path}: {} runs, {} deck loads taking {:.2} CPU s, {:.2} CPU s in the other runs, {:.3} CPU s a run, {:.2} wall s",
+            found.cell,
+            cost.runs,
+            cost.loads,
+            cost.load_cpu_s,
+            cost.run_cpu_s,
+            cost.cpu_per_run()?,
+            cost.wall_s
+        );
     }
-    println!("{} Monte Carlo over sensitivity: runs {runs:.2}, CPU {cpu:.2}, wall {wall:.2}", found.cell);
+    println!("{} Monte Carlo over sensitivity: runs {runs:.2}, CPU {cpu:.2}, CPU a run {per_run:.2}, wall {wall:.2}", found.cell);
     Ok(())
+}
+
+/// The per-run figure read off earlier reports, the sensitivity path's worker CPU less the read
+/// job over the other runs, with the second worker's deck load that it still holds.
+fn old_figure(found: &CellResult) -> Result<(f64, f64)> {
+    let cost = &found.sensitivity;
+    let read = found.loads.iter().find(|load| load.path == "sensitivity" && load.job.starts_with("read")).context("no read job among the loads")?;
+    let others: Vec<&Load> = found.loads.iter().filter(|load| load.path == "sensitivity" && !std::ptr::eq(*load, read)).collect();
+    ensure!(others.len() == 1, "{}: {} deck loads beside the read job, where the second worker makes one", found.cell, others.len());
+    Ok((cost.cpu_per_run_without(read.cpu_s)?, others[0].cpu_s))
 }
 
 fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result<String> {
@@ -287,7 +421,9 @@ fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result
         String::new(),
         "The benchmark in `benches/sigma_vs_mc.rs` prices the two ways we have of finding the local sigma of a delay, at the point of each cell that `utsig mc` samples (the middle of the third slew and load cell of the kit's grid). The sensitivity path reads each transistor's nominal delvto in one job on the tt deck, then runs the nominal and each of the N transistors at nominal plus and minus k sigma, 1 + 2N transients. The Monte Carlo runs the nominal and 200 samples on the tt_mm deck. Every transient measures both output edges of the arc, so one set of runs gives rise and fall.".to_string(),
         String::new(),
-        "Each path runs through a pool of its own with no cache, so every job is simulated and every worker loads its models. Worker CPU is what the workers counted on their jobs, model loads included. Process CPU is the whole life of the worker processes as the kernel counted it, so it also holds start-up and the time between jobs. The bench fails when a job ran twice or not at all, came from a cache, failed, or has no CPU time.".to_string(),
+        "Each path runs on two workers of its own with no cache, so every job is simulated and every worker loads the deck once. A worker is a pool of one slot that is handed one job at a time and takes the next job as it finishes, which is how the pool shares the jobs of a single deck. The pool's counts over a job are then that job's own: its worker CPU and whether the worker loaded the deck for it. A load costs several CPU seconds, so we count every job that loaded the deck apart, with its own run, and CPU per run covers only the runs on a deck that was already loaded. Process CPU is the whole life of the worker processes as the kernel counted it, so it also holds start-up and the time between jobs. The bench fails when a job ran twice or not at all, came from a cache, failed, or has no CPU time.".to_string(),
+        String::new(),
+        "The workers run in build/runs-sigma-vs-mc-sensitivity-1/w00 and its siblings. They must sit at the depth of build/runs/w00, because the Monte Carlo deck includes the extracted netlist by a path relative to a run folder at that depth.".to_string(),
         String::new(),
         "```".to_string(),
         "cargo bench --bench sigma_vs_mc      # -- --cores LIST pins elsewhere (default 6,7)".to_string(),
@@ -301,7 +437,16 @@ fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result
     lines.extend(run.iter().map(|(name, value)| format!("| {name} | {value} |")));
 
     // Cost
-    lines.extend(["", "## Cost", "", "| cell | path | ngspice runs | model loads | worker CPU s | process CPU s | wall s | CPU s per run | others s | steal s |", "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|"].map(String::from));
+    lines.extend(
+        [
+            "",
+            "## Cost",
+            "",
+            "| cell | path | ngspice runs | deck loads | load CPU s | runs on a loaded deck | run CPU s | CPU s per run | process CPU s | wall s | others s | steal s |",
+            "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
+        ]
+        .map(String::from),
+    );
     for found in results {
         for (path, cost, spent) in [("sensitivity", &found.sensitivity, &found.sensitivity_spent), ("Monte Carlo", &found.monte_carlo, &found.monte_carlo_spent)] {
             let shared = match (spent.others_s, spent.steal_s) {
@@ -312,17 +457,36 @@ fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result
         }
     }
     lines.push(String::new());
-    lines.push("Others is the CPU time that other processes took on the pinned cores while the path ran, and steal the time the host took from them. Both stretch the wall time and leave the CPU seconds much as they are.".to_string());
+    lines.push("Load CPU is the worker CPU of the jobs that loaded the deck, each with the run it then made. Others is the CPU time that other processes took on the pinned cores while the path ran, and steal the time the host took from them. Both stretch the wall time and leave the CPU seconds much as they are.".to_string());
+
+    // Loads
+    lines.extend(["", "## Deck loads", "", "| cell | path | worker | job | CPU s |", "|---|---|---:|---|---:|"].map(String::from));
+    for found in results {
+        for load in &found.loads {
+            lines.push(format!("| {} | {} | {} | {} | {} |", found.cell, load.path, load.worker, load.job, fixed(load.cpu_s, 2)?));
+        }
+    }
+    let first = results.first().context("no cell was run")?;
+    let (old, second) = old_figure(first)?;
+    lines.push(String::new());
+    lines.push(format!(
+        "The per-run figure read off earlier reports, the sensitivity path's worker CPU less the read job over the other {} runs, comes to {} CPU s on {} in this run against {} for a Monte Carlo sample. Its excess over the sample came from the second worker's deck load ({} CPU s), which those runs carry, and not from the runs, which take {} CPU s each once every load is left out.",
+        first.sensitivity.runs - 1,
+        fixed(old, 3)?,
+        first.cell,
+        fixed(first.monte_carlo.cpu_per_run()?, 3)?,
+        fixed(second, 2)?,
+        fixed(first.sensitivity.cpu_per_run()?, 3)?
+    ));
 
     // Ratios
-    lines.extend(["", "## Monte Carlo over the sensitivity path", "", "| cell | transistors | runs | worker CPU | wall | sensitivity read job CPU s |", "|---|---:|---:|---:|---:|---:|"].map(String::from));
+    lines.extend(["", "## Monte Carlo over the sensitivity path", "", "| cell | transistors | runs | worker CPU | CPU per run | wall |", "|---|---:|---:|---:|---:|---:|"].map(String::from));
     for found in results {
-        let [runs, cpu, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
-        ensure!(found.read_cpu_s > 0.0 && found.read_cpu_s < found.sensitivity.cpu_s, "{}: the read job took {} of {} CPU s", found.cell, found.read_cpu_s, found.sensitivity.cpu_s);
-        lines.push(format!("| {} | {} | {} | {} | {} | {} |", found.cell, found.transistors, fixed(runs, 2)?, fixed(cpu, 2)?, fixed(wall, 2)?, fixed(found.read_cpu_s, 2)?));
+        let [runs, cpu, per_run, wall] = checks::ratios(&found.sensitivity, &found.monte_carlo)?;
+        lines.push(format!("| {} | {} | {} | {} | {} | {} |", found.cell, found.transistors, fixed(runs, 2)?, fixed(cpu, 2)?, fixed(per_run, 2)?, fixed(wall, 2)?));
     }
     lines.push(String::new());
-    lines.push("The worker CPU ratio is the figure that matters, because a run's CPU does not depend on how many workers share the jobs. Each path loads its deck once on each worker, and the read job is one such load with an operating point. At a single point the loads weigh most on the path with fewer runs.".to_string());
+    lines.push("Worker CPU holds the loads, so it is what one point costs from a cold start, and at a single point the loads weigh most on the path with fewer runs. CPU per run leaves them out and is the figure to scale by when a worker runs many points on a deck that stays loaded. Neither depends on how many workers share the jobs.".to_string());
 
     // Sigma
     lines.extend([
@@ -357,9 +521,6 @@ fn report(run: &[(&str, String)], results: &[CellResult], time_s: f64) -> Result
                 fixed(sampled.high * ps, 3)?
             ));
         }
-    }
-    if results.is_empty() {
-        bail!("no cell was run");
     }
     Ok(lines.join("\n") + "\n")
 }
