@@ -239,9 +239,10 @@ lands with.
        max(sigma, 5 ps) (dfrtp_2 CLK->Q rise_transition at the smallest corner), at 2 ps by
        0.7%, and from 10 ps up runs fail (SV5). The setting is 2 ps at reltol 1e-4, with noise
        widths of 0.0039 ps (delay) and 0.0056 ps (transition).
-     - Setting read from utsig.toml's [transient] table only (``transient_settings_at_and_past_their_bounds``);
-       ``another_transient_setting_misses_the_cache`` (src/cell/characterise.rs). signoff's arcs
-       on the library CI writes at that setting.
+     - Settings read from utsig.toml's [transient] table only, one for each purpose (RV11)
+       (``transient_settings_at_and_past_their_bounds`` in src/config.rs);
+       ``another_transient_setting_of_any_purpose_misses_the_cache`` (src/cell/characterise.rs).
+       signoff's arcs on the library CI writes at those settings.
    * - RV4
      - No pin has max_transition, so OpenSTA reports no slew violation for a 3 ns input
        transition where the kit's library does.
@@ -319,6 +320,39 @@ lands with.
      - Covered. ``another_worker_stamp_misses`` (src/cache.rs): build.rs hashes the worker's
        sources into the key, and a key with another stamp misses in a real cache.
 
+   * - RV11
+     - Utsig's runs failed from a 10 ps step up ("Timestep too small" on va#branch at clkbuf_4,
+       slew 0.01 ns, 0.0005 pF, stop 4.28667 ns), so every run was held to 2 ps, while plain
+       ngspice decks of all seven cells complete at 2, 5 and 20 ps.
+     - serious
+     - The cause was the sync callback registered through ngSpice_Init_Sync, which sends
+       ngspice's step control down another path. It is no longer registered. Rejected steps are
+       read from ``rusage accept rejected`` before and after each transient and judged against
+       their limit once the run ends, and ngspice's accepted points must equal the points it sent.
+       Each purpose has its own setting in utsig.toml ([transient.nominal], .sensitivity,
+       .monte_carlo), chosen by the step study: 2 ps at reltol 1e-4 for all three. Nominal tables
+       and Monte Carlo share one rule, nominal values within max(0.5%, 0.25 ps) of a 1 ps run at
+       the corners of every arc's grid and the 200-sample sigma within 1% of max(sigma, 5 ps);
+       5, 10 and 20 ps at reltol 1e-4 miss its nominal half (10 ps passes the sigma half), so
+       Monte Carlo stays at 2 ps too. The sensitivity stage runs the written table's own job at
+       the nominal setting beside its centre run at the sensitivity setting.
+     - ``clkbuf_4_corner_runs_at_10_and_20_ps`` and
+       ``dfrtp_2_setup_probe_at_2_ps_in_the_harness_and_a_plain_deck`` (tests/step_failures.rs);
+       ``timepoints_from_rusage`` (src/spice/session.rs); tests/binding.rs (limits exactly at and
+       one past their counts); the rules' tests in src/sigma/study.rs; reports/step-study.md.
+   * - RV13
+     - At 2 ps the six cells other than clkbuf_4 count 2,000 CPU-s of nominal tables, 7,600 of
+       constraints by bisection, 1,500 of min_pulse_width and 50,000 of sensitivity at every grid
+       point: the second revision's CI comes to about 2.5 hours on 2 cores.
+     - serious
+     - CI counted again stage by stage at measured costs, with the five cells still to come
+       counted from their CPU per run. Runs are shorter: 0.5 ns (not 2 ns) after a ramp plus
+       20 ns/pF of load before the next edge, 0.3 ns after an edge that moves no output, and
+       stepped and sampled runs end half the last edge's delay past the nominal's last crossing,
+       plus 0.1 ns. clkbuf_4's nominal tables moved by at most 0.004 ps and its sigma by at most
+       0.14% of max(sigma, 5 ps); dfrtp_2's by at most 0.1 ps except as RC1 says.
+     - reports/ci-budget.md; ``a_run_trimmed_after_its_last_crossing`` (src/cell/stimulus.rs);
+       reports/run-cost.md (where a run's CPU goes, ``cargo bench --bench run_cost``).
    * - RV18
      - A table left out after a miss has no written value, so its gate can no longer run and it is
        never judged again.
@@ -330,6 +364,15 @@ lands with.
        (src/check/sigma.rs). The list is empty, so no run has written a check-only library yet.
        A listed table of a cell run by points would be read from lib/tt-full-check/, which only a
        --full run writes.
+   * - RV19
+     - The Monte Carlo gate's CI line left out the paired estimate's slopes (2N+1 runs at 2 ps at
+       each gate point, about 1,020 CPU-s for eight points), and the AOCV chain fit and check had
+       no line: CI came to at least 64 minutes.
+     - serious
+     - The gate point takes its slopes from the arc's fixed grid point (MG4). reports/ci-budget.md
+       holds the stage table on 2 cores with a line for the chain and the timed path, and names
+       the cut of the plan that the count takes.
+     - reports/ci-budget.md, from the stage times a clean-clone CI run prints.
    * - RV20
      - A landing that moves sigma only away from CI's fixed points (a side-state rule near
        dfrtp_2 clear's state boundary, a screen threshold that matters only at 1.5 ns) leaves
@@ -662,6 +705,51 @@ These rows come from building the Monte Carlo gate (issue 9) and its runs.
      - ``the_fixed_point_of_an_off_grid_point`` (src/sigma/path.rs),
        ``fixed_steps_come_from_the_one_grid_point_of_the_same_transistors`` (src/mc/gate.rs);
        the stage times CI prints.
+
+Findings of the run-cost work
+-----------------------------
+
+These rows come from making the runs cheaper (the harness's step failures, a setting for each
+purpose, shorter runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - RC1
+     - The clear arc's sequence let RESET_B fall a fixed 3 ns after the clock edge that loads Q.
+       At 0.322 pF Q had not reached the rail by then, so dfrtp_2's clear cell_fall there was
+       97.2 ps (12%) fast at slew 0.01 ns, and 13.5% off the kit's table.
+     - serious
+     - The side state's edges and the clear edge wait for Q to settle at its load (the quick
+       edge's ramp, 0.5 ns and 20 ns/pF). The same table at smaller loads moved by at most 0.1 ps.
+     - ``clear_waits_for_q_to_settle_at_its_load`` (src/cell/stimulus.rs); signoff's reference
+       check on the library CI writes.
+   * - RC2
+     - dfrtp_2's setup probe with D rising 125 ps ahead of CLK, both at 1.5 ns, fails at a 2 ps
+       step with "Timestep too small" on vreset_b#branch at the end of D's ramp. It fails the same
+       way in a plain ngspice deck, so the harness is not the cause.
+     - minor
+     - None in the harness. The case stays as a listed miss until the constraint search, whose
+       retry rule moves such a probe by a stated offset, is built.
+     - ``dfrtp_2_setup_probe_at_2_ps_in_the_harness_and_a_plain_deck`` (tests/step_failures.rs)
+       and the row ``miss:step-probe:sky130_fd_sc_hd__dfrtp_2`` in signoff/pending.
+   * - RC3
+     - benches/sigma_vs_mc.rs priced a clkbuf_4 sensitivity run at 0.46 CPU-s against 0.28 for a
+       Monte Carlo sample. The excess was a second deck load (7 to 13 CPU-s) spread over the 21
+       sensitivity runs. Measured alone at 2 ps, before the runs were shortened, a sensitivity run
+       cost 0.26 to 0.28 CPU-s against 0.30 for a sample (reports/run-cost.md), and after it 0.130
+       against 0.146 (reports/bench-sigma-vs-mc.md). The bench also failed at HEAD, because its run folders sat one level deeper than
+       the reference decks' ``.include`` is written for.
+     - minor
+     - The bench takes every deck load out of its per-run figures and runs at the run folders'
+       depth.
+     - reports/run-cost.md (``cargo bench --bench run_cost``) and reports/bench-sigma-vs-mc.md.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
