@@ -25,10 +25,12 @@ use utsig::spice::pool::Pool;
 
 const CELLS: [&str; 2] = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrtp_2"];
 const REFERENCE: Transient = Transient { max_step_ps: 1.0, reltol: 1e-4 };
-const SETTINGS: [Transient; 7] = [
+const SETTINGS: [Transient; 9] = [
     Transient { max_step_ps: 2.0, reltol: 1e-4 },
     Transient { max_step_ps: 5.0, reltol: 1e-4 },
     Transient { max_step_ps: 10.0, reltol: 1e-4 },
+    Transient { max_step_ps: 5.0, reltol: 1e-5 },
+    Transient { max_step_ps: 10.0, reltol: 1e-5 },
     Transient { max_step_ps: 20.0, reltol: 1e-4 },
     Transient { max_step_ps: 50.0, reltol: 1e-4 },
     Transient { max_step_ps: 20.0, reltol: 1e-3 },
