@@ -237,8 +237,8 @@ lands with.
        --bench step_study``, reports/step-study.md) repeats the sensitivity runs at the corners
        of every arc's grid against a 1 ps reference. At 5 ps a screened sigma moves by 1.9% of
        max(sigma, 5 ps) (dfrtp_2 CLK->Q rise_transition at the smallest corner), at 2 ps by
-       0.7%, and from 10 ps up runs fail (SV5). The setting is 2 ps at reltol 1e-4, with noise
-       widths of 0.0039 ps (delay) and 0.0056 ps (transition).
+       0.7%, and from 10 ps up runs fail (SV5). The setting was 2 ps at reltol 1e-4, with noise
+       widths of 0.0039 ps (delay) and 0.0056 ps (transition), until RV11.
      - Settings read from utsig.toml's [transient] table only, one for each purpose (RV11)
        (``transient_settings_at_and_past_their_bounds`` in src/config.rs);
        ``another_transient_setting_of_any_purpose_misses_the_cache`` (src/cell/characterise.rs).
@@ -330,11 +330,14 @@ lands with.
        read from ``rusage accept rejected`` before and after each transient and judged against
        their limit once the run ends, and ngspice's accepted points must equal the points it sent.
        Each purpose has its own setting in utsig.toml ([transient.nominal], .sensitivity,
-       .monte_carlo), chosen by the step study: 2 ps at reltol 1e-4 for all three. Nominal tables
+       .monte_carlo), chosen by the step study: 10 ps at reltol 1e-5 for all three. Nominal tables
        and Monte Carlo share one rule, nominal values within max(0.5%, 0.25 ps) of a 1 ps run at
-       the corners of every arc's grid and the 200-sample sigma within 1% of max(sigma, 5 ps);
-       5, 10 and 20 ps at reltol 1e-4 miss its nominal half (10 ps passes the sigma half), so
-       Monte Carlo stays at 2 ps too. The sensitivity stage runs the written table's own job at
+       the corners of every arc's grid and the 200-sample sigma within 1% of max(sigma, 5 ps).
+       5, 10 and 20 ps at reltol 1e-4 miss its nominal half (10 ps passes the sigma half alone);
+       10 ps at reltol 1e-5 passes with 0.18 ps to spare, moves no sample sigma by more than
+       0.16% and no step's sigma by more than 0.42%, at 0.23 to 0.40 of a 2 ps run's CPU. The
+       noise widths at that setting are 0.0040 ps (delay) and 0.0081 ps (transition). The
+       sensitivity stage runs the written table's own job at
        the nominal setting beside its centre run at the sensitivity setting.
      - ``clkbuf_4_corner_runs_at_10_and_20_ps`` and
        ``dfrtp_2_setup_probe_at_2_ps_in_the_harness_and_a_plain_deck`` (tests/step_failures.rs);
@@ -631,8 +634,9 @@ These rows come from building the sensitivity path and LVF (issue 8) and its run
        stop time up to a whole number of steps was tried on a copy at 20 ps and the runs still
        failed the same way.
      - serious
-     - None in the decks. A failed run is never replaced, so such a setting is out of the step
-       study's choice; 2 ps is chosen.
+     - None in the decks. A failed run is never replaced, so such a setting was out of the step
+       study's choice and 2 ps was chosen. The cause was the harness's sync callback (RV11), and
+       no setting up to 20 ps fails since.
      - reports/step-study.md counts the failed runs of each setting.
    * - SV6
      - The written library holds each index value to 10 significant digits, so a grid point of the
