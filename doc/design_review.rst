@@ -388,16 +388,15 @@ lands with.
        digest again. It fails when the digest differs and signoff/pending holds no ``release:``
        row naming the report's commit, when such a row stands while the digest matches, and on a
        missing or garbled report.
-     - Partly. ``a_changed_input_and_no_row_fail``,
+     - Covered. ``a_changed_input_and_no_row_fail``,
        ``a_changed_input_passes_under_a_row_naming_the_commit``,
        ``a_row_while_the_digest_matches_fails``, ``a_row_naming_another_commit_or_none_fails``,
        ``two_release_rows_fail``, ``a_missing_report_fails_even_under_a_row`` and
        ``a_garbled_report_fails_even_under_a_row`` (src/check/full_digest.rs);
        ``one_byte_of_one_input_changes_the_digest_and_is_named``,
        ``a_missing_extracted_netlist_is_named`` and ``every_source_file_is_classified``
-       (src/digest.rs); ``a_release_row_names_a_commit`` (tests/pending.rs). lib/tt-full/ was
-       written at 48d7c19, before the report existed, so the CI stage fails until the next --full
-       run commits one; ``release:tt-full`` stands in signoff/pending until then.
+       (src/digest.rs); ``a_release_row_names_a_commit`` (tests/pending.rs); the CI stage ``utsig
+       check full-digest`` on lib/tt-full/full-run.md from the --full run at 3cbed86.
    * - RV20a
      - Reproduce to the written digits assumes the --full machine and CI run the same ngspice
        build.
@@ -611,7 +610,10 @@ These rows come from building the sensitivity path and LVF (issue 8) and its run
      - ``a_listed_bound_miss_passes_but_never_a_sign_miss`` (src/check/order.rs) and the CI stage
        ``utsig check order``. Since CI runs dfrtp_2 at one grid point per arc (MG4), its clear
        cell_fall misses there (0.0531 ns, 4.3 fF: 0.482 against 0.313 ps), as the pending row
-       says.
+       says. At 10 ps and reltol 1e-5 (RV11) the check's most asymmetric point of clkbuf_4's
+       rise_transition is slew 1.075 ns, 16 fF, where it misses as well (-0.132 against -0.298 ps,
+       bound 0.109 ps); it is the fourth listed row, and the other three keep their sign and miss
+       by about as much as before.
    * - SV3
      - OpenSTA 3.1.0 crashes (exit 139) when ``sta_pocv_mode`` is changed after a report, and
        ``report_dcalc`` prints one number under both "sigma(early)" and "sigma(late)", the early

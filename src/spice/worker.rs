@@ -16,9 +16,10 @@ use std::path::Path;
 /// The .spiceinit of every run folder: the same settings as signoff's decks.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
 
-/// A run fails past this many rejected time steps. The full run of utsig.toml and a Monte Carlo
-/// of clkbuf_4 rejected at most 69 steps in any of their 839 runs (dfrtp_2), so this sits 29
-/// times above it, the margin POINT_LIMIT keeps over the most points seen (6998, clkbuf_4).
+/// A run fails past this many rejected time steps, as ngspice's `rusage` counts them once the run
+/// has ended. Every rejection cuts the step and ngspice ends a run whose step falls under its
+/// minimum, so the point limit bounds them while the run goes on. reports/ci-budget.md gives the
+/// most seen in a CI run.
 pub const REJECTED_STEP_LIMIT: u64 = 2_000;
 
 /// Make a run folder with its .spiceinit.

@@ -50,8 +50,11 @@ refuses a subcircuit that is not closed, so a file cut short is never characteri
 
 A job fails on any ngspice warning that src/spice/warnings.rs does not list (the list is empty,
 because correct decks print none), and the warning is quoted. A run fails past 200,000 time
-points or 2,000 rejected time steps, both about 29 times the most seen in a full run. Such a
-failure is an error for its point and is never replaced by a value.
+points, counted as ngspice sends them so that the run is halted there, or past 2,000 rejected time
+steps, read from ngspice's `rusage` once the run has ended (reports/ci-budget.md gives the most of
+each seen in CI). No sync callback is registered with ngspice, because one sends its step control
+down another path, where runs from a 10 ps step up ended in "Timestep too small". Such a failure
+is an error for its point and is never replaced by a value.
 
 The cache key holds the deck, the sweep, the measurements, the seed, the ngspice version, the
 model files' stamps and a stamp of the worker's own sources (taken by build.rs), so a build whose
