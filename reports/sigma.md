@@ -2,27 +2,27 @@
 
 Each transistor's delvto is stepped to its nominal plus and minus k sigma, one run each, at every grid point of every arc, and the nominal run goes with them. The late sigma is the root-sum-square of each device's larger push-out over k, the early sigma the same of its larger pull-in, for the delay and for the transition. The threshold sigma is the kit's delvto law for nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and the device table's threshold equivalent at 1.8 V for special_nfet_01v8. Where a `when` allows several side states, the slowest state of the nominal table is run.
 
-Run: `utsig run --full --jobs 8` at commit cd5769a on this machine (8 cores), 2026-12-20; the device table and the step study's 2 ps corner runs came from the cache.
+Run: `utsig run --full --jobs 8` at commit 9ec60ec on this machine (8 cores), 2026-12-20, 16 minutes; 13714 runs simulated and 16 taken from the cache.
 
 ## Screen
 
 A device whose two steps both move a value by less than three noise widths is left out of that value. The kept variance is the least over the arc's points.
 
 ```
-sky130_fd_sc_hd__clkbuf_4 sensitivity: k = 1, 10 devices, screen 0.0117 ps for delays and 0.0168 ps for transitions (three noise widths); a device is left out where both its steps stay under it
+sky130_fd_sc_hd__clkbuf_4 sensitivity: k = 1, 10 devices, screen 0.0120 ps for delays and 0.0243 ps for transitions (three noise widths); a device is left out where both its steps stay under it
 arc                          table            points  kept variance  devices        sigma early ps         sigma late ps
-A->X combinational           cell_rise            63       0.999997     9/10       5.048 to 76.752       5.770 to 79.465
-A->X combinational           cell_fall            63       0.999994     9/10       3.022 to 33.849       2.968 to 34.602
-A->X combinational           rise_transition      63       0.989752     6/10       0.236 to 15.215       0.227 to 15.426
-A->X combinational           fall_transition      63       0.980482     5/10       0.105 to 34.395       0.146 to 35.336
-sky130_fd_sc_hd__dfrtp_2 sensitivity: k = 1, 30 devices, screen 0.0117 ps for delays and 0.0168 ps for transitions (three noise widths); a device is left out where both its steps stay under it
+A->X combinational           cell_rise            63       0.999997     9/10       5.059 to 76.751       5.766 to 79.462
+A->X combinational           cell_fall            63       0.999994     9/10       3.034 to 33.855       2.956 to 34.605
+A->X combinational           rise_transition      63       0.990252     7/10       0.231 to 15.216       0.227 to 15.449
+A->X combinational           fall_transition      63       0.955373     5/10       0.072 to 34.426       0.174 to 35.358
+sky130_fd_sc_hd__dfrtp_2 sensitivity: k = 1, 30 devices, screen 0.0120 ps for delays and 0.0243 ps for transitions (three noise widths); a device is left out where both its steps stay under it
 arc                          table            points  kept variance  devices        sigma early ps         sigma late ps
-CLK->Q rising_edge           cell_rise            49       0.999999    18/30      11.976 to 79.742      13.269 to 82.380
-CLK->Q rising_edge           cell_fall            49       0.999998    19/30       8.696 to 78.131       9.332 to 80.742
-CLK->Q rising_edge           rise_transition      49       0.999382    10/30       0.846 to 26.641       1.016 to 27.317
-CLK->Q rising_edge           fall_transition      49       0.998809     6/30       0.945 to 20.714       0.978 to 21.543
-RESET_B->Q clear             cell_fall            72       0.999998    14/30       6.992 to 28.900       7.294 to 28.823
-RESET_B->Q clear             fall_transition      72       0.997882     6/30       0.620 to 20.701       0.611 to 21.531
+CLK->Q rising_edge           cell_rise            49       0.999999    19/30      11.977 to 79.744      13.273 to 82.378
+CLK->Q rising_edge           cell_fall            49       0.999997    20/30       8.698 to 78.140       9.341 to 80.722
+CLK->Q rising_edge           rise_transition      49       0.997253     9/30       0.860 to 26.651       1.024 to 27.321
+CLK->Q rising_edge           fall_transition      49       0.998422     5/30       0.958 to 20.712       0.987 to 21.565
+RESET_B->Q clear             cell_fall            63       0.999993    10/30       6.985 to 28.923       7.305 to 28.858
+RESET_B->Q clear             fall_transition      63       0.994953    10/30       0.632 to 20.717       0.630 to 21.523
 ```
 
 ## Sigma over the nominal
@@ -31,36 +31,36 @@ At the first, middle and last grid point of each arc (slew in ns, load in pF), l
 
 | cell | arc | table | slew | load | nominal ps | late % | early % |
 |---|---|---|---:|---:|---:|---:|---:|
-| clkbuf_4 | A->X combinational | cell_rise | 0.01 | 0.0005 | 87.28 | 6.611 | 5.783 |
-| clkbuf_4 | A->X combinational | cell_fall | 0.01 | 0.0005 | 110.36 | 2.689 | 2.738 |
-| clkbuf_4 | A->X combinational | rise_transition | 0.01 | 0.0005 | 21.98 | 4.736 | 4.207 |
-| clkbuf_4 | A->X combinational | fall_transition | 0.01 | 0.0005 | 23.07 | 2.016 | 1.704 |
-| clkbuf_4 | A->X combinational | cell_rise | 0.282311 | 0.0160823 | 218.59 | 7.649 | 7.516 |
-| clkbuf_4 | A->X combinational | cell_fall | 0.282311 | 0.0160823 | 270.69 | 1.726 | 1.733 |
-| clkbuf_4 | A->X combinational | rise_transition | 0.282311 | 0.0160823 | 63.17 | 0.873 | 0.925 |
-| clkbuf_4 | A->X combinational | fall_transition | 0.282311 | 0.0160823 | 50.90 | 2.049 | 1.735 |
-| clkbuf_4 | A->X combinational | cell_rise | 1.5 | 0.517283 | 1305.52 | 6.087 | 5.879 |
-| clkbuf_4 | A->X combinational | cell_fall | 1.5 | 0.517283 | 1303.22 | 2.655 | 2.597 |
-| clkbuf_4 | A->X combinational | rise_transition | 1.5 | 0.517283 | 1370.51 | 1.125 | 1.109 |
-| clkbuf_4 | A->X combinational | fall_transition | 1.5 | 0.517283 | 887.79 | 3.972 | 3.866 |
-| dfrtp_2 | CLK->Q rising_edge | cell_rise | 0.01 | 0.0005 | 318.88 | 4.161 | 3.756 |
-| dfrtp_2 | CLK->Q rising_edge | cell_fall | 0.01 | 0.0005 | 380.67 | 2.452 | 2.284 |
-| dfrtp_2 | CLK->Q rising_edge | rise_transition | 0.01 | 0.0005 | 30.47 | 3.372 | 2.911 |
-| dfrtp_2 | CLK->Q rising_edge | fall_transition | 0.01 | 0.0005 | 33.91 | 2.891 | 2.882 |
-| dfrtp_2 | CLK->Q rising_edge | cell_rise | 0.122474 | 0.012694 | 423.66 | 3.683 | 3.373 |
-| dfrtp_2 | CLK->Q rising_edge | cell_fall | 0.122474 | 0.012694 | 475.73 | 2.534 | 2.411 |
-| dfrtp_2 | CLK->Q rising_edge | rise_transition | 0.122474 | 0.012694 | 91.12 | 1.630 | 1.499 |
-| dfrtp_2 | CLK->Q rising_edge | fall_transition | 0.122474 | 0.012694 | 67.46 | 2.125 | 1.887 |
-| dfrtp_2 | CLK->Q rising_edge | cell_rise | 1.5 | 0.322276 | 1753.01 | 4.699 | 4.549 |
-| dfrtp_2 | CLK->Q rising_edge | cell_fall | 1.5 | 0.322276 | 1183.43 | 6.823 | 6.602 |
-| dfrtp_2 | CLK->Q rising_edge | rise_transition | 1.5 | 0.322276 | 1704.30 | 1.603 | 1.563 |
-| dfrtp_2 | CLK->Q rising_edge | fall_transition | 1.5 | 0.322276 | 693.94 | 3.105 | 2.985 |
-| dfrtp_2 | RESET_B->Q clear | cell_fall | 0.01 | 0.0005 | 192.14 | 3.796 | 3.639 |
-| dfrtp_2 | RESET_B->Q clear | fall_transition | 0.01 | 0.0005 | 35.55 | 3.432 | 3.287 |
-| dfrtp_2 | RESET_B->Q clear | cell_fall | 0.282311 | 0.012694 | 373.82 | 2.639 | 2.514 |
-| dfrtp_2 | RESET_B->Q clear | fall_transition | 0.282311 | 0.012694 | 72.96 | 2.423 | 2.471 |
-| dfrtp_2 | RESET_B->Q clear | cell_fall | 1.5 | 0.322276 | 1389.11 | 2.075 | 2.080 |
-| dfrtp_2 | RESET_B->Q clear | fall_transition | 1.5 | 0.322276 | 689.39 | 3.123 | 3.003 |
+| clkbuf_4 | A->X combinational | cell_rise | 0.01 | 0.0005 | 87.32 | 6.604 | 5.794 |
+| clkbuf_4 | A->X combinational | cell_fall | 0.01 | 0.0005 | 110.41 | 2.677 | 2.748 |
+| clkbuf_4 | A->X combinational | rise_transition | 0.01 | 0.0005 | 21.89 | 4.897 | 4.180 |
+| clkbuf_4 | A->X combinational | fall_transition | 0.01 | 0.0005 | 23.05 | 1.937 | 1.694 |
+| clkbuf_4 | A->X combinational | cell_rise | 0.282311 | 0.0160823 | 218.64 | 7.646 | 7.512 |
+| clkbuf_4 | A->X combinational | cell_fall | 0.282311 | 0.0160823 | 270.63 | 1.731 | 1.734 |
+| clkbuf_4 | A->X combinational | rise_transition | 0.282311 | 0.0160823 | 63.30 | 0.836 | 0.947 |
+| clkbuf_4 | A->X combinational | fall_transition | 0.282311 | 0.0160823 | 50.98 | 2.109 | 1.714 |
+| clkbuf_4 | A->X combinational | cell_rise | 1.5 | 0.517283 | 1305.63 | 6.086 | 5.878 |
+| clkbuf_4 | A->X combinational | cell_fall | 1.5 | 0.517283 | 1303.27 | 2.655 | 2.598 |
+| clkbuf_4 | A->X combinational | rise_transition | 1.5 | 0.517283 | 1370.54 | 1.125 | 1.110 |
+| clkbuf_4 | A->X combinational | fall_transition | 1.5 | 0.517283 | 887.84 | 3.969 | 3.869 |
+| dfrtp_2 | CLK->Q rising_edge | cell_rise | 0.01 | 0.0005 | 318.99 | 4.161 | 3.755 |
+| dfrtp_2 | CLK->Q rising_edge | cell_fall | 0.01 | 0.0005 | 380.72 | 2.453 | 2.285 |
+| dfrtp_2 | CLK->Q rising_edge | rise_transition | 0.01 | 0.0005 | 30.42 | 3.430 | 2.884 |
+| dfrtp_2 | CLK->Q rising_edge | fall_transition | 0.01 | 0.0005 | 33.91 | 2.922 | 2.838 |
+| dfrtp_2 | CLK->Q rising_edge | cell_rise | 0.122474 | 0.012694 | 423.74 | 3.685 | 3.375 |
+| dfrtp_2 | CLK->Q rising_edge | cell_fall | 0.122474 | 0.012694 | 475.72 | 2.545 | 2.406 |
+| dfrtp_2 | CLK->Q rising_edge | rise_transition | 0.122474 | 0.012694 | 91.29 | 1.633 | 1.502 |
+| dfrtp_2 | CLK->Q rising_edge | fall_transition | 0.122474 | 0.012694 | 67.60 | 2.107 | 1.901 |
+| dfrtp_2 | CLK->Q rising_edge | cell_rise | 1.5 | 0.322276 | 1753.05 | 4.699 | 4.549 |
+| dfrtp_2 | CLK->Q rising_edge | cell_fall | 1.5 | 0.322276 | 1183.46 | 6.821 | 6.603 |
+| dfrtp_2 | CLK->Q rising_edge | rise_transition | 1.5 | 0.322276 | 1704.32 | 1.602 | 1.563 |
+| dfrtp_2 | CLK->Q rising_edge | fall_transition | 1.5 | 0.322276 | 693.98 | 3.105 | 2.984 |
+| dfrtp_2 | RESET_B->Q clear | cell_fall | 0.01 | 0.0005 | 192.13 | 3.802 | 3.635 |
+| dfrtp_2 | RESET_B->Q clear | fall_transition | 0.01 | 0.0005 | 35.55 | 3.440 | 3.264 |
+| dfrtp_2 | RESET_B->Q clear | cell_fall | 0.282311 | 0.012694 | 373.72 | 2.638 | 2.514 |
+| dfrtp_2 | RESET_B->Q clear | fall_transition | 0.282311 | 0.012694 | 72.97 | 2.436 | 2.454 |
+| dfrtp_2 | RESET_B->Q clear | cell_fall | 1.5 | 0.322276 | 1390.87 | 2.075 | 2.079 |
+| dfrtp_2 | RESET_B->Q clear | fall_transition | 1.5 | 0.322276 | 689.43 | 3.122 | 3.002 |
 
 ## Cost
 
@@ -68,8 +68,8 @@ Runs of each cell's sigma stage over its arc-points (each arc's grid points; a p
 
 | cell | devices | arc-points | jobs | jobs per arc-point | runs | cache hits | CPU s per run | CPU s per arc-point | wall s |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| clkbuf_4 | 10 | 63 | 1324 | 21.0 | 1239 | 85 | 0.610 | 12.8 | 100 |
-| dfrtp_2 | 30 | 152 | 9273 | 61.0 | 8906 | 367 | 1.743 | 106.3 | 1975 |
+| clkbuf_4 | 10 | 63 | 1387 | 22.0 | 1387 | 0 | 0.131 | 2.9 | 31 |
+| dfrtp_2 | 30 | 142 | 8805 | 62.0 | 8791 | 14 | 0.509 | 31.5 | 578 |
 
 ## Hand check
 
@@ -77,55 +77,55 @@ At one point of each cell, each device's step differences D+ - D0 and D- - D0 (n
 
 ### sky130_fd_sc_hd__clkbuf_4 A->X combinational cell_rise
 
-slew 0.282311 ns, load 0.0160823 pF, k 1, D0 0.21858596747511605 ns, screen 0.000011699999999999998 ns, written late 0.01672043134, written early 0.01642787945
+slew 0.282311 ns, load 0.0160823 pF, k 1, D0 0.21863973348446752 ns, screen 0.000011999999999999999 ns, written late 0.01671710021, written early 0.01642489172
 
 | device | kept | D+ - D0 ns | D- - D0 ns |
 |---|---|---:|---:|
-| X0 | yes | 3.701346429110797e-5 | -3.168242306325619e-5 |
-| X1 | yes | -9.292249315454026e-5 | 8.803950135774508e-5 |
-| X2 | yes | -9.292216505976669e-5 | 8.803895241557558e-5 |
-| X3 | yes | -3.182166232007788e-4 | 3.190157535490623e-4 |
-| X4 | yes | -9.292216505965567e-5 | 8.80389524161862e-5 |
-| X5 | yes | 1.670728451526063e-2 | -1.641446384631101e-2 |
-| X6 | yes | -3.1823182042489684e-4 | 3.190310399583396e-4 |
-| X7 | yes | -9.292221704970682e-5 | 8.803903929602286e-5 |
-| X8 | yes | -3.1821808069643076e-4 | 3.190172196537999e-4 |
-| X9 | yes | -3.182166232006678e-4 | 3.190157535495619e-4 |
+| X0 | yes | 3.7978117332498895e-5 | -3.277149620872777e-5 |
+| X1 | yes | -9.098279694422229e-5 | 9.312810455103238e-5 |
+| X2 | yes | -9.097895901011288e-5 | 9.312679993994655e-5 |
+| X3 | yes | -3.1693019794817867e-4 | 3.2305274184968313e-4 |
+| X4 | yes | -9.205215335719719e-5 | 8.71802493815077e-5 |
+| X5 | yes | 1.6703581797685135e-2 | -1.64115425213687e-2 |
+| X6 | yes | -3.185368984159609e-4 | 3.23394868160215e-4 |
+| X7 | yes | -9.205286780361588e-5 | 8.718033237201106e-5 |
+| X8 | yes | -3.1693166313506715e-4 | 3.230542100011724e-4 |
+| X9 | yes | -3.1844541663636483e-4 | 3.2325644115166474e-4 |
 
 ### sky130_fd_sc_hd__dfrtp_2 CLK->Q rising_edge cell_rise
 
-slew 0.122474 ns, load 0.012694 pF, k 1, D0 0.42365669408304235 ns, screen 0.000011699999999999998 ns, written late 0.01560154381, written early 0.01429142405
+slew 0.122474 ns, load 0.012694 pF, k 1, D0 0.4237418355901999 ns, screen 0.000011999999999999999 ns, written late 0.01561534027, written early 0.01429948201
 
 | device | kept | D+ - D0 ns | D- - D0 ns |
 |---|---|---:|---:|
-| X0 | no | 7.042460765493974e-6 | -6.285620174684148e-6 |
-| X1 | yes | 1.2423989392701396e-4 | -1.2169316264654118e-4 |
-| X2 | yes | -1.0581123363567757e-4 | 1.0459960031572457e-4 |
-| X3 | yes | 1.1848942414394159e-2 | -1.0700625947520637e-2 |
-| X4 | yes | 9.45738568905452e-5 | -9.496054810670396e-5 |
-| X5 | yes | -9.67312392681996e-4 | 9.826967690037547e-4 |
-| X6 | no | 2.439343028681762e-7 | -2.3221741474177549e-7 |
-| X7 | no | -1.0859295154208581e-6 | 8.644901966503582e-7 |
-| X8 | yes | -9.6731855708998e-4 | 9.827030589525387e-4 |
-| X9 | no | 5.4756370127528875e-6 | -3.829258348908571e-6 |
-| X10 | no | -2.8711422128679942e-11 | 2.5096702493954126e-11 |
-| X11 | no | -1.1333930847734486e-6 | 8.106831520526825e-7 |
-| X12 | yes | -1.805258584443581e-4 | 1.7282329042539457e-4 |
-| X13 | yes | -3.6937554007113738e-3 | 3.952708534393612e-3 |
-| X14 | yes | 3.2210729089244827e-3 | -2.7942637853741736e-3 |
-| X15 | yes | -6.277436011226101e-5 | 6.171397617499297e-5 |
-| X16 | no | -4.541833370508286e-7 | 4.6592812552592733e-7 |
-| X17 | yes | -3.4081664877616547e-5 | 3.094894067112719e-5 |
-| X18 | yes | 7.846631644675695e-5 | -7.82620400506806e-5 |
-| X19 | yes | 1.8816689875195136e-4 | -1.893882344530251e-4 |
-| X20 | no | 2.807197252707727e-6 | -2.7822616904260578e-6 |
-| X21 | yes | 1.4894740837989584e-5 | -5.793544009757845e-6 |
-| X22 | no | 1.3757113614953909e-7 | -1.1787180792532936e-7 |
-| X23 | no | 1.861782060574857e-6 | -1.8954122426584341e-6 |
-| X24 | yes | -1.0581148764549075e-4 | 1.0459990990624446e-4 |
-| X25 | yes | 2.9205654312414175e-5 | -2.8567419778080527e-5 |
-| X26 | yes | -6.505578465026973e-5 | 7.107612949852626e-5 |
-| X27 | no | 3.2602084185651137e-6 | -3.0876453835371187e-6 |
-| X28 | yes | 8.634637604717998e-3 | -8.119666894947308e-3 |
-| X29 | yes | -5.985753626819856e-4 | 6.281447562436759e-4 |
+| X0 | no | 1.124055023726811e-5 | -5.582527623892997e-6 |
+| X1 | yes | 1.2651618587977698e-4 | -1.2782867455363167e-4 |
+| X2 | yes | -9.832949136173719e-5 | 1.0722683319169812e-4 |
+| X3 | yes | 1.1859978120677406e-2 | -1.0705016383848853e-2 |
+| X4 | yes | 9.120397477829778e-5 | -9.7333371650965e-5 |
+| X5 | yes | -9.635729303294482e-4 | 9.800375007477102e-4 |
+| X6 | no | -1.238067963926781e-6 | -2.0747436301205013e-6 |
+| X7 | no | 5.3796103299808e-7 | 2.5518825513826116e-6 |
+| X8 | yes | -9.635050382111876e-4 | 9.778656062421343e-4 |
+| X9 | no | 3.571018864390041e-6 | -7.293551328113601e-6 |
+| X10 | no | -2.7912783195915836e-11 | 2.4573232337843365e-11 |
+| X11 | no | -5.065899160716647e-7 | -2.851472304388203e-7 |
+| X12 | yes | -1.8052792196265877e-4 | 1.725102132010825e-4 |
+| X13 | yes | -3.699695660665525e-3 | 3.9531681483384595e-3 |
+| X14 | yes | 3.229442640566016e-3 | -2.7978966925785165e-3 |
+| X15 | yes | -6.911052387037486e-5 | 5.9288526180700796e-5 |
+| X16 | no | 3.909731247087045e-7 | 1.778099017024637e-6 |
+| X17 | yes | -4.009587639874912e-5 | 3.0255370260967585e-5 |
+| X18 | yes | 8.818712712266308e-5 | -8.307468016754971e-5 |
+| X19 | yes | 1.8767706079875213e-4 | -1.9296304963556388e-4 |
+| X20 | no | -1.1537406323092192e-6 | 1.4074760139592968e-6 |
+| X21 | yes | 1.503637622884968e-5 | -6.697270751754303e-6 |
+| X22 | no | 2.4277944114525774e-6 | -1.7544419955717316e-7 |
+| X23 | no | 3.256151050068379e-6 | -6.9559115704609376e-6 |
+| X24 | yes | -1.0044058304520265e-4 | 1.0753662035434264e-4 |
+| X25 | yes | 3.1700432908232656e-5 | -2.9692589334773256e-5 |
+| X26 | yes | -6.626074231713686e-5 | 6.93069109752864e-5 |
+| X27 | no | 3.919738012558849e-6 | -1.5888661240581747e-6 |
+| X28 | yes | 8.641990511308928e-3 | -8.124844701843714e-3 |
+| X29 | yes | -5.982653487329737e-4 | 6.258014228934794e-4 |
 
