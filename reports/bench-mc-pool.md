@@ -24,7 +24,22 @@ cargo bench --bench mc_pool -- --breakdown      # --cores LIST pins elsewhere (d
 With `--breakdown` the plain deck is also timed with one sample and no transient (the model load)
 and with all 200 samples and no transient. From these we split the plain loop into its parts.
 
-## Runs
+## Runs at the Monte Carlo setting of 10 ps and reltol 1e-5
+
+Three runs, one after the other, of `cargo bench --bench mc_pool -- --breakdown` at commit 661fffc
+(clean tree) on cores 6 and 7, on 2026-12-20 from 22:47 to 22:51 UTC, while CI ran on cores 0 and 1.
+Utsig's runs no longer register ngspice's sync callback, and each transient costs about a third of
+what it cost at 2 ps, so the two model loads weigh more.
+
+| Run | Plain wall (s) | Utsig wall (s) | Utsig CPU (s) | Utsig CPU/wall | Wall ratio | Model load (s) | Floor ratio |
+|---|---|---|---|---|---|---|---|
+| 1 | 26.51 | 20.48 | 39.07 | 1.91 | 0.773 | 10.44 | 0.697 |
+| 2 | 24.29 | 22.43 | 43.37 | 1.93 | 0.923 | 8.94 | 0.685 |
+| 3 | 30.75 | 20.56 | 39.37 | 1.91 | 0.669 | 9.91 | 0.662 |
+
+The CPU/wall bound holds and the wall ratio misses, as before, with a floor of 0.66 to 0.70.
+
+## Runs at 2 ps
 
 Three runs, one after the other, of `cargo bench --bench mc_pool -- --breakdown` at commit c063ddf
 (clean tree) on cores 6 and 7, on 2026-12-20 from 04:32 to 04:36 UTC, while CI ran on cores 0 and
