@@ -76,6 +76,9 @@ pub const SPEC_PARTS: &[&str] = &[
     "spec:corner-ff",
     "spec:hdll-twins",
     "spec:path-based-depth",
+
+    // run cost
+    "spec:ci-budget-seven-cells",
 ];
 
 /// Bounds of the benchmarks in benches/ that are not met yet, each matched exactly. A benchmark

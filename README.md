@@ -25,6 +25,7 @@ architecture; its reviews and what covers each finding are in doc/design_review.
 | sensitivity sigma and LVF of clkbuf_4 and dfrtp_2 | built (src/sigma): ocv_sigma_cell_rise/fall and ocv_sigma_rise/fall_transition, early and late; reports/sigma.md |
 | Monte Carlo gate on the written sigma, delay and transition, and the Monte Carlo mean against the written nominal | built (src/mc, src/check/sigma.rs, src/check/mean.rs): `utsig check sigma`, `utsig check mean`; reports/monte-carlo-gate.md |
 | the --full library's report and the digest of its inputs | built (src/digest.rs, src/check/full_digest.rs): `utsig check full-digest` |
+| a transient setting for each purpose, shorter runs, the CI budget | built (utsig.toml [transient], reports/step-study.md); reports/ci-budget.md counts CI for seven cells at 72 minutes, a row of signoff/pending |
 | the other five cells, POCV, AOCV, SDC, corners ss and ff | not yet: each is a row of signoff/pending |
 
 The written library is build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib; a committed copy
