@@ -241,7 +241,7 @@ device-lut`, `utsig run` from an empty cache and again (which must
 run no ngspice), `utsig check side-states`, `utsig check order`, `utsig check full-points`,
 `utsig check full-digest`, `utsig check sigma`, `utsig check mean`, a 200-sample Monte Carlo of clkbuf_4, and `signoff
 run signoff/utsig.toml` with the planted faults of signoff/utsig.toml, then prints
-signoff/pending and each stage's time. tests/max_slew.rs needs OpenSTA (`sta`) on PATH.
+signoff/pending and each stage's time. tests/max_slew.rs and tests/library_order_sta.rs need OpenSTA (`sta`) on PATH.
 
 ## Sign-off
 
@@ -258,21 +258,52 @@ except one of ours whose command does not exist yet (src/check/accuracy.rs lists
 
 ## Reading the library in a flow
 
-Our cells keep the kit's names (sky130_fd_sc_hd__dfrtp_2 ...), so a tool that reads our library
-and the kit's binds each instance to the library it read first, and does not say which one it
-chose. Read ours alone, or ours before the kit's:
+Our cells keep the kit's names (sky130_fd_sc_hd__dfrtp_2 ...), so a tool must find each of
+them in one library only. For a design made of the cells our library holds, read it alone:
 
     read_liberty build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib
-    read_liberty $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-OpenSTA 3.1.0 then links our cells and prints Warning 1111 for each timing group that the kit's
-cell has and ours lacks. In Yosys, map flip-flops with `dfflibmap -liberty` on our library if our
-cells are wanted, and give `abc` the kit's library alone: ours holds only the characterised
-cells, and abc is not meant to see two cells of one name.
+A design that also uses other kit cells needs a copy of the kit's library without our cells.
+Every cell group of the kit's Liberty opens with `    cell ("name") {` and closes with `    }`
+at the same indent, so sed can drop them (lib/tt holds clkbuf_4 and dfrtp_2, and a cell added to
+our library must be added to the pattern):
+
+    sed '/^    cell ("sky130_fd_sc_hd__\(clkbuf_4\|dfrtp_2\)")/,/^    }$/d' \
+        $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+        > sky130_fd_sc_hd__tt_025C_1v80_without_utsig.lib
+
+Both are then read, in either order:
+
+    read_liberty build/lib/tt/utsig_sky130_fd_sc_hd__tt_025C_1v80.lib
+    read_liberty sky130_fd_sc_hd__tt_025C_1v80_without_utsig.lib
+
+OpenSTA 3.1.0 reads the pair with no warning. It times our cells with our tables and LVF, and
+every other cell with the kit's.
+
+Our library and the whole kit library must never be read together. OpenSTA 3.1.0 then links
+each instance to the library read first but times it with the cell of the library read last,
+pin capacitances included, and prints Warning 1111 twelve times (twice for each of the six
+timing groups of the kit's dfrtp_2 that ours lacks). report_dcalc names the library read first
+even where the tables come from the other. The two orders mix the libraries differently:
+
+| read first | what OpenSTA 3.1.0 gives |
+|---|---|
+| ours | the kit's delays with every sigma 0, and no setup or hold check on D |
+| the kit's | our delays and sigma, with the kit's setup and hold on D |
+
+OpenSTA also leaves out the RESET_B->Q clear arc of dfrtp_2 by default, so a path from a reset
+input through Q is not reported, not even with `-unconstrained`. To time it, give
+`set sta_preset_clear_arcs_enabled 1` before the first report. tests/library_order_sta.rs runs
+every case of this section.
+
+In Yosys, map flip-flops with
+`dfflibmap -liberty` on our library if our cells are wanted, and give `abc` the kit's library
+alone: ours holds only the characterised cells, and abc is not meant to see two cells of one
+name.
 
 | not in the library yet | what it means for a flow |
 |---|---|
-| setup, hold, recovery, removal and min_pulse_width of dfrtp_2 | with our library alone, a path that ends at D or RESET_B has no check |
+| setup, hold, recovery, removal and min_pulse_width of dfrtp_2 | with our library alone or with the kit's copy without our cells, a path that ends at D or RESET_B has no check |
 | internal_power, leakage_power | power is not characterised; take power from the kit's library |
 | LVF (ocv_sigma_*) of dfrtp_2 in build/lib/tt/ | only in lib/tt-full/ (from `utsig run --full`); CI runs dfrtp_2's sigma by points |
 
