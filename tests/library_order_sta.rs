@@ -389,12 +389,13 @@ fn point(arc: &Arc, names: [&str; 2], run: &Run) -> (f64, f64) {
     }
 }
 
-/// What the figures of one run show: the library report_dcalc names for clkbuf_4, the one
-/// whose table gave its delay, its sigma, the library whose CLK capacitance loads it, and the
-/// setup and hold on D if any.
+/// What the figures of one run show: the library report_dcalc names for clkbuf_4, the ones
+/// whose tables gave its delay and the flop's CLK->Q delay, its sigma, the library whose CLK
+/// capacitance loads it, and the setup and hold on D if any.
 struct Timing {
     linked: String,
     delay: Source,
+    flop_delay: Source,
     sigma: f64,
     load: Source,
     setup_and_hold: Option<(f64, f64)>,
@@ -407,6 +408,12 @@ fn timing(run: &Run, ours: &Liberty, kit: &Liberty) -> Timing {
     let delay = arc.value.unwrap_or_else(|| panic!("no delay\n{}", run.text));
     let table = |liberty: &Liberty| liberty.table(CLOCK_BUFFER, "X", "A", "combinational", "cell_rise", None).at(slew, load);
     let delay = source(delay, table(ours), table(kit), "clkbuf_4 A rise to X rise");
+
+    let (_, flop) = run.arc("dcalc flop", ('^', '^'));
+    let (clock_slew, flop_load) = point(&flop, ["input_net_transition", "total_output_net_capacitance"], run);
+    let flop_delay = flop.value.unwrap_or_else(|| panic!("no CLK->Q delay\n{}", run.text));
+    let table = |liberty: &Liberty| liberty.table(FLOP, "Q", "CLK", "rising_edge", "cell_rise", None).at(clock_slew, flop_load);
+    let flop_delay = source(flop_delay, table(ours), table(kit), "dfrtp_2 CLK rise to Q rise");
 
     // The stage's load is the flop's CLK pin alone.
     let capacitance = |liberty: &Liberty| Expected::exact(liberty.pin_number(FLOP, "CLK", "rise_capacitance"));
@@ -427,7 +434,7 @@ fn timing(run: &Run, ours: &Liberty, kit: &Liberty) -> Timing {
         assert!(same(sigma, late), "sigma row {sigma}, sigma(late) {late}\n{}", run.text);
     }
 
-    Timing { linked, delay, sigma, load: load_source, setup_and_hold: checks_on_d(run, kit) }
+    Timing { linked, delay, flop_delay, sigma, load: load_source, setup_and_hold: checks_on_d(run, kit) }
 }
 
 /// The setup and hold on D as the paths to D show them, each equal to the kit's table; None
@@ -507,7 +514,7 @@ fn our_library_alone_times_our_cells() {
     assert!(run.warnings().is_empty(), "{}", run.text);
     let timing = timing(&run, &ours, &kit);
     assert_eq!(timing.linked, ours.name());
-    assert_eq!((timing.delay, timing.load), (Source::Ours, Source::Ours), "{}", run.text);
+    assert_eq!([timing.delay, timing.flop_delay, timing.load], [Source::Ours; 3], "{}", run.text);
     assert!(timing.sigma > 0.0, "{}", run.text);
     assert_eq!(timing.setup_and_hold, None, "{}", run.text);
 }
@@ -521,7 +528,7 @@ fn ours_before_the_kit_links_ours_and_times_with_the_kit() {
     // report_dcalc names our library for the kit's tables
     let timing = timing(&run, &ours, &kit);
     assert_eq!(timing.linked, ours.name());
-    assert_eq!((timing.delay, timing.load), (Source::Kit, Source::Kit), "{}", run.text);
+    assert_eq!([timing.delay, timing.flop_delay, timing.load], [Source::Kit; 3], "{}", run.text);
     assert_eq!(timing.sigma, 0.0, "{}", run.text);
 
     // Neither library's setup or hold on D is used
@@ -537,7 +544,7 @@ fn the_kit_before_ours_links_the_kit_and_times_with_ours() {
     // report_dcalc names the kit's library for our tables
     let timing = timing(&run, &ours, &kit);
     assert_eq!(timing.linked, kit.name());
-    assert_eq!((timing.delay, timing.load), (Source::Ours, Source::Ours), "{}", run.text);
+    assert_eq!([timing.delay, timing.flop_delay, timing.load], [Source::Ours; 3], "{}", run.text);
     assert!(timing.sigma > 0.0, "{}", run.text);
 
     // The kit's setup and hold stay on D, checked against our clock edge
@@ -587,7 +594,9 @@ fn a_kit_copy_without_our_cells_leaves_our_cells_to_ours() {
     std::fs::write(&copy_path, &output.stdout).unwrap();
     let copy = Liberty::read(&copy_path);
 
-    // Exactly our cells are gone
+    // The README gives this program, and exactly our cells are gone
+    let readme = std::fs::read_to_string(Path::new(ROOT).join("README.md")).unwrap();
+    assert!(readme.contains(&format!("sed '{WITHOUT_OUR_CELLS}'")), "README.md does not give the sed program {WITHOUT_OUR_CELLS}");
     let our_cells = ours.cells();
     assert!(our_cells.is_subset(&kit.cells()), "{our_cells:?}");
     assert_eq!(copy.cells(), kit.cells().difference(&our_cells).cloned().collect::<BTreeSet<_>>());
@@ -598,7 +607,7 @@ fn a_kit_copy_without_our_cells_leaves_our_cells_to_ours() {
         assert!(run.warnings().is_empty(), "{}", run.text);
         let timing = timing(&run, &ours, &kit);
         assert_eq!(timing.linked, ours.name());
-        assert_eq!((timing.delay, timing.load), (Source::Ours, Source::Ours), "{}", run.text);
+        assert_eq!([timing.delay, timing.flop_delay, timing.load], [Source::Ours; 3], "{}", run.text);
         assert!(timing.sigma > 0.0, "{}", run.text);
         assert_eq!(timing.setup_and_hold, None, "{}", run.text);
 

@@ -27,6 +27,8 @@ if {[get_cells -quiet data_buffer] != ""} {
     puts "utsig dcalc data_buffer"
     report_dcalc -max -from data_buffer/A -to data_buffer/X -digits 6
 }
+puts "utsig dcalc flop"
+report_dcalc -max -from flop/CLK -to flop/Q -digits 6
 puts "utsig path q"
 report_checks -path_delay max -from flop/CLK -to q -format full_clock_expanded -fields {variation} -digits 6
 
