@@ -757,6 +757,40 @@ purpose, shorter runs).
        depth.
      - reports/run-cost.md (``cargo bench --bench run_cost``) and reports/bench-sigma-vs-mc.md.
 
+Findings of the third review
+----------------------------
+
+A review of the sensitivity path tried the commands and the written libraries as a new user would,
+outside the project. The shipped LVF held up in OpenSTA 3.1.0: late sigma on launch clock and data
+and early sigma on the capture clock for setup (the reverse for hold), and the clock
+reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows are what failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - TR1
+     - The README told integrators to read our library alone or before the kit's. With both whole
+       libraries read, OpenSTA 3.1.0 prints Warning 1111 twelve times, links each instance to the
+       library read first and times it with the cell of the library read last, pin capacitances
+       included. Ours first gives the kit's delays with every sigma 0 and no check on D; the kit's
+       first gives our delays and sigma with the kit's setup and hold on D. report_dcalc names the
+       first library either way. The RESET_B->Q clear arc is left out unless
+       sta_preset_clear_arcs_enabled is 1.
+     - serious
+     - The README says to read our library alone, or with a copy of the kit's library without our
+       cells (one sed command, given), never with the whole kit library, and what each order of
+       the two whole libraries gives. It says the clear arc needs
+       ``set sta_preset_clear_arcs_enabled 1``.
+     - tests/library_order_sta.rs (five tests on tests/cases/sta/library_order.tcl). Each figure
+       OpenSTA prints is matched to the library whose table gives it; the recipe test wants the
+       README's sed command.
+
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
 
