@@ -4,6 +4,7 @@ pub mod accuracy;
 pub mod device_lut;
 pub mod full_digest;
 pub mod full_points;
+pub mod listed;
 pub mod mean;
 pub mod order;
 pub mod side_states;

@@ -8,6 +8,7 @@ use crate::cell::kinds::describe;
 use crate::cell::model::Table2;
 use crate::cell::netlist;
 use crate::cell::stimulus;
+use crate::check::listed::{standing, Listed, Standing};
 use crate::run::Context;
 use crate::sigma::order::{self, Move, Plan};
 use crate::sigma::path::{self, Bench};
@@ -43,6 +44,24 @@ pub fn miss_item(cell: &str, related: &str, pin: &str, timing_type: TimingType, 
 /// The items of signoff/pending's listed order-bound misses.
 pub fn listed_misses(pending: &str) -> Vec<String> {
     pending.lines().filter_map(|line| line.split_whitespace().next()).filter_map(|key| key.strip_prefix(LISTED_PREFIX)).map(str::to_string).collect()
+}
+
+/// signoff/pending's listed misses sorted for a run of the `configured` cells: those this run
+/// judges, those of cells it does not run (not judged), and the rows that are wrong.
+pub fn sort_listed(listed: &[String], configured: &[String], in_kit: &dyn Fn(&str) -> Result<bool>) -> (Vec<String>, Vec<String>, Vec<String>) {
+    let (mut judged, mut not_judged, mut wrong) = (Vec::new(), Vec::new(), Vec::new());
+    for (at, item) in listed.iter().enumerate() {
+        if listed[..at].contains(item) {
+            wrong.push(format!("{LISTED_PREFIX}{item} stands twice in signoff/pending"));
+            continue;
+        }
+        match Listed::parse(item).and_then(|parts| standing(&parts, configured, in_kit)) {
+            Ok(Standing::Judged) => judged.push(item.clone()),
+            Ok(Standing::NotJudged) => not_judged.push(item.clone()),
+            Err(error) => wrong.push(format!("{LISTED_PREFIX}{item} stands in signoff/pending, but {error:#}")),
+        }
+    }
+    (judged, not_judged, wrong)
 }
 
 /// The early and late tables of one arc and kind in a written library.
@@ -131,7 +150,11 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     let (liberty, lef, models) = (context.kit.liberty(context.stem), context.kit.lef(), context.kit.combined_lib());
     let pending_path = context.config.root.join("signoff/pending");
     let pending = std::fs::read_to_string(&pending_path).with_context(|| format!("cannot read {}", pending_path.display()))?;
-    let listed = listed_misses(&pending);
+    let in_kit = |cell: &str| crate::kit::lef::has_macro(&lef, cell);
+    let (listed, not_judged, wrong) = sort_listed(&listed_misses(&pending), &context.config.cells, &in_kit);
+    if !wrong.is_empty() {
+        bail!("the early/late order check cannot run on {}:\n{}", pending_path.display(), wrong.join("\n"));
+    }
     let mut failed = Vec::new();
     let mut items = Vec::new();
     println!("{:<28} {:<24} {:<16} {:>8} {:>9} {:>10} {:>10} {:>10} {:>14}  library", "cell", "arc", "table", "slew", "load", "P ps", "S ps", "bound ps", "written l-e ps");
@@ -195,6 +218,9 @@ pub fn command(config_path: &Path, jobs: Option<usize>) -> Result<()> {
     }
     for item in listed.iter().filter(|item| !items.contains(item)) {
         failed.push(format!("{LISTED_PREFIX}{item} stands in signoff/pending, but names no arc and table of the sigma stage"));
+    }
+    for item in &not_judged {
+        println!("not judged in this run: {LISTED_PREFIX}{item}, whose cell is not configured");
     }
     if !failed.is_empty() {
         bail!("the early/late order check failed:\n{}", failed.join("\n"));
@@ -345,6 +371,66 @@ mod tests {
     fn listed_rows_are_read_from_the_pending_list() {
         let pending = "# comment\nmiss:order-bound:c/A->X/combinational/cell_fall  misses: S 0.2 against P 0.6\nmiss:device-hand:d  misses\n";
         assert_eq!(listed_misses(pending), ["c/A->X/combinational/cell_fall"]);
+    }
+
+    const CLKBUF: &str = "sky130_fd_sc_hd__clkbuf_4";
+    const DFRTP: &str = "sky130_fd_sc_hd__dfrtp_2";
+
+    fn kit(cell: &str) -> Result<bool> {
+        Ok([CLKBUF, DFRTP].contains(&cell))
+    }
+
+    fn cells(names: &[&str]) -> Vec<String> {
+        names.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn rows_of_cells_out_of_the_run_are_not_judged() {
+        let buffer = format!("{CLKBUF}/A->X/combinational/cell_fall");
+        let clear = format!("{DFRTP}/RESET_B->Q/clear/cell_fall");
+        for listed in [vec![buffer.clone(), clear.clone()], vec![clear.clone(), buffer.clone()]] {
+            let (judged, not_judged, wrong) = sort_listed(&listed, &cells(&[CLKBUF]), &kit);
+            assert_eq!((judged, not_judged), (vec![buffer.clone()], vec![clear.clone()]), "{listed:?}");
+            assert!(wrong.is_empty(), "{wrong:?}");
+            let (judged, not_judged, _) = sort_listed(&listed, &cells(&[DFRTP]), &kit);
+            assert_eq!((judged, not_judged), (vec![clear.clone()], vec![buffer.clone()]), "{listed:?}");
+            let (judged, not_judged, _) = sort_listed(&listed, &cells(&[DFRTP, CLKBUF]), &kit);
+            assert_eq!((judged, not_judged.len()), (listed.clone(), 0));
+        }
+    }
+
+    #[test]
+    fn a_wrong_row_fails_whether_its_cell_runs_or_not() {
+        let configured = cells(&[CLKBUF]);
+        for (item, wanted) in [
+            ("sky130_fd_sc_hd__nokit_1/A->X/combinational/cell_fall", "neither configured in this run nor a cell of the kit"),
+            ("sky130_fd_sc_hd__dfrtp_2/RESET_B->Q/clear/cell_rise", "has no table cell_rise"),
+            ("sky130_fd_sc_hd__dfrtp_2/RESET_B->Q/cell_fall", "is not CELL/RELATED->PIN/TIMING_TYPE/TABLE"),
+            ("sky130_fd_sc_hd__clkbuf_4/A->X combinational/cell_fall", "is not CELL/RELATED->PIN/TIMING_TYPE/TABLE"),
+        ] {
+            let (judged, not_judged, wrong) = sort_listed(&[item.to_string()], &configured, &kit);
+            assert!(judged.is_empty() && not_judged.is_empty(), "{item}");
+            assert!(wrong.len() == 1 && wrong[0].contains(wanted) && wrong[0].starts_with(LISTED_PREFIX), "{item}: {wrong:?}");
+        }
+        let twice = vec![format!("{DFRTP}/RESET_B->Q/clear/cell_fall"); 2];
+        let (_, not_judged, wrong) = sort_listed(&twice, &configured, &kit);
+        assert_eq!(not_judged.len(), 1);
+        assert!(wrong.len() == 1 && wrong[0].contains("stands twice"), "{wrong:?}");
+    }
+
+    #[test]
+    fn the_pending_list_with_clkbuf_4_alone() {
+        let pending = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending")).unwrap();
+        let lef = crate::kit::paths::Kit::from_env().unwrap().lef();
+        let in_kit = |cell: &str| crate::kit::lef::has_macro(&lef, cell);
+        let listed = listed_misses(&pending);
+        let (judged, not_judged, wrong) = sort_listed(&listed, &cells(&[CLKBUF]), &in_kit);
+        assert!(wrong.is_empty(), "{wrong:?}");
+        assert_eq!(judged.len() + not_judged.len(), listed.len());
+        assert!(judged.iter().all(|item| item.starts_with(&format!("{CLKBUF}/"))), "{judged:?}");
+        assert!(not_judged.iter().all(|item| !item.starts_with(&format!("{CLKBUF}/"))), "{not_judged:?}");
+        let (judged, not_judged, wrong) = sort_listed(&listed, &cells(&[CLKBUF, DFRTP]), &in_kit);
+        assert_eq!((judged, not_judged.len(), wrong.len()), (listed, 0, 0));
     }
 
     #[test]

@@ -12,6 +12,15 @@ pub fn cell_size_um(lef: &Path, cell: &str) -> Result<(f64, f64)> {
     size_in(&text, cell).with_context(|| format!("LEF file {}", lef.display()))
 }
 
+/// Whether the LEF file `lef` has a MACRO named `cell`. A file that cannot be read fails.
+pub fn has_macro(lef: &Path, cell: &str) -> Result<bool> {
+    let text = std::fs::read_to_string(lef).with_context(|| format!("reading LEF file {}", lef.display()))?;
+    Ok(text.lines().any(|line| {
+        let mut tokens = line.split('#').next().unwrap_or("").split_whitespace();
+        tokens.next() == Some("MACRO") && tokens.next() == Some(cell)
+    }))
+}
+
 fn size_in(text: &str, cell: &str) -> Result<(f64, f64)> {
     // Tokens with their line numbers; `#` starts a comment to the end of the line.
     let tokens: Vec<(usize, &str)> = text
@@ -95,6 +104,16 @@ mod tests {
         // cells.lef: cell_a is 1.38 x 2.72; cell_ab (whose name starts with cell_a) is 0.46 x 2.72.
         assert_eq!(cell_size_um(&case(), "cell_a").unwrap(), (1.38, 2.72));
         assert_eq!(cell_size_um(&case(), "cell_ab").unwrap(), (0.46, 2.72));
+    }
+
+    #[test]
+    fn macros_of_a_small_lef() {
+        assert!(has_macro(&case(), "cell_a").unwrap());
+        assert!(has_macro(&case(), "cell_ab").unwrap());
+        assert!(!has_macro(&case(), "cell_none").unwrap());
+        assert!(!has_macro(&case(), "cell").unwrap());
+        let err = format!("{:#}", has_macro(Path::new("/no/such.lef"), "cell_a").unwrap_err());
+        assert!(err.contains("/no/such.lef"), "{err}");
     }
 
     #[test]
