@@ -7,6 +7,7 @@
 
 use crate::cell::arc::{SigmaType, TableKind};
 use crate::cell::kinds::describe;
+use crate::check::listed::{standing, Listed, Standing};
 use crate::config::{GateConfig, Place};
 use crate::device::lut::Lut;
 use crate::device::sweep::BINNED_ONLY;
@@ -396,15 +397,12 @@ pub fn command(config_path: &Path) -> Result<()> {
     ensure!(modes.iter().all(|mode| *mode == modes[0]), "the gate files come from different runs: some from `utsig run --full`, some from `utsig run`");
     judgement.full = modes.first().copied().unwrap_or(false);
 
-    // Every listed table was judged
+    // Every listed table of this run's cells was judged
     let mut failed = failures(&judgement.judged, ps);
-    for row in &rows {
-        let (related, pin, timing_type) = row.arc_parts()?;
-        let seen = judgement.judged.iter().any(|one| one.listed && one.cell == row.cell && one.arc == format!("{related}->{pin} {timing_type}") && one.kind.liberty() == row.table);
-        if !seen {
-            failed.push(format!("{}: signoff/left_out.toml lists it, but no gate point of this run judges it", row.key()?));
-        }
-    }
+    let lef = context.kit.lef();
+    let in_kit = |cell: &str| crate::kit::lef::has_macro(&lef, cell);
+    let (wrong, not_judged) = listed_rows(&rows, &judgement.judged, &context.config.cells, &in_kit)?;
+    failed.extend(wrong);
     for draw in judgement.draws.iter().filter(|draw| !draw.pass) {
         failed.push(format!(
             "{} transistor {} ({} W {} L {}): sigma {:.3} mV ({}) against its size's pooled draws at {:.3} mV, {:.1} combined standard errors apart (at most {DRAW_ERRORS})",
@@ -420,6 +418,9 @@ pub fn command(config_path: &Path) -> Result<()> {
         ));
     }
     print(&judgement, ps);
+    for key in &not_judged {
+        println!("not judged in this run: {key}, whose cell is not configured");
+    }
     write_atomically(&folder.join("judged.json"), &serde_json::to_string_pretty(&judgement)?)?;
     if !failed.is_empty() {
         bail!("the Monte Carlo gate failed:\n{}", failed.join("\n"));
@@ -433,6 +434,28 @@ pub fn command(config_path: &Path) -> Result<()> {
         judgement.draws.len()
     );
     Ok(())
+}
+
+/// The left-out rows against this run: the failures of rows that this run should judge and did
+/// not, or that name a wrong cell, arc or table, and the keys of rows of cells outside the run.
+pub fn listed_rows(rows: &[Row], judged: &[Judged], configured: &[String], in_kit: &dyn Fn(&str) -> Result<bool>) -> Result<(Vec<String>, Vec<String>)> {
+    let (mut wrong, mut not_judged) = (Vec::new(), Vec::new());
+    for row in rows {
+        let key = row.key()?;
+        let (related, pin, timing_type) = row.arc_parts()?;
+        let parts = Listed { cell: row.cell.clone(), related: related.into(), pin: pin.into(), timing_type: timing_type.into(), table: row.table.clone() };
+        match standing(&parts, configured, in_kit) {
+            Ok(Standing::Judged) => {
+                let seen = judged.iter().any(|one| one.listed && one.cell == row.cell && one.arc == format!("{related}->{pin} {timing_type}") && one.kind.liberty() == row.table);
+                if !seen {
+                    wrong.push(format!("{key}: signoff/left_out.toml lists it, but no gate point of this run judges it"));
+                }
+            }
+            Ok(Standing::NotJudged) => not_judged.push(key),
+            Err(error) => wrong.push(format!("{key}: signoff/left_out.toml lists it, but {error:#}")),
+        }
+    }
+    Ok((wrong, not_judged))
 }
 
 fn print(judgement: &Judgement, ps: f64) {
@@ -673,6 +696,35 @@ mod tests {
         let low = truthful(&|kind, _| if kind == TableKind::CellRise { 0.8 } else { 1.0 });
         assert!(failures(&judged_with(low.clone(), &row), PS).is_empty());
         assert_eq!(failures(&judged_with(low, &[]), PS).len(), 2);
+    }
+
+    fn left_out_row(cell: &str, arc: &str, table: &str) -> Row {
+        Row { cell: cell.into(), arc: arc.into(), table: table.into(), gate: "sigma".into(), error: "late 15% low".into(), run: "test".into() }
+    }
+
+    #[test]
+    fn left_out_rows_of_cells_out_of_the_run_are_not_judged() {
+        let kit = |cell: &str| Ok(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfrtp_2"].contains(&cell));
+        let configured = vec!["sky130_fd_sc_hd__buf_1".to_string()];
+        let own = left_out_row("sky130_fd_sc_hd__buf_1", "A->X combinational", "cell_rise");
+        let other = left_out_row("sky130_fd_sc_hd__dfrtp_2", "RESET_B->Q clear", "fall_transition");
+        let judged = judged_with(truthful(&|_, _| 1.0), std::slice::from_ref(&own));
+        for rows in [vec![own.clone(), other.clone()], vec![other.clone(), own.clone()]] {
+            let (wrong, not_judged) = listed_rows(&rows, &judged, &configured, &kit).unwrap();
+            assert!(wrong.is_empty(), "{wrong:?}");
+            assert_eq!(not_judged, [other.key().unwrap()]);
+        }
+
+        // a run cell's row that no point judged, and rows of a cell or table that cannot be
+        let wrong_of = |row: Row| listed_rows(&[row], &judged, &configured, &kit).unwrap().0;
+        let unjudged = wrong_of(left_out_row("sky130_fd_sc_hd__buf_1", "A->X combinational", "cell_fall"));
+        assert!(unjudged.len() == 1 && unjudged[0].contains("no gate point of this run judges it"), "{unjudged:?}");
+        let nokit = wrong_of(left_out_row("sky130_fd_sc_hd__nokit_1", "RESET_B->Q clear", "fall_transition"));
+        assert!(nokit.len() == 1 && nokit[0].contains("neither configured in this run nor a cell of the kit"), "{nokit:?}");
+        let table = wrong_of(left_out_row("sky130_fd_sc_hd__dfrtp_2", "RESET_B->Q clear", "rise_transition"));
+        assert!(table.len() == 1 && table[0].contains("has no table rise_transition"), "{table:?}");
+        let arc = wrong_of(left_out_row("sky130_fd_sc_hd__dfrtp_2", "D->Q rising_edge", "cell_rise"));
+        assert!(arc.len() == 1 && arc[0].contains("has no arc D->Q rising_edge"), "{arc:?}");
     }
 
     #[test]

@@ -153,7 +153,10 @@ one run each. The re-simulated difference S = (D_late - D0) + (D_early - D0) mus
 the written late - early must have the sign of P. A correct arc whose re-simulation misses that
 bound stands in signoff/pending as `miss:order-bound:CELL/ARC/TIMING_TYPE/TABLE` with its
 figures; the sign is never listed. The library read is the run's own where the cell has LVF
-there, else lib/tt-full/.
+there, else lib/tt-full/. A listed row of a cell that the configuration leaves out is printed as
+not judged in that run and neither fails nor passes the check. A row whose cell is not a kit cell
+that Utsig characterises, or whose arc or table that cell does not have, fails, and so does a
+garbled row, so a misspelt row cannot pass as not judged.
 
 OpenSTA 3.1.0 reads the LVF with no warning. With `set sta_pocv_mode normal`, set before any
 timing (changing it after a report crashes sta 3.1.0), `report_checks -fields {variation}` shows a
@@ -197,7 +200,8 @@ measured error and run, the writers take its LVF out of every shipped library, a
 stands in signoff/pending as `left-out:sigma:CELL/RELATED->PIN/TIMING_TYPE/TABLE`. The writer puts
 the listed tables in a check-only library beside the shipped one (build/lib/tt-check/, never
 shipped), where the gate judges them on every run: it fails on a miss that is not listed and on a
-listed table that now passes. The list is empty today.
+listed table that now passes. A row of a cell outside the run is named as not judged, on the same
+rules as the order check's listed misses. The list is empty today.
 
 In CI, `utsig run` takes the points marked `ci`: clkbuf_4 at all three, and each dfrtp_2 arc
 inside its table, in the grid cell whose corner the sigma stage reproduces against the committed
