@@ -790,6 +790,22 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
      - tests/library_order_sta.rs (five tests on tests/cases/sta/library_order.tcl). Each figure
        OpenSTA prints is matched to the library whose table gives it; the recipe test wants the
        README's sed command.
+   * - TR6
+     - With only clkbuf_4 configured, ``utsig check order`` failed because signoff/pending lists a
+       dfrtp_2 miss of the bound. ``utsig check sigma`` failed the same way on a left-out row of a
+       cell outside the run.
+     - minor
+     - A listed row of a cell the configuration leaves out is printed as not judged in that run
+       and neither fails nor passes. It is taken only when its cell is a macro of the kit's LEF
+       and Utsig's description has its arc and table. A garbled row, a row listed twice, an
+       unknown cell or a missing arc or table fails, and a configured cell's rows keep their
+       rules. Both checks share the rule (src/check/listed.rs).
+     - ``rows_of_cells_out_of_the_run_are_not_judged``,
+       ``a_wrong_row_fails_whether_its_cell_runs_or_not`` and
+       ``the_pending_list_with_clkbuf_4_alone`` (src/check/order.rs); ``cells_in_and_out_of_the_run``
+       and ``a_row_out_of_the_run_must_name_a_described_arc_and_table`` (src/check/listed.rs);
+       ``left_out_rows_of_cells_out_of_the_run_are_not_judged`` (src/check/sigma.rs). The command
+       on a clkbuf_4-only configuration failed before the fix and passes after it.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
