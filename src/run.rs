@@ -430,7 +430,8 @@ impl Context {
     }
 
     /// The device layer: sweep, table and lines, written to build/device/lut.json. Unless forced,
-    /// a table whose stamp matches the sweep's jobs and this build's code is kept as it is.
+    /// a table whose stamps match the sweep's jobs, this build's code and the file's own bytes is
+    /// kept as it is; otherwise the reason is printed on stderr and the table is built again.
     pub fn device_stage(&self, force: bool) -> Result<crate::device::table::DeviceTable> {
         use crate::device::{sweep, table};
         let device = self.config.device.as_ref().context("utsig.toml has no [device] table, which the device layer needs")?;
@@ -450,14 +451,18 @@ impl Context {
         let stamp = table::stamp(&keys);
 
         let path = self.device_table_path();
-        if !force && path.exists() {
-            if let Ok(found) = table::read(&path) {
-                if found.stamp == stamp {
+        let why = if force {
+            "asked for by --force".to_string()
+        } else {
+            match table::current(&path, &stamp) {
+                Ok(found) => {
                     println!("device table {} is current ({} sizes, {} samples)", path.display(), sizes.len(), found.samples);
                     return Ok(found);
                 }
+                Err(stale) => stale.to_string(),
             }
-        }
+        };
+        eprintln!("device table {} is built again: {why}", path.display());
         println!("device sweep: {} sizes of {} devices, {} Vgs values, nominal and {} samples (seeds {}..{})", sizes.len(), sweep::DEVICES.len(), device.vgs.len(), device.samples, self.config.seed_base, self.config.seed_base + device.samples - 1);
         let (before, started) = (self.counts(), Instant::now());
         let answers = self.pool.run("device", &jobs);

@@ -371,10 +371,16 @@ mod tests {
         std::fs::write(&pending, "").unwrap();
         assert!(check(&lut, &pending).unwrap_err().to_string().contains("cannot read the device table"));
         std::fs::write(&lut, "{\"stamp\": ").unwrap();
-        assert!(format!("{:#}", check(&lut, &pending).unwrap_err()).contains("is not a device table"));
+        assert!(format!("{:#}", check(&lut, &pending).unwrap_err()).contains("cannot be used: stamp missing"));
         crate::device::table::write(&table(0.0, 1.0, 1.0), &lut).unwrap();
         check(&lut, &pending).unwrap();
         assert!(check(&lut, &folder.join("no-pending")).unwrap_err().to_string().contains("cannot read the pending list"));
+
+        // A value changed after the write fails, though the table would pass
+        let text = std::fs::read_to_string(&lut).unwrap();
+        std::fs::write(&lut, text.replacen("\"count\": 3", "\"count\": 4", 1)).unwrap();
+        let error = check(&lut, &pending).unwrap_err().to_string();
+        assert!(error.contains("cannot be used: content differs from its stamp"), "{error}");
 
         // A table with no unseen size cannot be judged
         let mut bare = table(0.0, 1.0, 1.0);

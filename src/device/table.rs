@@ -8,7 +8,7 @@ use super::sweep::{CellSize, Measured, Role, Size, BINNED_ONLY};
 use crate::mc::stats::{mean_sigma, sigma_interval_95};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Bootstrap resamples of each paired estimate, and the generator's seed.
 pub const RESAMPLES: usize = 1000;
@@ -81,7 +81,7 @@ pub struct SweepFigures {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct DeviceTable {
     /// SHA-256 of the sweep's job keys and of the code that made this file; `utsig run` makes the
-    /// table again when it no longer matches
+    /// table again when it no longer matches. The file's own bytes are stamped in lut.json.sha256.
     pub stamp: String,
     pub corner: String,
     pub samples: usize,
@@ -199,15 +199,296 @@ pub fn stamp(keys: &[String]) -> String {
     crate::spice::job::hex(&hasher.finalize())
 }
 
-pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
-    table.lut.check().with_context(|| format!("the device table for {}", path.display()))?;
-    crate::run::write_atomically(path, &serde_json::to_string_pretty(table)?)
+/// lut.json.sha256 beside lut.json, in sha256sum's format: the SHA-256 of the bytes written. The
+/// job stamp inside lut.json says what the table was made from, and this line says that the file
+/// still holds what was written.
+pub fn stamp_path(table: &Path) -> PathBuf {
+    let mut name = table.as_os_str().to_owned();
+    name.push(".sha256");
+    PathBuf::from(name)
 }
 
-/// Read build/device/lut.json; a missing or garbled file fails, naming it.
-pub fn read(path: &Path) -> Result<DeviceTable> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the device table {} (run `utsig device`)", path.display()))?;
-    let table: DeviceTable = serde_json::from_str(&text).with_context(|| format!("{} is not a device table", path.display()))?;
-    table.lut.check().with_context(|| format!("the device table {}", path.display()))?;
+fn file_name(path: &Path) -> String {
+    path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
+}
+
+fn sha256(bytes: &[u8]) -> String {
+    use sha2::{Digest, Sha256};
+    crate::spice::job::hex(&Sha256::digest(bytes))
+}
+
+/// Write the table, then its content stamp. The old stamp is removed first, so a write cut short
+/// leaves a table with no stamp, which is never taken as current.
+pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
+    table.lut.check().with_context(|| format!("the device table for {}", path.display()))?;
+    let text = serde_json::to_string_pretty(table)?;
+    let stamp = stamp_path(path);
+    match std::fs::remove_file(&stamp) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("cannot remove the old stamp {}", stamp.display())),
+        _ => {}
+    }
+    crate::run::write_atomically(path, &text)?;
+    crate::run::write_atomically(&stamp, &format!("{}  {}\n", sha256(text.as_bytes()), file_name(path)))
+}
+
+/// Why a device table on disk is not taken as it is.
+#[derive(Clone, Debug, PartialEq)]
+pub enum Stale {
+    Missing,
+    Unreadable(String),
+    StampMissing,
+    StampGarbled,
+    ContentDiffers { found: String, recorded: String },
+    Unparsable(String),
+    JobsChanged,
+}
+
+impl std::fmt::Display for Stale {
+    fn fmt(&self, out: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Stale::Missing => write!(out, "missing"),
+            Stale::Unreadable(error) => write!(out, "unreadable ({error})"),
+            Stale::StampMissing => write!(out, "stamp missing"),
+            Stale::StampGarbled => write!(out, "stamp garbled (not a SHA-256 line naming the table)"),
+            Stale::ContentDiffers { found, recorded } => write!(out, "content differs from its stamp (SHA-256 {}..., stamp {}...)", &found[..12], &recorded[..12]),
+            Stale::Unparsable(error) => write!(out, "unparsable ({error})"),
+            Stale::JobsChanged => write!(out, "jobs changed (code or config)"),
+        }
+    }
+}
+
+/// The table at `path` if its bytes still match its content stamp and it parses.
+pub fn verified(path: &Path) -> std::result::Result<DeviceTable, Stale> {
+    let bytes = match std::fs::read(path) {
+        Ok(bytes) => bytes,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Err(Stale::Missing),
+        Err(error) => return Err(Stale::Unreadable(error.to_string())),
+    };
+    let line = match std::fs::read_to_string(stamp_path(path)) {
+        Ok(line) => line,
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Err(Stale::StampMissing),
+        Err(error) if error.kind() == std::io::ErrorKind::InvalidData => return Err(Stale::StampGarbled),
+        Err(error) => return Err(Stale::Unreadable(format!("{}: {error}", stamp_path(path).display()))),
+    };
+    let recorded = match line.trim_end().split_once("  ") {
+        Some((digest, name)) if digest.len() == 64 && digest.bytes().all(|byte| byte.is_ascii_hexdigit()) && name == file_name(path) => digest.to_ascii_lowercase(),
+        _ => return Err(Stale::StampGarbled),
+    };
+    let found = sha256(&bytes);
+    if found != recorded {
+        return Err(Stale::ContentDiffers { found, recorded });
+    }
+
+    let table: DeviceTable = serde_json::from_slice(&bytes).map_err(|error| Stale::Unparsable(error.to_string()))?;
+    table.lut.check().map_err(|error| Stale::Unparsable(format!("{error:#}")))?;
     Ok(table)
+}
+
+/// The table at `path` if it is current for the sweep with job stamp `stamp`, else why not.
+pub fn current(path: &Path, stamp: &str) -> std::result::Result<DeviceTable, Stale> {
+    let table = verified(path)?;
+    if table.stamp != stamp {
+        return Err(Stale::JobsChanged);
+    }
+    Ok(table)
+}
+
+/// Read build/device/lut.json; a missing, garbled or edited file fails, naming it.
+pub fn read(path: &Path) -> Result<DeviceTable> {
+    match verified(path) {
+        Ok(table) => Ok(table),
+        Err(Stale::Missing) => bail!("cannot read the device table {} (run `utsig device`)", path.display()),
+        Err(stale) => bail!("the device table {} cannot be used: {stale} (run `utsig device`)", path.display()),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device::stats::Estimate;
+
+    const NFET: &str = "sky130_fd_pr__nfet_01v8";
+    const PFET: &str = "sky130_fd_pr__pfet_01v8";
+    const JOBS: &str = "167024dfd53c97a8546f49c84efdd833122f5f542ade10c01234ff6aa94f5ebc";
+
+    fn row(device: &str, w_um: f64, l_um: f64, vgs_v: f64) -> Entry {
+        let paired = 1e-7 * vgs_v / (w_um * l_um).sqrt();
+        Entry {
+            device: device.into(),
+            w_um,
+            l_um,
+            vgs_v,
+            id_a: 1.25e-5 * vgs_v * w_um / l_um,
+            gm_s: 4e-5 * w_um / l_um,
+            sigma_id: Estimate { plain: 1.1 * paired, plain_low: paired, plain_high: 1.2 * paired, paired, paired_low: 0.98 * paired, paired_high: 1.02 * paired, slopes: vec![-2.5e-4], surrogate_law: paired, surrogate_sample: paired, residual: 0.01 * paired },
+            slopes_names: vec!["delvto".into()],
+        }
+    }
+
+    /// 200 grid rows of nfet_01v8 (8 W x 5 L x 5 Vgs), as many as the written table has, and a
+    /// few of pfet_01v8.
+    fn sample() -> DeviceTable {
+        let vgs_v = vec![0.6, 0.9, 1.2, 1.5, 1.8];
+        let mut grid = Vec::new();
+        for w in [0.42, 0.55, 0.65, 0.75, 1.0, 2.0, 4.0, 7.0] {
+            for l in [0.15, 0.18, 0.25, 0.5, 1.0] {
+                for &vgs in &vgs_v {
+                    grid.push(row(NFET, w, l, vgs));
+                }
+            }
+        }
+        for &vgs in &vgs_v {
+            grid.push(row(PFET, 1.0, 0.15, vgs));
+        }
+        DeviceTable {
+            stamp: JOBS.into(),
+            corner: "tt".into(),
+            samples: 200,
+            first_seed: 20261219,
+            last_seed: 20261418,
+            lut: Lut { devices: vec![NFET.into(), PFET.into()], vgs_v, grid, unseen: vec![row(NFET, 1.5, 0.3, 1.8)] },
+            used: vec![UsedSize { device: NFET.into(), w_um: 0.65, l_um: 0.15, count: 4, cells: vec!["sky130_fd_sc_hd__clkbuf_4".into()] }],
+            draws: Vec::new(),
+            fits: Vec::new(),
+            figures: SweepFigures::default(),
+        }
+    }
+
+    /// A fresh folder with the sample table written as lut.json.
+    fn written(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("utsig-table-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        let path = folder.join("lut.json");
+        write(&sample(), &path).unwrap();
+        path
+    }
+
+    fn reason(path: &Path) -> String {
+        current(path, JOBS).unwrap_err().to_string()
+    }
+
+    fn done(path: &Path) {
+        std::fs::remove_dir_all(path.parent().unwrap()).unwrap();
+    }
+
+    #[test]
+    fn an_untouched_table_is_current() {
+        let path = written("untouched");
+        assert_eq!(current(&path, JOBS).unwrap(), sample());
+        assert_eq!(read(&path).unwrap(), sample());
+        let text = std::fs::read(&path).unwrap();
+        assert_eq!(std::fs::read_to_string(stamp_path(&path)).unwrap(), format!("{}  lut.json\n", sha256(&text)));
+        done(&path);
+    }
+
+    #[test]
+    fn other_jobs_are_not_current() {
+        let path = written("jobs");
+        let other = JOBS.replace('1', "2");
+        assert_eq!(current(&path, &other).unwrap_err(), Stale::JobsChanged);
+        assert_eq!(current(&path, &other).unwrap_err().to_string(), "jobs changed (code or config)");
+        assert!(read(&path).is_ok());
+        done(&path);
+    }
+
+    #[test]
+    fn removed_rows_are_not_current() {
+        let path = written("removed");
+        let mut edited: DeviceTable = serde_json::from_slice(&std::fs::read(&path).unwrap()).unwrap();
+        edited.lut.grid.retain(|entry| entry.device != NFET);
+        assert_eq!(edited.lut.grid.len(), 5);
+        std::fs::write(&path, serde_json::to_string_pretty(&edited).unwrap()).unwrap();
+
+        // The edited file parses, passes the table's own checks and keeps the job stamp.
+        assert!(edited.lut.check().is_ok() && edited.stamp == JOBS);
+        assert!(matches!(current(&path, JOBS), Err(Stale::ContentDiffers { .. })));
+        assert!(reason(&path).starts_with("content differs from its stamp (SHA-256 "), "{}", reason(&path));
+        done(&path);
+    }
+
+    #[test]
+    fn a_table_cut_in_half_is_not_current() {
+        let path = written("half");
+        let text = std::fs::read(&path).unwrap();
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        assert!(reason(&path).starts_with("content differs from its stamp"), "{}", reason(&path));
+        done(&path);
+    }
+
+    #[test]
+    fn one_changed_value_is_not_current() {
+        let path = written("value");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let at = text.find("\"gm_s\": ").unwrap() + "\"gm_s\": ".len();
+        let digit = text[at..].chars().next().unwrap();
+        assert!(digit.is_ascii_digit() && digit != '9');
+        let mut edited = text.clone();
+        edited.replace_range(at..at + 1, &char::from(digit as u8 + 1).to_string());
+        std::fs::write(&path, &edited).unwrap();
+        assert!(serde_json::from_str::<DeviceTable>(&edited).unwrap().lut.check().is_ok());
+        assert!(reason(&path).starts_with("content differs from its stamp"), "{}", reason(&path));
+        done(&path);
+    }
+
+    #[test]
+    fn missing_or_garbled_stamp_is_not_current() {
+        let path = written("stamp");
+        let stamp = stamp_path(&path);
+        let good = std::fs::read_to_string(&stamp).unwrap();
+        std::fs::remove_file(&stamp).unwrap();
+        assert_eq!(reason(&path), "stamp missing");
+
+        let digest = good.split_whitespace().next().unwrap();
+        let other_name = format!("{digest}  other.json\n");
+        let short = format!("{}  lut.json\n", &digest[1..]);
+        let not_hex = format!("{}g  lut.json\n", &digest[1..]);
+        for garbled in ["", "\n", "garbled text\n", &other_name, &short, &not_hex, digest] {
+            std::fs::write(&stamp, garbled).unwrap();
+            assert_eq!(reason(&path), "stamp garbled (not a SHA-256 line naming the table)", "{garbled:?}");
+        }
+        std::fs::write(&stamp, [0xff, 0xfe, 0x00]).unwrap();
+        assert_eq!(current(&path, JOBS).unwrap_err(), Stale::StampGarbled);
+
+        // Written again, the table is current
+        write(&sample(), &path).unwrap();
+        assert!(current(&path, JOBS).is_ok());
+        done(&path);
+    }
+
+    #[test]
+    fn missing_and_unparsable_tables() {
+        let path = written("unparsable");
+        let folder = path.parent().unwrap();
+        assert_eq!(current(&folder.join("none.json"), JOBS).unwrap_err().to_string(), "missing");
+
+        // Bytes that match their stamp but are no device table, or a table that fails its checks
+        let mut bad = sample();
+        bad.lut.grid[7].gm_s = -1e-5;
+        for text in ["{\"stamp\": ".to_string(), serde_json::to_string_pretty(&bad).unwrap()] {
+            std::fs::write(&path, &text).unwrap();
+            std::fs::write(stamp_path(&path), format!("{}  lut.json\n", sha256(text.as_bytes()))).unwrap();
+            assert!(reason(&path).starts_with("unparsable ("), "{}", reason(&path));
+        }
+        assert!(reason(&path).contains("grid entry 7") && reason(&path).contains("gm_s is -0.00001"), "{}", reason(&path));
+        done(&path);
+    }
+
+    #[test]
+    fn read_names_the_file_and_the_reason() {
+        let path = written("read");
+        let text = std::fs::read(&path).unwrap();
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+        let error = read(&path).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("the device table {} cannot be used: content differs from its stamp", path.display())) && error.ends_with("(run `utsig device`)"), "{error}");
+        let missing = path.with_file_name("none.json");
+        assert!(read(&missing).unwrap_err().to_string().starts_with("cannot read the device table"));
+
+        // A refused table leaves the written one and its stamp as they were
+        write(&sample(), &path).unwrap();
+        let mut bad = sample();
+        bad.lut.grid[0].id_a = f64::NAN;
+        assert!(write(&bad, &path).is_err());
+        assert_eq!(read(&path).unwrap(), sample());
+        done(&path);
+    }
 }

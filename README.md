@@ -89,6 +89,15 @@ sizes (the value times sqrt(W L), bilinear in 1/W and 1/L) and refuses sizes out
 sigma(Id)/Id is given at grid sizes only. The file also holds the Pelgrom line A/sqrt(W L) + B of
 each continuous device and |Vgs|, which is a summary: nfet_01v8's law does not follow a line.
 
+The table carries two stamps. Its `stamp` field is the SHA-256 of the sweep's job keys and of the
+code that builds the table, and build/device/lut.json.sha256 (in sha256sum's format) holds the
+SHA-256 of the file's bytes. The table is current only when the file is there, its bytes match
+lut.json.sha256, it parses, and its `stamp` matches the jobs of this build and configuration.
+Otherwise `utsig device` and `utsig run` build it again and say why on stderr in one line, for
+example `device table build/device/lut.json is built again: content differs from its stamp (...)`.
+Every reader of the table (`utsig check device-lut`, `utsig report --device`, the sigma check)
+refuses a file whose bytes do not match lut.json.sha256.
+
 `utsig check device-lut` judges the written table: at every unseen size the interpolated values
 against the Monte Carlo there (10%), the read-back draws of each device pooled over its sizes
 against the kit's law (three standard errors), every nominal read against the kit expression,
