@@ -806,6 +806,23 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        and ``a_row_out_of_the_run_must_name_a_described_arc_and_table`` (src/check/listed.rs);
        ``left_out_rows_of_cells_out_of_the_run_are_not_judged`` (src/check/sigma.rs). The command
        on a clkbuf_4-only configuration failed before the fix and passes after it.
+   * - TR3
+     - build/device/lut.json with nfet_01v8's 200 grid rows removed, or one value changed, kept its
+       job stamp and was taken as current; the file cut in half was built again without a word,
+       and ``utsig check device-lut`` passed an edited table.
+     - serious
+     - lut.json.sha256 beside the table holds the SHA-256 of the bytes written (the old stamp is
+       removed first and both files are written by rename). ``utsig device`` and ``utsig run``
+       build the table again when it is missing, has no stamp or a garbled one, differs from its
+       stamp, cannot be parsed, or was made by other jobs, and print the reason on stderr in one
+       line. Every reader refuses a table that differs from its stamp.
+     - ``removed_rows_are_not_current``, ``a_table_cut_in_half_is_not_current``,
+       ``one_changed_value_is_not_current``, ``missing_or_garbled_stamp_is_not_current``,
+       ``missing_and_unparsable_tables``, ``other_jobs_are_not_current``,
+       ``an_untouched_table_is_current`` and ``read_names_the_file_and_the_reason``
+       (src/device/table.rs); ``missing_or_garbled_input_fails`` (src/check/device_lut.rs). A
+       stamp that is rewritten with the table is not caught; the stamp says the bytes are those
+       written, not who wrote them.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
