@@ -58,9 +58,13 @@ down another path, where runs from a 10 ps step up ended in "Timestep too small"
 is an error for its point and is never replaced by a value.
 
 The cache key holds the deck, the sweep, the measurements, the seed, the ngspice version, the
-model files' stamps and a stamp of the worker's own sources (taken by build.rs), so a build whose
-worker or crossing search changed measures again instead of being served the old results.
-Numbers come back from the cache bit for bit.
+model files' stamps and a stamp of the worker's own sources, so a build whose worker or crossing
+search changed measures again instead of being served the old results. build.rs finds those
+sources from the code: it starts at src/spice/worker.rs and follows every `crate::`, `super::` and
+`self::` path, `mod` declaration and included file to the files they reach, with the `mod.rs` and
+`lib.rs` above each, and hashes them with src/main.rs, Cargo.toml and Cargo.lock. The device
+table's stamp is taken the same way from src/device/. A path that build.rs cannot follow fails
+the build. Numbers come back from the cache bit for bit.
 
 ## Device layer
 
