@@ -1,0 +1,1 @@
+pub const TABLE: &str = include_str!("missing.txt");

@@ -1,0 +1,4 @@
+pub struct Named;
+pub fn one() -> f64 {
+    1.0
+}

@@ -1,0 +1,4 @@
+pub mod helper;
+pub mod root;
+pub mod sibling;
+pub mod up;

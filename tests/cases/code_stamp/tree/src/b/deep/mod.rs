@@ -1,0 +1,2 @@
+pub mod extra;
+pub mod inner;

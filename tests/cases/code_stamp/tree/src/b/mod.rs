@@ -1,0 +1,8 @@
+pub mod after_quote;
+pub mod commented;
+pub mod deep;
+pub mod expression;
+pub mod grouped;
+pub mod in_string;
+pub mod raw;
+pub mod test_only;
