@@ -28,13 +28,15 @@ enum Token {
 }
 
 /// What one file names outside its test-only items: module paths (made absolute), `mod x;`
-/// children, included files and every identifier, and whether it imports a glob.
+/// children, included files, every identifier and the first segment of every other path, and
+/// whether it imports a glob.
 #[derive(Default)]
 struct Scan {
     paths: Vec<(Vec<String>, usize)>,
     children: Vec<(Vec<String>, usize)>,
     includes: Vec<(String, usize)>,
     words: BTreeSet<String>,
+    heads: BTreeSet<String>,
     glob: bool,
 }
 
@@ -361,6 +363,9 @@ fn scan(root: &Path, file: &str) -> Result<Scan, String> {
                     index = end;
                     continue;
                 }
+                if is(&tokens, index + 1, Token::PathSep) && !(index > 0 && is(&tokens, index - 1, Token::PathSep)) {
+                    found.heads.insert(name.clone());
+                }
             }
             _ => {}
         }
@@ -419,8 +424,9 @@ fn normal(path: &Path) -> String {
 }
 
 /// Every file the code of `roots` uses: the files its module paths, `mod` children and include
-/// macros reach, followed to the end, with each reached module's ancestor files. An ancestor's
-/// own paths are followed (it can hold re-exports), but not its other children.
+/// macros reach, followed to the end, with each reached module's ancestor files. An ancestor can
+/// hold re-exports, so its own paths and the children its code names are followed too, but not
+/// its other children.
 pub fn module_tree(root: &Path, roots: &[&str]) -> Result<BTreeSet<String>, String> {
     let mut scans: BTreeMap<String, Scan> = BTreeMap::new();
     let mut files: BTreeSet<String> = BTreeSet::new();
@@ -465,12 +471,15 @@ pub fn module_tree(root: &Path, roots: &[&str]) -> Result<BTreeSet<String>, Stri
             }
         }
 
-        if children {
-            for (child, line) in &scans[&file].children {
+        // Children, of an ancestor only those its code names (`pub use names::Edge;`)
+        for (child, line) in &scans[&file].children {
+            if children || scans[&file].heads.contains(&child[child.len() - 1]) {
                 let path: Vec<String> = module.iter().chain(child).cloned().collect();
                 let target = module_file(root, &path).ok_or_else(|| format!("{file}:{line}: mod {} has no file src/{}.rs or src/{1}/mod.rs", child.join("::"), path.join("/")))?;
                 queue.push((target, true));
             }
+        }
+        if children {
             whole.insert(file);
         }
     }

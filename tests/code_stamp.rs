@@ -351,9 +351,10 @@ fn missing(root: &Path, set: &BTreeSet<String>, name: &str) -> Vec<String> {
         }
     }
 
-    // A directory module's other children are not used by being an ancestor
+    // A directory module's children that its own code does not name are not used by being an ancestor
     for (target, file, line, what) in named {
-        let child_of_ancestor = what.starts_with("mod ") && (file.ends_with("/mod.rs") || file == "src/lib.rs") && !whole.contains(&file);
+        let unnamed = what.strip_prefix("mod ").is_some_and(|child| !names_head(root, &file, child));
+        let child_of_ancestor = unnamed && (file.ends_with("/mod.rs") || file == "src/lib.rs") && !whole.contains(&file);
         if !set.contains(&target) && !child_of_ancestor {
             errors.push(format!("{target} is missing from the {name} stamp: {file} line {line} names {what}"));
         }
@@ -361,7 +362,17 @@ fn missing(root: &Path, set: &BTreeSet<String>, name: &str) -> Vec<String> {
     errors
 }
 
-/// The files of `set` that define `pub enum NAME`.
+/// Whether the code of `file` starts a path with `head::`, as in `pub use names::Edge;`.
+fn names_head(root: &Path, file: &str, head: &str) -> bool {
+    let code = code_of(&fs::read_to_string(root.join(file)).unwrap());
+    let wanted: Vec<char> = format!("{head}::").chars().collect();
+    (0..code.len()).any(|index| {
+        let before = index.checked_sub(1).map(|before| code[before]);
+        code[index..].starts_with(&wanted) && !before.is_some_and(|c| c.is_alphanumeric() || c == '_' || c == ':')
+    })
+}
+
+/// The files under src/ that define `pub enum NAME`.
 fn definition_of(root: &Path, name: &str) -> Vec<String> {
     let mut found = Vec::new();
     let mut folders = vec![root.join("src")];
@@ -524,6 +535,7 @@ fn the_build_script_follows_every_path_form() {
         "src/b/expression.rs",
         "src/b/grouped.rs",
         "src/b/mod.rs",
+        "src/b/reexported.rs",
         "src/lib.rs",
     ]
     .into_iter()

@@ -5,4 +5,7 @@ pub mod expression;
 pub mod grouped;
 pub mod in_string;
 pub mod raw;
+mod reexported;
 pub mod test_only;
+
+pub use reexported::Again;
