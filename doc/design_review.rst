@@ -823,6 +823,21 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        (src/device/table.rs); ``missing_or_garbled_input_fails`` (src/check/device_lut.rs). A
        stamp that is rewritten with the table is not caught; the stamp says the bytes are those
        written, not who wrote them.
+   * - TR9
+     - build.rs listed the worker's files by hand. With src/spice/measure.rs left out of the list
+       CI passed, and after an edit to the crossing search ``utsig mc sky130_fd_sc_hd__clkbuf_4
+       --samples 200`` ran no ngspice and printed the old figures (rise nominal 0.14261 ns and
+       sigma 7.627 ps, where the edited build measures 0.14386 ns and 7.615 ps).
+     - serious
+     - build.rs finds the worker's files from the code. It follows every module path, ``mod``
+       declaration and included file from src/spice/worker.rs, with the mod.rs and lib.rs files
+       above each module reached, and hashes them with src/main.rs, Cargo.toml and Cargo.lock. A
+       path it cannot follow fails the build. The device table's stamp is found the same way from
+       the device modules.
+     - ``the_worker_stamp_covers_every_file_the_worker_uses`` and
+       ``an_edit_to_the_crossing_search_changes_the_worker_stamp`` (tests/code_stamp.rs, with a
+       scanner of its own); the planted fault ``worker_file_left_out`` in signoff's run. A macro
+       defined by ``macro_rules!`` in a file outside the followed set is not traced.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
