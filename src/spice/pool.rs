@@ -2,6 +2,7 @@
 //! worker keeps to the deck it has loaded until that deck has no job queued; then it moves to
 //! another deck in a fresh process, so no worker waits while any job is queued. Repeated work is
 //! served from the cache, and progress is shown by count (done/total, runs, cache hits, loads).
+//! A Monte Carlo streams its jobs: each is built when a worker is about to need it, a few ahead.
 //!
 //! A worker that dies fails the job it was running, with a message naming it; its slot starts a
 //! new worker (at most [`RESTARTS`] times) and the other jobs go on.
@@ -9,6 +10,7 @@
 use super::job::{deck_hash, Job, Outcome, Reply};
 use crate::cache::{Cache, CacheKey, WORKER_STAMP};
 use anyhow::{anyhow, Context, Result};
+use std::borrow::Borrow;
 use std::collections::{HashMap, VecDeque};
 use std::io::{BufRead, BufReader, Write};
 use std::path::{Path, PathBuf};
@@ -18,6 +20,10 @@ use std::sync::{Arc, Mutex};
 
 /// How many times a slot starts a new worker after one died.
 pub const RESTARTS: usize = 3;
+
+/// Jobs a streamed run draws beyond one a worker, so a worker that finishes finds the next job
+/// waiting.
+pub const STREAM_QUEUE: usize = 4;
 
 /// What the cache key holds beside the job: the ngspice version and the model files' stamps.
 #[derive(Clone, Debug)]
@@ -106,6 +112,16 @@ impl Pool {
     pub fn slots(workers: usize) -> Vec<Mutex<Slot>> {
         (0..workers.max(1)).map(|_| Mutex::new(Slot::default())).collect()
     }
+}
+
+/// A run's jobs in hand: drawn and waiting for a worker (with the cache key), the queue of those
+/// by deck, how many are drawn and not yet answered, and the answer of every job drawn so far.
+struct Feed<I, J> {
+    jobs: std::iter::Fuse<I>,
+    queue: Queue,
+    waiting: HashMap<usize, (J, String)>,
+    open: usize,
+    results: Vec<Option<Result<Outcome, String>>>,
 }
 
 /// The jobs not yet taken, by deck, and how many workers hold each deck loaded.
@@ -239,38 +255,48 @@ impl Pool {
     }
 
     /// Run every job; the answers come back in the jobs' order, each an outcome or an error
-    /// naming its job.
+    /// naming its job. Every job is in view from the start, so the deck order is chosen over the
+    /// whole list.
     pub fn run(&self, stage: &str, jobs: &[Job]) -> Vec<Result<Outcome, String>> {
+        self.drive(stage, jobs.iter(), usize::MAX)
+    }
+
+    /// Run jobs drawn from `jobs` as workers come free, with at most [`Pool::ahead`] drawn and
+    /// not yet answered, so a long Monte Carlo never holds its jobs in memory. The answers come
+    /// back in the jobs' order, as from [`Pool::run`].
+    pub fn stream<J: Borrow<Job> + Send>(&self, stage: &str, jobs: impl ExactSizeIterator<Item = J> + Send) -> Vec<Result<Outcome, String>> {
+        self.drive(stage, jobs, self.ahead())
+    }
+
+    /// How many jobs a streamed run draws ahead of its answers: one a worker and a short queue.
+    pub fn ahead(&self) -> usize {
+        self.slots.len() + STREAM_QUEUE
+    }
+
+    fn drive<J: Borrow<Job> + Send>(&self, stage: &str, jobs: impl ExactSizeIterator<Item = J> + Send, ahead: usize) -> Vec<Result<Outcome, String>> {
         let total = jobs.len();
-        let mut results: Vec<Option<Result<Outcome, String>>> = vec![None; total];
-        let mut keys = vec![String::new(); total];
         let done = AtomicU64::new(0);
-        let mut by_deck: HashMap<String, VecDeque<usize>> = HashMap::new();
-        for (index, job) in jobs.iter().enumerate() {
-            keys[index] = self.key(job).hash();
-            if let Some(cache) = &self.cache {
-                if let Some(outcome) = cache.get::<Outcome>(&keys[index]) {
-                    results[index] = Some(Ok(outcome));
-                    self.counts.cache_hits.fetch_add(1, Ordering::SeqCst);
-                    done.fetch_add(1, Ordering::SeqCst);
-                    continue;
-                }
+        let step = (total / 20).max(1) as u64;
+        let count_done = || {
+            let now = done.fetch_add(1, Ordering::SeqCst) + 1;
+            if now % step == 0 || now as usize == total {
+                self.progress(stage, now, total);
             }
-            by_deck.entry(deck_hash(&job.deck)).or_default().push_back(index);
-        }
+        };
         let mut holders: HashMap<String, usize> = HashMap::new();
         for slot in &self.slots {
             if let Some(deck) = slot.lock().unwrap().loaded() {
                 *holders.entry(deck).or_default() += 1;
             }
         }
-        let queue = Mutex::new(Queue { by_deck, holders });
-        let results = Mutex::new(results);
-        let step = (total / 20).max(1) as u64;
+        let mut feed = Feed { jobs: jobs.fuse(), queue: Queue { by_deck: HashMap::new(), holders }, waiting: HashMap::new(), open: 0, results: Vec::new() };
+        let hits = self.draw(&mut feed, ahead);
+        done.fetch_add(hits as u64, Ordering::SeqCst);
         self.progress(stage, done.load(Ordering::SeqCst), total);
+        let feed = Mutex::new(feed);
         std::thread::scope(|scope| {
             for (number, slot) in self.slots.iter().enumerate() {
-                let (queue, results, keys, done) = (&queue, &results, &keys, &done);
+                let (feed, count_done) = (&feed, &count_done);
                 scope.spawn(move || {
                     let folder = self.runs_dir.join(format!("w{number:02}"));
                     let mut slot = slot.lock().unwrap();
@@ -280,33 +306,66 @@ impl Pool {
                             break;
                         }
                         let loaded = slot.loaded();
-                        let Some((index, deck)) = queue.lock().unwrap().take(loaded.as_deref()) else { break };
-                        let job = &jobs[index];
+                        let (index, deck, job, key) = {
+                            let mut feed = feed.lock().unwrap();
+                            for _ in 0..self.draw(&mut feed, ahead) {
+                                count_done();
+                            }
+                            let Some((index, deck)) = feed.queue.take(loaded.as_deref()) else { break };
+                            let (job, key) = feed.waiting.remove(&index).expect("a queued job is waiting");
+                            (index, deck, job, key)
+                        };
+                        let job = job.borrow();
                         let answer = self.one(job, &deck, &mut slot, &folder);
-                        queue.lock().unwrap().finish(&deck, slot.loaded().as_deref());
+                        feed.lock().unwrap().queue.finish(&deck, slot.loaded().as_deref());
                         match &answer {
-                            Ok(outcome) => self.keep(&keys[index], job, outcome),
+                            Ok(outcome) => self.keep(&key, job, outcome),
                             Err(_) => {
                                 self.counts.failures.fetch_add(1, Ordering::SeqCst);
                             }
                         }
-                        results.lock().unwrap()[index] = Some(answer);
-                        let now = done.fetch_add(1, Ordering::SeqCst) + 1;
-                        if now % step == 0 || now as usize == total {
-                            self.progress(stage, now, total);
+                        {
+                            let mut feed = feed.lock().unwrap();
+                            feed.results[index] = Some(answer);
+                            feed.open -= 1;
                         }
+                        count_done();
                     }
                 });
             }
         });
+
         // Jobs are left over only when every slot has stopped.
-        results
-            .into_inner()
-            .unwrap()
-            .into_iter()
-            .enumerate()
-            .map(|(index, found)| found.unwrap_or_else(|| Err(format!("{}: no worker was left to run it", jobs[index].label))))
-            .collect()
+        let Feed { jobs, waiting, mut results, .. } = feed.into_inner().unwrap();
+        let left = |job: &Job| Err(format!("{}: no worker was left to run it", job.label));
+        for (index, (job, _)) in waiting {
+            results[index] = Some(left(job.borrow()));
+        }
+        let mut answers: Vec<Result<Outcome, String>> = results.into_iter().map(|found| found.expect("every drawn job is answered")).collect();
+        answers.extend(jobs.map(|job| left(job.borrow())));
+        answers
+    }
+
+    /// Draw jobs until `ahead` are open or the jobs run out. A job found in the cache is answered
+    /// at once and holds no place; the count of those is returned.
+    fn draw<I: Iterator<Item = J>, J: Borrow<Job>>(&self, feed: &mut Feed<I, J>, ahead: usize) -> usize {
+        let mut hits = 0;
+        while feed.open < ahead {
+            let Some(job) = feed.jobs.next() else { break };
+            let index = feed.results.len();
+            let key = self.key(job.borrow()).hash();
+            if let Some(outcome) = self.cache.as_ref().and_then(|cache| cache.get::<Outcome>(&key)) {
+                feed.results.push(Some(Ok(outcome)));
+                self.counts.cache_hits.fetch_add(1, Ordering::SeqCst);
+                hits += 1;
+                continue;
+            }
+            feed.results.push(None);
+            feed.queue.by_deck.entry(deck_hash(&job.borrow().deck)).or_default().push_back(index);
+            feed.waiting.insert(index, (job, key));
+            feed.open += 1;
+        }
+        hits
     }
 
     /// Store an outcome in the cache. A failed write costs only a later rerun, so the job keeps
@@ -506,6 +565,56 @@ mod tests {
             }
         }
         assert_eq!(pool.counts.worker_deaths.load(Ordering::SeqCst), 1);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn a_stream_draws_jobs_only_as_answers_come_back() {
+        let folder = std::env::temp_dir().join(format!("utsig-pool-stream-test-{}", std::process::id()));
+        let pool = pool(2, &folder);
+        let drawn = AtomicU64::new(0);
+        let most_ahead = AtomicU64::new(0);
+        let jobs = (0..200usize).map(|id| {
+            // Answered jobs are counted once their reply is read, so this lead is never more than the real one.
+            let answered = pool.counts.runs() + pool.counts.failures.load(Ordering::SeqCst);
+            let now = drawn.fetch_add(1, Ordering::SeqCst) + 1;
+            most_ahead.fetch_max(now - answered, Ordering::SeqCst);
+            job(id as u64, "a job", "one deck")
+        });
+        let answers = pool.stream("test", jobs);
+        assert_eq!(drawn.load(Ordering::SeqCst), 200);
+        let lead = most_ahead.load(Ordering::SeqCst);
+        assert!(lead <= pool.ahead() as u64 && pool.ahead() == 2 + STREAM_QUEUE, "{lead} jobs drawn ahead of the answers");
+        for (id, answer) in answers.iter().enumerate() {
+            assert_eq!(answer.as_ref().unwrap().crossings_s, vec![id as f64]);
+        }
+
+        // A slice is drawn whole before the first job runs.
+        let jobs: Vec<Job> = (0..200).map(|id| job(id, "a job", "one deck")).collect();
+        let runs = pool.counts.runs();
+        let mut seen = 0;
+        let counted = jobs.iter().inspect(|_| {
+            assert_eq!(pool.counts.runs(), runs);
+            seen += 1;
+        });
+        assert_eq!(pool.drive("test", counted, usize::MAX).len(), 200);
+        assert_eq!(seen, 200);
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn a_stream_with_no_worker_left_answers_every_job() {
+        let folder = std::env::temp_dir().join(format!("utsig-pool-stream-dead-test-{}", std::process::id()));
+        let mut pool = pool(1, &folder);
+        pool.executable = folder.join("no-such-worker");
+        let answers = pool.stream("test", (0..10usize).map(|id| job(id as u64, &format!("job {id}"), "one deck")));
+        assert_eq!(answers.len(), 10);
+        // Each start that fails fails its job, until the slot gives up and the rest are left.
+        for (id, answer) in answers.iter().enumerate() {
+            let error = answer.as_ref().unwrap_err();
+            let expected = if id <= RESTARTS { "cannot start" } else { "no worker was left" };
+            assert!(error.starts_with(&format!("job {id}: ")) && error.contains(expected), "{error}");
+        }
         std::fs::remove_dir_all(&folder).ok();
     }
 
