@@ -46,6 +46,7 @@ enum Command {
     /// Monte Carlo of one cell's first arc at an off-grid point: mean and sigma with the 95% interval.
     Mc {
         cell: String,
+        /// Samples, 2 to 100000.
         #[arg(long, default_value_t = 200)]
         samples: u64,
         /// Input slew in the library's time unit (default: an off-grid point of the kit's grid).
@@ -151,9 +152,10 @@ fn main() {
         Command::Check { check: Check::Sigma } => utsig::check::sigma::command(&cli.config),
         Command::Check { check: Check::Mean } => utsig::check::mean::command(&cli.config),
         Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),
-        Command::Mc { cell, samples, slew, load } => {
-            utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
-        }
+        // The count is checked before the context opens, which makes the build folder
+        Command::Mc { cell, samples, slew, load } => utsig::mc::sample::check_count(samples)
+            .and_then(|()| utsig::run::Context::open(&cli.config, cli.jobs))
+            .and_then(|context| context.monte_carlo(&cell, samples, slew, load)),
     };
     if let Err(error) = outcome {
         eprintln!("utsig: {error:#}");

@@ -22,6 +22,7 @@ use crate::spice::job::Job;
 use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context as _, Result};
 use serde::{Deserialize, Serialize};
+use std::ops::Range;
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Sample {
@@ -72,8 +73,88 @@ pub struct Draws {
     pub reads: Vec<String>,
 }
 
-/// The jobs of a Monte Carlo point, with the arc's sequence: the nominal job first, then one job
-/// a sample, all on the sampled deck, each reading `draws`.
+/// The sample counts `utsig mc` takes. A sigma and its chi-square interval need one degree of
+/// freedom, so 2 samples at least. At 100000 the 95% interval of sigma is already within 0.44% of
+/// it, finer than the 1% that the Monte Carlo transient setting may move a sigma, and the samples
+/// kept and written come to about 45 MB.
+pub const SAMPLES_RANGE: (u64, u64) = (2, 100_000);
+
+/// Refuse a sample count outside [`SAMPLES_RANGE`], before anything is built or written.
+pub fn check_count(count: u64) -> Result<()> {
+    let (least, greatest) = SAMPLES_RANGE;
+    if !(least..=greatest).contains(&count) {
+        bail!("--samples {count} is outside {least} to {greatest}: a sigma and its interval need at least {least} samples, and {greatest} is the most `utsig mc` runs");
+    }
+    Ok(())
+}
+
+/// The seeds of `count` samples, seed_base + i, each one that ngspice's `setseed` takes.
+pub fn seeds(seed_base: u64, count: u64) -> Result<Range<u64>> {
+    if count > 0 {
+        stats::sample_seed(seed_base, 0)?;
+        stats::sample_seed(seed_base, count - 1)?;
+    }
+    Ok(seed_base..seed_base + count)
+}
+
+/// Seeds for the screen: "seeds A..B" (both included), "seed A" or "no seeds".
+pub fn seeds_text(seeds: &Range<u64>) -> String {
+    match (seeds.clone().next(), seeds.clone().next_back()) {
+        (Some(first), Some(last)) if first < last => format!("seeds {first}..{last}"),
+        (Some(first), _) => format!("seed {first}"),
+        _ => "no seeds".to_string(),
+    }
+}
+
+/// The arc's one stimulus sequence at (slew, load).
+fn sequence(kind: &CellKind, arc: &ArcSpec, slew: f64, load: f64, conditions: &Conditions) -> Result<Sequence> {
+    let mut sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
+    if sequences.len() != 1 {
+        bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
+    }
+    Ok(sequences.remove(0))
+}
+
+/// The jobs of a Monte Carlo point on `sequence`, built one at a time as they are drawn: the
+/// nominal job first, then one job a sample, all on the sampled deck, each reading `draws`.
+#[allow(clippy::too_many_arguments)]
+pub fn job_stream<'a>(
+    kind: &'a CellKind,
+    arc: &'a ArcSpec,
+    sequence: &'a Sequence,
+    draws: &'a Draws,
+    sampled_deck: &'a [String],
+    conditions: &'a Conditions,
+    seed_base: u64,
+    count: u64,
+    slew: f64,
+    load: f64,
+) -> Result<impl ExactSizeIterator<Item = Job> + Send + 'a> {
+    let seeds = seeds(seed_base, count)?;
+    let label = move |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
+    let samples = usize::try_from(count)?;
+    let jobs = (0..samples + 1).map(move |at| {
+        let index = at as u64;
+        let mut job = match index.checked_sub(1) {
+            None => {
+                let mut nominal = stimulus::job(0, label("nominal"), sampled_deck, kind, sequence, load, conditions);
+                nominal.mismatch_off = true;
+                nominal
+            }
+            Some(sample) => {
+                let seed = seeds.start + sample;
+                let mut job = stimulus::job(index, label(&format!("sample {sample} (seed {seed})")), sampled_deck, kind, sequence, load, conditions);
+                job.seed = Some(seed);
+                job
+            }
+        };
+        job.reads = draws.reads.clone();
+        job
+    });
+    Ok(jobs)
+}
+
+/// The jobs of a Monte Carlo point, with the arc's sequence, built all at once.
 #[allow(clippy::too_many_arguments)]
 pub fn jobs(
     kind: &CellKind,
@@ -86,29 +167,13 @@ pub fn jobs(
     slew: f64,
     load: f64,
 ) -> Result<(Sequence, Vec<Job>)> {
-    let mut sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
-    if sequences.len() != 1 {
-        bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());
-    }
-    let sequence = sequences.remove(0);
-    let reads = &draws.reads;
-    let label = |what: &str| format!("{} {}->{} at slew {slew}, load {load}, {what}", kind.name, arc.related, arc.pin);
-    let mut jobs = Vec::new();
-    let mut nominal = stimulus::job(0, label("nominal"), sampled_deck, kind, &sequence, load, conditions);
-    nominal.mismatch_off = true;
-    nominal.reads = reads.clone();
-    jobs.push(nominal);
-    for index in 0..count {
-        let seed = stats::sample_seed(seed_base, index)?;
-        let mut job: Job = stimulus::job(index + 1, label(&format!("sample {index} (seed {seed})")), sampled_deck, kind, &sequence, load, conditions);
-        job.seed = Some(seed);
-        job.reads = reads.clone();
-        jobs.push(job);
-    }
+    let sequence = sequence(kind, arc, slew, load, conditions)?;
+    let jobs = job_stream(kind, arc, &sequence, draws, sampled_deck, conditions, seed_base, count, slew, load)?.collect();
     Ok((sequence, jobs))
 }
 
-/// Run the nominal point and `count` samples of `arc` at (slew, load).
+/// Run the nominal point and `count` samples of `arc` at (slew, load). The jobs are streamed to
+/// the pool, so only the answers are held.
 #[allow(clippy::too_many_arguments)]
 pub fn samples(
     pool: &Pool,
@@ -122,18 +187,18 @@ pub fn samples(
     slew: f64,
     load: f64,
 ) -> Result<Samples> {
-    let (sequence, jobs) = jobs(kind, arc, draws, sampled_deck, conditions, seed_base, count, slew, load)?;
-    let sequence = &sequence;
-    let answers = pool.run(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), &jobs);
+    let sequence = &sequence(kind, arc, slew, load, conditions)?;
+    let jobs = job_stream(kind, arc, sequence, draws, sampled_deck, conditions, seed_base, count, slew, load)?;
+    let answers = pool.stream(&format!("mc {}", kind.name.trim_start_matches("sky130_fd_sc_hd__")), jobs);
     let mut answers = answers.into_iter();
-    let nominal = answers.next().unwrap().map_err(|error| anyhow!(error))?;
+    let nominal = answers.next().context("the pool gave no answer for the nominal job")?.map_err(|error| anyhow!(error))?;
     let nominal_delays: Vec<f64> = stimulus::measured(sequence, &nominal.crossings_s, conditions)?.iter().map(|found| found.delay).collect();
     let mut found = Vec::new();
     let mut errors = Vec::new();
     for (index, answer) in answers.enumerate() {
         match answer.map_err(|error| anyhow!(error)).and_then(|outcome| Ok((stimulus::measured(sequence, &outcome.crossings_s, conditions)?, outcome.reads))) {
             Ok((measured, values)) => found.push(Sample {
-                seed: jobs[index + 1].seed.unwrap(),
+                seed: stats::sample_seed(seed_base, index as u64)?,
                 delays: measured.iter().map(|one| one.delay).collect(),
                 draws: values.iter().zip(&nominal.reads).map(|(value, nominal)| value - nominal).collect(),
             }),
@@ -208,18 +273,27 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
 /// `utsig mc CELL`: samples of the cell's first arc, printed as mean and sigma with the 95%
 /// chi-square interval of sigma, and written to build/mc/CORNER/CELL.json.
 pub fn command(context: &Context, cell: &str, count: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+    check_count(count)?;
+    let seeds = seeds(context.config.seed_base, count)?;
     let Point { kind, draws, sampled_deck, conditions, slew, load, .. } = point(context, cell, slew, load)?;
     let found = samples(&context.pool, &kind, &kind.arcs[0], &draws, &sampled_deck, &conditions, context.config.seed_base, count, slew, load)?;
-    let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
-    write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
-    println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, seeds {}..{}", cell, found.arc, context.config.seed_base, context.config.seed_base + count - 1);
-    println!("{:<6} {:>12} {:>12} {:>12} {:>24}", "edge", "nominal ns", "mean ns", "sigma ps", "sigma 95% interval ps");
+
+    // Figures before the file, so a failure leaves none
+    let ps = 1e3 * context.header.units.time_s / 1e-9;
+    let mut rows = Vec::new();
     for (at, edge) in found.edges.iter().enumerate() {
         let delays: Vec<f64> = found.samples.iter().map(|sample| sample.delays[at]).collect();
         let (mean, sigma) = stats::mean_sigma(&delays)?;
         let (low, high) = stats::sigma_interval_95(sigma, delays.len())?;
-        let ps = 1e3 * context.header.units.time_s / 1e-9;
-        println!("{:<6} {:>12.5} {:>12.5} {:>12.3} {:>11.3} to {:<10.3}", edge.liberty(), found.nominal_delays[at], mean, sigma * ps, low * ps, high * ps);
+        rows.push(format!("{:<6} {:>12.5} {:>12.5} {:>12.3} {:>11.3} to {:<10.3}", edge.liberty(), found.nominal_delays[at], mean, sigma * ps, low * ps, high * ps));
+    }
+
+    let path = context.config.build.join("mc").join(&context.config.corner).join(format!("{cell}.json"));
+    write_atomically(&path, &serde_json::to_string_pretty(&found)?)?;
+    println!("{} {} at slew {slew} ns, load {load} pF (off the grid), {count} samples, {}", cell, found.arc, seeds_text(&seeds));
+    println!("{:<6} {:>12} {:>12} {:>12} {:>24}", "edge", "nominal ns", "mean ns", "sigma ps", "sigma 95% interval ps");
+    for row in rows {
+        println!("{row}");
     }
     println!("wrote {}", path.display());
     Ok(())
@@ -236,5 +310,30 @@ mod tests {
         // A two-point axis uses its only cell; a one-point axis fails.
         assert!((off_grid(&[0.1, 0.3], &[1.0, 2.0]).unwrap().0 - 0.2).abs() < 1e-12);
         assert!(off_grid(&[0.1], &[1.0, 2.0]).is_err());
+    }
+
+    #[test]
+    fn sample_counts_at_and_past_each_end() {
+        let (least, greatest) = SAMPLES_RANGE;
+        assert_eq!((least, greatest), (2, 100_000));
+        for count in [least, 200, greatest] {
+            check_count(count).unwrap();
+        }
+        for count in [0, 1, greatest + 1, u64::MAX] {
+            let error = check_count(count).unwrap_err().to_string();
+            assert!(error.contains(&format!("--samples {count} is outside 2 to 100000")), "{error}");
+        }
+    }
+
+    #[test]
+    fn seeds_read_forwards_for_every_count() {
+        assert_eq!(seeds_text(&seeds(20261219, 200).unwrap()), "seeds 20261219..20261418");
+        assert_eq!(seeds_text(&seeds(20261219, 2).unwrap()), "seeds 20261219..20261220");
+        assert_eq!(seeds_text(&seeds(20261219, 1).unwrap()), "seed 20261219");
+        assert_eq!(seeds_text(&seeds(20261219, 0).unwrap()), "no seeds");
+        // The last seed must be one setseed takes, and so must the first.
+        assert_eq!(seeds(stats::SETSEED_MAX - 1, 2).unwrap(), stats::SETSEED_MAX - 1..stats::SETSEED_MAX + 1);
+        assert!(seeds(stats::SETSEED_MAX - 1, 3).is_err());
+        assert!(seeds(0, 2).is_err());
     }
 }
