@@ -107,7 +107,7 @@ pub fn seeds_text(seeds: &Range<u64>) -> String {
 }
 
 /// The arc's one stimulus sequence at (slew, load).
-fn sequence(kind: &CellKind, arc: &ArcSpec, slew: f64, load: f64, conditions: &Conditions) -> Result<Sequence> {
+pub fn sequence(kind: &CellKind, arc: &ArcSpec, slew: f64, load: f64, conditions: &Conditions) -> Result<Sequence> {
     let mut sequences = stimulus::arc_sequences(kind, arc, slew, load, conditions)?;
     if sequences.len() != 1 {
         bail!("{}: Monte Carlo of an arc with {} side states is not built yet", kind.name, sequences.len());

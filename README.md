@@ -215,6 +215,13 @@ side-states` (every written table of an arc with several side states is, point b
 slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report --run "..."` (the
 short report from build/), `utsig worker` (internal).
 
+`utsig mc` takes 2 to 100000 samples. Two is the least for which a sigma and its chi-square
+interval mean anything, and at 100000 the interval is within 0.44% of sigma. A count outside the
+range is refused before any job is built or any file is written. The jobs are built as the workers
+come free, a few ahead, so a long run holds only its answers in memory. The benchmark
+`taskset -c 6,7 cargo bench --bench pool_memory` compares the peak memory of 20000 samples built
+as a list and streamed; reports/bench-pool-memory.md gives its runs.
+
 Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, the
 [device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps
 and reltol under nominal, sensitivity and monte_carlo; the [sigma] table: k, noise_ps, transition_noise_ps, full; and the [gate] table: samples,
