@@ -838,6 +838,23 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        ``an_edit_to_the_crossing_search_changes_the_worker_stamp`` (tests/code_stamp.rs, with a
        scanner of its own); the planted fault ``worker_file_left_out`` in signoff's run. A macro
        defined by ``macro_rules!`` in a file outside the followed set is not traced.
+   * - TR4
+     - ``utsig mc CELL --samples 0`` or ``1`` ran the nominal job, wrote a 0- or 1-sample JSON under
+       build/mc, then failed in the statistics and printed "seeds 20261219..20261218".
+       ``--samples 1000000`` built every job (about 5 kB each) before the first ran and aborted
+       at 3.9 GB.
+     - minor
+     - ``--samples`` must lie in 2 to 100000, checked before the context opens, so nothing is built,
+       started or written for a refused count. The statistics are computed before the file is
+       written. ``Pool::stream`` draws jobs as answers come back, at most the workers' count plus
+       4 ahead, and ``utsig mc`` streams its samples. The seeds text never reads backwards.
+     - ``a_refused_count_leaves_no_file`` (tests/mc_count.rs); ``sample_counts_at_and_past_each_end``
+       and ``seeds_read_forwards_for_every_count`` (src/mc/sample.rs);
+       ``a_stream_draws_jobs_only_as_answers_come_back`` (src/spice/pool.rs);
+       reports/bench-pool-memory.md (``cargo bench --bench pool_memory``, streamed peak RSS 0.15 of
+       the built list's at 20000 samples). The 200-sample JSON is the same before and after.
+       The device sweep's ``[device] samples`` has no upper bound and its jobs are still built as a
+       list.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
