@@ -17,7 +17,7 @@ const WORKER_SOURCES: &[&str] = &[
     "src/spice/ffi.rs",
     "src/spice/measure.rs",
     "src/spice/job.rs",
-    "src/cell/arc.rs",
+    "src/liberty/names.rs",
     "src/main.rs",
     "Cargo.toml",
     "Cargo.lock",

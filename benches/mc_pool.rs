@@ -10,7 +10,7 @@ use checks::{MAX_WALL_RATIO, MIN_CPU_PER_WALL};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use utsig::cell::arc::Edge;
+use utsig::liberty::Edge;
 use utsig::mc::sample::{self, Samples};
 use utsig::run::Context;
 use utsig::spice::deck;

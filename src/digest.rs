@@ -42,6 +42,11 @@ pub const STAGE_SOURCES: &[&str] = &[
     "src/spice/warnings.rs",
     "src/spice/worker.rs",
 
+    // Liberty names
+    "src/liberty/mod.rs",
+    "src/liberty/names.rs",
+    "src/liberty/table.rs",
+
     // kit
     "src/kit/mod.rs",
     "src/kit/header.rs",
@@ -51,7 +56,6 @@ pub const STAGE_SOURCES: &[&str] = &[
 
     // cells
     "src/cell/mod.rs",
-    "src/cell/arc.rs",
     "src/cell/characterise.rs",
     "src/cell/grid.rs",
     "src/cell/kinds.rs",

@@ -3,8 +3,8 @@
 //! every mode, and write them only to the check-only library, where the gates judge them again.
 //! The same rows stand in signoff/pending under `left-out:GATE:CELL/RELATED->PIN/TIMING_TYPE/TABLE`.
 
-use crate::cell::arc::TableKind;
 use crate::cell::model::CellModel;
+use crate::liberty::TableKind;
 use anyhow::{anyhow, bail, ensure, Context as _, Result};
 use serde::Deserialize;
 use std::path::Path;
@@ -145,8 +145,8 @@ pub fn apply(rows: &[Row], model: &mut CellModel) -> Result<Vec<String>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::{SigmaType, TimingSense, TimingType};
-    use crate::cell::model::{SigmaTable, Table2, TimingGroup};
+    use crate::cell::model::{SigmaTable, TimingGroup};
+    use crate::liberty::{SigmaType, Table2, TimingSense, TimingType};
 
     const ROW: &str = "[[left_out]]\ncell = \"sky130_fd_sc_hd__dfrtp_2\"\narc = \"RESET_B->Q clear\"\ntable = \"fall_transition\"\ngate = \"sigma\"\nerror = \"late 11.2% past 10% at slew 0.2, load 0.03\"\nrun = \"utsig run --full at abc1234\"\n";
 

@@ -2,7 +2,8 @@
 //! characterised through libngspice and written as Liberty with LVF.
 //!
 //! The modules follow the data flow: kit reading, cell arcs, Monte Carlo samples, writers and
-//! checks. Every stage reads what the previous one wrote.
+//! checks. Every stage reads what the previous one wrote. Liberty's own names (`liberty`) sit below
+//! all of them and import nothing else from the crate.
 
 pub mod cache;
 pub mod cell;
@@ -12,6 +13,7 @@ pub mod digest;
 pub mod left_out;
 pub mod device;
 pub mod kit;
+pub mod liberty;
 pub mod mc;
 pub mod report;
 pub mod run;

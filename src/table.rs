@@ -1,7 +1,7 @@
-//! Lookup in a two-axis Liberty table (`crate::cell::model::Table2`) as Liberty readers do it:
+//! Lookup in a two-axis Liberty table (`crate::liberty::Table2`) as Liberty readers do it:
 //! bilinear interpolation inside the grid, linear extrapolation from the end interval outside it.
 
-use crate::cell::model::Table2;
+use crate::liberty::Table2;
 use anyhow::{bail, Result};
 
 /// Checks that a table can be looked up: both indexes non-empty, finite and strictly increasing,

@@ -3,9 +3,9 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use utsig::cell::arc::SigmaType;
-use utsig::cell::model::{CellModel, SigmaTable, Table2};
+use utsig::cell::model::{CellModel, SigmaTable};
 use utsig::kit::header::Thresholds;
+use utsig::liberty::{SigmaType, Table2};
 use utsig::write::liberty::{library_file_name, write_library, LibraryHeader};
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");

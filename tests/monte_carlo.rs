@@ -143,8 +143,8 @@ fn seeds_repeat_differ_and_agree_with_a_second_simulation() {
     job.reads = bench.draws.reads.clone();
     let answers = bench.pool.run("gate sample", std::slice::from_ref(&job));
     let found = utsig::mc::gate::collect_samples(kind.arcs[0].tables, sequence, &bench.conditions, &[job], &answers, &first.nominal_reads).unwrap();
-    let transition = |kind: utsig::cell::arc::TableKind| found.values.iter().find(|(own, _)| *own == kind).unwrap().1[0];
-    let (gate_rise, gate_fall) = (transition(utsig::cell::arc::TableKind::RiseTransition), transition(utsig::cell::arc::TableKind::FallTransition));
+    let transition = |kind: utsig::liberty::TableKind| found.values.iter().find(|(own, _)| *own == kind).unwrap().1[0];
+    let (gate_rise, gate_fall) = (transition(utsig::liberty::TableKind::RiseTransition), transition(utsig::liberty::TableKind::FallTransition));
     assert!((rise_time / gate_rise - 1.0).abs() < 0.005, "rise transition {rise_time} ns by meas, {gate_rise} ns by the gate");
     assert!((fall_time / gate_fall - 1.0).abs() < 0.005, "fall transition {fall_time} ns by meas, {gate_fall} ns by the gate");
     assert!((gate_rise / gate_fall - 1.0).abs() > 0.02, "rise {gate_rise} and fall {gate_fall} are too close to tell a swap");

@@ -2,8 +2,8 @@
 //! printed step differences, against the committed --full library at that point.
 
 use std::path::Path;
-use utsig::cell::arc::{TableKind, TimingType};
 use utsig::kit::header;
+use utsig::liberty::{TableKind, TimingType};
 use utsig::write::liberty::liberty_number;
 
 const REPORT: &str = "reports/sigma.md";

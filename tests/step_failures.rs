@@ -8,10 +8,10 @@ use utsig::cell::characterise::{self, Road, Setting};
 use utsig::cell::kinds::describe;
 use utsig::cell::netlist;
 use utsig::cell::stimulus::{self, InputEdge, OutputEdge, Sequence, QUICK_SLEW_NS};
-use utsig::cell::arc::Edge;
 use utsig::config::Transient;
 use utsig::kit::header::read_header;
 use utsig::kit::paths::Kit;
+use utsig::liberty::Edge;
 use utsig::spice::job::{Job, Outcome};
 use utsig::spice::pool::{KeyContext, Pool};
 

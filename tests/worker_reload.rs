@@ -3,7 +3,7 @@
 
 use std::path::PathBuf;
 use std::sync::atomic::Ordering;
-use utsig::cell::arc::Edge;
+use utsig::liberty::Edge;
 use utsig::spice::job::Job;
 use utsig::spice::measure::{CrossingSpec, Occurrence};
 use utsig::spice::pool::{KeyContext, Pool};

@@ -228,7 +228,7 @@ pub fn ratios(sensitivity: &Cost, monte_carlo: &Cost) -> Result<[f64; 4]> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use utsig::cell::arc::Edge;
+    use utsig::liberty::Edge;
     use utsig::mc::sample::Sample;
 
     fn cost() -> Cost {

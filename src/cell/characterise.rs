@@ -3,14 +3,14 @@
 //! each input's capacitance by charge over swing. The result is build/char/CORNER/CELL.json,
 //! which the Liberty writer reads.
 
-use super::arc::{Edge, TableKind};
 use super::grid;
 use super::kinds::{describe, ArcSpec, CellKind};
-use super::model::{CellModel, Direction, PgPin, PinModel, Table2, TimingGroup};
+use super::model::{CellModel, Direction, PgPin, PinModel, TimingGroup};
 use super::netlist::{self, Netlist};
 use super::stimulus::{self, Conditions, Measured, Sequence};
 use crate::config::Transient;
 use crate::kit::header::{Grid, Header};
+use crate::liberty::{Edge, Table2, TableKind};
 use crate::spice::deck;
 use crate::spice::pool::Pool;
 use anyhow::{anyhow, bail, Context, Result};

@@ -7,7 +7,7 @@
 //! misses, the two edge middles of that cell say which axis bends more, and that axis gets the
 //! middle value as a new index point.
 
-use crate::cell::model::Table2;
+use crate::liberty::Table2;
 use crate::table;
 use anyhow::Result;
 

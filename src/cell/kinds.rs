@@ -1,7 +1,7 @@
 //! One description per cell kind: its pins, its Liberty function or
 //! ff group, and its delay arcs with their Liberty names and the tables each has.
 
-use super::arc::{TableKind, TimingSense, TimingType};
+use crate::liberty::{TableKind, TimingSense, TimingType};
 use super::model::FlipFlop;
 use anyhow::{bail, Result};
 

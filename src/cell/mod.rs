@@ -1,7 +1,6 @@
 //! Cell arcs: one description per cell kind, the stimulus of each
 //! arc, and the measured delay, slew and pin-capacitance tables.
 
-pub mod arc;
 pub mod characterise;
 pub mod grid;
 pub mod kinds;

@@ -6,9 +6,9 @@
 //! so that it crosses the input threshold at the edge's time. Edges that only lead up to a
 //! measurement use the quick slew [`QUICK_SLEW_NS`].
 
-use super::arc::{Edge, TableKind};
 use super::kinds::{ArcSpec, CellKind, Scenario};
 use crate::config::Transient;
+use crate::liberty::{Edge, TableKind};
 use crate::spice::job::Job;
 use crate::spice::measure::{CrossingSpec, IntegralSpec, Occurrence};
 use anyhow::{bail, Result};

@@ -2,8 +2,8 @@
 //! run computed must equal the full library's entry at that point to the written digits, and
 //! every nominal table of the full library must equal the run's own library.
 
-use crate::cell::arc::SigmaType;
 use crate::kit::header::{self, SigmaValues, TableValues};
+use crate::liberty::SigmaType;
 use crate::sigma::CellSigma;
 use crate::write::liberty::liberty_number;
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -106,8 +106,8 @@ pub fn command(config_path: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::{TableKind, TimingType};
     use crate::kit::header::Grid;
+    use crate::liberty::{TableKind, TimingType};
     use crate::sigma::rss::Spread;
     use crate::sigma::{ArcSigma, KindSigma, PointSigma};
 

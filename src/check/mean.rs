@@ -53,7 +53,7 @@ pub fn written_nominal(tables: &BTreeMap<String, Vec<TableValues>>, cell: &str, 
         .iter()
         .find(|one| one.grid.pin == point.pin && one.grid.related_pin == point.related && one.grid.timing_type == point.timing_type.liberty() && one.grid.table == table)
         .ok_or_else(|| anyhow!("the written library has no {table} table of {cell} {}", point.arc()))?;
-    let values = crate::cell::model::Table2 { index_1: found.grid.index_1.clone(), index_2: found.grid.index_2.clone(), values: found.values.clone() };
+    let values = crate::liberty::Table2 { index_1: found.grid.index_1.clone(), index_2: found.grid.index_2.clone(), values: found.values.clone() };
     crate::table::at(&values, point.slew, point.load)
 }
 
@@ -150,8 +150,8 @@ pub fn command(config_path: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::{TableKind, TimingType};
     use crate::cell::model::CellModel;
+    use crate::liberty::{TableKind, TimingType};
     use crate::mc::gate::{KindGate, StateNominal, StateSamples};
     use crate::sigma::rss::Spread;
     use crate::sigma::KindSigma;

@@ -2,12 +2,11 @@
 //! along the late and along the early direction in one run each, against the prediction from the
 //! devices' slopes and curvatures, and the sign of the written late - early.
 
-use crate::cell::arc::{TableKind, TimingType};
 use crate::cell::characterise::{self, Setting};
 use crate::cell::kinds::describe;
-use crate::cell::model::Table2;
 use crate::cell::netlist;
 use crate::cell::stimulus;
+use crate::liberty::{Table2, TableKind, TimingType};
 use crate::run::Context;
 use crate::sigma::order::{self, Move, Plan};
 use crate::sigma::path::{self, Bench};

@@ -164,11 +164,11 @@ pub fn command(config_path: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::TimingType;
     use crate::cell::characterise::StateTable;
-    use crate::cell::model::{CellModel, Table2};
+    use crate::cell::model::CellModel;
     use crate::cell::stimulus::tests::kit_like;
     use crate::kit::header::Grid;
+    use crate::liberty::{Table2, TimingType};
 
     const STATES: [&str; 4] = ["CLK=0 D=0", "CLK=0 D=1", "CLK=1 D=0", "CLK=1 D=1"];
     const INDEX_1: [f64; 2] = [0.01, 0.5];

@@ -5,13 +5,13 @@
 //! come from the draw-only Monte Carlo of each transistor's size, never from the sigma the path
 //! stepped by. Each transistor's sigma is then held to its size's pooled draws.
 
-use crate::cell::arc::{SigmaType, TableKind};
 use crate::cell::kinds::describe;
 use crate::config::{GateConfig, Place};
 use crate::device::lut::Lut;
 use crate::device::sweep::BINNED_ONLY;
 use crate::kit::header::{self, SigmaValues};
 use crate::left_out::{self, Row};
+use crate::liberty::{SigmaType, TableKind};
 use crate::mc::draws::{self, DrawPool};
 use crate::mc::gate::{self, CellGate, PointGate};
 use crate::mc::paired::{self, Moments, Paired, Surrogate};
@@ -482,9 +482,9 @@ fn print(judgement: &Judgement, ps: f64) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::TimingType;
-    use crate::cell::model::{CellModel, SigmaTable, Table2};
+    use crate::cell::model::{CellModel, SigmaTable};
     use crate::device::stats::SplitMix64;
+    use crate::liberty::{Table2, TimingType};
     use crate::mc::gate::{KindGate, StateNominal, StateSamples};
     use crate::sigma::rss::{self, Step};
     use crate::sigma::KindSigma;

@@ -7,9 +7,7 @@
 //! characterised result). The same parser reads the tables of a library Utsig wrote, values
 //! and LVF tables included, for the checks of its own output.
 
-use crate::cell::arc::{SigmaType, TableKind, TimingType};
-use crate::cell::model::Table2;
-use crate::write::liberty::sigma_group_name;
+use crate::liberty::{sigma_group_name, SigmaType, Table2, TableKind, TimingType};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::io::BufRead;

@@ -5,7 +5,6 @@
 //! at the point itself, which make the paired estimate's surrogate. Everything goes through the
 //! pool and its cache; `utsig check sigma` and `utsig check mean` judge the file written here.
 
-use crate::cell::arc::{TableKind, TimingType};
 use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
@@ -13,6 +12,7 @@ use crate::cell::stimulus::{self, Conditions, Sequence};
 use crate::config::{GateConfig, GatePoint, Place, SigmaConfig};
 use crate::device::lut::Lut;
 use crate::kit::mismatch::MismatchKit;
+use crate::liberty::{TableKind, TimingType};
 use crate::mc::draws::{self, DrawPool};
 use crate::mc::sample::{draw_reads, Draws};
 use crate::mc::stats;

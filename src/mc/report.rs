@@ -1,10 +1,10 @@
 //! reports/monte-carlo-gate.md, from the files `utsig check sigma` and `utsig check mean` wrote.
 
-use crate::cell::arc::SigmaType;
 use crate::check::mean::{MeanJudged, MEAN_ERRORS, MEAN_SHARE};
 use crate::check::sigma::{DrawJudged, Judged, Judgement, PointKind, BOUND_PS, BOUND_SHARE, DRAW_ERRORS};
 use crate::config::Config;
 use crate::kit::header::Units;
+use crate::liberty::SigmaType;
 use crate::mc::gate::{self, CellGate};
 use anyhow::{bail, ensure, Context as _, Result};
 use serde::de::DeserializeOwned;
@@ -445,8 +445,8 @@ pub fn write(config: &Config, run: &str, out: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::TableKind;
     use crate::config::Place;
+    use crate::liberty::TableKind;
     use crate::mc::paired::{Moments, Paired};
 
     fn moments(sigma: f64) -> Moments {

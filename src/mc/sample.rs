@@ -10,13 +10,13 @@
 //! with the kit's mismatch switch turned off, which is the tt circuit without a second model load.
 
 use super::stats;
-use crate::cell::arc::Edge;
 use crate::cell::characterise::{self, Road, Setting};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
 use crate::cell::netlist::{self, Netlist};
 use crate::device::sweep::draw_read;
 use crate::kit::mismatch::MismatchKit;
 use crate::cell::stimulus::{self, Conditions, Sequence};
+use crate::liberty::Edge;
 use crate::run::{write_atomically, Context};
 use crate::spice::job::Job;
 use crate::spice::pool::Pool;

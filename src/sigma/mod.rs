@@ -8,7 +8,7 @@ pub mod report;
 pub mod rss;
 pub mod study;
 
-use crate::cell::arc::{TableKind, TimingType};
+use crate::liberty::{TableKind, TimingType};
 use serde::{Deserialize, Serialize};
 
 /// A transistor as the sensitivity path steps it: `nominal` is its delvto read from the loaded

@@ -2,7 +2,7 @@
 
 use super::rss::{Spread, Step};
 use super::{ArcSigma, CellSigma, Device};
-use crate::cell::arc::TableKind;
+use crate::liberty::TableKind;
 use anyhow::{bail, ensure, Context, Result};
 use std::f64::consts::SQRT_2;
 
@@ -397,7 +397,7 @@ fn check_noise(noise: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::TimingType;
+    use crate::liberty::TimingType;
     use crate::sigma::rss::spread;
     use crate::sigma::{KindSigma, PointSigma};
 

@@ -3,17 +3,16 @@
 
 use super::rss::{self, Step};
 use super::{ArcSigma, CellSigma, Device, KindSigma, PointSigma};
-use crate::cell::arc::TableKind;
 use crate::cell::characterise::{self, Characterised, Road, Setting, TableNotes};
 use crate::cell::kinds::{describe, ArcSpec, CellKind};
-use crate::cell::model::{SigmaTable, Table2, TimingGroup};
-use crate::cell::arc::SigmaType;
+use crate::cell::model::{SigmaTable, TimingGroup};
 use crate::cell::netlist::{self, Netlist};
 use crate::cell::stimulus::{self, Conditions, Sequence};
 use crate::config::SigmaConfig;
 use crate::device::lut::{Lut, Quantity};
 use crate::device::sweep::BINNED_ONLY;
 use crate::kit::mismatch::MismatchKit;
+use crate::liberty::{SigmaType, Table2, TableKind};
 use crate::spice::job::{Job, Outcome};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -540,7 +539,7 @@ mod tests {
     }
 
     fn arc_with(points: Vec<PointSigma>, full: bool) -> ArcSigma {
-        ArcSigma { related: "A".into(), pin: "X".into(), timing_type: crate::cell::arc::TimingType::Combinational, index_1: vec![0.1, 0.2], index_2: vec![0.01], full, around: (0.15, 0.005), points }
+        ArcSigma { related: "A".into(), pin: "X".into(), timing_type: crate::liberty::TimingType::Combinational, index_1: vec![0.1, 0.2], index_2: vec![0.01], full, around: (0.15, 0.005), points }
     }
 
     fn point(slew: f64, late: f64, early: f64) -> PointSigma {

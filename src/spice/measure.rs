@@ -1,7 +1,7 @@
 //! Threshold crossings and charges found in Rust from ngspice's vectors. A crossing is found by linear interpolation between the two time points that
 //! straddle the level; an absent crossing is an error for its point, never a default.
 
-use crate::cell::arc::Edge;
+use crate::liberty::Edge;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 

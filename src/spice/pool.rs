@@ -406,7 +406,7 @@ mod tests {
     }
 
     fn sample_job(id: u64) -> Job {
-        use crate::cell::arc::Edge;
+        use crate::liberty::Edge;
         use crate::spice::measure::{CrossingSpec, IntegralSpec, Occurrence};
         Job {
             id,
@@ -461,7 +461,7 @@ mod tests {
         change("analysis", &|job| job.analysis = "tran 1e-12 7e-9".into());
         change("point limit", &|job| job.point_limit += 1);
         change("crossing level", &|job| job.crossings[0].level_v = one_ulp_up(0.9));
-        change("crossing edge", &|job| job.crossings[1].edge = crate::cell::arc::Edge::Rise);
+        change("crossing edge", &|job| job.crossings[1].edge = crate::liberty::Edge::Rise);
         change("crossing start", &|job| job.crossings[1].after_s = 3.1e-9);
         change("crossing occurrence", &|job| job.crossings[0].occurrence = crate::spice::measure::Occurrence::Last);
         change("crossing vector", &|job| job.crossings[0].vector = "v(a)".into());

@@ -12,9 +12,9 @@
 //! LVF tables follow a timing group's nominal tables, each kind as early then late, on the
 //! nominal table's template and grid.
 
-use crate::cell::arc::{SigmaType, TableKind};
-use crate::cell::model::{CellModel, Direction, PgPin, PinModel, SigmaTable, Table2, TimingGroup};
+use crate::cell::model::{CellModel, Direction, PgPin, PinModel, SigmaTable, TimingGroup};
 use crate::kit::header::Thresholds;
+use crate::liberty::{sigma_group_name, SigmaType, Table2, TableKind};
 use anyhow::{anyhow, bail, ensure, Context, Result};
 use std::collections::{BTreeSet, HashSet};
 use std::fmt::Write;
@@ -569,11 +569,6 @@ pub fn lvf_in_library_unit(mut tables: Vec<SigmaTable>, from_s: f64, time_unit: 
     Ok(tables)
 }
 
-/// The Liberty group name of an LVF table, e.g. ocv_sigma_cell_rise.
-pub fn sigma_group_name(kind: TableKind) -> String {
-    format!("ocv_sigma_{}", kind.liberty())
-}
-
 fn check_sigma_tables(at: &str, group: &TimingGroup) -> Result<()> {
     let mut sides = BTreeSet::new();
     for sigma in &group.sigma_tables {
@@ -853,7 +848,7 @@ fn write_table(out: &mut String, name: &str, sigma_type: Option<SigmaType>, tabl
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
-    use crate::cell::arc::{TimingSense, TimingType};
+    use crate::liberty::{TimingSense, TimingType};
 
     const CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/write");
 

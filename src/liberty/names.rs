@@ -168,6 +168,11 @@ impl fmt::Display for TableKind {
     }
 }
 
+/// The Liberty group name of an LVF table, e.g. ocv_sigma_cell_rise.
+pub fn sigma_group_name(kind: TableKind) -> String {
+    format!("ocv_sigma_{}", kind.liberty())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -181,5 +186,6 @@ mod tests {
         assert_eq!(TableKind::of(Edge::Fall, false).to_string(), "fall_transition");
         assert_eq!(TableKind::from_liberty("cell_rise"), Some(TableKind::CellRise));
         assert_eq!(TableKind::from_liberty("cell_rose"), None);
+        assert_eq!(sigma_group_name(TableKind::FallTransition), "ocv_sigma_fall_transition");
     }
 }

@@ -292,10 +292,11 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
 ## Layout
 
     src/spice/   binding (ffi.rs, session.rs), worker.rs, pool.rs, job.rs, measure.rs, deck.rs
+    src/liberty/ names.rs (Liberty's names), table.rs (the two-axis table), below kit/ and write/
     src/kit/     paths.rs, header.rs (Liberty header and index grids), lef.rs, mismatch.rs (laws)
     src/device/  sweep.rs, stats.rs (paired estimate), lut.rs, fit.rs, table.rs, report.rs
     src/cell/    kinds.rs (cell descriptions), stimulus.rs, characterise.rs, grid.rs (added points),
-                 netlist.rs (the characteriser's reader), arc.rs and model.rs (Liberty's names)
+                 netlist.rs (the characteriser's reader), model.rs (the characterised cell)
     src/mc/      sample.rs (seeded samples and read-back draws), stats.rs, gate.rs (the gate's runs),
                  draws.rs (draw-only Monte Carlo), paired.rs (paired estimate), report.rs
     src/sigma/   rss.rs (early and late from one-sided steps, the screen), path.rs (the runs),
