@@ -28,6 +28,7 @@ pub const STAGE_SOURCES: &[&str] = &[
     "src/run.rs",
     "src/config.rs",
     "src/cache.rs",
+    "src/files.rs",
     "src/left_out.rs",
     "src/table.rs",
 

@@ -124,7 +124,7 @@ pub fn write(build: &Path, corner: &str, run: &str, out: &Path) -> Result<()> {
     } else {
         writeln!(text, "\nNo stage times: {} was not written by this run.", times.display())?;
     }
-    crate::run::write_atomically(out, &text)?;
+    crate::files::write_atomically(out, &text)?;
     Ok(())
 }
 

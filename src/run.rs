@@ -8,6 +8,7 @@ use crate::cell::characterise::{self, Characterised, Setting};
 use crate::cell::kinds::{describe, KNOWN};
 use crate::cell::netlist;
 use crate::config::{self, Config};
+use crate::files::write_atomically;
 use crate::kit::header::{self, Header};
 use crate::kit::paths::Kit;
 use crate::spice::pool::{KeyContext, Pool};
@@ -40,16 +41,6 @@ pub struct StageFigures {
     pub model_loads: u64,
     /// Workers' CPU seconds on the runs
     pub cpu_s: f64,
-}
-
-/// Write a file by a temporary name and a rename, so no half file is ever read.
-pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
-    let folder = path.parent().context("a file with no folder")?;
-    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
-    let temporary = folder.join(format!(".{}.{}.tmp", path.file_name().unwrap().to_string_lossy(), std::process::id()));
-    std::fs::write(&temporary, text).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
-    Ok(())
 }
 
 impl Context {

@@ -83,7 +83,7 @@ fn file_name(path: &Path) -> String {
 
 pub fn write_stamp(netlist: &Path) -> Result<()> {
     let line = format!("{}  {}\n", sha256(netlist)?, file_name(netlist));
-    crate::run::write_atomically(&stamp_path(netlist), &line)
+    crate::files::write_atomically(&stamp_path(netlist), &line)
 }
 
 /// Fails unless the netlist still has the SHA-256 recorded in its stamp.

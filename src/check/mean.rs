@@ -5,9 +5,10 @@
 //! here, where the load is smallest and a cell's own devices weigh most.
 
 use crate::config::Place;
+use crate::files::write_atomically;
 use crate::kit::header::{self, TableValues};
 use crate::mc::gate::{self, CellGate, PointGate};
-use crate::run::{write_atomically, Context};
+use crate::run::Context;
 use anyhow::{anyhow, bail, ensure, Context as _, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;

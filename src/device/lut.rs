@@ -1,7 +1,7 @@
 //! Look-up table of device mismatch over (W, L, Vgs), interpolated between grid sizes.
 
 use crate::device::stats::Estimate;
-use crate::run::write_atomically;
+use crate::files::write_atomically;
 use anyhow::{bail, ensure, Context as _, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;

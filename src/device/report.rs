@@ -173,7 +173,7 @@ pub fn write(config: &crate::config::Config, run: &str, out: &std::path::Path) -
     let pending = config.root.join("signoff").join("pending");
     let listed = std::fs::read_to_string(&pending).with_context(|| format!("cannot read {}", pending.display()))?;
     let text = text(&table, &device_lut::listed_hand_misses(&listed), run)?;
-    crate::run::write_atomically(out, &text)?;
+    crate::files::write_atomically(out, &text)?;
     println!("wrote {}", out.display());
     Ok(())
 }

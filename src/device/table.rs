@@ -201,7 +201,7 @@ pub fn stamp(keys: &[String]) -> String {
 
 pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
     table.lut.check().with_context(|| format!("the device table for {}", path.display()))?;
-    crate::run::write_atomically(path, &serde_json::to_string_pretty(table)?)
+    crate::files::write_atomically(path, &serde_json::to_string_pretty(table)?)
 }
 
 /// Read build/device/lut.json; a missing or garbled file fails, naming it.

@@ -437,7 +437,7 @@ pub fn write(config: &Config, run: &str, out: &Path) -> Result<()> {
         load_unit,
     };
     let text = markdown(run, &judgement, &means, &facts)?;
-    crate::run::write_atomically(out, &text)?;
+    crate::files::write_atomically(out, &text)?;
     println!("wrote {}", out.display());
     Ok(())
 }

@@ -201,7 +201,7 @@ pub fn write(context: &crate::run::Context, run: &str, out: &std::path::Path) ->
         Ok((at(early)?, at(late)?))
     };
     let text = markdown(run, &cells, &stages, &context.header.units, &written)?;
-    crate::run::write_atomically(out, &text)?;
+    crate::files::write_atomically(out, &text)?;
     println!("wrote {}", out.display());
     Ok(())
 }

@@ -304,6 +304,7 @@ values with defaults, drops some LVF tables and writes a first line that OpenSTA
     src/write/   liberty.rs
     src/left_out.rs  signoff/left_out.toml, the tables a gate left out
     src/digest.rs    the --full library's inputs, their digest and its report full-run.md
+    src/files.rs     write by a temporary name and a rename
     decks/       SPICE deck templates        signoff/  utsig.toml, utsig.limits.toml (locked), pending,
                                                        left_out.toml
     lib/         committed Liberty sample    reports/  short reports, each naming its run
