@@ -5,18 +5,19 @@
 //! come from the draw-only Monte Carlo of each transistor's size, never from the sigma the path
 //! stepped by. Each transistor's sigma is then held to its size's pooled draws.
 
-use crate::cell::arc::{SigmaType, TableKind};
 use crate::cell::kinds::describe;
 use crate::check::listed::{standing, Listed, Standing};
 use crate::config::{GateConfig, Place};
 use crate::device::lut::Lut;
 use crate::device::sweep::BINNED_ONLY;
+use crate::files::write_atomically;
 use crate::kit::header::{self, SigmaValues};
 use crate::left_out::{self, Row};
+use crate::liberty::{SigmaType, TableKind};
 use crate::mc::draws::{self, DrawPool};
 use crate::mc::gate::{self, CellGate, PointGate};
 use crate::mc::paired::{self, Moments, Paired, Surrogate};
-use crate::run::{check_library_path, write_atomically, Context};
+use crate::run::{check_library_path, Context};
 use crate::sigma::Device;
 use crate::write::liberty::liberty_number;
 use anyhow::{anyhow, bail, ensure, Context as _, Result};
@@ -505,9 +506,9 @@ fn print(judgement: &Judgement, ps: f64) {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::arc::TimingType;
-    use crate::cell::model::{CellModel, SigmaTable, Table2};
+    use crate::cell::model::{CellModel, SigmaTable};
     use crate::device::stats::SplitMix64;
+    use crate::liberty::{Table2, TimingType};
     use crate::mc::gate::{KindGate, StateNominal, StateSamples};
     use crate::sigma::rss::{self, Step};
     use crate::sigma::KindSigma;

@@ -227,8 +227,8 @@ pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
         Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).with_context(|| format!("cannot remove the old stamp {}", stamp.display())),
         _ => {}
     }
-    crate::run::write_atomically(path, &text)?;
-    crate::run::write_atomically(&stamp, &format!("{}  {}\n", sha256(text.as_bytes()), file_name(path)))
+    crate::files::write_atomically(path, &text)?;
+    crate::files::write_atomically(&stamp, &format!("{}  {}\n", sha256(text.as_bytes()), file_name(path)))
 }
 
 /// Why a device table on disk is not taken as it is.
