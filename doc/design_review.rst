@@ -356,6 +356,14 @@ lands with.
        0.14% of max(sigma, 5 ps); dfrtp_2's by at most 0.1 ps except as RC1 says.
      - reports/ci-budget.md; ``a_run_trimmed_after_its_last_crossing`` (src/cell/stimulus.rs);
        reports/run-cost.md (where a run's CPU goes, ``cargo bench --bench run_cost``).
+   * - RV16
+     - kit/header.rs took SigmaType, TableKind, TimingType and Table2 from cell/, and
+       spice/measure.rs took Edge from cell/arc.rs; run.rs's write-by-rename tied nine files into
+       one circle.
+     - minor
+     - Done by TR8: Liberty's names and Table2 are in src/liberty/, below the kit's header reader
+       and the writer, and write_atomically is in src/files.rs.
+     - ``lower_floors_name_no_upper_module`` (tests/layers.rs).
    * - RV18
      - A table left out after a miss has no written value, so its gate can no longer run and it is
        never judged again.
@@ -855,6 +863,21 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        the built list's at 20000 samples). The 200-sample JSON is the same before and after.
        The device sweep's ``[device] samples`` has no upper bound and its jobs are still built as a
        list.
+   * - TR8
+     - src/kit/header.rs took SigmaType, TableKind, TimingType and Table2 from cell/ and
+       sigma_group_name from write/, and src/spice/measure.rs took Edge from src/cell/arc.rs. The
+       kit reader and the worker sat above the stages they feed, and every stage took
+       write_atomically from run.rs, which imports them all (RV16).
+     - minor
+     - Liberty's names (Edge, TimingType, TimingSense, TableKind, SigmaType, sigma_group_name) and
+       Table2 are in src/liberty/, which imports nothing else from the crate, and write_atomically
+       is in src/files.rs. kit/ and spice/ import nothing from cell/, run, sigma/, mc/, check/ or
+       write/. Serde names and Liberty strings are unchanged.
+     - ``lower_floors_name_no_upper_module`` and six tests of its scanner (tests/layers.rs); it
+       named src/kit/header.rs lines 10 to 12 and src/spice/measure.rs line 4 before the move.
+       ``utsig run --jobs 2`` after the move wrote the tt library byte for byte as lib/tt apart
+       from the commit in its header comment, and the same build/char, build/sigma and build/gate
+       JSON. The scan sees direct paths only, and test modules are exempt.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
