@@ -371,10 +371,12 @@ lands with.
      - The writer puts the listed tables in a check-only library beside the shipped one
        (build/lib/tt-check/, never shipped) and the gate judges them there; it fails on a listed
        table that passes and on one that no gate point judges.
-     - Partly. ``a_listed_table_is_read_from_the_check_library_and_must_still_miss``
-       (src/check/sigma.rs). The list is empty, so no run has written a check-only library yet.
-       A listed table of a cell run by points would be read from lib/tt-full-check/, which only a
-       --full run writes.
+     - ``a_listed_table_is_written_to_the_check_library_alone`` (src/run.rs: the shipped library
+       without the table, the check-only library with it, an empty list removing a stale one, and
+       a wrong row writing neither) and
+       ``a_listed_table_is_read_from_the_check_library_and_must_still_miss`` (src/check/sigma.rs).
+       The list is empty, so no run has written a check-only library yet. A listed table of a cell
+       run by points would be read from lib/tt-full-check/, which only a --full run writes.
    * - RV19
      - The Monte Carlo gate's CI line left out the paired estimate's slopes (2N+1 runs at 2 ps at
        each gate point, about 1,020 CPU-s for eight points), and the AOCV chain fit and check had

@@ -241,21 +241,8 @@ impl Context {
             cells.push(model);
         }
 
-        // Left-out tables go to the check-only library alone
-        let check_path = check_library_path(path)?;
-        if left_out.is_empty() {
-            if check_path.exists() {
-                std::fs::remove_file(&check_path).with_context(|| format!("cannot remove the stale {}", check_path.display()))?;
-            }
-        } else {
-            let header = self.library_header(&format!("check-only library, never shipped, that keeps the tables signoff/left_out.toml lists; {made_by}"), "_check_only");
-            write_atomically(&check_path, &liberty::write_library(&header, &cells)?)?;
-        }
-        for model in &mut cells {
-            crate::left_out::apply(&left_out, model)?;
-        }
-        let text = liberty::write_library(&self.library_header(made_by, ""), &cells)?;
-        write_atomically(path, &text)?;
+        let check_header = self.library_header(&format!("check-only library, never shipped, that keeps the tables signoff/left_out.toml lists; {made_by}"), "_check_only");
+        write_libraries(&self.library_header(made_by, ""), &check_header, cells, &left_out, path)?;
         Ok(path.to_path_buf())
     }
 
@@ -472,6 +459,26 @@ impl Context {
     }
 }
 
+/// Write the shipped library without the tables `left_out` lists, and the check-only library beside
+/// it with every table. Both texts are made before either file is written, so a listed table the
+/// cells lack writes neither; an empty list removes a stale check-only library.
+pub fn write_libraries(shipped: &LibraryHeader, check: &LibraryHeader, cells: Vec<crate::cell::model::CellModel>, left_out: &[crate::left_out::Row], path: &Path) -> Result<()> {
+    let check_path = check_library_path(path)?;
+    let check_text = if left_out.is_empty() { None } else { Some(liberty::write_library(check, &cells)?) };
+    let mut kept = cells;
+    for model in &mut kept {
+        crate::left_out::apply(left_out, model)?;
+    }
+    let text = liberty::write_library(shipped, &kept)?;
+
+    match check_text {
+        Some(check_text) => write_atomically(&check_path, &check_text)?,
+        None if check_path.exists() => std::fs::remove_file(&check_path).with_context(|| format!("cannot remove the stale {}", check_path.display()))?,
+        None => {}
+    }
+    write_atomically(path, &text)
+}
+
 /// The check-only library beside a shipped one: build/lib/tt-check/... for build/lib/tt/...
 pub fn check_library_path(library: &Path) -> Result<PathBuf> {
     let folder = library.parent().context("a library with no folder")?;
@@ -589,5 +596,94 @@ mod tests {
         assert_eq!(context.pool.counts.runs(), 0);
         assert!(!folder.join("build/char").exists());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    fn library_header(name: &str) -> LibraryHeader {
+        let (input, output, lower, upper) = (50.0, 50.0, 20.0, 80.0);
+        LibraryHeader {
+            name: name.into(),
+            time_unit: "1ns".into(),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            leakage_power_unit: "1nW".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            capacitive_load_unit: (1.0, "pf".into()),
+            thresholds: crate::kit::header::Thresholds {
+                input_threshold_pct_rise: input,
+                input_threshold_pct_fall: input,
+                output_threshold_pct_rise: output,
+                output_threshold_pct_fall: output,
+                slew_lower_threshold_pct_rise: lower,
+                slew_upper_threshold_pct_rise: upper,
+                slew_lower_threshold_pct_fall: lower,
+                slew_upper_threshold_pct_fall: upper,
+                slew_derate_from_library: 1.0,
+            },
+            corner: "tt_025C_1v80".into(),
+            process: 1.0,
+            voltage: 1.8,
+            temperature: 25.0,
+            comment: "run.rs test".into(),
+        }
+    }
+
+    /// dfrtp_1 of tests/cases/write, renamed dfrtp_2, with early and late sigma on every table.
+    fn cell_with_lvf() -> crate::cell::model::CellModel {
+        use crate::cell::model::SigmaTable;
+        use crate::liberty::{SigmaType, Table2};
+        let mut model: crate::cell::model::CellModel = serde_json::from_str(include_str!("../tests/cases/write/dfrtp_1.json")).unwrap();
+        model.name = "sky130_fd_sc_hd__dfrtp_2".into();
+        for group in model.pins.iter_mut().flat_map(|pin| &mut pin.timing) {
+            for (kind, table) in group.tables.clone() {
+                for (sigma_type, share) in [(SigmaType::Early, 0.03), (SigmaType::Late, 0.05)] {
+                    let values = table.values.iter().map(|row| row.iter().map(|value| value * share).collect()).collect();
+                    group.sigma_tables.push(SigmaTable { kind, sigma_type, table: Table2 { values, ..table.clone() } });
+                }
+            }
+        }
+        model
+    }
+
+    /// The text of the timing group of `related` in a written library, up to the next timing group.
+    fn group_text<'a>(library: &'a str, related: &str) -> &'a str {
+        let start = library.find(&format!("related_pin : \"{related}\"")).unwrap_or_else(|| panic!("no timing group of {related}"));
+        let rest = &library[start..];
+        &rest[..rest[1..].find("timing ()").map_or(rest.len(), |end| end + 1)]
+    }
+
+    #[test]
+    fn a_listed_table_is_written_to_the_check_library_alone() {
+        let folder = std::env::temp_dir().join(format!("utsig-run-left-out-{}", std::process::id()));
+        let path = folder.join("lib/tt/library.lib");
+        let check_path = check_library_path(&path).unwrap();
+        assert_eq!(check_path, folder.join("lib/tt-check/library.lib"));
+        let (shipped, check) = (library_header("utsig_test"), library_header("utsig_test_check_only"));
+        let row = "[[left_out]]\ncell = \"sky130_fd_sc_hd__dfrtp_2\"\narc = \"RESET_B->Q clear\"\ntable = \"fall_transition\"\ngate = \"sigma\"\nerror = \"late 11.2% past 10% at slew 0.2, load 0.03\"\nrun = \"utsig run --full at abc1234\"\n";
+        let rows = crate::left_out::parse(row).unwrap();
+
+        // listed: the clear group keeps its fall_transition LVF in the check library alone
+        write_libraries(&shipped, &check, vec![cell_with_lvf()], &rows, &path).unwrap();
+        let (shipped_text, check_text) = (std::fs::read_to_string(&path).unwrap(), std::fs::read_to_string(&check_path).unwrap());
+        assert!(check_text.contains("library (\"utsig_test_check_only\")"));
+        let (shipped_clear, check_clear) = (group_text(&shipped_text, "RESET_B"), group_text(&check_text, "RESET_B"));
+        assert!(shipped_clear.contains("timing_type : \"clear\"") && check_clear.contains("timing_type : \"clear\""));
+        assert_eq!(shipped_clear.matches("ocv_sigma_fall_transition").count(), 0);
+        assert_eq!(check_clear.matches("ocv_sigma_fall_transition").count(), 2);
+        assert_eq!(shipped_clear.matches("ocv_sigma_cell_fall").count(), 2);
+        for library in [&shipped_text, &check_text] {
+            assert_eq!(group_text(library, "CLK").matches("ocv_sigma_fall_transition").count(), 2, "the CLK->Q group is not listed");
+        }
+
+        // an empty list writes the same cells whole and removes the stale check library
+        write_libraries(&shipped, &check, vec![cell_with_lvf()], &[], &path).unwrap();
+        assert!(!check_path.exists());
+        assert_eq!(group_text(&std::fs::read_to_string(&path).unwrap(), "RESET_B").matches("ocv_sigma_fall_transition").count(), 2);
+
+        // a listed arc the cell lacks writes neither library
+        std::fs::remove_dir_all(&folder).unwrap();
+        let wrong = crate::left_out::parse(&row.replace("RESET_B->Q clear", "CLK->Q falling_edge")).unwrap();
+        let error = write_libraries(&shipped, &check, vec![cell_with_lvf()], &wrong, &path).unwrap_err();
+        assert!(error.to_string().contains("has no timing group"), "{error}");
+        assert!(!path.exists() && !check_path.exists());
     }
 }
