@@ -66,6 +66,17 @@ pub struct Config {
     pub gate: Option<GateConfig>,
 }
 
+impl Config {
+    /// Fails unless `cells` lists `cell`, naming the file and the cells it lists. Every command
+    /// on one cell calls this before it reads or starts anything.
+    pub fn check_cell(&self, file: &Path, cell: &str) -> anyhow::Result<()> {
+        if !self.cells.iter().any(|name| name == cell) {
+            bail!("cell {cell} is not configured: key `cells` of {} lists only {}", file.display(), self.cells.join(", "));
+        }
+        Ok(())
+    }
+}
+
 /// The largest time step and reltol of a transient.
 #[derive(Clone, Copy, Debug, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -915,6 +926,19 @@ reltol = 1e-3
             "[\"sky130_fd_sc_hd__dfrtp_2\", \"sky130_fd_sc_hd__clkbuf_4\", \"sky130_fd_sc_hd__dfrtp_2\"]",
         ] {
             error_of(&GOOD.replace(cells, &format!("cells = {list}")), &["`cells`", "listed twice"]);
+        }
+    }
+
+    #[test]
+    fn only_a_configured_cell_passes_the_cell_check() {
+        let config = parse_good(GOOD).unwrap();
+        let file = Path::new("/proj/utsig.toml");
+        config.check_cell(file, "sky130_fd_sc_hd__clkbuf_4").unwrap();
+        config.check_cell(file, "sky130_fd_sc_hd__dfrtp_2").unwrap();
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_", "", "SKY130_FD_SC_HD__CLKBUF_4"] {
+            let error = config.check_cell(file, cell).unwrap_err().to_string();
+            let words = [&format!("cell {cell} is not configured"), "/proj/utsig.toml", "lists only sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dfrtp_2"];
+            assert!(words.iter().all(|words| error.contains(*words)), "{error}");
         }
     }
 

@@ -120,13 +120,13 @@ fn main() {
             utsig::spice::worker::serve(&folder, stdin.lock(), stdout.lock())
         }
         Command::Run { full } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.run(full)),
-        Command::Sigma { cell, full } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| {
+        Command::Sigma { cell, full } => utsig::run::Context::open_for_cell(&cli.config, cli.jobs, &cell).and_then(|context| {
             let found = context.sigma_cell(&cell, full)?;
             utsig::sigma::report::print_screen(&found, &context.header.units);
             println!("wrote {}", context.sigma_path(&cell).display());
             Ok(())
         }),
-        Command::Char { cell } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.char_cell(&cell).map(|_| ())),
+        Command::Char { cell } => utsig::run::Context::open_for_cell(&cli.config, cli.jobs, &cell).and_then(|context| context.char_cell(&cell).map(|_| ())),
         Command::Report { run, gate: true, out, .. } => {
             let out = out.unwrap_or_else(|| PathBuf::from("reports/monte-carlo-gate.md"));
             utsig::config::load(&cli.config).and_then(|config| utsig::mc::report::write(&config, &run, &out))
@@ -152,7 +152,7 @@ fn main() {
         Command::Check { check: Check::Mean } => utsig::check::mean::command(&cli.config),
         Command::Device { force } => utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.device_stage(force).map(|_| ())),
         Command::Mc { cell, samples, slew, load } => {
-            utsig::run::Context::open(&cli.config, cli.jobs).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
+            utsig::run::Context::open_for_cell(&cli.config, cli.jobs, &cell).and_then(|context| context.monte_carlo(&cell, samples, slew, load))
         }
     };
     if let Err(error) = outcome {

@@ -54,7 +54,18 @@ pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
 
 impl Context {
     pub fn open(config_path: &Path, jobs: Option<usize>) -> Result<Context> {
+        Context::open_with(config::load(config_path)?, config_path, jobs)
+    }
+
+    /// The context of a command on one cell. A cell that `cells` does not list is refused before
+    /// the kit, the build folder or a worker is touched.
+    pub fn open_for_cell(config_path: &Path, jobs: Option<usize>, cell: &str) -> Result<Context> {
         let config = config::load(config_path)?;
+        config.check_cell(config_path, cell)?;
+        Context::open_with(config, config_path, jobs)
+    }
+
+    fn open_with(config: Config, config_path: &Path, jobs: Option<usize>) -> Result<Context> {
         check_described(&config.cells).with_context(|| format!("{}: key `cells`", config_path.display()))?;
         let kit = Kit::open(&config.pdk_root, &config.pdk)?;
         let stem = config::liberty_stem(&config.corner)?;
@@ -160,6 +171,7 @@ impl Context {
     /// The sensitivity path of one cell on its characterised grid (build/char must hold the
     /// cell), written to build/sigma/CORNER/CELL.json.
     pub fn sigma_cell(&self, cell: &str, full: bool) -> Result<crate::sigma::CellSigma> {
+        self.config.check_cell(&self.config_path, cell)?;
         let sigma = self.config.sigma.as_ref().context("utsig.toml has no [sigma] table, which the sensitivity path needs")?;
         let characterised = self.read_char(cell)?;
         let table = self.device_stage(false).context("the device layer")?;
@@ -182,6 +194,7 @@ impl Context {
 
     /// Characterise one cell and write build/char/CORNER/CELL.json.
     pub fn char_cell(&self, cell: &str) -> Result<Characterised> {
+        self.config.check_cell(&self.config_path, cell)?;
         self.ensure_extracted(&[cell.to_string()])?;
         let (liberty, lef, models) = (self.kit.liberty(self.stem), self.kit.lef(), self.kit.combined_lib());
         let setting = self.setting(cell, &liberty, &lef, &models);
@@ -472,6 +485,7 @@ impl Context {
 
     /// `utsig mc CELL`: see mc/sample.rs.
     pub fn monte_carlo(&self, cell: &str, samples: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+        self.config.check_cell(&self.config_path, cell)?;
         crate::mc::sample::command(self, cell, samples, slew, load)
     }
 }
@@ -548,12 +562,50 @@ mod tests {
     fn an_undescribed_cell_fails_before_anything_runs() {
         let folder = project("nosuchcell", &[CLKBUF]);
         let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
-        let error = format!("{:#}", context.char_cell("nosuchcell").err().unwrap());
-        assert!(error.contains("cell nosuchcell has no description") && error.contains("described cells are sky130_fd_sc_hd__clkbuf_4"), "{error}");
         let error = format!("{:#}", context.ensure_extracted(&["nosuchcell".to_string()]).err().unwrap());
         assert!(error.contains("nosuchcell") && !error.contains("signoff"), "{error}");
         assert!(!folder.join("build/extracted").exists() && !folder.join("build/runs").exists());
         assert_eq!(context.pool.counts.runs(), 0);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// A cell that `cells` does not list, one made up and one the kit has, is refused by every
+    /// command on one cell even with a build/char file of its own on disk.
+    #[test]
+    fn an_unconfigured_cell_is_refused_by_every_command() {
+        let folder = project("unconfigured", &[CLKBUF, "sky130_fd_sc_hd__dfrtp_2"]);
+        let path = folder.join("utsig.toml");
+        let char_folder = folder.join("build/char/tt");
+        std::fs::create_dir_all(&char_folder).unwrap();
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            std::fs::write(char_folder.join(format!("{cell}.json")), "{}").unwrap();
+        }
+        let refused = |error: anyhow::Error, cell: &str| {
+            let error = format!("{error:#}");
+            let words = [&format!("cell {cell} is not configured"), &path.display().to_string(), "lists only sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dfrtp_2"];
+            assert!(words.iter().all(|words| error.contains(*words)), "{error}");
+        };
+
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            refused(Context::open_for_cell(&path, None, cell).err().unwrap(), cell);
+            assert!(!folder.join("build/cache").exists());
+        }
+        let context = Context::open(&path, None).unwrap();
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            refused(context.char_cell(cell).err().unwrap(), cell);
+            refused(context.sigma_cell(cell, false).err().unwrap(), cell);
+            refused(context.sigma_cell(cell, true).err().unwrap(), cell);
+            refused(context.monte_carlo(cell, 50, None, None).err().unwrap(), cell);
+        }
+        for made in ["extracted", "runs", "sigma", "mc", "device"] {
+            assert!(!folder.join("build").join(made).exists(), "{made}");
+        }
+        assert_eq!(context.pool.counts.runs(), 0);
+
+        // A configured cell passes
+        for cell in [CLKBUF, "sky130_fd_sc_hd__dfrtp_2"] {
+            assert_eq!(Context::open_for_cell(&path, None, cell).unwrap().config.cells.len(), 2);
+        }
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
