@@ -406,6 +406,9 @@ fn parse_with_env(
     // transient
     let transient = raw.transient;
     for (purpose, setting) in transient.each() {
+        for (key, value) in [("max_step_ps", setting.max_step_ps), ("reltol", setting.reltol)] {
+            finite(key, value).map_err(|e| anyhow!("{f}: table `transient.{purpose}`: {e}"))?;
+        }
         if !(setting.max_step_ps >= MAX_STEP_PS_RANGE.0 && setting.max_step_ps <= MAX_STEP_PS_RANGE.1) {
             bail!("{f}: table `transient.{purpose}`: `max_step_ps` is {}; it must lie in {} to {} ps", setting.max_step_ps, MAX_STEP_PS_RANGE.0, MAX_STEP_PS_RANGE.1);
         }
@@ -416,11 +419,14 @@ fn parse_with_env(
 
     // sigma
     if let Some(sigma) = &raw.sigma {
-        if !(sigma.k.is_finite() && sigma.k > 0.0 && sigma.k <= 3.0) {
+        for (key, value) in [("k", sigma.k), ("noise_ps", sigma.noise_ps), ("transition_noise_ps", sigma.transition_noise_ps)] {
+            finite(key, value).map_err(|e| anyhow!("{f}: table `sigma`: {e}"))?;
+        }
+        if !(sigma.k > 0.0 && sigma.k <= 3.0) {
             bail!("{f}: table `sigma`: `k` is {}; it must lie above 0 and at most 3", sigma.k);
         }
         for (key, value) in [("noise_ps", sigma.noise_ps), ("transition_noise_ps", sigma.transition_noise_ps)] {
-            if !(value.is_finite() && value >= 0.0) {
+            if value < 0.0 {
                 bail!("{f}: table `sigma`: `{key}` is {value}; it must be at or above 0");
             }
         }
@@ -451,12 +457,23 @@ fn parse_with_env(
     })
 }
 
+/// Fails naming `key` when `value` is NaN or infinite, which no range check should report.
+fn finite(key: &str, value: f64) -> anyhow::Result<()> {
+    if !value.is_finite() {
+        bail!("`{key}` is {value}, which is not a finite number");
+    }
+    Ok(())
+}
+
 fn ascending(values: &[f64], what: &str) -> anyhow::Result<()> {
     if values.is_empty() {
         bail!("`{what}` is empty");
     }
-    if let Some(bad) = values.iter().find(|value| !value.is_finite() || **value <= 0.0) {
-        bail!("`{what}` holds {bad}; every value must be finite and above 0");
+    if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+        bail!("`{what}` holds {bad}, which is not a finite number");
+    }
+    if let Some(bad) = values.iter().find(|value| **value <= 0.0) {
+        bail!("`{what}` holds {bad}; every value must be above 0");
     }
     if let Some(pair) = values.windows(2).find(|pair| pair[1] <= pair[0]) {
         bail!("`{what}` must be strictly ascending, but {} comes after {}", pair[1], pair[0]);
@@ -489,6 +506,9 @@ fn check_device(device: &DeviceConfig, seed_base: u64) -> anyhow::Result<()> {
     // Unseen points inside the grid and off its lines
     let (w_range, l_range) = ((device.widths[0], device.widths[device.widths.len() - 1]), (device.lengths[0], device.lengths[device.lengths.len() - 1]));
     for [w, l] in &device.unseen {
+        if !(w.is_finite() && l.is_finite()) {
+            bail!("`unseen` point W {w} L {l} um holds a value that is not a finite number");
+        }
         if !(*w > w_range.0 && *w < w_range.1 && *l > l_range.0 && *l < l_range.1) {
             bail!("`unseen` point W {w} L {l} um is not inside the grid (W {} to {}, L {} to {} um)", w_range.0, w_range.1, l_range.0, l_range.1);
         }
@@ -542,8 +562,9 @@ fn check_gate(gate: &GateConfig, seed_base: u64, cells: &[String]) -> anyhow::Re
             bail!("{what}: `cells` does not list {}", point.cell);
         }
         for (key, value) in [("slew", point.slew), ("load", point.load)] {
-            if !(value.is_finite() && value > 0.0) {
-                bail!("{what}: `{key}` is {value}; it must be a number above 0");
+            finite(key, value).map_err(|e| anyhow!("{what}: {e}"))?;
+            if value <= 0.0 {
+                bail!("{what}: `{key}` is {value}; it must be above 0");
             }
         }
         if let Some(other) = gate.point[..at].iter().position(|earlier| earlier.cell == point.cell && earlier.arc == point.arc && earlier.place == point.place) {
@@ -1007,7 +1028,7 @@ reltol = 1e-3
             ("max_step_ps = 5", "max_step_ps = 200.5", "nominal"),
             ("max_step_ps = 2", "max_step_ps = 0.09", "sensitivity"),
             ("reltol = 1e-3", "reltol = 0.011", "monte_carlo"),
-            ("reltol = 1e-4", "reltol = nan", "nominal"),
+            ("reltol = 1e-4", "reltol = 9.9e-8", "nominal"),
         ] {
             error_of(&GOOD.replacen(from, to, 1), &[&format!("`transient.{purpose}`")]);
         }
@@ -1029,6 +1050,63 @@ reltol = 1e-3
         error_of(&format!("{GOOD}{}", sigma.replace("transition_noise_ps = 0.02", "transition_noise_ps = nan")), &["`sigma`", "transition_noise_ps"]);
         error_of(&format!("{GOOD}{}", sigma.replace("clkbuf_4", "dlxtn_1")), &["`sigma`", "sky130_fd_sc_hd__dlxtn_1"]);
         error_of(&format!("{GOOD}{}screen = 1\n", sigma), &["screen"]);
+    }
+
+    /// The error of `text`, checked to say that `key` is not a finite number and to give no range.
+    fn not_finite(text: &str, table: &str, key: &str) {
+        let error = error_of(text, &[&format!("table `{table}`"), &format!("`{key}`"), "not a finite number"]);
+        assert!(!error.contains("must"), "{error}");
+    }
+
+    #[test]
+    fn non_finite_numbers_are_named_as_such() {
+        let sigma = "\n[sigma]\nk = 1.0\nnoise_ps = 0.015\ntransition_noise_ps = 0.02\nfull = []\n";
+        for bad in ["inf", "-inf", "nan", "+inf", "-nan"] {
+            for (from, to, key, purpose) in [
+                ("max_step_ps = 5\n", "max_step_ps = BAD\n", "max_step_ps", "nominal"),
+                ("max_step_ps = 2\n", "max_step_ps = BAD\n", "max_step_ps", "sensitivity"),
+                ("max_step_ps = 20\n", "max_step_ps = BAD\n", "max_step_ps", "monte_carlo"),
+                ("max_step_ps = 5\nreltol = 1e-4", "max_step_ps = 5\nreltol = BAD", "reltol", "nominal"),
+                ("max_step_ps = 2\nreltol = 1e-4", "max_step_ps = 2\nreltol = BAD", "reltol", "sensitivity"),
+                ("reltol = 1e-3", "reltol = BAD", "reltol", "monte_carlo"),
+            ] {
+                not_finite(&GOOD.replacen(from, &to.replace("BAD", bad), 1), &format!("transient.{purpose}"), key);
+            }
+            for key in ["k = 1.0", "noise_ps = 0.015", "transition_noise_ps = 0.02"] {
+                let name = key.split(' ').next().unwrap();
+                not_finite(&format!("{GOOD}{}", sigma.replace(key, &format!("{name} = {bad}"))), "sigma", name);
+            }
+            for (from, to, key) in [
+                ("vgs = [0.6, 0.9, 1.2]", format!("vgs = [0.6, {bad}, 1.2]"), "vgs"),
+                ("widths = [0.42, 0.64, 1.0]", format!("widths = [0.42, 0.64, {bad}]"), "widths"),
+                ("lengths = [0.15, 0.30]", format!("lengths = [{bad}, 0.30]"), "lengths"),
+                ("unseen = [[0.53, 0.22]]", format!("unseen = [[{bad}, 0.22]]"), "unseen"),
+                ("unseen = [[0.53, 0.22]]", format!("unseen = [[0.53, {bad}]]"), "unseen"),
+            ] {
+                not_finite(&format!("{GOOD}{}", DEVICE.replace(from, &to)), "device", key);
+            }
+            for key in ["slew = 0.08780345", "load = 0.01056963"] {
+                let name = key.split(' ').next().unwrap();
+                not_finite(&format!("{GOOD}{}", GATE.replace(key, &format!("{name} = {bad}"))), "gate", name);
+            }
+        }
+    }
+
+    #[test]
+    fn sigma_numbers_just_inside_and_past_their_limits() {
+        let sigma = "\n[sigma]\nk = 1.0\nnoise_ps = 0.015\ntransition_noise_ps = 0.02\nfull = []\n";
+        let good = |from: &str, to: &str| assert!(parse_good(&format!("{GOOD}{}", sigma.replace(from, to))).is_ok(), "{to}");
+        let bad = |from: &str, to: &str, words: &[&str]| {
+            error_of(&format!("{GOOD}{}", sigma.replace(from, to)), words);
+        };
+        good("k = 1.0", "k = 1e-9");
+        bad("k = 1.0", "k = -1e-9", &["`k` is -0.000000001", "above 0 and at most 3"]);
+        good("k = 1.0", "k = 3.0");
+        bad("k = 1.0", "k = 3.000001", &["`k` is 3.000001", "above 0 and at most 3"]);
+        good("\nnoise_ps = 0.015", "\nnoise_ps = 0.0");
+        good("transition_noise_ps = 0.02", "transition_noise_ps = 0.0");
+        bad("\nnoise_ps = 0.015", "\nnoise_ps = -1e-9", &["`noise_ps` is -0.000000001", "at or above 0"]);
+        bad("transition_noise_ps = 0.02", "transition_noise_ps = -1e-9", &["`transition_noise_ps` is -0.000000001", "at or above 0"]);
     }
 
     const DEVICE: &str = r#"
@@ -1109,6 +1187,17 @@ ci = true
         bad("pool_instances = 100", "pool_instances = 0", "`pool_instances`");
         bad("surrogate_draws = 1000000", "surrogate_draws = 9999", "`surrogate_draws`");
         bad("resamples = 1000", "resamples = 99", "`resamples`");
+        good("pool_draws = 10000", "pool_draws = 100000");
+        bad("pool_draws = 10000", "pool_draws = 100001", "`pool_draws`");
+        good("pool_instances = 100", "pool_instances = 1");
+        good("pool_instances = 100", "pool_instances = 500");
+        bad("pool_instances = 100", "pool_instances = 501", "`pool_instances`");
+        good("surrogate_draws = 1000000", "surrogate_draws = 10000");
+        good("surrogate_draws = 1000000", "surrogate_draws = 10000000");
+        bad("surrogate_draws = 1000000", "surrogate_draws = 10000001", "`surrogate_draws`");
+        good("resamples = 1000", "resamples = 100");
+        good("resamples = 1000", "resamples = 100000");
+        bad("resamples = 1000", "resamples = 100001", "`resamples`");
         // 10001 draws of 100 instances take 101 jobs
         let config = parse_good(&format!("{GOOD}{}", GATE.replace("pool_draws = 10000", "pool_draws = 10001"))).unwrap();
         assert_eq!(pool_jobs(&config.gate.unwrap()), 101);
@@ -1124,7 +1213,9 @@ ci = true
         // points
         bad("cell = \"sky130_fd_sc_hd__clkbuf_4\"", "cell = \"sky130_fd_sc_hd__dlxtn_1\"", "does not list");
         bad("slew = 0.08780345", "slew = 0.0", "`slew`");
-        bad("load = 0.01056963", "load = nan", "`load`");
+        bad("load = 0.01056963", "load = 0.0", "`load`");
+        bad("slew = 0.08780345", "slew = -1e-9", "`slew`");
+        good("load = 0.01056963", "load = 1e-9");
         let unknown = format!("{:#}", parse_good(&format!("{GOOD}{}", GATE.replace("place = \"inside\"", "place = \"middle\""))).unwrap_err());
         assert!(unknown.contains("middle") && unknown.contains("smallest load"), "{unknown}");
         let twice = format!("{GOOD}{GATE}{}", &GATE[GATE.find("[[gate.point]]").unwrap()..]);
