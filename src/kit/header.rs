@@ -299,13 +299,13 @@ pub fn read_grids(path: &Path, cell: &str) -> Result<Vec<Grid>> {
     let mut found: Option<Group> = None;
     let library = parse_library(text, &origin, |lx, head| {
         if head.args.first().map(String::as_str) != Some(cell) {
-            lx.skip_group_body(head.line)?;
+            lx.skip_group_body(&label("cell", &head.args), head.line)?;
             return Ok(CellAction::Continue);
         }
         if let Some(first) = &found {
             bail!("{origin}:{}: cell {cell} is defined a second time (first at line {})", head.line, first.line);
         }
-        let items = parse_body(lx, head.line, "cell", true)?;
+        let items = parse_body(lx, head.line, &label("cell", &head.args), true)?;
         found = Some(Group { name: "cell".into(), args: head.args.clone(), line: head.line, items });
         Ok(CellAction::Continue)
     })?;
@@ -341,6 +341,13 @@ impl<'a> Lexer<'a> {
 
     fn err(&self, line: usize, msg: impl std::fmt::Display) -> anyhow::Error {
         anyhow!("{}:{line}: {msg}", self.origin)
+    }
+
+    /// The error of a text that ends inside `group`, opened at `open_line`, at the text's last
+    /// line; `after` adds what was read last.
+    fn ends_inside(&self, group: &str, open_line: usize, after: &str) -> anyhow::Error {
+        let last = if self.src.ends_with(b"\n") { self.line - 1 } else { self.line };
+        self.err(last.max(1), format!("the file ends inside group {group}, opened at line {open_line} and never closed{after}"))
     }
 
     /// Skips white space, `/* */` comments and `\` line continuations.
@@ -474,7 +481,7 @@ impl<'a> Lexer<'a> {
     }
 
     /// Skips a group body (after its `{`) to the matching `}`, without reading it.
-    fn skip_group_body(&mut self, open_line: usize) -> Result<()> {
+    fn skip_group_body(&mut self, group: &str, open_line: usize) -> Result<()> {
         let mut depth = 1usize;
         while self.pos < self.src.len() {
             match self.src[self.pos] {
@@ -499,7 +506,7 @@ impl<'a> Lexer<'a> {
             }
             self.pos += 1;
         }
-        Err(self.err(open_line, "group is never closed"))
+        Err(self.ends_inside(group, open_line, ""))
     }
 }
 
@@ -607,19 +614,28 @@ fn head(lx: &mut Lexer, skip_values: bool) -> Result<Head> {
     }
 }
 
-/// Parses a group body (after its `{`) up to and including its `}`.
-fn parse_body(lx: &mut Lexer, open_line: usize, name: &str, skip_values: bool) -> Result<Vec<Item>> {
+/// A group as errors name it: `timing`, `cell (sky130_fd_sc_hd__buf_1)`.
+fn label(name: &str, args: &[String]) -> String {
+    if args.is_empty() {
+        name.to_string()
+    } else {
+        format!("{name} ({})", args.join(", "))
+    }
+}
+
+/// Parses a group body (after its `{`) up to and including its `}`; `group` names it in errors.
+fn parse_body(lx: &mut Lexer, open_line: usize, group: &str, skip_values: bool) -> Result<Vec<Item>> {
     let mut items = Vec::new();
     loop {
         match head(lx, skip_values)? {
             Head::Simple { name, value, line } => items.push(Item::Simple { name, value, line }),
             Head::Complex { name, args, line } => items.push(Item::Complex { name, args, line }),
             Head::Open(g) => {
-                let inner = parse_body(lx, g.line, &g.name, skip_values)?;
+                let inner = parse_body(lx, g.line, &label(&g.name, &g.args), skip_values)?;
                 items.push(Item::Group(Group { name: g.name, args: g.args, line: g.line, items: inner }));
             }
             Head::Close => return Ok(items),
-            Head::Eof => return Err(lx.err(open_line, format!("group {name} is never closed"))),
+            Head::Eof => return Err(lx.ends_inside(group, open_line, "")),
         }
     }
 }
@@ -648,16 +664,17 @@ fn parse_library(
         bail!("{origin}:{}: the library group has no name", lib.line);
     };
     let mut items = Vec::new();
+    let mut last_cell: Option<(String, usize)> = None;
     loop {
         match head(&mut lx, false)? {
             Head::Simple { name, value, line } => items.push(Item::Simple { name, value, line }),
             Head::Complex { name, args, line } => items.push(Item::Complex { name, args, line }),
             Head::Open(g) if g.name == "cell" => match on_cell(&mut lx, &g)? {
                 CellAction::Stop => break,
-                CellAction::Continue => {}
+                CellAction::Continue => last_cell = Some((g.args.join(", "), g.line)),
             },
             Head::Open(g) => {
-                let inner = parse_body(&mut lx, g.line, &g.name, false)?;
+                let inner = parse_body(&mut lx, g.line, &label(&g.name, &g.args), false)?;
                 items.push(Item::Group(Group { name: g.name, args: g.args, line: g.line, items: inner }));
             }
             Head::Close => {
@@ -666,7 +683,10 @@ fn parse_library(
                 }
                 break;
             }
-            Head::Eof => bail!("{origin}:{}: library {name} is never closed and has no cell", lib.line),
+            Head::Eof => {
+                let after = last_cell.map(|(cell, line)| format!(", after cell {cell} at line {line}")).unwrap_or_default();
+                return Err(lx.ends_inside(&label("library", &lib.args), lib.line, &after));
+            }
         }
     }
     Ok(Group { name: "library".into(), args: vec![name], line: lib.line, items })
@@ -720,6 +740,7 @@ fn groups<'g>(items: &'g [Item], name: &'g str) -> impl Iterator<Item = &'g Grou
 fn number(value: &str, name: &str, origin: &str, line: usize) -> Result<f64> {
     match value.trim().parse::<f64>() {
         Ok(v) if v.is_finite() => Ok(v),
+        Ok(_) => bail!("{origin}:{line}: {name} is {:?}, which is not a finite number", value.trim()),
         _ => bail!("{origin}:{line}: {name} is not a number: {value:?}"),
     }
 }
@@ -1141,7 +1162,7 @@ fn parse_written(text: &str, origin: &str) -> Result<WrittenTables> {
         if let Some(first) = cells.iter().find(|cell| cell.args.first() == Some(name)) {
             bail!("{origin}:{}: cell {name} is defined a second time (first at line {})", head.line, first.line);
         }
-        let items = parse_body(lx, head.line, "cell", false)?;
+        let items = parse_body(lx, head.line, &label("cell", &head.args), false)?;
         cells.push(Group { name: "cell".into(), args: head.args.clone(), line: head.line, items });
         Ok(CellAction::Continue)
     })?;
@@ -1422,6 +1443,13 @@ mod tests {
             let text = good.replacen(from, to, 1);
             let err = format!("{:#}", parse_header(&text, "garbled").unwrap_err());
             assert!(err.contains(name) && err.contains("garbled:"), "{to}: {err}");
+        }
+        for bad in ["inf", "-inf", "NaN", "infinity"] {
+            for (from, name) in [("nom_voltage : 1.8", "nom_voltage"), ("input_threshold_pct_rise : 40", "input_threshold_pct_rise"), ("slew_derate_from_library : 0.8", "slew_derate_from_library")] {
+                let text = good.replacen(from, &format!("{name} : {bad}"), 1);
+                let err = format!("{:#}", parse_header(&text, "garbled").unwrap_err());
+                assert!(err.contains(&format!("{name} is \"{bad}\", which is not a finite number")) && !err.contains("must"), "{bad}: {err}");
+            }
         }
     }
 
@@ -1727,6 +1755,50 @@ mod tests {
         assert_eq!(sigma.values().map(Vec::len).sum::<usize>(), 2 * 10);
     }
 
+    /// The error of a read that must fail on a cut file: it names the file's end, the group
+    /// left open and the line that opened it, and never claims a missing cell.
+    fn cut_error(error: anyhow::Error, words: &[&str]) {
+        let error = format!("{error:#}");
+        for words in words.iter().chain(&["the file ends inside group", "never closed"]) {
+            assert!(error.contains(words), "{words:?} not in: {error}");
+        }
+        assert!(!error.contains("has no cell") && !error.contains("is not in"), "{error}");
+    }
+
+    #[test]
+    fn a_library_cut_after_its_first_cell_fails_naming_the_open_group() {
+        let path = case("cut_after_first_cell.lib");
+        let origin = path.display().to_string();
+        let words = [&format!("{origin}:21:"), "group library (cut), opened at line 2", "after cell first at line 10"];
+        for cell in ["first", "second"] {
+            cut_error(read_grids(&path, cell).unwrap_err(), &words);
+        }
+        cut_error(read_written_tables(&path).unwrap_err(), &words);
+
+        // The kit's library cut before its second cell; its header is still whole
+        let kit = std::fs::read_to_string(Kit::from_env().unwrap().liberty("tt_025C_1v80")).unwrap();
+        let second = kit.match_indices("\n    cell (").nth(1).unwrap().0 + 1;
+        let folder = std::env::temp_dir().join(format!("utsig-cut-kit-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let cut = folder.join("sky130_fd_sc_hd__tt_025C_1v80.lib");
+        std::fs::write(&cut, &kit[..second]).unwrap();
+        assert_eq!(read_header(&cut).unwrap().library_name, "sky130_fd_sc_hd__tt_025C_1v80");
+        let words = ["group library (sky130_fd_sc_hd__tt_025C_1v80), opened at line 1", "after cell sky130_fd_sc_hd__a2111o_1 at line 163"];
+        for cell in ["sky130_fd_sc_hd__a2111o_1", "sky130_fd_sc_hd__clkbuf_4"] {
+            cut_error(read_grids(&cut, cell).unwrap_err(), &words);
+        }
+
+        // One of our libraries cut before its second cell, and inside its first
+        let (_, text) = written(write_cases());
+        let second = text.match_indices("\n    cell (").nth(1).unwrap().0 + 1;
+        cut_error(parse_written_tables(&text[..second], "written").unwrap_err(), &["group library (utsig_sky130_fd_sc_hd__tt_025C_1v80)", "after cell sky130_fd_sc_hd__buf_1"]);
+        let timing = text.find("timing () {").unwrap();
+        let inside = timing + text[timing..].find("cell_rise").unwrap();
+        let line = text[..timing].matches('\n').count() + 1;
+        cut_error(parse_written_sigma_tables(&text[..inside], "written").unwrap_err(), &[&format!("group timing, opened at line {line}")]);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
     #[test]
     fn bad_grids_fail() {
         let err = format!("{:#}", read_grids(&case("good_header.lib"), "no_such_cell").unwrap_err());
@@ -1746,7 +1818,8 @@ mod tests {
         assert!(templates_from(&parse_library(&head, "t3", |_, _| Ok(CellAction::Stop)).unwrap().items, "t3").is_ok());
         let err = format!("{:#}", read_grids(&case("bad_grids.lib"), "twice").unwrap_err());
         assert!(err.contains("defined a second time"), "{err}");
-        let err = format!("{:#}", read_grids(&case("unclosed.lib"), "unclosed").unwrap_err());
-        assert!(err.contains("never closed"), "{err}");
+        for cell in ["unclosed", "other"] {
+            cut_error(read_grids(&case("unclosed.lib"), cell).unwrap_err(), &["unclosed.lib:7:", "group cell (unclosed), opened at line 4"]);
+        }
     }
 }
