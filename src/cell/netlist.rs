@@ -184,7 +184,11 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
                 .iter()
                 .find_map(|word| word.to_ascii_lowercase().strip_prefix(&format!("{key}=")).map(str::to_string))
                 .with_context(|| format!("line {number}: device {} has no {key}=", words[0]))?;
-            value.parse::<f64>().with_context(|| format!("line {number}: device {}: {key}={value} is not a number", words[0]))
+            let found = value.parse::<f64>().with_context(|| format!("line {number}: device {}: {key}={value} is not a number", words[0]))?;
+            if !found.is_finite() {
+                bail!("line {number}: device {}: {key}={value} is not a finite number", words[0]);
+            }
+            Ok(found)
         };
         let (w_um, l_um) = (parameter("w")?, parameter("l")?);
         if !(w_um > 0.0 && l_um > 0.0) {
@@ -244,6 +248,10 @@ mod tests {
         assert!(parse(&TEXT.replace("w=1 ", "w=one "), "buf").is_err());
         assert!(parse(&TEXT.replace("w=1 ", ""), "buf").is_err());
         assert!(parse(".subckt buf A X\n.ends\n", "buf").is_err());
+        for (from, bad) in [("w=1 ", "w=inf "), ("w=1 ", "w=NaN "), ("\n+ l=0.15", "\n+ l=-inf"), ("\n+ l=0.15", "\n+ l=infinity")] {
+            let error = parse(&TEXT.replacen(from, bad, 1), "buf").unwrap_err().to_string();
+            assert!(error.contains(&format!("{} is not a finite number", bad.trim_start_matches("\n+ ").trim().to_lowercase())) && !error.contains("must"), "{error}");
+        }
     }
 
     #[test]
