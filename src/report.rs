@@ -56,7 +56,7 @@ pub fn reference_errors(text: &str, origin: &str) -> Result<BTreeMap<TableName, 
 
 fn read_json(path: &Path) -> Result<serde_json::Value> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("{} is not JSON", path.display()))
+    crate::run::parse_json(&text, path, "JSON")
 }
 
 fn stages_table(out: &mut String, title: &str, path: &Path) -> Result<(u64, u64, u64, f64)> {

@@ -52,6 +52,15 @@ pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
     Ok(())
 }
 
+/// Parse the JSON file at `path` as `what` ("a characterised cell"). A file cut short is named
+/// as such rather than as a file of the wrong kind.
+pub fn parse_json<T: serde::de::DeserializeOwned>(text: &str, path: &Path, what: &str) -> Result<T> {
+    serde_json::from_str(text).map_err(|error| match error.classify() {
+        serde_json::error::Category::Eof => anyhow::anyhow!("{} is cut short: its JSON ends inside an open value at line {}", path.display(), error.line()),
+        _ => anyhow::anyhow!("{} is not {what}: {error}", path.display()),
+    })
+}
+
 impl Context {
     pub fn open(config_path: &Path, jobs: Option<usize>) -> Result<Context> {
         Context::open_with(config::load(config_path)?, config_path, jobs)
@@ -189,7 +198,7 @@ impl Context {
     fn read_char(&self, cell: &str) -> Result<Characterised> {
         let path = self.char_path(cell);
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig char {cell}`)", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))
+        parse_json(&text, &path, "a characterised cell")
     }
 
     /// Characterise one cell and write build/char/CORNER/CELL.json.
@@ -605,6 +614,53 @@ mod tests {
         // A configured cell passes
         for cell in [CLKBUF, "sky130_fd_sc_hd__dfrtp_2"] {
             assert_eq!(Context::open_for_cell(&path, None, cell).unwrap().config.cells.len(), 2);
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_cut_json_file_is_named_cut_short() {
+        use crate::cell::model::CellModel;
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/buf_1.json");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let whole: CellModel = parse_json(&text, &path, "a cell model").unwrap();
+        assert_eq!(whole.name, "sky130_fd_sc_hd__buf_1");
+
+        let half = text.len() / 2;
+        let line = text[..half].matches('\n').count() + 1;
+        for cut in [&text[..half], &text[..text.len() - 2], ""] {
+            let error = parse_json::<CellModel>(cut, &path, "a cell model").unwrap_err().to_string();
+            assert!(error.contains(&format!("{} is cut short", path.display())) && !error.contains("is not"), "{error}");
+        }
+        let error = parse_json::<CellModel>(&text[..half], &path, "a cell model").unwrap_err().to_string();
+        assert!(error.ends_with(&format!("inside an open value at line {line}")), "{error}");
+
+        // Whole JSON of another kind, and garbled JSON, are not called cut
+        for (other, words) in [("{\"name\": \"x\"}", "missing field"), ("{\"name\": x}", "expected value"), (&format!("{text}}}"), "trailing characters")] {
+            let error = parse_json::<CellModel>(other, &path, "a cell model").unwrap_err().to_string();
+            assert!(error.contains("is not a cell model") && error.contains(words) && !error.contains("cut short"), "{error}");
+        }
+    }
+
+    /// Every reader of a JSON file Utsig wrote names a cut file as cut short.
+    #[test]
+    fn readers_of_our_json_files_name_a_cut_file() {
+        let folder = project("cut-json", &[CLKBUF]);
+        let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
+        let cut = "{\n  \"cell\": \"sky130_fd_sc_hd__clkbuf_4\",\n  \"arcs\": [\n";
+        let path = context.char_path(CLKBUF);
+        write_atomically(&path, cut).unwrap();
+        let errors = [
+            context.read_char(CLKBUF).err().unwrap(),
+            crate::sigma::CellSigma::read(&path).err().unwrap(),
+            crate::device::table::read(&path).err().unwrap(),
+            crate::device::lut::Lut::read(&path).err().unwrap(),
+            crate::mc::gate::CellGate::read(&path).err().unwrap(),
+            crate::mc::draws::DrawPool::read(&path).err().unwrap(),
+        ];
+        for error in errors {
+            let error = format!("{error:#}");
+            assert!(error.contains(&format!("{} is cut short", path.display())) && error.contains("at line 4") && !error.contains("is not"), "{error}");
         }
         std::fs::remove_dir_all(&folder).unwrap();
     }

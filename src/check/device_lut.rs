@@ -371,7 +371,7 @@ mod tests {
         std::fs::write(&pending, "").unwrap();
         assert!(check(&lut, &pending).unwrap_err().to_string().contains("cannot read the device table"));
         std::fs::write(&lut, "{\"stamp\": ").unwrap();
-        assert!(format!("{:#}", check(&lut, &pending).unwrap_err()).contains("is not a device table"));
+        assert!(format!("{:#}", check(&lut, &pending).unwrap_err()).contains("lut.json is cut short"));
         crate::device::table::write(&table(0.0, 1.0, 1.0), &lut).unwrap();
         check(&lut, &pending).unwrap();
         assert!(check(&lut, &folder.join("no-pending")).unwrap_err().to_string().contains("cannot read the pending list"));

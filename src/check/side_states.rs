@@ -133,7 +133,7 @@ pub fn check_build(build: &Path, corner: &str, stem: &str, cells: &[String], con
     for cell in cells {
         let path = build.join("char").join(corner).join(format!("{cell}.json"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
-        let found: Characterised = serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))?;
+        let found: Characterised = crate::run::parse_json(&text, &path, "a characterised cell")?;
         let kind = describe(cell)?;
         let tables = written.get(cell).ok_or_else(|| anyhow!("{} has no cell {cell}", library.display()))?;
         let compared = check_cell(&kind, &found.notes, tables, conditions).with_context(|| format!("{} against {}", path.display(), library.display()))?;
@@ -337,7 +337,7 @@ mod tests {
         assert!(error.contains("cannot read") && error.contains("sky130_fd_sc_hd__dfrtp_2.json"), "{error}");
         std::fs::create_dir_all(char_file.parent().unwrap()).unwrap();
         std::fs::write(&char_file, "{\"model\": ").unwrap();
-        assert!(format!("{:#}", run().unwrap_err()).contains("is not a characterised cell"));
+        assert!(format!("{:#}", run().unwrap_err()).contains("sky130_fd_sc_hd__dfrtp_2.json is cut short"));
 
         // A good pair passes; the first state written instead fails
         let model = CellModel { name: cells[0].clone(), area: 1.0, pg_pins: Vec::new(), ff: None, pins: Vec::new() };

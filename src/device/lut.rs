@@ -216,8 +216,7 @@ impl Lut {
     pub fn read(path: &Path) -> Result<Lut> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("cannot read look-up table {}", path.display()))?;
-        let table: Lut = serde_json::from_str(&text)
-            .with_context(|| format!("{} is not a valid look-up table", path.display()))?;
+        let table: Lut = crate::run::parse_json(&text, path, "a valid look-up table")?;
         table
             .check()
             .with_context(|| format!("look-up table {}", path.display()))?;
@@ -665,7 +664,7 @@ mod tests {
         assert!(
             error
                 .to_string()
-                .contains("garbled.json is not a valid look-up table"),
+                .contains("garbled.json is cut short"),
             "{error}"
         );
 

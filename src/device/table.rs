@@ -207,7 +207,7 @@ pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
 /// Read build/device/lut.json; a missing or garbled file fails, naming it.
 pub fn read(path: &Path) -> Result<DeviceTable> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the device table {} (run `utsig device`)", path.display()))?;
-    let table: DeviceTable = serde_json::from_str(&text).with_context(|| format!("{} is not a device table", path.display()))?;
+    let table: DeviceTable = crate::run::parse_json(&text, path, "a device table")?;
     table.lut.check().with_context(|| format!("the device table {}", path.display()))?;
     Ok(table)
 }

@@ -43,7 +43,7 @@ pub struct DrawPool {
 impl DrawPool {
     pub fn read(path: &Path) -> Result<DrawPool> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run`)", path.display()))?;
-        let pool: DrawPool = serde_json::from_str(&text).with_context(|| format!("{} is not a draw pool", path.display()))?;
+        let pool: DrawPool = crate::run::parse_json(&text, path, "a draw pool")?;
         for size in &pool.sizes {
             ensure!(size.draws.len() >= 2, "{}: {} W {} L {} has {} draws", path.display(), size.device, size.w_um, size.l_um, size.draws.len());
             ensure!(size.draws.iter().all(|draw| draw.len() == size.parameters.len() && draw.iter().all(|value| value.is_finite())), "{}: {} W {} L {} has a draw that is short or not finite", path.display(), size.device, size.w_um, size.l_um);

@@ -112,7 +112,7 @@ pub struct CellGate {
 impl CellGate {
     pub fn read(path: &Path) -> Result<CellGate> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run`)", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{} is not a cell's gate runs", path.display()))
+        crate::run::parse_json(&text, path, "a cell's gate runs")
     }
 }
 

@@ -360,7 +360,7 @@ pub fn markdown(run: &str, judgement: &Judgement, means: &[MeanJudged], facts: &
 /// One of the gate's JSON files, failing with the command that writes it.
 fn read_json<T: DeserializeOwned>(path: &Path, what: &str, command: &str) -> Result<T> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}, which `{command}` writes", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("{} is not {what}; run `{command}` again", path.display()))
+    crate::run::parse_json(&text, path, what).map_err(|error| anyhow::anyhow!("{error}; run `{command}` again"))
 }
 
 /// build/gate/CORNER/judged.json

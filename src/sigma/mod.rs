@@ -79,6 +79,6 @@ impl CellSigma {
     pub fn read(path: &std::path::Path) -> anyhow::Result<CellSigma> {
         use anyhow::Context as _;
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {} (run `utsig run` or `utsig sigma`)", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{} is not a cell's sigma", path.display()))
+        crate::run::parse_json(&text, path, "a cell's sigma")
     }
 }

@@ -188,8 +188,7 @@ pub fn write(context: &crate::run::Context, run: &str, out: &std::path::Path) ->
         cells.push(found);
     }
     let summary = context.config.build.join("run-summary.json");
-    let stages: Vec<StageFigures> = serde_json::from_str(&std::fs::read_to_string(&summary).with_context(|| format!("cannot read {}", summary.display()))?)
-        .with_context(|| format!("{} is not a run summary", summary.display()))?;
+    let stages: Vec<StageFigures> = crate::run::parse_json(&std::fs::read_to_string(&summary).with_context(|| format!("cannot read {}", summary.display()))?, &summary, "a run summary")?;
     let library = context.library_path_of(true);
     let tables = crate::kit::header::read_written_sigma_tables(&library).with_context(|| format!("the --full library {}", library.display()))?;
     let written = |found: &CellSigma, arc: &super::ArcSigma, point: &super::PointSigma, values: &super::KindSigma| -> anyhow::Result<(String, String)> {
