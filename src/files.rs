@@ -10,3 +10,12 @@ pub fn write_atomically(path: &Path, text: &str) -> Result<()> {
     std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
     Ok(())
 }
+
+/// Parse the JSON file at `path` as `what` ("a characterised cell"). A file cut short is named
+/// as such rather than as a file of the wrong kind.
+pub fn parse_json<T: serde::de::DeserializeOwned>(text: &str, path: &Path, what: &str) -> Result<T> {
+    serde_json::from_str(text).map_err(|error| match error.classify() {
+        serde_json::error::Category::Eof => anyhow::anyhow!("{} is cut short: its JSON ends inside an open value at line {}", path.display(), error.line()),
+        _ => anyhow::anyhow!("{} is not {what}: {error}", path.display()),
+    })
+}

@@ -8,7 +8,7 @@ use crate::cell::characterise::{self, Characterised, Setting};
 use crate::cell::kinds::{describe, KNOWN};
 use crate::cell::netlist;
 use crate::config::{self, Config};
-use crate::files::write_atomically;
+use crate::files::{parse_json, write_atomically};
 use crate::kit::header::{self, Header};
 use crate::kit::paths::Kit;
 use crate::spice::pool::{KeyContext, Pool};
@@ -45,7 +45,18 @@ pub struct StageFigures {
 
 impl Context {
     pub fn open(config_path: &Path, jobs: Option<usize>) -> Result<Context> {
+        Context::open_with(config::load(config_path)?, config_path, jobs)
+    }
+
+    /// The context of a command on one cell. A cell that `cells` does not list is refused before
+    /// the kit, the build folder or a worker is touched.
+    pub fn open_for_cell(config_path: &Path, jobs: Option<usize>, cell: &str) -> Result<Context> {
         let config = config::load(config_path)?;
+        config.check_cell(config_path, cell)?;
+        Context::open_with(config, config_path, jobs)
+    }
+
+    fn open_with(config: Config, config_path: &Path, jobs: Option<usize>) -> Result<Context> {
         check_described(&config.cells).with_context(|| format!("{}: key `cells`", config_path.display()))?;
         let kit = Kit::open(&config.pdk_root, &config.pdk)?;
         let stem = config::liberty_stem(&config.corner)?;
@@ -151,6 +162,7 @@ impl Context {
     /// The sensitivity path of one cell on its characterised grid (build/char must hold the
     /// cell), written to build/sigma/CORNER/CELL.json.
     pub fn sigma_cell(&self, cell: &str, full: bool) -> Result<crate::sigma::CellSigma> {
+        self.config.check_cell(&self.config_path, cell)?;
         let sigma = self.config.sigma.as_ref().context("utsig.toml has no [sigma] table, which the sensitivity path needs")?;
         let characterised = self.read_char(cell)?;
         let table = self.device_stage(false).context("the device layer")?;
@@ -168,11 +180,12 @@ impl Context {
     fn read_char(&self, cell: &str) -> Result<Characterised> {
         let path = self.char_path(cell);
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {} (run `utsig char {cell}`)", path.display()))?;
-        serde_json::from_str(&text).with_context(|| format!("{} is not a characterised cell", path.display()))
+        parse_json(&text, &path, "a characterised cell")
     }
 
     /// Characterise one cell and write build/char/CORNER/CELL.json.
     pub fn char_cell(&self, cell: &str) -> Result<Characterised> {
+        self.config.check_cell(&self.config_path, cell)?;
         self.ensure_extracted(&[cell.to_string()])?;
         let (liberty, lef, models) = (self.kit.liberty(self.stem), self.kit.lef(), self.kit.combined_lib());
         let setting = self.setting(cell, &liberty, &lef, &models);
@@ -455,6 +468,7 @@ impl Context {
 
     /// `utsig mc CELL`: see mc/sample.rs.
     pub fn monte_carlo(&self, cell: &str, samples: u64, slew: Option<f64>, load: Option<f64>) -> Result<()> {
+        self.config.check_cell(&self.config_path, cell)?;
         crate::mc::sample::command(self, cell, samples, slew, load)
     }
 }
@@ -551,12 +565,97 @@ mod tests {
     fn an_undescribed_cell_fails_before_anything_runs() {
         let folder = project("nosuchcell", &[CLKBUF]);
         let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
-        let error = format!("{:#}", context.char_cell("nosuchcell").err().unwrap());
-        assert!(error.contains("cell nosuchcell has no description") && error.contains("described cells are sky130_fd_sc_hd__clkbuf_4"), "{error}");
         let error = format!("{:#}", context.ensure_extracted(&["nosuchcell".to_string()]).err().unwrap());
         assert!(error.contains("nosuchcell") && !error.contains("signoff"), "{error}");
         assert!(!folder.join("build/extracted").exists() && !folder.join("build/runs").exists());
         assert_eq!(context.pool.counts.runs(), 0);
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    /// A cell that `cells` does not list, one made up and one the kit has, is refused by every
+    /// command on one cell even with a build/char file of its own on disk.
+    #[test]
+    fn an_unconfigured_cell_is_refused_by_every_command() {
+        let folder = project("unconfigured", &[CLKBUF, "sky130_fd_sc_hd__dfrtp_2"]);
+        let path = folder.join("utsig.toml");
+        let char_folder = folder.join("build/char/tt");
+        std::fs::create_dir_all(&char_folder).unwrap();
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            std::fs::write(char_folder.join(format!("{cell}.json")), "{}").unwrap();
+        }
+        let refused = |error: anyhow::Error, cell: &str| {
+            let error = format!("{error:#}");
+            let words = [&format!("cell {cell} is not configured"), &path.display().to_string(), "lists only sky130_fd_sc_hd__clkbuf_4, sky130_fd_sc_hd__dfrtp_2"];
+            assert!(words.iter().all(|words| error.contains(*words)), "{error}");
+        };
+
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            refused(Context::open_for_cell(&path, None, cell).err().unwrap(), cell);
+            assert!(!folder.join("build/cache").exists());
+        }
+        let context = Context::open(&path, None).unwrap();
+        for cell in ["nokit_cell", "sky130_fd_sc_hd__inv_1"] {
+            refused(context.char_cell(cell).err().unwrap(), cell);
+            refused(context.sigma_cell(cell, false).err().unwrap(), cell);
+            refused(context.sigma_cell(cell, true).err().unwrap(), cell);
+            refused(context.monte_carlo(cell, 50, None, None).err().unwrap(), cell);
+        }
+        for made in ["extracted", "runs", "sigma", "mc", "device"] {
+            assert!(!folder.join("build").join(made).exists(), "{made}");
+        }
+        assert_eq!(context.pool.counts.runs(), 0);
+
+        // A configured cell passes
+        for cell in [CLKBUF, "sky130_fd_sc_hd__dfrtp_2"] {
+            assert_eq!(Context::open_for_cell(&path, None, cell).unwrap().config.cells.len(), 2);
+        }
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn a_cut_json_file_is_named_cut_short() {
+        use crate::cell::model::CellModel;
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write/buf_1.json");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let whole: CellModel = parse_json(&text, &path, "a cell model").unwrap();
+        assert_eq!(whole.name, "sky130_fd_sc_hd__buf_1");
+
+        let half = text.len() / 2;
+        let line = text[..half].matches('\n').count() + 1;
+        for cut in [&text[..half], &text[..text.len() - 2], ""] {
+            let error = parse_json::<CellModel>(cut, &path, "a cell model").unwrap_err().to_string();
+            assert!(error.contains(&format!("{} is cut short", path.display())) && !error.contains("is not"), "{error}");
+        }
+        let error = parse_json::<CellModel>(&text[..half], &path, "a cell model").unwrap_err().to_string();
+        assert!(error.ends_with(&format!("inside an open value at line {line}")), "{error}");
+
+        // Whole JSON of another kind, and garbled JSON, are not called cut
+        for (other, words) in [("{\"name\": \"x\"}", "missing field"), ("{\"name\": x}", "expected value"), (&format!("{text}}}"), "trailing characters")] {
+            let error = parse_json::<CellModel>(other, &path, "a cell model").unwrap_err().to_string();
+            assert!(error.contains("is not a cell model") && error.contains(words) && !error.contains("cut short"), "{error}");
+        }
+    }
+
+    /// Every reader of a JSON file Utsig wrote names a cut file as cut short.
+    #[test]
+    fn readers_of_our_json_files_name_a_cut_file() {
+        let folder = project("cut-json", &[CLKBUF]);
+        let context = Context::open(&folder.join("utsig.toml"), None).unwrap();
+        let cut = "{\n  \"cell\": \"sky130_fd_sc_hd__clkbuf_4\",\n  \"arcs\": [\n";
+        let path = context.char_path(CLKBUF);
+        write_atomically(&path, cut).unwrap();
+        let errors = [
+            context.read_char(CLKBUF).err().unwrap(),
+            crate::sigma::CellSigma::read(&path).err().unwrap(),
+            crate::device::table::read(&path).err().unwrap(),
+            crate::device::lut::Lut::read(&path).err().unwrap(),
+            crate::mc::gate::CellGate::read(&path).err().unwrap(),
+            crate::mc::draws::DrawPool::read(&path).err().unwrap(),
+        ];
+        for error in errors {
+            let error = format!("{error:#}");
+            assert!(error.contains(&format!("{} is cut short", path.display())) && error.contains("at line 4") && !error.contains("is not"), "{error}");
+        }
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
