@@ -214,6 +214,8 @@ pub struct GatePoint {
 /// semi-deviations too few samples a side, and the upper bounds keep a run's jobs and the
 /// surrogate's draws within memory.
 pub const GATE_SAMPLES_RANGE: (u64, u64) = (50, 5_000);
+/// A sigma needs 2 samples. The sweep builds its jobs as one list, so the top is the gate's.
+pub const DEVICE_SAMPLES_RANGE: (u64, u64) = (2, 5_000);
 pub const POOL_DRAWS_RANGE: (u64, u64) = (1_000, 100_000);
 pub const POOL_INSTANCES_RANGE: (u64, u64) = (1, 500);
 pub const SURROGATE_DRAWS_RANGE: (u64, u64) = (10_000, 10_000_000);
@@ -487,9 +489,7 @@ fn check_device(device: &DeviceConfig, seed_base: u64) -> anyhow::Result<()> {
             bail!("`cells`: {cell:?} does not start with {CELL_PREFIX}");
         }
     }
-    if device.samples < 2 {
-        bail!("`samples` is {}; a sigma needs at least 2", device.samples);
-    }
+    in_range("samples", device.samples, DEVICE_SAMPLES_RANGE)?;
     crate::mc::stats::sample_seed(seed_base, device.samples - 1).map_err(|e| anyhow!("`samples`: {e}"))?;
     ascending(&device.vgs, "vgs")?;
     ascending(&device.widths, "widths")?;
@@ -1132,8 +1132,11 @@ unseen = [[0.53, 0.22]]
             let error = format!("{:#}", parse_good(&text).expect_err(to));
             assert!(error.contains("table `device`") && error.contains(needle), "{to}: {error}");
         };
-        assert!(parse_good(&format!("{GOOD}{}", DEVICE.replace("samples = 200", "samples = 2"))).is_ok());
-        bad("samples = 200", "samples = 1", "at least 2");
+        for samples in ["samples = 2", "samples = 5000"] {
+            assert!(parse_good(&format!("{GOOD}{}", DEVICE.replace("samples = 200", samples))).is_ok(), "{samples}");
+        }
+        bad("samples = 200", "samples = 1", "must lie in 2 to 5000");
+        bad("samples = 200", "samples = 5001", "must lie in 2 to 5000");
         bad("vgs = [0.6, 0.9, 1.2]", "vgs = [0.6, 0.9, 1.3]", "evenly spaced");
         bad("widths = [0.42, 0.64, 1.0]", "widths = [0.42, 1.0, 0.64]", "strictly ascending");
         bad("lengths = [0.15, 0.30]", "lengths = []", "empty");

@@ -636,7 +636,8 @@ mod tests {
         }
     }
 
-    /// Every reader of a JSON file Utsig wrote names a cut file as cut short.
+    /// Every reader of a JSON file Utsig wrote names a cut file as cut short. The device table's
+    /// reader refuses a cut file on its content stamp first (src/device/table.rs).
     #[test]
     fn readers_of_our_json_files_name_a_cut_file() {
         let folder = project("cut-json", &[CLKBUF]);
@@ -647,7 +648,6 @@ mod tests {
         let errors = [
             context.read_char(CLKBUF).err().unwrap(),
             crate::sigma::CellSigma::read(&path).err().unwrap(),
-            crate::device::table::read(&path).err().unwrap(),
             crate::device::lut::Lut::read(&path).err().unwrap(),
             crate::mc::gate::CellGate::read(&path).err().unwrap(),
             crate::mc::draws::DrawPool::read(&path).err().unwrap(),
