@@ -235,6 +235,19 @@ pub fn off_grid(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64)> {
     Ok((middle(index_1)?, middle(index_2)?))
 }
 
+/// A --slew or --load must be a finite value inside the arc's own index, where the kit's table
+/// has values to compare with.
+pub fn check_within(flag: &str, value: f64, index: &[f64], unit: &str) -> Result<()> {
+    let (Some(&first), Some(&last)) = (index.first(), index.last()) else { bail!("{flag}: the arc's index is empty") };
+    if !value.is_finite() {
+        bail!("{flag} {value} is not a finite number");
+    }
+    if value < first || value > last {
+        bail!("{flag} {value} {unit} is outside the arc's index, {first} to {last} {unit}");
+    }
+    Ok(())
+}
+
 /// The Monte Carlo point of a cell's first arc, with its deck on the corner's _mm section.
 pub struct Point {
     pub kind: CellKind,
@@ -258,6 +271,8 @@ pub fn point(context: &Context, cell: &str, slew: Option<f64>, load: Option<f64>
     let grid = characterise::arc_grid(&grids, &kind, arc)?;
     let (default_slew, default_load) = off_grid(&grid.index_1, &grid.index_2)?;
     let (slew, load) = (slew.unwrap_or(default_slew), load.unwrap_or(default_load));
+    check_within("--slew", slew, &grid.index_1, "ns")?;
+    check_within("--load", load, &grid.index_2, "pF")?;
     let models = context.kit.combined_lib();
     let lef = context.kit.lef();
     let sampled_section = format!("{}_mm", context.config.corner);
@@ -311,6 +326,19 @@ mod tests {
         // A two-point axis uses its only cell; a one-point axis fails.
         assert!((off_grid(&[0.1, 0.3], &[1.0, 2.0]).unwrap().0 - 0.2).abs() < 1e-12);
         assert!(off_grid(&[0.1], &[1.0, 2.0]).is_err());
+    }
+
+    #[test]
+    fn slew_and_load_inside_the_index_only() {
+        let index = [0.01, 0.5, 1.5];
+        for value in [0.01, 0.7, 1.5] {
+            check_within("--slew", value, &index, "ns").unwrap();
+        }
+        for (value, words) in [(0.0099, "outside the arc's index, 0.01 to 1.5 ns"), (1.5001, "outside"), (-0.1, "outside"), (f64::NAN, "not a finite"), (f64::INFINITY, "not a finite"), (f64::NEG_INFINITY, "not a finite")] {
+            let error = check_within("--slew", value, &index, "ns").unwrap_err().to_string();
+            assert!(error.starts_with("--slew") && error.contains(words), "{value}: {error}");
+        }
+        assert!(check_within("--load", 0.01, &[], "pF").unwrap_err().to_string().contains("empty"));
     }
 
     #[test]

@@ -237,7 +237,8 @@ interval mean anything, and at 100000 the interval is within 0.44% of sigma. A c
 range is refused before any job is built or any file is written. The jobs are built as the workers
 come free, a few ahead, so a long run holds only its answers in memory. The benchmark
 `taskset -c 6,7 cargo bench --bench pool_memory` compares the peak memory of 20000 samples built
-as a list and streamed; reports/bench-pool-memory.md gives its runs.
+as a list and streamed; reports/bench-pool-memory.md gives its runs. `--slew` and `--load` must
+lie inside the arc's own index in the kit's table.
 
 Configuration: utsig.toml at the root (kit, corner, cells, seed_base, jobs, build, the
 [device] table: cells, samples, vgs, widths, lengths, unseen; the [transient] table: max_step_ps
