@@ -880,6 +880,36 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        ``utsig run --jobs 2`` after the move wrote the tt library byte for byte as lib/tt apart
        from the commit in its header comment, and the same build/char, build/sigma and build/gate
        JSON. The scan sees direct paths only, and test modules are exempt.
+   * - TR2
+     - ``utsig sigma nokit_cell`` said "cannot read build/char/tt/nokit_cell.json (run ``utsig char
+       nokit_cell``)", and with that file present it went on to run.
+     - minor
+     - ``Config::check_cell`` refuses a cell that ``cells`` does not list, naming the configured
+       ones. ``utsig sigma``, ``char`` and ``mc`` call it through ``Context::open_for_cell`` before
+       the kit, the build folder or a worker is touched, and ``char_cell``, ``sigma_cell`` and
+       ``monte_carlo`` call it again for library callers. No other command takes a cell.
+     - ``an_unconfigured_cell_is_refused_by_every_command`` (src/run.rs),
+       ``only_a_configured_cell_passes_the_cell_check`` (src/config.rs) and
+       tests/unconfigured_cell.rs (the binary, with a char file present, for nokit_cell and
+       sky130_fd_sc_hd__inv_1).
+   * - TR5
+     - ``noise_ps = inf`` said "is inf; it must be at or above 0". A Liberty file cut after its first
+       cell said the library "has no cell", a cut JSON file of ours was "not a characterised
+       cell", and a netlist ``w=inf`` was taken. ``utsig mc --slew`` and ``--load`` took any value,
+       and ``[device] samples`` had no upper bound.
+     - minor
+     - A NaN or infinite number in utsig.toml is named as not finite ahead of its range. The
+       Liberty reader names the group left open, the line that opened it and the last cell read.
+       Non-finite header and netlist numbers are refused by name. ``files::parse_json`` names a
+       cut JSON file as cut short. ``--slew`` and ``--load`` must be finite and inside the arc's
+       own index, and ``[device] samples`` lies in 2 to 5000.
+     - ``non_finite_numbers_are_named_as_such``, ``sigma_numbers_just_inside_and_past_their_limits``
+       and ``device_table`` (src/config.rs);
+       ``a_library_cut_after_its_first_cell_fails_naming_the_open_group`` (src/kit/header.rs, on
+       tests/cases/kit/cut_after_first_cell.lib, the kit's library cut at test time and our own
+       cut between cells); ``garbled_and_missing_fail`` (src/cell/netlist.rs);
+       ``a_cut_json_file_is_named_cut_short`` and ``readers_of_our_json_files_name_a_cut_file``
+       (src/run.rs); ``slew_and_load_inside_the_index_only`` (src/mc/sample.rs).
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
