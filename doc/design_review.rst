@@ -800,22 +800,18 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
      - tests/library_order_sta.rs (five tests on tests/cases/sta/library_order.tcl). Each figure
        OpenSTA prints is matched to the library whose table gives it; the recipe test wants the
        README's sed command.
-   * - TR6
-     - With only clkbuf_4 configured, ``utsig check order`` failed because signoff/pending lists a
-       dfrtp_2 miss of the bound. ``utsig check sigma`` failed the same way on a left-out row of a
-       cell outside the run.
+   * - TR2
+     - ``utsig sigma nokit_cell`` said "cannot read build/char/tt/nokit_cell.json (run ``utsig char
+       nokit_cell``)", and with that file present it went on to run.
      - minor
-     - A listed row of a cell the configuration leaves out is printed as not judged in that run
-       and neither fails nor passes. It is taken only when its cell is a macro of the kit's LEF
-       and Utsig's description has its arc and table. A garbled row, a row listed twice, an
-       unknown cell or a missing arc or table fails, and a configured cell's rows keep their
-       rules. Both checks share the rule (src/check/listed.rs).
-     - ``rows_of_cells_out_of_the_run_are_not_judged``,
-       ``a_wrong_row_fails_whether_its_cell_runs_or_not`` and
-       ``the_pending_list_with_clkbuf_4_alone`` (src/check/order.rs); ``cells_in_and_out_of_the_run``
-       and ``a_row_out_of_the_run_must_name_a_described_arc_and_table`` (src/check/listed.rs);
-       ``left_out_rows_of_cells_out_of_the_run_are_not_judged`` (src/check/sigma.rs). The command
-       on a clkbuf_4-only configuration failed before the fix and passes after it.
+     - ``Config::check_cell`` refuses a cell that ``cells`` does not list, naming the configured
+       ones. ``utsig sigma``, ``char`` and ``mc`` call it through ``Context::open_for_cell`` before
+       the kit, the build folder or a worker is touched, and ``char_cell``, ``sigma_cell`` and
+       ``monte_carlo`` call it again for library callers. No other command takes a cell.
+     - ``an_unconfigured_cell_is_refused_by_every_command`` (src/run.rs),
+       ``only_a_configured_cell_passes_the_cell_check`` (src/config.rs) and
+       tests/unconfigured_cell.rs (the binary, with a char file present, for nokit_cell and
+       sky130_fd_sc_hd__inv_1).
    * - TR3
      - build/device/lut.json with nfet_01v8's 200 grid rows removed, or one value changed, kept its
        job stamp and was taken as current; the file cut in half was built again without a word,
@@ -833,21 +829,6 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        (src/device/table.rs); ``missing_or_garbled_input_fails`` (src/check/device_lut.rs). A
        stamp that is rewritten with the table is not caught; the stamp says the bytes are those
        written, not who wrote them.
-   * - TR9
-     - build.rs listed the worker's files by hand. With src/spice/measure.rs left out of the list
-       CI passed, and after an edit to the crossing search ``utsig mc sky130_fd_sc_hd__clkbuf_4
-       --samples 200`` ran no ngspice and printed the old figures (rise nominal 0.14261 ns and
-       sigma 7.627 ps, where the edited build measures 0.14386 ns and 7.615 ps).
-     - serious
-     - build.rs finds the worker's files from the code. It follows every module path, ``mod``
-       declaration and included file from src/spice/worker.rs, with the mod.rs and lib.rs files
-       above each module reached, and hashes them with src/main.rs, Cargo.toml and Cargo.lock. A
-       path it cannot follow fails the build. The device table's stamp is found the same way from
-       the device modules.
-     - ``the_worker_stamp_covers_every_file_the_worker_uses`` and
-       ``an_edit_to_the_crossing_search_changes_the_worker_stamp`` (tests/code_stamp.rs, with a
-       scanner of its own); the planted fault ``worker_file_left_out`` in signoff's run. A macro
-       defined by ``macro_rules!`` in a file outside the followed set is not traced.
    * - TR4
      - ``utsig mc CELL --samples 0`` or ``1`` ran the nominal job, wrote a 0- or 1-sample JSON under
        build/mc, then failed in the statistics and printed "seeds 20261219..20261218".
@@ -865,33 +846,6 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        the built list's at 20000 samples). The 200-sample JSON is the same before and after.
        The device sweep's ``[device] samples`` has no upper bound and its jobs are still built as a
        list.
-   * - TR8
-     - src/kit/header.rs took SigmaType, TableKind, TimingType and Table2 from cell/ and
-       sigma_group_name from write/, and src/spice/measure.rs took Edge from src/cell/arc.rs. The
-       kit reader and the worker sat above the stages they feed, and every stage took
-       write_atomically from run.rs, which imports them all (RV16).
-     - minor
-     - Liberty's names (Edge, TimingType, TimingSense, TableKind, SigmaType, sigma_group_name) and
-       Table2 are in src/liberty/, which imports nothing else from the crate, and write_atomically
-       is in src/files.rs. kit/ and spice/ import nothing from cell/, run, sigma/, mc/, check/ or
-       write/. Serde names and Liberty strings are unchanged.
-     - ``lower_floors_name_no_upper_module`` and six tests of its scanner (tests/layers.rs); it
-       named src/kit/header.rs lines 10 to 12 and src/spice/measure.rs line 4 before the move.
-       ``utsig run --jobs 2`` after the move wrote the tt library byte for byte as lib/tt apart
-       from the commit in its header comment, and the same build/char, build/sigma and build/gate
-       JSON. The scan sees direct paths only, and test modules are exempt.
-   * - TR2
-     - ``utsig sigma nokit_cell`` said "cannot read build/char/tt/nokit_cell.json (run ``utsig char
-       nokit_cell``)", and with that file present it went on to run.
-     - minor
-     - ``Config::check_cell`` refuses a cell that ``cells`` does not list, naming the configured
-       ones. ``utsig sigma``, ``char`` and ``mc`` call it through ``Context::open_for_cell`` before
-       the kit, the build folder or a worker is touched, and ``char_cell``, ``sigma_cell`` and
-       ``monte_carlo`` call it again for library callers. No other command takes a cell.
-     - ``an_unconfigured_cell_is_refused_by_every_command`` (src/run.rs),
-       ``only_a_configured_cell_passes_the_cell_check`` (src/config.rs) and
-       tests/unconfigured_cell.rs (the binary, with a char file present, for nokit_cell and
-       sky130_fd_sc_hd__inv_1).
    * - TR5
      - ``noise_ps = inf`` said "is inf; it must be at or above 0". A Liberty file cut after its first
        cell said the library "has no cell", a cut JSON file of ours was "not a characterised
@@ -910,6 +864,52 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        cut between cells); ``garbled_and_missing_fail`` (src/cell/netlist.rs);
        ``a_cut_json_file_is_named_cut_short`` and ``readers_of_our_json_files_name_a_cut_file``
        (src/run.rs); ``slew_and_load_inside_the_index_only`` (src/mc/sample.rs).
+   * - TR6
+     - With only clkbuf_4 configured, ``utsig check order`` failed because signoff/pending lists a
+       dfrtp_2 miss of the bound. ``utsig check sigma`` failed the same way on a left-out row of a
+       cell outside the run.
+     - minor
+     - A listed row of a cell the configuration leaves out is printed as not judged in that run
+       and neither fails nor passes. It is taken only when its cell is a macro of the kit's LEF
+       and Utsig's description has its arc and table. A garbled row, a row listed twice, an
+       unknown cell or a missing arc or table fails, and a configured cell's rows keep their
+       rules. Both checks share the rule (src/check/listed.rs).
+     - ``rows_of_cells_out_of_the_run_are_not_judged``,
+       ``a_wrong_row_fails_whether_its_cell_runs_or_not`` and
+       ``the_pending_list_with_clkbuf_4_alone`` (src/check/order.rs); ``cells_in_and_out_of_the_run``
+       and ``a_row_out_of_the_run_must_name_a_described_arc_and_table`` (src/check/listed.rs);
+       ``left_out_rows_of_cells_out_of_the_run_are_not_judged`` (src/check/sigma.rs). The command
+       on a clkbuf_4-only configuration failed before the fix and passes after it.
+   * - TR8
+     - src/kit/header.rs took SigmaType, TableKind, TimingType and Table2 from cell/ and
+       sigma_group_name from write/, and src/spice/measure.rs took Edge from src/cell/arc.rs. The
+       kit reader and the worker sat above the stages they feed, and every stage took
+       write_atomically from run.rs, which imports them all (RV16).
+     - minor
+     - Liberty's names (Edge, TimingType, TimingSense, TableKind, SigmaType, sigma_group_name) and
+       Table2 are in src/liberty/, which imports nothing else from the crate, and write_atomically
+       is in src/files.rs. kit/ and spice/ import nothing from cell/, run, sigma/, mc/, check/ or
+       write/. Serde names and Liberty strings are unchanged.
+     - ``lower_floors_name_no_upper_module`` and six tests of its scanner (tests/layers.rs); it
+       named src/kit/header.rs lines 10 to 12 and src/spice/measure.rs line 4 before the move.
+       ``utsig run --jobs 2`` after the move wrote the tt library byte for byte as lib/tt apart
+       from the commit in its header comment, and the same build/char, build/sigma and build/gate
+       JSON. The scan sees direct paths only, and test modules are exempt.
+   * - TR9
+     - build.rs listed the worker's files by hand. With src/spice/measure.rs left out of the list
+       CI passed, and after an edit to the crossing search ``utsig mc sky130_fd_sc_hd__clkbuf_4
+       --samples 200`` ran no ngspice and printed the old figures (rise nominal 0.14261 ns and
+       sigma 7.627 ps, where the edited build measures 0.14386 ns and 7.615 ps).
+     - serious
+     - build.rs finds the worker's files from the code. It follows every module path, ``mod``
+       declaration and included file from src/spice/worker.rs, with the mod.rs and lib.rs files
+       above each module reached, and hashes them with src/main.rs, Cargo.toml and Cargo.lock. A
+       path it cannot follow fails the build. The device table's stamp is found the same way from
+       the device modules.
+     - ``the_worker_stamp_covers_every_file_the_worker_uses`` and
+       ``an_edit_to_the_crossing_search_changes_the_worker_stamp`` (tests/code_stamp.rs, with a
+       scanner of its own); the planted fault ``worker_file_left_out`` in signoff's run. A macro
+       defined by ``macro_rules!`` in a file outside the followed set is not traced.
 
 SR1 evidence: GATE hold of dlclkp_1
 -----------------------------------
