@@ -880,6 +880,16 @@ reconvergence credit of a shared buffer at 3 sqrt(late^2 + early^2). These rows 
        and ``a_row_out_of_the_run_must_name_a_described_arc_and_table`` (src/check/listed.rs);
        ``left_out_rows_of_cells_out_of_the_run_are_not_judged`` (src/check/sigma.rs). The command
        on a clkbuf_4-only configuration failed before the fix and passes after it.
+   * - TR7
+     - RV18's check-only library had a test of its reader in ``utsig check sigma`` but none of the
+       writer's split, and a left-out row naming an arc the cell lacks wrote the check-only library
+       before it failed on the shipped one. RV21's combined standard errors had landed with their
+       test.
+     - minor
+     - ``write_libraries`` makes both texts before it writes either: the shipped library without
+       the listed tables and the check-only library with every table. An empty list removes a
+       stale check-only library.
+     - ``a_listed_table_is_written_to_the_check_library_alone`` (src/run.rs); RV18 and RV21 above.
    * - TR8
      - src/kit/header.rs took SigmaType, TableKind, TimingType and Table2 from cell/ and
        sigma_group_name from write/, and src/spice/measure.rs took Edge from src/cell/arc.rs. The
