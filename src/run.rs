@@ -698,32 +698,7 @@ mod tests {
     }
 
     fn library_header(name: &str) -> LibraryHeader {
-        let (input, output, lower, upper) = (50.0, 50.0, 20.0, 80.0);
-        LibraryHeader {
-            name: name.into(),
-            time_unit: "1ns".into(),
-            voltage_unit: "1V".into(),
-            current_unit: "1mA".into(),
-            leakage_power_unit: "1nW".into(),
-            pulling_resistance_unit: "1kohm".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            thresholds: crate::kit::header::Thresholds {
-                input_threshold_pct_rise: input,
-                input_threshold_pct_fall: input,
-                output_threshold_pct_rise: output,
-                output_threshold_pct_fall: output,
-                slew_lower_threshold_pct_rise: lower,
-                slew_upper_threshold_pct_rise: upper,
-                slew_lower_threshold_pct_fall: lower,
-                slew_upper_threshold_pct_fall: upper,
-                slew_derate_from_library: 1.0,
-            },
-            corner: "tt_025C_1v80".into(),
-            process: 1.0,
-            voltage: 1.8,
-            temperature: 25.0,
-            comment: "run.rs test".into(),
-        }
+        LibraryHeader { name: name.into(), ..crate::write::liberty::tests::header() }
     }
 
     /// dfrtp_1 of tests/cases/write, renamed dfrtp_2, with early and late sigma on every table.
