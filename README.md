@@ -230,7 +230,8 @@ Other commands: `utsig char CELL` (one cell), `utsig mc CELL --samples 200` (Mon
 cell's first arc at an off-grid point: mean, sigma and its 95% chi-square interval), `utsig check
 side-states` (every written table of an arc with several side states is, point by point, the
 slowest of the states' own tables in build/char/CORNER/CELL.json), `utsig report --run "..."` (the
-short report from build/), `utsig worker` (internal).
+short report from build/), `utsig worker` (internal). `utsig char`, `sigma` and `mc` refuse a cell
+that `cells` in utsig.toml does not list, and name the cells it does.
 
 `utsig mc` takes 2 to 100000 samples. Two is the least for which a sigma and its chi-square
 interval mean anything, and at 100000 the interval is within 0.44% of sigma. A count outside the
