@@ -6,7 +6,7 @@ The judged figure is the paired estimate. Its surrogate is piecewise linear in t
 
 A written value passes when it is within 10% of the paired estimate or 0.5 ps of it, whichever is larger. A miss fails the gate unless signoff/left_out.toml lists its table. A listed table that passes fails as well, so that it is taken off the list.
 
-Run: `utsig run --full --jobs 8` at commit 9ec60ec on this machine (8 cores), 2026-12-20, 16 minutes; 13714 runs simulated and 16 taken from the cache. The gate files came from `utsig run --full`, which takes every configured point.
+Run: `utsig run --full --jobs 8` at commit 81e2f9d on this machine (8 cores), 2026-12-21, 16 minutes; 13513 runs simulated and 16 taken from the cache. The gate files came from `utsig run --full`, which takes every configured point.
 
 Of the 60 written sigmas at 9 points, 60 are within the bound. 10 of 10 tables pass the mean check, and 8 of 8 transistor sizes pass the draw check.
 

@@ -2,7 +2,7 @@
 
 Each transistor's delvto is stepped to its nominal plus and minus k sigma, one run each, at every grid point of every arc, and the nominal run goes with them. The late sigma is the root-sum-square of each device's larger push-out over k, the early sigma the same of its larger pull-in, for the delay and for the transition. The threshold sigma is the kit's delvto law for nfet_01v8, pfet_01v8 and pfet_01v8_hvt, and the device table's threshold equivalent at 1.8 V for special_nfet_01v8. Where a `when` allows several side states, the slowest state of the nominal table is run.
 
-Run: `utsig run --full --jobs 8` at commit 9ec60ec on this machine (8 cores), 2026-12-20, 16 minutes; 13714 runs simulated and 16 taken from the cache.
+Run: `utsig run --full --jobs 8` at commit 81e2f9d on this machine (8 cores), 2026-12-21, 16 minutes; 13513 runs simulated and 16 taken from the cache.
 
 ## Screen
 
@@ -68,8 +68,8 @@ Runs of each cell's sigma stage over its arc-points (each arc's grid points; a p
 
 | cell | devices | arc-points | jobs | jobs per arc-point | runs | cache hits | CPU s per run | CPU s per arc-point | wall s |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| clkbuf_4 | 10 | 63 | 1387 | 22.0 | 1387 | 0 | 0.131 | 2.9 | 31 |
-| dfrtp_2 | 30 | 142 | 8805 | 62.0 | 8791 | 14 | 0.509 | 31.5 | 578 |
+| clkbuf_4 | 10 | 63 | 1387 | 22.0 | 1387 | 0 | 0.163 | 3.6 | 41 |
+| dfrtp_2 | 30 | 142 | 8805 | 62.0 | 8791 | 14 | 0.555 | 34.4 | 634 |
 
 ## Hand check
 
