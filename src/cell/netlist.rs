@@ -7,10 +7,8 @@
 //! tables; every reference deck (Monte Carlo, later chain, path, playback) `.include`s the
 //! extracted file verbatim and never goes through this reader.
 
-use crate::spice::job::hex;
 use anyhow::{bail, Context, Result};
-use sha2::{Digest, Sha256};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Transistor {
@@ -64,26 +62,16 @@ pub fn read(path: &Path, cell: &str) -> Result<Netlist> {
     parse(&text, cell).with_context(|| format!("extracted netlist {}", path.display()))
 }
 
-/// CELL.spice.sha256 beside CELL.spice, in sha256sum's format. Utsig writes it right after
-/// `signoff extract` has written the netlist, and every later use compares the two.
-pub fn stamp_path(netlist: &Path) -> PathBuf {
-    let mut name = netlist.as_os_str().to_owned();
-    name.push(".sha256");
-    PathBuf::from(name)
-}
+/// CELL.spice.sha256 beside CELL.spice. Utsig writes it right after `signoff extract` has written
+/// the netlist, and every later use compares the two.
+pub use crate::files::stamp_path;
 
-fn sha256(path: &Path) -> Result<String> {
-    let bytes = std::fs::read(path).with_context(|| format!("cannot read the extracted netlist {}", path.display()))?;
-    Ok(hex(&Sha256::digest(&bytes)))
-}
-
-fn file_name(path: &Path) -> String {
-    path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
+fn read_bytes(path: &Path) -> Result<Vec<u8>> {
+    std::fs::read(path).with_context(|| format!("cannot read the extracted netlist {}", path.display()))
 }
 
 pub fn write_stamp(netlist: &Path) -> Result<()> {
-    let line = format!("{}  {}\n", sha256(netlist)?, file_name(netlist));
-    crate::files::write_atomically(&stamp_path(netlist), &line)
+    crate::files::write_atomically(&stamp_path(netlist), &crate::files::stamp_line(&read_bytes(netlist)?, netlist))
 }
 
 /// Fails unless the netlist still has the SHA-256 recorded in its stamp.
@@ -91,11 +79,10 @@ pub fn check_stamp(netlist: &Path) -> Result<()> {
     let stamp = stamp_path(netlist);
     let again = format!("delete {} and Utsig will have `signoff extract` write it again", netlist.display());
     let text = std::fs::read_to_string(&stamp).with_context(|| format!("cannot read {}, the stamp of {} ({again})", stamp.display(), netlist.display()))?;
-    let recorded = match text.trim_end().split_once("  ") {
-        Some((digest, name)) if digest.len() == 64 && digest.bytes().all(|byte| byte.is_ascii_hexdigit()) && name == file_name(netlist) => digest.to_ascii_lowercase(),
-        _ => bail!("{} is not a SHA-256 line for {} ({again})", stamp.display(), file_name(netlist)),
+    let Some(recorded) = crate::files::recorded_sha256(&text, netlist) else {
+        bail!("{} is not a SHA-256 line for {} ({again})", stamp.display(), crate::files::file_name(netlist))
     };
-    let found = sha256(netlist)?;
+    let found = crate::files::sha256(&read_bytes(netlist)?);
     if found != recorded {
         bail!(
             "the extracted netlist {} no longer matches what `signoff extract` wrote: its SHA-256 is {found}, and {} recorded {recorded} ({again})",
@@ -222,6 +209,9 @@ pub fn parse(text: &str, cell: &str) -> Result<Netlist> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::spice::job::hex;
+    use sha2::{Digest, Sha256};
+    use std::path::PathBuf;
 
     const TEXT: &str = "* test\n.subckt buf A VGND VNB VPB VPWR X\nX0 VPWR A n1 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15\nX1 VGND n1 X VNB sky130_fd_pr__nfet_01v8 w=0.42\n+ l=0.15\nCw0 A VGND 1e-17\n.ends buf\n";
 

@@ -5,10 +5,11 @@ use super::fit::{self, Line};
 use super::lut::{Entry, Lut};
 use super::stats;
 use super::sweep::{CellSize, Measured, Role, Size, BINNED_ONLY};
+use crate::files::{sha256, stamp_path};
 use crate::mc::stats::{mean_sigma, sigma_interval_95};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// Bootstrap resamples of each paired estimate, and the generator's seed.
 pub const RESAMPLES: usize = 1000;
@@ -199,24 +200,6 @@ pub fn stamp(keys: &[String]) -> String {
     crate::spice::job::hex(&hasher.finalize())
 }
 
-/// lut.json.sha256 beside lut.json, in sha256sum's format: the SHA-256 of the bytes written. The
-/// job stamp inside lut.json says what the table was made from, and this line says that the file
-/// still holds what was written.
-pub fn stamp_path(table: &Path) -> PathBuf {
-    let mut name = table.as_os_str().to_owned();
-    name.push(".sha256");
-    PathBuf::from(name)
-}
-
-fn file_name(path: &Path) -> String {
-    path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default()
-}
-
-fn sha256(bytes: &[u8]) -> String {
-    use sha2::{Digest, Sha256};
-    crate::spice::job::hex(&Sha256::digest(bytes))
-}
-
 /// Write the table, then its content stamp. The old stamp is removed first, so a write cut short
 /// leaves a table with no stamp, which is never taken as current.
 pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
@@ -228,7 +211,7 @@ pub fn write(table: &DeviceTable, path: &Path) -> Result<()> {
         _ => {}
     }
     crate::files::write_atomically(path, &text)?;
-    crate::files::write_atomically(&stamp, &format!("{}  {}\n", sha256(text.as_bytes()), file_name(path)))
+    crate::files::write_atomically(&stamp, &crate::files::stamp_line(text.as_bytes(), path))
 }
 
 /// Why a device table on disk is not taken as it is.
@@ -270,10 +253,7 @@ pub fn verified(path: &Path) -> std::result::Result<DeviceTable, Stale> {
         Err(error) if error.kind() == std::io::ErrorKind::InvalidData => return Err(Stale::StampGarbled),
         Err(error) => return Err(Stale::Unreadable(format!("{}: {error}", stamp_path(path).display()))),
     };
-    let recorded = match line.trim_end().split_once("  ") {
-        Some((digest, name)) if digest.len() == 64 && digest.bytes().all(|byte| byte.is_ascii_hexdigit()) && name == file_name(path) => digest.to_ascii_lowercase(),
-        _ => return Err(Stale::StampGarbled),
-    };
+    let recorded = crate::files::recorded_sha256(&line, path).ok_or(Stale::StampGarbled)?;
     let found = sha256(&bytes);
     if found != recorded {
         return Err(Stale::ContentDiffers { found, recorded });
@@ -306,6 +286,7 @@ pub fn read(path: &Path) -> Result<DeviceTable> {
 mod tests {
     use super::*;
     use crate::device::stats::Estimate;
+    use std::path::PathBuf;
 
     const NFET: &str = "sky130_fd_pr__nfet_01v8";
     const PFET: &str = "sky130_fd_pr__pfet_01v8";
