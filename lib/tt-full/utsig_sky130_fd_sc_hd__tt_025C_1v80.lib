@@ -1,7 +1,7 @@
 library ("utsig_sky130_fd_sc_hd__tt_025C_1v80") {
     technology("cmos");
     delay_model : "table_lookup";
-    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit c2d51be6e0645e29b6aa5cbffec48b576d5bc84d";
+    comment : "Utsig 0.1.0 nominal tables at the tt corner by `utsig run --full`, LVF of every cell, sources of commit 7e45c54f2b960f5f4a83f69c2f0b1486a9885b7f";
     time_unit : "1ns";
     voltage_unit : "1V";
     current_unit : "1mA";
